@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist budget ac ota test script-test signoff clean
+.PHONY: all netlist budget ac ota crossings test script-test signoff clean
 all: netlist budget ac
 
 netlist: $(NETLISTS)
@@ -36,6 +36,17 @@ ac: netlist
 # Block testbench of one OTA at one corner
 ota: netlist
 	signoff sim signoff/lpf.toml ota --corner $(CORNER)
+
+# Shortest bench of each block at the crossings of the corner ranges, outside CI
+CROSSINGS := ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs
+crossings: netlist
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	    echo "crossing $$corner"; \
+	    signoff sim crossings/crossings.toml ota startup bank ac cmfb --corner $$corner --samples 0 \
+	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || echo "crossing $$corner: a bench failed"; \
+	done
+	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)
 
 script-test:
 	tclsh tests/all.tcl

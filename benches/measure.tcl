@@ -318,7 +318,9 @@ proc measure::bench {name folder} {
                 set case [string range [file tail $path] 5 end-6]
                 set voltage [read_table $path 5]
                 set current [read_table [file join $folder cmfb_${case}_i.txt] 3]
-                if {[catch {phase_margin [loop_gain $voltage $current]} margin]} {
+                set loop [loop_gain $voltage $current]
+                say loop_dc_${case} [lindex $loop 0 1]
+                if {[catch {phase_margin $loop} margin]} {
                     puts "case $case: $margin"
                     lappend broken $case
                     continue

@@ -202,6 +202,25 @@ test cmfb-broken {a case with a negative loop gain fails the bench and is named}
     }
 } -returnCodes error -match glob -result {*pm_n1_c0_l0_deg = *no phase margin for nl_c0_l0*}
 
+test cmfb-dc {each case prints its own DC loop gain, a negative one too} -body {
+    set folder [file join [temporaryDirectory] cmfb_dc]
+    file delete -force $folder
+    file mkdir $folder
+    foreach {case dc} {n1_c0_l0 300.0 n3_c15_l1 120.0 nl_c0_l0 -41.0} {
+        lassign [probe_rows $dc {1e5 3e7} 2e3 1e-12] voltage current
+        scratch cmfb_dc/cmfb_${case}_v.txt $voltage
+        scratch cmfb_dc/cmfb_${case}_i.txt $current
+    }
+    catch {exec tclsh [file join $::here .. benches measure.tcl] cmfb $folder} out
+    file delete -force $folder
+    set result {}
+    foreach case {n1_c0_l0 n3_c15_l1 nl_c0_l0} {
+        regexp "loop_dc_${case} = (\\S+)" $out -> value
+        lappend result [format %.0f $value]
+    }
+    set result
+} -result {300 120 -41}
+
 test settle-known {a step that decays to its band at 3 us settles 2 us after the start} -body {
     set rows {}
     for {set i 0} {$i <= 1000} {incr i} {
