@@ -9,8 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist budget ac ota test script-test signoff clean
-all: netlist budget ac
+.PHONY: all netlist budget ac ota layout layout-png test script-test signoff clean
+all: netlist budget ac layout
 
 netlist: $(NETLISTS)
 
@@ -29,6 +29,24 @@ build/doc/budget.rst: model/ladder.tcl
 budget: build/doc/budget.rst
 	cp build/doc/budget.rst doc/budget.rst
 
+# Drawn OTA from its Magic script. Magic exits with 0 after a Tcl error, so
+# the old GDS is removed first and a missing one fails the build.
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+layout: build/layout/lpf_ota.gds
+
+build/layout/lpf_ota.gds: layout/lpf_ota.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_ota.tcl $@ </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Picture of the drawn OTA
+layout-png: doc/lpf_ota_layout.png
+
+doc/lpf_ota_layout.png: build/layout/lpf_ota.gds layout/png.py
+	GDS=$< PNG=$@ klayout -zz -r layout/png.py
+
 # AC response at one corner
 ac: netlist
 	signoff sim signoff/lpf.toml ac --corner $(CORNER) --samples 0
@@ -41,11 +59,11 @@ script-test:
 	tclsh tests/all.tcl
 
 # Every configuration, then the open items
-signoff: netlist
+signoff: netlist layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist build/doc/budget.rst script-test signoff
+test: netlist layout build/doc/budget.rst script-test signoff
 
 clean:
 	rm -rf build

@@ -661,7 +661,7 @@ C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vss}
 N 20 2240 60 2240 {lab=vss}
 C {devices/lab_pin.sym} 60 2240 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {low-impedance cmo, parallels cleanly} 70 2260 0 0 0.2 0.2 {}
-T {Sense network and wire estimates} -60 2500 0 0 0.4 0.4 {}
+T {Sense network} -60 2500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 2620 0 0 {name=RSP
 w=0.5e-6
 l=973e-6
@@ -738,39 +738,3 @@ C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
 N 1600 2650 1600 2680 {lab=outn}
 C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=outn}
 T {82 fF lead cancels folding lag} 1670 2640 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 2840 0 0 {name=CWFP
-m=1
-value=5f
-}
-N 0 2810 0 2780 {lab=fp}
-C {devices/lab_pin.sym} 0 2780 0 0 {name=l161 sig_type=std_logic lab=fp}
-N 0 2870 0 2900 {lab=vss}
-C {devices/lab_pin.sym} 0 2900 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {wire estimate} 70 2860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 320 2840 0 0 {name=CWFN
-m=1
-value=5f
-}
-N 320 2810 320 2780 {lab=fn}
-C {devices/lab_pin.sym} 320 2780 0 0 {name=l163 sig_type=std_logic lab=fn}
-N 320 2870 320 2900 {lab=vss}
-C {devices/lab_pin.sym} 320 2900 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {wire estimate} 390 2860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 640 2840 0 0 {name=CWOP
-m=1
-value=5f
-}
-N 640 2810 640 2780 {lab=outp}
-C {devices/lab_pin.sym} 640 2780 0 0 {name=l165 sig_type=std_logic lab=outp}
-N 640 2870 640 2900 {lab=vss}
-C {devices/lab_pin.sym} 640 2900 0 0 {name=l166 sig_type=std_logic lab=vss}
-T {wire estimate} 710 2860 0 0 0.2 0.2 {}
-C {devices/capa.sym} 960 2840 0 0 {name=CWON
-m=1
-value=5f
-}
-N 960 2810 960 2780 {lab=outn}
-C {devices/lab_pin.sym} 960 2780 0 0 {name=l167 sig_type=std_logic lab=outn}
-N 960 2870 960 2900 {lab=vss}
-C {devices/lab_pin.sym} 960 2900 0 0 {name=l168 sig_type=std_logic lab=vss}
-T {wire estimate} 1030 2860 0 0 0.2 0.2 {}

@@ -1,0 +1,483 @@
+# lpf_ota layout
+
+# Device table
+# Widths and lengths in um, w the total width. Terminals are d g s b for MOS,
+# the two ends for rppd (bulk on the substrate) and top, bottom plate for
+# cap_cmim. A MOS terminal given as - is left unconnected.
+# A resistor's ng column is unused: it is drawn as many straight segments as it
+# has entries in its placement row, each of length l divided by that count.
+set devices {
+    MB0   nmos  64    4     8   ibias ibias vss   vss
+    MB1   nmos  54    4     8   pb    ibias vss   vss
+    MB2   nmos  64    4     8   vbpc  ibias vss   vss
+    MET   nmos  64    4     8   et    ibias vss   vss
+    MPB   pmos  32    1     4   pb    pb    vdd   vdd
+    MPR1  pmos  6     1     1   vr    vbpc  vdd   vdd
+    MPR2  pmos  14    0.3   2   vbpc  vbpc  vr    vdd
+    MP2   pmos  32    1     4   nk    pb    vdd   vdd
+    MNK   nmos  32    2     4   nk    nk    vss   vss
+    MQA   nmos  3.5   1     1   fn    inp   sn    vss
+    MQD   nmos  3.5   1     1   xn    inn   sn    vss
+    MQB   nmos  3.5   1     1   fp    inn   sp    vss
+    MQC   nmos  3.5   1     1   xp    inp   sp    vss
+    DQ1   nmos  3.5   1     1   vss   vss   vss   vss
+    DQ2   nmos  3.5   1     1   vss   vss   vss   vss
+    DQ3   nmos  3.5   1     1   vss   vss   vss   vss
+    DQ4   nmos  3.5   1     1   vss   vss   vss   vss
+    MSN   nmos  16    0.13  4   sn    xn    vss   vss
+    MSP   nmos  16    0.13  4   sp    xp    vss   vss
+    MFN   pmos  32    1     4   xn    pb    vdd   vdd
+    MFP   pmos  32    1     4   xp    pb    vdd   vdd
+    MSRP  pmos  196   1     20  fp    pb    vdd   vdd
+    MSRN  pmos  196   1     20  fn    pb    vdd   vdd
+    MCP   pmos  64    0.3   8   outp  vbpc  fp    vdd
+    MCN   pmos  64    0.3   8   outn  vbpc  fn    vdd
+    MNCP  nmos  24    1     4   outp  gp    dp    vss
+    MNCN  nmos  24    1     4   outn  gn    dn    vss
+    MGP   nmos  3     1     1   gp    dp    vss   vss
+    MGN   nmos  3     1     1   gn    dn    vss   vss
+    MBGP  pmos  3.2   1     1   gp    pb    vdd   vdd
+    MBGN  pmos  3.2   1     1   gn    pb    vdd   vdd
+    MKP   nmos  100   2     12  dp    nk    vss   vss
+    MKN   nmos  100   2     12  dn    nk    vss   vss
+    MMP   nmos  8     0.5   1   dp    cmi   vss   vss
+    MMN   nmos  8     0.5   1   dn    cmi   vss   vss
+    ME1   nmos  4     1     1   ea    sense et    vss
+    ME2   nmos  4     1     1   eb    vcm   et    vss
+    MLA   pmos  8     0.5   1   ea    ea    vdd   vdd
+    MLB   pmos  8     0.5   1   eb    eb    vdd   vdd
+    MO    pmos  8     0.5   1   cmo   ea    vdd   vdd
+    MD    nmos  4     0.5   1   cmo   cmo   vss   vss
+    XRSP  rppd  0.5   973   -   outp  sense -     -
+    XRSN  rppd  0.5   973   -   outn  sense -     -
+    XCSP  cmim  28.3  28.3  -   outp  sense -     -
+    XCSN  cmim  28.3  28.3  -   outn  sense -     -
+    XCFP  cmim  7.4   7.4   -   inp   outp  -     -
+    XCFN  cmim  7.4   7.4   -   inn   outn  -     -
+}
+
+# Placement rows, bottom to top
+# A MOS name listed k times is split into k units of ng/k fingers, placed in
+# the order given, so matched devices interleave by the order of their units.
+set rows {}
+lappend rows {MB0 MB1 MB1 MB0}
+lappend rows {MB2 MET MET MB2}
+lappend rows {MKP MKN MKN MKP MKP MKN MKN MKP}
+lappend rows {MNK MMP MNCP MNCN MNCN MNCP MMN MGP MGN MD}
+lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
+lappend rows {DQ3 MQC MQD DQ4 ME1 ME2}
+lappend rows {MSRP MSRN MSRN MSRP MSRP MSRN MSRN MSRP}
+lappend rows {MPB MFN MFP MFP MFN MP2 MCP MCN MCN MCP}
+lappend rows {MPR1 MPR2 MBGP MBGN MLA MLB MO}
+lappend rows [lrepeat 10 XRSP XRSN XRSN XRSP]
+lappend rows {XCFP XCSP XCSN XCFN}
+
+# Ports, in the schematic's order
+set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
+
+# Wire width and pitches (um)
+set wire 0.3
+set pitch 0.8
+set unit_gap 1.0
+set unit_half_min 1.8
+set res_pitch 1.4
+set res_stagger 2.0
+set spine_x0 -2.0
+
+set output [lindex $argv end]
+if {![string match *.gds $output]} {set output build/layout/lpf_ota.gds}
+puts "lpf_ota: writing $output"
+
+# Helpers
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc pad {layer x y half_w {half_h ""}} {
+    if {$half_h eq ""} {set half_h $half_w}
+    rect $layer [expr {$x - $half_w}] [expr {$y - $half_h}] \
+        [expr {$x + $half_w}] [expr {$y + $half_h}]
+}
+
+proc via {level x y} {
+    box values [snap [expr {$x - 0.1}]]um [snap [expr {$y - 0.1}]]um \
+        [snap [expr {$x + 0.1}]]um [snap [expr {$y + 0.1}]]um
+
+    # Draw with the kit's via procedure, which measures in internal units
+    set saved [units]
+    units internal
+    sg13g2::via${level}_draw
+    units {*}$saved
+}
+
+proc hwire {layer x1 x2 y} {
+    global wire
+    if {$x1 > $x2} {lassign [list $x1 $x2] x2 x1}
+    rect $layer $x1 [expr {$y - $wire / 2}] $x2 [expr {$y + $wire / 2}]
+}
+
+proc vwire {layer x y1 y2} {
+    global wire
+    if {$y1 > $y2} {lassign [list $y1 $y2] y2 y1}
+    rect $layer [expr {$x - $wire / 2}] $y1 [expr {$x + $wire / 2}] $y2
+}
+
+# Make one generator cell, once for each set of parameters
+proc make_cell {device args} {
+    global cell_cache
+    set key [list $device {*}$args]
+    if {![info exists cell_cache($key)]} {
+        set cell_cache($key) [magic::gencell_makecell sg13g2::$device {*}$args]
+    }
+    return $cell_cache($key)
+}
+
+# Shorten the source and drain vias so that their Metal2 clears the gate
+# contacts' Metal2 by 0.25 um, which the generator's full coverage does not.
+proc mos_cell {type w l nf} {
+    set via_h [expr {$l < 0.42 ? $w - 0.36 : $w - 0.15}]
+    set coverage [expr {int(floor(100.0 * ($w - 0.4) / $via_h))}]
+    return [make_cell sg13_lv_$type w $w l $l nf $nf guard 1 conn_gates 1 \
+        viasrc $coverage viadrn $coverage]
+}
+
+proc cell_bbox {cell} {
+    load $cell
+    select top cell
+    set bbox [select bbox]
+    load lpf_ota
+    return $bbox
+}
+
+proc place {cell instance x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    getcell $cell child 0 0
+    identify $instance
+    select clear
+}
+
+# Record a riser of the current row as {net x y}
+proc riser {net x y} {
+    global risers
+    lappend risers [list $net [snap $x] [snap $y]]
+}
+
+# Draw one MOS unit centred at x, y and record its risers
+proc draw_mos {instance type w l nf nets x y} {
+    lassign $nets drain gate source bulk
+    set cell [mos_cell $type $w $l $nf]
+    place $cell $instance $x $y
+    load $cell
+    set ring [property FIXED_BBOX]
+    load lpf_ota
+    set ring_x [expr {$x + [lindex $ring 0]}]
+
+    # Assign one strap height to each source, drain or bulk net
+    set straps [dict create]
+    set level 0
+    foreach net [list $drain $source $bulk] {
+        if {$net ne "-" && ![dict exists $straps $net]} {
+            dict set straps $net [expr {$y + $w / 2.0 - 0.6 - 0.8 * $level}]
+            incr level
+        }
+    }
+    if {0.8 * $level + 0.5 > $w} {
+        error "$instance: a $w um finger has no room for $level straps"
+    }
+
+    # Assign riser columns, the gate net over the gate contacts
+    set columns [dict create $gate $x]
+    set slots {-0.7 0.7 -1.4 1.4}
+    foreach net [list $drain $source $bulk] {
+        if {$net ne "-" && ![dict exists $columns $net]} {
+            dict set columns $net [expr {$x + [lindex $slots 0]}]
+            set slots [lrange $slots 1 end]
+        }
+    }
+
+    # Strap the diffusion strips, drains on even strips
+    set strip_pitch [expr {$l + 0.38}]
+    set left [expr {$x - $nf * $strip_pitch / 2.0}]
+    dict for {net strap_y} $straps {
+        set xs [list [dict get $columns $net]]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set strip_net [expr {$i % 2 == 0 ? $drain : $source}]
+            if {$strip_net eq $net} {
+                set strip_x [expr {$left + $i * $strip_pitch}]
+                via 2 $strip_x $strap_y
+                lappend xs $strip_x
+            }
+        }
+        if {$net eq $bulk} {
+            set stack_x [expr {$ring_x - 0.1}]
+            pad m1 $stack_x $strap_y 0.15 0.25
+            via 1 $stack_x $strap_y
+            pad m2 $stack_x $strap_y 0.2
+            via 2 $stack_x $strap_y
+            lappend xs $stack_x
+        }
+        set x1 [expr {min([tcl::mathfunc::min {*}$xs] - 0.2, $x - 0.5)}]
+        set x2 [expr {max([tcl::mathfunc::max {*}$xs] + 0.2, $x + 0.5)}]
+        hwire m3 $x1 $x2 $strap_y
+        if {[dict exists $columns $net]} {
+            via 3 [dict get $columns $net] $strap_y
+            riser $net [dict get $columns $net] $strap_y
+        }
+    }
+
+    # Lift the gate to its riser. With an even finger count the riser sits
+    # over a strip, so bridge the gate vias on either side to leave no notch.
+    if {$gate eq "-"} return
+    set gate_y [expr {$y + $w / 2.0 + 0.22}]
+    set gate_via [expr {max(0.1, ($l - 0.22) / 2.0)}]
+    if {$nf % 2 == 0} {
+        pad m2 $x $gate_y [expr {$strip_pitch / 2.0 + $gate_via}] 0.145
+    }
+    via 2 $x $gate_y
+    pad m3 $x $gate_y 0.2
+    via 3 $x $gate_y
+    riser $gate $x $gate_y
+}
+
+# Draw a row of resistor segments and chain each resistor in series
+proc draw_res_row {names x0 y} {
+    global devices_by_name res_pitch res_stagger
+    set order {}
+    foreach name $names {
+        if {[lsearch $order $name] < 0} {lappend order $name}
+    }
+    set counts [dict create]
+    foreach name $names {dict incr counts $name}
+    set x $x0
+    set positions [dict create]
+    foreach name $names {
+        dict lappend positions $name $x
+        set x [expr {$x + $res_pitch}]
+    }
+    global extblock
+    set covers {}
+
+    # Stagger the resistors vertically so that no join meets another
+    # resistor's contact. Single segments have no joins and stay aligned.
+    set most [tcl::mathfunc::max {*}[dict values $counts]]
+    set stagger [expr {$most > 1 ? $res_stagger : 0}]
+    foreach name $order {
+        lassign [dict get $devices_by_name $name] type w l ng first second
+        set count [dict get $counts $name]
+        set seg_l [snap [expr {$l / double($count)}]]
+        set cell [make_cell rppd w $w l $seg_l bar 0 guard 0]
+        set offset [expr {[lsearch $order $name] * $stagger}]
+        set top [expr {$y + $offset + $seg_l / 2.0 + 0.28}]
+        set bottom [expr {$y + $offset - $seg_l / 2.0 - 0.28}]
+        set xs [dict get $positions $name]
+        lappend covers [list [expr {[lindex $xs 0] - 0.6}] [expr {$bottom - 0.6}] \
+            [expr {[lindex $xs end] + 0.6}] [expr {$top + 0.6}]]
+        set index 0
+        foreach seg_x $xs {
+            place $cell ${name}_$index $seg_x [expr {$y + $offset}]
+            incr index
+        }
+
+        # Join segments, alternately at top and bottom
+        for {set i 0} {$i < $count - 1} {incr i} {
+            set join_y [expr {$i % 2 == 0 ? $top : $bottom}]
+            hwire m2 [lindex $xs $i] [lindex $xs [expr {$i + 1}]] $join_y
+        }
+
+        # Lift both ends
+        set start_x [expr {[lindex $xs 0] - 0.35}]
+        hwire m2 [expr {[lindex $xs 0] - 0.55}] [lindex $xs 0] $bottom
+        via 2 $start_x $bottom
+        pad m3 $start_x $bottom 0.2
+        via 3 $start_x $bottom
+        riser $first $start_x $bottom
+        set end_y [expr {($count - 1) % 2 == 0 ? $top : $bottom}]
+        set end_x [expr {[lindex $xs end] + 0.35}]
+        hwire m2 [lindex $xs end] [expr {[lindex $xs end] + 0.55}] $end_y
+        via 2 $end_x $end_y
+        pad m3 $end_x $end_y 0.2
+        via 3 $end_x $end_y
+        riser $second $end_x $end_y
+    }
+
+    # Cover the whole row with one EXTBlock area, to avoid notches
+    foreach side {0 1 2 3} pick {min min max max} {
+        set values {}
+        foreach area $covers {lappend values [lindex $area $side]}
+        lappend extblock [snap [tcl::mathfunc::$pick {*}$values]]
+    }
+}
+
+# Draw one MIM capacitor with its top plate taken out on TopMetal1
+proc draw_cap {instance w l nets x y} {
+    lassign $nets top bottom
+    set cell [make_cell cap_cmim w $w l $l]
+    place $cell $instance $x $y
+    set plate_top [expr {$y + $l / 2.0 + 0.6}]
+    set via_y [expr {$plate_top + 1.6}]
+    rect m6 [expr {$x - 0.9}] [expr {$y}] [expr {$x + 0.9}] [expr {$via_y + 0.9}]
+    pad via5 $x $via_y 0.4
+    pad m5 $x $via_y 0.6
+    via 4 $x $via_y
+    riser $top $x $via_y
+    set bottom_x [expr {$x + $w / 2.0 - 0.7}]
+    set bottom_y [expr {$plate_top - 1.0}]
+    via 4 $bottom_x $bottom_y
+    riser $bottom $bottom_x $bottom_y
+}
+
+# Cell and device lookup
+drc off
+cellname create lpf_ota
+load lpf_ota
+set devices_by_name [dict create]
+foreach {name type w l ng t1 t2 t3 t4} $devices {
+    dict set devices_by_name $name [list $type $w $l $ng $t1 $t2 $t3 $t4]
+}
+
+# Net order for the spine, ports first
+set nets $ports
+foreach {name type w l ng t1 t2 t3 t4} $devices {
+    foreach net [list $t1 $t2 $t3 $t4] {
+        if {$net ne "-" && [lsearch $nets $net] < 0} {lappend nets $net}
+    }
+}
+
+# Count the units of each device, segments for a resistor
+set units [dict create]
+foreach row $rows {
+    foreach name $row {dict incr units $name}
+}
+
+# Place rows and their channels, bottom to top
+set row_y 0.0
+set tracks {}
+set extblock {}
+set row_index 0
+foreach row $rows {
+    set risers {}
+    set kind [lindex [dict get $devices_by_name [lindex $row 0]] 0]
+    puts "lpf_ota: row $row_index ($kind) from y = [snap $row_y] um: [lsort -unique $row]"
+
+    if {$kind eq "rppd"} {
+        set count [llength [lsort -unique $row]]
+        set longest 0
+        foreach name [lsort -unique $row] {
+            lassign [dict get $devices_by_name $name] type w l
+            set seg_l [expr {$l / double([dict get $units $name])}]
+            if {$seg_l > $longest} {set longest $seg_l}
+        }
+        set center_y [expr {$row_y + $longest / 2.0 + 1.0}]
+        draw_res_row $row 1.0 $center_y
+        set row_top [expr {$center_y + $longest / 2.0 + ($count - 1) * $res_stagger + 1.0}]
+    } elseif {$kind eq "cmim"} {
+        set height 0
+        foreach name $row {
+            lassign [dict get $devices_by_name $name] type w l
+            if {$l > $height} {set height $l}
+        }
+        set center_y [expr {$row_y + $height / 2.0 + 0.6}]
+        set x 0.0
+        foreach name $row {
+            lassign [dict get $devices_by_name $name] type w l ng t1 t2
+            set x [expr {$x + $w / 2.0 + 0.6}]
+            draw_cap $name $w $l [list $t1 $t2] $x [expr {$center_y - ($height - $l) / 2.0}]
+            set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
+        }
+        set row_top [expr {$center_y + $height / 2.0 + 0.6 + 2.6}]
+    } else {
+        # Size each unit, then centre the row on its tallest unit
+        set seen [dict create]
+        set unit_list {}
+        set height 0
+        foreach name $row {
+            lassign [dict get $devices_by_name $name] type w l ng d g s b
+            set parts [dict get $units $name]
+            if {$ng % $parts != 0} {error "$name: $ng fingers do not split into $parts units"}
+            set nf [expr {$ng / $parts}]
+            set finger_w [snap [expr {$w / double($ng)}]]
+            set cell [mos_cell $type $finger_w $l $nf]
+            lassign [cell_bbox $cell] bx1 by1 bx2 by2
+            set half [expr {max(-$bx1, $bx2, $unit_half_min)}]
+            set unit_h [expr {$by2 - $by1}]
+            if {$unit_h > $height} {set height $unit_h}
+            dict incr seen $name
+            lappend unit_list [list ${name}_[dict get $seen $name] $type $finger_w $l $nf [list $d $g $s $b] $half]
+        }
+        set center_y [expr {$row_y + $height / 2.0}]
+        set x 0.0
+        foreach unit $unit_list {
+            lassign $unit instance type finger_w l nf unit_nets half
+            set x [expr {$x + $half}]
+            draw_mos $instance $type $finger_w $l $nf $unit_nets $x $center_y
+            set x [expr {$x + $half + $unit_gap}]
+        }
+        set row_top [expr {$row_y + $height + 0.6}]
+    }
+
+    # Channel above the row, one track for each net that the row lifts
+    set row_nets {}
+    foreach item $risers {
+        set net [lindex $item 0]
+        if {[lsearch $row_nets $net] < 0} {lappend row_nets $net}
+    }
+    set track_y [expr {$row_top + 0.8}]
+    foreach net $row_nets {
+        set track_y [snap $track_y]
+        set xs {}
+        foreach item $risers {
+            lassign $item riser_net x y
+            if {$riser_net ne $net} continue
+            vwire m4 $x [expr {min($y - 0.2, $track_y - 0.6)}] [expr {$track_y + 0.2}]
+            via 4 $x $track_y
+            lappend xs $x
+        }
+        set spine [expr {$spine_x0 - [lsearch $nets $net] * $pitch}]
+        via 4 $spine $track_y
+        hwire m5 [expr {$spine - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y
+        lappend tracks [list $net $track_y]
+        set track_y [expr {$track_y + $pitch}]
+    }
+    set row_y [expr {$track_y + 1.2}]
+    incr row_index
+}
+
+# Spine, one vertical wire for each net joining its tracks
+foreach net $nets {
+    set ys {}
+    foreach item $tracks {
+        if {[lindex $item 0] eq $net} {lappend ys [lindex $item 1]}
+    }
+    if {$ys eq ""} continue
+    set spine [expr {$spine_x0 - [lsearch $nets $net] * $pitch}]
+    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
+    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    vwire m4 $spine $y1 $y2
+
+    # Label every net on its spine, ports as ports
+    box values [snap [expr {$spine - 0.1}]]um [snap $y1]um [snap [expr {$spine + 0.1}]]um [snap [expr {$y1 + 0.3}]]um
+    label $net c m4
+    if {[lsearch $ports $net] >= 0} {
+        select area label
+        port make
+        select clear
+    }
+}
+
+# Cover the resistor rows with EXTBlock as mask hints, which Magic writes to
+# 111/0 and would otherwise leave out for rppd. The values are in um.
+load lpf_ota
+property MASKHINTS_EXTBLOCK $extblock
+
+# Write the GDS
+select top cell
+puts "lpf_ota: bounding box [select bbox] um"
+file mkdir [file dirname $output]
+gds write $output
+puts "lpf_ota: done"
+quit -noprompt

@@ -17,7 +17,7 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-All figures come from the transistor schematics (no layout is drawn yet), from `signoff run signoff/lpf.toml` on this revision. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
+All figures come from the transistor schematics (the filter configuration does not use the drawn OTA yet), from `signoff run signoff/lpf.toml` on this revision. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
@@ -67,6 +67,8 @@ You need a machine with the IHP SG13G2 PDK under `PDK_ROOT`, and these tools on 
 |---|---|
 | ngspice 45 | every simulation, with the PDK's OSDI models |
 | xschem 3.4 | netlisting the leaf schematics |
+| Magic 8.3 | drawing lpf_ota from layout/lpf_ota.tcl |
+| KLayout 0.30 | the layout picture (`make layout-png`) |
 | Tcl 8.6 with tcltest | the ladder script, the bench measurements and their tests |
 | signoff | the project's sign-off: it runs the benches at every corner and holds each figure to the specification |
 
@@ -89,9 +91,18 @@ While you work on one bench, run it at one corner with `signoff sim signoff/lpf.
 | netlist/ | lpf_core.spice (the ladder, bias and banks) and lpf_top.spice (the filter) |
 | benches/ | ngspice testbenches, the shared fixture and trim search, and measure.tcl |
 | model/ | ladder.tcl, the prototype and error budget |
+| layout/ | lpf_ota.tcl, the Magic script that draws the OTA, and png.py for its picture |
 | signoff/ | the sign-off configuration, the copied limits and the pending list |
-| tests/ | tcltest files, with inputs written here in tests/cases/ |
-| doc/ | the error budget (generated), the design review and the design failure notes |
+| tests/ | tcltest files, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
+| doc/ | the error budget (generated), the design review, the design failure notes and the OTA layout picture |
+
+## Layout
+
+One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators. `make layout` writes `build/layout/lpf_ota.gds`, and `signoff run signoff/ota.toml` checks it (DRC, LVS against the schematic, extraction with capacitance only). `signoff extract signoff/ota.toml lpf_ota` writes the extracted netlist to `build/extracted/lpf_ota.spice`. `make layout-png` redraws `doc/lpf_ota_layout.png`.
+
+Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. A resistor row lists one entry per straight rppd segment, and each resistor is chained in series in the order of its entries. To add or resize a device, you edit its table line and its placement row. The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
+
+![lpf_ota layout](doc/lpf_ota_layout.png)
 
 ## Benches
 
@@ -108,4 +119,4 @@ While you work on one bench, run it at one corner with `signoff sim signoff/lpf.
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
 
-`benches/ota.sp` is the block testbench of one OTA (Gm, Gm Rout and phase error at 10 MHz, HD3 at 200 mVpp and 400 mVpp, noise factor, headroom margin). `make ota CORNER=ss_1v08_105C` runs it at one corner. No row holds its figures, so `signoff run` does not run it.
+`benches/ota.sp` is the block testbench of one OTA (Gm, Gm Rout and phase error at 10 MHz, HD3 at 200 mVpp and 400 mVpp, noise factor, headroom margin). `make ota CORNER=ss_1v08_105C` runs it at one corner. `signoff/ota.toml` runs it on the extracted OTA for the row ota_cmfb_phase_margin, which stays open while the bench reads device probes that the extracted netlist renames.
