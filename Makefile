@@ -45,7 +45,7 @@ build/layout/lpf_ota.gds: layout/lpf_ota.tcl
 layout-png: doc/lpf_ota_layout.png
 
 doc/lpf_ota_layout.png: build/layout/lpf_ota.gds layout/png.py
-	GDS=$< PNG=$@ klayout -zz -r layout/png.py
+	GDS=$< PNG=$@ WIDTH=600 klayout -zz -r layout/png.py
 
 # AC response at one corner
 ac: netlist

@@ -59,18 +59,21 @@ set devices {
 # Placement rows, bottom to top
 # A MOS name listed k times is split into k units of ng/k fingers, placed in
 # the order given, so matched devices interleave by the order of their units.
+# Resistors listed in a capacitor row hang from it as a column to the right of
+# every row, with both ends of each chain at the top. Keep the sense resistors
+# to four segments or fewer, because a longer chain of rppd segments stalls
+# the filter's operating point in gmin stepping.
 set rows {}
 lappend rows {MB0 MB1 MB1 MB0}
 lappend rows {MB2 MET MET MB2}
 lappend rows {MKP MKN MKN MKP MKP MKN MKN MKP}
 lappend rows {MNK MMP MNCP MNCN MNCN MNCP MMN MGP MGN MD}
-lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
 lappend rows {DQ3 MQC MQD DQ4 ME1 ME2}
+lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
 lappend rows {MSRP MSRN MSRN MSRP MSRP MSRN MSRN MSRP}
 lappend rows {MPB MFN MFP MFP MFN MP2 MCP MCN MCN MCP}
 lappend rows {MPR1 MPR2 MBGP MBGN MLA MLB MO}
-lappend rows [lrepeat 10 XRSP XRSN XRSN XRSP]
-lappend rows {XCFP XCSP XCSN XCFN}
+lappend rows {XCFP XCSP XCSN XCFN XRSP XRSN XRSN XRSP XRSP XRSN XRSN XRSP}
 
 # Ports, in the schematic's order
 set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
@@ -82,7 +85,12 @@ set unit_gap 1.0
 set unit_half_min 1.8
 set res_pitch 1.4
 set res_stagger 2.0
+set res_gap 3.0
 set spine_x0 -2.0
+
+# Nets kept a double pitch from their neighbours in the spine and in every
+# channel, because their coupling adds excess phase or loads the outputs
+set quiet {fn fp outp outn}
 
 set output [lindex $argv end]
 if {![string match *.gds $output]} {set output build/layout/lpf_ota.gds}
@@ -244,8 +252,9 @@ proc draw_mos {instance type w l nf nets x y} {
     riser $gate $x $gate_y
 }
 
-# Draw a row of resistor segments and chain each resistor in series
-proc draw_res_row {names x0 y} {
+# Draw a row of resistor segments and chain each resistor in series. A chain
+# starts at the bottom of its first segment, or at the top when ends is top.
+proc draw_res_row {names x0 y {ends bottom}} {
     global devices_by_name res_pitch res_stagger
     set order {}
     foreach name $names {
@@ -283,7 +292,8 @@ proc draw_res_row {names x0 y} {
             incr index
         }
 
-        # Join segments, alternately at top and bottom
+        # Join segments, alternately at the far and the near end
+        if {$ends eq "top"} {lassign [list $top $bottom] bottom top}
         for {set i 0} {$i < $count - 1} {incr i} {
             set join_y [expr {$i % 2 == 0 ? $top : $bottom}]
             hwire m2 [lindex $xs $i] [lindex $xs [expr {$i + 1}]] $join_y
@@ -313,6 +323,18 @@ proc draw_res_row {names x0 y} {
     }
 }
 
+# Longest segment of the resistors in a row
+proc longest_segment {names} {
+    global devices_by_name units
+    set longest 0
+    foreach name [lsort -unique $names] {
+        lassign [dict get $devices_by_name $name] type w l
+        set seg_l [expr {$l / double([dict get $units $name])}]
+        if {$seg_l > $longest} {set longest $seg_l}
+    }
+    return $longest
+}
+
 # Draw one MIM capacitor with its top plate taken out on TopMetal1
 proc draw_cap {instance w l nets x y} {
     lassign $nets top bottom
@@ -340,12 +362,39 @@ foreach {name type w l ng t1 t2 t3 t4} $devices {
     dict set devices_by_name $name [list $type $w $l $ng $t1 $t2 $t3 $t4]
 }
 
-# Net order for the spine, ports first
-set nets $ports
+# Net order for the spine, quiet nets nearest the rows, then ports
+set nets $quiet
+foreach net $ports {
+    if {[lsearch $nets $net] < 0} {lappend nets $net}
+}
 foreach {name type w l ng t1 t2 t3 t4} $devices {
     foreach net [list $t1 $t2 $t3 $t4] {
         if {$net ne "-" && [lsearch $nets $net] < 0} {lappend nets $net}
     }
+}
+
+# Offsets of a list of nets at one pitch, a double pitch around quiet nets
+proc spaced {names} {
+    global quiet pitch
+    set offsets [dict create]
+    set offset 0.0
+    set previous_quiet 0
+    foreach net $names {
+        set is_quiet [expr {[lsearch $quiet $net] >= 0}]
+        if {[dict size $offsets] > 0 && ($is_quiet || $previous_quiet)} {
+            set offset [expr {$offset + $pitch}]
+        }
+        dict set offsets $net $offset
+        set offset [expr {$offset + $pitch}]
+        set previous_quiet $is_quiet
+    }
+    return $offsets
+}
+
+# Spine column of each net
+set spine_x [dict create]
+dict for {net offset} [spaced $nets] {
+    dict set spine_x $net [expr {$spine_x0 - $offset}]
 }
 
 # Count the units of each device, segments for a resistor
@@ -359,6 +408,7 @@ set row_y 0.0
 set tracks {}
 set extblock {}
 set row_index 0
+set right_edge 0.0
 foreach row $rows {
     set risers {}
     set kind [lindex [dict get $devices_by_name [lindex $row 0]] 0]
@@ -366,28 +416,43 @@ foreach row $rows {
 
     if {$kind eq "rppd"} {
         set count [llength [lsort -unique $row]]
-        set longest 0
-        foreach name [lsort -unique $row] {
-            lassign [dict get $devices_by_name $name] type w l
-            set seg_l [expr {$l / double([dict get $units $name])}]
-            if {$seg_l > $longest} {set longest $seg_l}
-        }
+        set longest [longest_segment $row]
         set center_y [expr {$row_y + $longest / 2.0 + 1.0}]
         draw_res_row $row 1.0 $center_y
         set row_top [expr {$center_y + $longest / 2.0 + ($count - 1) * $res_stagger + 1.0}]
+        set right_edge [expr {max($right_edge, 1.0 + [llength $row] * $res_pitch)}]
     } elseif {$kind eq "cmim"} {
-        set height 0
+        set caps {}
+        set column {}
         foreach name $row {
+            if {[lindex [dict get $devices_by_name $name] 0] eq "rppd"} {
+                lappend column $name
+            } else {
+                lappend caps $name
+            }
+        }
+        set height 0
+        foreach name $caps {
             lassign [dict get $devices_by_name $name] type w l
             if {$l > $height} {set height $l}
         }
         set center_y [expr {$row_y + $height / 2.0 + 0.6}]
         set x 0.0
-        foreach name $row {
+        foreach name $caps {
             lassign [dict get $devices_by_name $name] type w l ng t1 t2
             set x [expr {$x + $w / 2.0 + 0.6}]
             draw_cap $name $w $l [list $t1 $t2] $x [expr {$center_y - ($height - $l) / 2.0}]
             set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
+        }
+        set right_edge [expr {max($right_edge, $x)}]
+
+        # Hang the resistor column from the plate tops, beside all rows below
+        if {$column ne ""} {
+            set count [llength [lsort -unique $column]]
+            set longest [longest_segment $column]
+            set res_top [expr {$center_y + $height / 2.0 + 1.2}]
+            set res_y [expr {$res_top - ($count - 1) * $res_stagger - $longest / 2.0 - 0.28}]
+            draw_res_row $column [expr {$right_edge + $res_gap}] $res_y top
         }
         set row_top [expr {$center_y + $height / 2.0 + 0.6 + 2.6}]
     } else {
@@ -417,6 +482,7 @@ foreach row $rows {
             draw_mos $instance $type $finger_w $l $nf $unit_nets $x $center_y
             set x [expr {$x + $half + $unit_gap}]
         }
+        set right_edge [expr {max($right_edge, $x)}]
         set row_top [expr {$row_y + $height + 0.6}]
     }
 
@@ -426,9 +492,10 @@ foreach row $rows {
         set net [lindex $item 0]
         if {[lsearch $row_nets $net] < 0} {lappend row_nets $net}
     }
-    set track_y [expr {$row_top + 0.8}]
+    set offsets [spaced $row_nets]
+    set track_y [expr {$row_top + 0.8 - $pitch}]
     foreach net $row_nets {
-        set track_y [snap $track_y]
+        set track_y [snap [expr {$row_top + 0.8 + [dict get $offsets $net]}]]
         set xs {}
         foreach item $risers {
             lassign $item riser_net x y
@@ -437,13 +504,12 @@ foreach row $rows {
             via 4 $x $track_y
             lappend xs $x
         }
-        set spine [expr {$spine_x0 - [lsearch $nets $net] * $pitch}]
+        set spine [dict get $spine_x $net]
         via 4 $spine $track_y
         hwire m5 [expr {$spine - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y
         lappend tracks [list $net $track_y]
-        set track_y [expr {$track_y + $pitch}]
     }
-    set row_y [expr {$track_y + 1.2}]
+    set row_y [expr {$track_y + $pitch + 1.2}]
     incr row_index
 }
 
@@ -454,7 +520,7 @@ foreach net $nets {
         if {[lindex $item 0] eq $net} {lappend ys [lindex $item 1]}
     }
     if {$ys eq ""} continue
-    set spine [expr {$spine_x0 - [lsearch $nets $net] * $pitch}]
+    set spine [dict get $spine_x $net]
     set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
     set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
     vwire m4 $spine $y1 $y2
