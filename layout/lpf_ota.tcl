@@ -67,11 +67,11 @@ set rows {}
 lappend rows {MB0 MB1 MB1 MB0}
 lappend rows {MB2 MET MET MB2}
 lappend rows {MKP MKN MKN MKP MKP MKN MKN MKP}
-lappend rows {MNK MMP MNCP MNCN MNCN MNCP MMN MGP MGN MD}
+lappend rows {MNCP MNCN MNCN MNCP MMP MMN MGP MGN MNK MD}
 lappend rows {DQ3 MQC MQD DQ4 ME1 ME2}
 lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
 lappend rows {MSRP MSRN MSRN MSRP MSRP MSRN MSRN MSRP}
-lappend rows {MPB MFN MFP MFP MFN MP2 MCP MCN MCN MCP}
+lappend rows {MFN MFP MFP MFN MCP MCN MCN MCP MPB MP2}
 lappend rows {MPR1 MPR2 MBGP MBGN MLA MLB MO}
 lappend rows {XCFP XCSP XCSN XCFN XRSP XRSN XRSN XRSP XRSP XRSN XRSN XRSP}
 
@@ -87,6 +87,7 @@ set res_pitch 1.4
 set res_stagger 2.0
 set res_gap 3.0
 set spine_x0 -2.0
+set strap_reach 2.6
 
 # Nets kept a double pitch from their neighbours in the spine and in every
 # channel, because their coupling adds excess phase or loads the outputs
@@ -147,9 +148,14 @@ proc make_cell {device args} {
 
 # Shorten the source and drain vias so that their Metal2 clears the gate
 # contacts' Metal2 by 0.25 um, which the generator's full coverage does not.
+# On wide fingers, anchor them at the bottom, where the straps are, and cut
+# them to the straps' reach to keep the source and drain Metal2 apart.
 proc mos_cell {type w l nf} {
+    global strap_reach
     set via_h [expr {$l < 0.42 ? $w - 0.36 : $w - 0.15}]
     set coverage [expr {int(floor(100.0 * ($w - 0.4) / $via_h))}]
+    set reach [expr {int(ceil(100.0 * $strap_reach / $via_h))}]
+    if {$reach < $coverage} {set coverage +$reach}
     return [make_cell sg13_lv_$type w $w l $l nf $nf guard 1 conn_gates 1 \
         viasrc $coverage viadrn $coverage]
 }
@@ -190,7 +196,7 @@ proc draw_mos {instance type w l nf nets x y} {
     set level 0
     foreach net [list $drain $source $bulk] {
         if {$net ne "-" && ![dict exists $straps $net]} {
-            dict set straps $net [expr {$y + $w / 2.0 - 0.6 - 0.8 * $level}]
+            dict set straps $net [expr {$y - $w / 2.0 + 0.6 + 0.8 * $level}]
             incr level
         }
     }
