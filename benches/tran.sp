@@ -28,7 +28,9 @@ let cm3 = (v(outp) + v(outn)) / 2
 wrdata tran_cm.txt cm1 cml cm3
 
 * Hand the ramp end and tone start to the measurement
+* The times go in a plot of their own, because wrdata would print them against the transient's time scale.
 unset wr_singlescale
+setplot new
 compose tran_times values 1u 11u
 wrdata tran_times.txt tran_times
 .endc
