@@ -3,7 +3,8 @@ Design failures
 
 Each note gives what failed, its cause and the fix now in the design. Every figure comes from the
 schematic: the OTA notes from benches/ota.sp, the bias notes from benches/startup.sp, the bank notes
-from benches/bank.sp and the filter notes from the ac bench, each at the corner named.
+from benches/bank.sp, the filter notes from the ac bench and the common-mode notes from
+benches/cmfb.sp or from one OTA biased by lpf_bias, each at the corner named.
 
 Unit OTA
 --------
@@ -40,6 +41,32 @@ No common-mode range at ss_1v08_105C
 Excess phase of 1.1 to 1.6 degrees
    The wide PMOS devices load the folding node. An 82 fF lead capacitor from each input to its
    same-sign output cancels the lag, and the net phase error is -0.34 to -0.04 degrees.
+
+Gm Rout of 86 at ss_1v08_105C
+   The 500 kOhm sense resistors took 1.1 uS of the 2.3 uS differential output conductance at
+   10 MHz. They are 1 MOhm now, and Gm Rout is 125 there.
+
+Common-mode loops
+-----------------
+
+Loop gain of -41 on nL at ff_1v32_105C
+   The common mode at an OTA's inputs reaches its outputs inverted, with a gain of about 23 when
+   its own loop is open at ff_1v32_105C. The path from nL through n1 or n3 and back is then
+   regenerative, and with 22 dB and 17 dB of loop gain on n1 and n3 it came to about 4 by hand,
+   so the nL probe read a negative loop gain. The error amplifier loads now have cross devices MXA
+   and MXB, which give 7 times the diode-load gain at DC and the same gain above 2 MHz. Every node
+   now reads a positive loop gain, from 72 (n3) to 1184 (nL), and at least 62.7 degrees there.
+
+Error amplifier unbalanced hot
+   The controlled sinks need 1.1 to 1.4 times the tail current, while a balanced pair gave 1.0, so
+   ME1 ran at 21 uA against 12 uA in ME2 at ff_1v32_105C. The output common mode sat 52 mV to
+   63 mV above vcm at ss_1v08_105C and ff_1v32_105C. MO is 1.29 times the ME1 current now, and the
+   offset is -2 mV to +7 mV at the four corners.
+
+Controlled sinks at the edge of saturation
+   At ff_1v32_105C the 8 um controlled sinks had a drain voltage of 0.204 V against a saturation
+   voltage of 0.203 V, because the boosters set their drains. They are 16 um now, with 29 mV of
+   margin there.
 
 Bias generator
 --------------

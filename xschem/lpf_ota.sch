@@ -509,8 +509,8 @@ C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {fixed part of the sink} 1670 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MMP
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -523,11 +523,11 @@ N 20 1670 20 1700 {lab=vss}
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l115 sig_type=std_logic lab=vss}
 N 20 1640 60 1640 {lab=vss}
 C {devices/lab_pin.sym} 60 1640 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {2x MD, about a quarter of the sink} 70 1660 0 0 0.2 0.2 {}
+T {2x MD, 16u keeps vds over vdsat at ff} 70 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1640 0 0 {name=MMN
 l=0.5u
-w=8u
-ng=1
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -540,7 +540,7 @@ N 340 1670 340 1700 {lab=vss}
 C {devices/lab_pin.sym} 340 1700 0 0 {name=l119 sig_type=std_logic lab=vss}
 N 340 1640 380 1640 {lab=vss}
 C {devices/lab_pin.sym} 380 1640 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {2x MD, about a quarter of the sink} 390 1660 0 0 0.2 0.2 {}
+T {2x MD, 16u keeps vds over vdsat at ff} 390 1660 0 0 0.2 0.2 {}
 T {Common-mode feedback} -60 1900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2020 0 0 {name=MET
 l=4u
@@ -595,7 +595,7 @@ C {devices/lab_pin.sym} 700 2020 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {reference input} 710 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2020 0 0 {name=MLA
 l=0.5u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -609,10 +609,10 @@ N 980 1990 980 1960 {lab=vdd}
 C {devices/lab_pin.sym} 980 1960 0 0 {name=l135 sig_type=std_logic lab=vdd}
 N 980 2020 1020 2020 {lab=vdd}
 C {devices/lab_pin.sym} 1020 2020 0 0 {name=l136 sig_type=std_logic lab=vdd}
-T {load} 1030 2040 0 0 0.2 0.2 {}
+T {diode, 4:3 against its cross device} 1030 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 2020 0 0 {name=MLB
 l=0.5u
-w=8u
+w=4u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -626,10 +626,10 @@ N 1300 1990 1300 1960 {lab=vdd}
 C {devices/lab_pin.sym} 1300 1960 0 0 {name=l139 sig_type=std_logic lab=vdd}
 N 1300 2020 1340 2020 {lab=vdd}
 C {devices/lab_pin.sym} 1340 2020 0 0 {name=l140 sig_type=std_logic lab=vdd}
-T {load} 1350 2040 0 0 0.2 0.2 {}
+T {diode, 4:3 against its cross device} 1350 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2020 0 0 {name=MO
 l=0.5u
-w=8u
+w=9u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -643,10 +643,10 @@ N 1620 1990 1620 1960 {lab=vdd}
 C {devices/lab_pin.sym} 1620 1960 0 0 {name=l143 sig_type=std_logic lab=vdd}
 N 1620 2020 1660 2020 {lab=vdd}
 C {devices/lab_pin.sym} 1660 2020 0 0 {name=l144 sig_type=std_logic lab=vdd}
-T {error current into MD} 1670 2040 0 0 0.2 0.2 {}
+T {1.29x ME1, centres the sink range} 1670 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MD
 l=0.5u
-w=4u
+w=8u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -660,11 +660,99 @@ N 20 2270 20 2300 {lab=vss}
 C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vss}
 N 20 2240 60 2240 {lab=vss}
 C {devices/lab_pin.sym} 60 2240 0 0 {name=l148 sig_type=std_logic lab=vss}
-T {low-impedance cmo, parallels cleanly} 70 2260 0 0 0.2 0.2 {}
+T {half of MMP, low-impedance cmo} 70 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 2240 0 0 {name=MXA
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 2270 340 2300 {lab=ea}
+C {devices/lab_pin.sym} 340 2300 0 0 {name=l169 sig_type=std_logic lab=ea}
+N 300 2240 260 2240 {lab=ga}
+C {devices/lab_pin.sym} 260 2240 2 1 {name=l170 sig_type=std_logic lab=ga}
+N 340 2210 340 2180 {lab=vdd}
+C {devices/lab_pin.sym} 340 2180 0 0 {name=l171 sig_type=std_logic lab=vdd}
+N 340 2240 380 2240 {lab=vdd}
+C {devices/lab_pin.sym} 380 2240 0 0 {name=l172 sig_type=std_logic lab=vdd}
+T {cross load, 3/4 of MLA: 7x gain at DC} 390 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 2240 0 0 {name=MXB
+l=0.5u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 660 2270 660 2300 {lab=eb}
+C {devices/lab_pin.sym} 660 2300 0 0 {name=l173 sig_type=std_logic lab=eb}
+N 620 2240 580 2240 {lab=gb}
+C {devices/lab_pin.sym} 580 2240 2 1 {name=l174 sig_type=std_logic lab=gb}
+N 660 2210 660 2180 {lab=vdd}
+C {devices/lab_pin.sym} 660 2180 0 0 {name=l175 sig_type=std_logic lab=vdd}
+N 660 2240 700 2240 {lab=vdd}
+C {devices/lab_pin.sym} 700 2240 0 0 {name=l176 sig_type=std_logic lab=vdd}
+T {cross load, 3/4 of MLB: 7x gain at DC} 710 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 2240 0 0 {name=RXA
+w=0.5e-6
+l=389e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 2210 960 2180 {lab=eb}
+C {devices/lab_pin.sym} 960 2180 0 0 {name=l177 sig_type=std_logic lab=eb}
+N 960 2270 960 2300 {lab=ga}
+C {devices/lab_pin.sym} 960 2300 0 0 {name=l178 sig_type=std_logic lab=ga}
+T {200 kOhm, zero at 2 MHz with CXA} 1030 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 2240 0 0 {name=RXB
+w=0.5e-6
+l=389e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1280 2210 1280 2180 {lab=ea}
+C {devices/lab_pin.sym} 1280 2180 0 0 {name=l179 sig_type=std_logic lab=ea}
+N 1280 2270 1280 2300 {lab=gb}
+C {devices/lab_pin.sym} 1280 2300 0 0 {name=l180 sig_type=std_logic lab=gb}
+T {200 kOhm, zero at 2 MHz with CXB} 1350 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 2240 0 0 {name=CXA
+model=cap_cmim
+w=16.3e-6
+l=16.3e-6
+m=1
+spiceprefix=X
+}
+N 1600 2210 1600 2180 {lab=ea}
+C {devices/lab_pin.sym} 1600 2180 0 0 {name=l181 sig_type=std_logic lab=ea}
+N 1600 2270 1600 2300 {lab=ga}
+C {devices/lab_pin.sym} 1600 2300 0 0 {name=l182 sig_type=std_logic lab=ga}
+T {0.4 pF, MXA a diode above 2 MHz} 1670 2260 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1920 2240 0 0 {name=CXB
+model=cap_cmim
+w=16.3e-6
+l=16.3e-6
+m=1
+spiceprefix=X
+}
+N 1920 2210 1920 2180 {lab=eb}
+C {devices/lab_pin.sym} 1920 2180 0 0 {name=l183 sig_type=std_logic lab=eb}
+N 1920 2270 1920 2300 {lab=gb}
+C {devices/lab_pin.sym} 1920 2300 0 0 {name=l184 sig_type=std_logic lab=gb}
+T {0.4 pF, MXB a diode above 2 MHz} 1990 2260 0 0 0.2 0.2 {}
+T {MXA and MXB take their gates from the opposite side below 2 MHz and from their own drain above it.
+The error amplifier then has 7 times its diode-load gain at DC and the same gain near the loop crossover.} -60 2360 0 0 0.25 0.25 {}
 T {Sense network and wire estimates} -60 2500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 2620 0 0 {name=RSP
 w=0.5e-6
-l=973e-6
+l=1946e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -675,10 +763,10 @@ N 0 2590 0 2560 {lab=outp}
 C {devices/lab_pin.sym} 0 2560 0 0 {name=l149 sig_type=std_logic lab=outp}
 N 0 2650 0 2680 {lab=sense}
 C {devices/lab_pin.sym} 0 2680 0 0 {name=l150 sig_type=std_logic lab=sense}
-T {500 kOhm, Gm 2R = 200} 70 2640 0 0 0.2 0.2 {}
+T {1 MOhm, Gm 2R = 400} 70 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 2620 0 0 {name=RSN
 w=0.5e-6
-l=973e-6
+l=1946e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -689,7 +777,7 @@ N 320 2590 320 2560 {lab=outn}
 C {devices/lab_pin.sym} 320 2560 0 0 {name=l151 sig_type=std_logic lab=outn}
 N 320 2650 320 2680 {lab=sense}
 C {devices/lab_pin.sym} 320 2680 0 0 {name=l152 sig_type=std_logic lab=sense}
-T {500 kOhm, Gm 2R = 200} 390 2640 0 0 0.2 0.2 {}
+T {1 MOhm, Gm 2R = 400} 390 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 2620 0 0 {name=CSP
 model=cap_cmim
 w=28.3e-6
