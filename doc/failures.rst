@@ -42,10 +42,6 @@ Excess phase of 1.1 to 1.6 degrees
    The wide PMOS devices load the folding node. An 82 fF lead capacitor from each input to its
    same-sign output cancels the lag, and the net phase error is -0.34 to -0.04 degrees.
 
-Gm Rout of 86 at ss_1v08_105C
-   The 500 kOhm sense resistors took 1.1 uS of the 2.3 uS differential output conductance at
-   10 MHz. They are 1 MOhm now, and Gm Rout is 125 there.
-
 Common-mode loops
 -----------------
 
@@ -55,7 +51,7 @@ Loop gain of -41 on nL at ff_1v32_105C
    regenerative, and with 22 dB and 17 dB of loop gain on n1 and n3 it came to about 4 by hand,
    so the nL probe read a negative loop gain. The error amplifier loads now have cross devices MXA
    and MXB, which give 7 times the diode-load gain at DC and the same gain above 2 MHz. Every node
-   now reads a positive loop gain, from 72 (n3) to 1184 (nL), and at least 62.7 degrees there.
+   now reads a positive loop gain, from 72 (n3) to 1188 (nL), with at least 59.0 degrees of margin.
 
 Error amplifier unbalanced hot
    The controlled sinks need 1.1 to 1.4 times the tail current, while a balanced pair gave 1.0, so
@@ -67,6 +63,15 @@ Controlled sinks at the edge of saturation
    At ff_1v32_105C the 8 um controlled sinks had a drain voltage of 0.204 V against a saturation
    voltage of 0.203 V, because the boosters set their drains. They are 16 um now, with 29 mV of
    margin there.
+
+Operating point lost with 1 MOhm sense resistors
+   With the cross devices in place, 1 MOhm sense resistors made dynamic gmin stepping fail in most
+   filter operating points, and at ss_1v08_m40C some failed outright, so the trim search of the
+   tran bench ran on a dead operating point. With ideal resistors in place of either the sense
+   or the cross-gate resistors it converges, and 750 kOhm still fell back to source stepping at
+   tt_1v20_27C and ff_1v32_105C. The sense resistors stay at 500 kOhm, where the ac, cmfb and
+   tran benches converge by gmin stepping at the four corners. The OTA block bench still falls
+   back to source stepping at ss_1v08_m40C.
 
 Bias generator
 --------------

@@ -752,7 +752,7 @@ The error amplifier then has 7 times its diode-load gain at DC and the same gain
 T {Sense network and wire estimates} -60 2500 0 0 0.4 0.4 {}
 C {sg13g2_pr/rppd.sym} 0 2620 0 0 {name=RSP
 w=0.5e-6
-l=1946e-6
+l=973e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -763,10 +763,10 @@ N 0 2590 0 2560 {lab=outp}
 C {devices/lab_pin.sym} 0 2560 0 0 {name=l149 sig_type=std_logic lab=outp}
 N 0 2650 0 2680 {lab=sense}
 C {devices/lab_pin.sym} 0 2680 0 0 {name=l150 sig_type=std_logic lab=sense}
-T {1 MOhm, Gm 2R = 400} 70 2640 0 0 0.2 0.2 {}
+T {500 kOhm, Gm 2R = 200} 70 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 320 2620 0 0 {name=RSN
 w=0.5e-6
-l=1946e-6
+l=973e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -777,7 +777,7 @@ N 320 2590 320 2560 {lab=outn}
 C {devices/lab_pin.sym} 320 2560 0 0 {name=l151 sig_type=std_logic lab=outn}
 N 320 2650 320 2680 {lab=sense}
 C {devices/lab_pin.sym} 320 2680 0 0 {name=l152 sig_type=std_logic lab=sense}
-T {1 MOhm, Gm 2R = 400} 390 2640 0 0 0.2 0.2 {}
+T {500 kOhm, Gm 2R = 200} 390 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 2620 0 0 {name=CSP
 model=cap_cmim
 w=28.3e-6
