@@ -119,6 +119,36 @@ Mid-code edge at 7.9 MHz
    balances its two OTAs and the 0.5 pF load against the four OTAs on n1. The mid-code edge is
    9.54 MHz.
 
+Layout
+------
+
+The layout notes come from ``signoff run signoff/ota.toml`` (DRC and LVS) and from the ac bench
+with the extracted OTA in all eight places, at the corner named.
+
+Kit via procedures refused small boxes
+   The kit's via procedures read their box in internal units. The script switches Magic to
+   internal units around each call.
+
+Minimum metal area and Metal2 spacing
+   Short Metal3 straps and Metal4 risers failed M3.d and M4.d, and the generators' full
+   source and drain via cover brought the strip Metal2 within 0.15 um of the gate-contact Metal2
+   (M2.b). Straps are at least 1 um and risers 0.8 um long, and the via cover is set per finger
+   width so that the two clear by 0.25 um.
+
+No rppd device in LVS
+   Magic writes rppd without its EXTBlock layer. The script writes EXTBlock through a mask-hint
+   property, one rectangle per resistor row, because one rectangle per segment left gaps that
+   failed EXTB.b.
+
+Extracted OTA stalled the filter's operating point
+   With the first layout in all eight places, one operating point of the filter took 3 min 38 s at
+   tt_1v20_27C and the ac bench did not finish in 10 minutes. Each sense resistor was drawn as 20
+   series rppd segments. Chains of five or more segments made gmin stepping fail even in the
+   schematic, and Magic leaves every segment's body as a node that only capacitors reach, which
+   slowed source stepping further. Each sense resistor is four 243 um segments now, and every
+   operating point converges by gmin stepping. The ac bench takes 3 to 4 times as long as on the
+   schematic, because Magic extracts every finger as a device of its own.
+
 Testbenches
 -----------
 
