@@ -33,9 +33,10 @@ budget: build/doc/budget.rst
 ac: netlist
 	signoff sim signoff/lpf.toml ac --corner $(CORNER) --samples 0
 
-# Block testbench of one OTA at one corner
+# Block testbenches of one OTA at one corner: net figures, then device margins
 ota: netlist
 	signoff sim signoff/lpf.toml ota --corner $(CORNER)
+	signoff sim signoff/lpf.toml ota_sat --corner $(CORNER) --schematic
 
 script-test:
 	tclsh tests/all.tcl
