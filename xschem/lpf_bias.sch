@@ -213,33 +213,82 @@ C {devices/lab_pin.sym} 720 -530 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l66 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l67 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {half current into the replica} 760 -520 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MIN
-l=1u
-w=\{wref/2\}
+T {half the OTA current into the input stack replica} 760 -520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MRA
+l=2u
+w=4.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -330 0 1 {name=l69 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 980 -300 0 0 {name=l70 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1020 -270 0 1 {name=l71 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 1020 -300 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {input replica, W/2 at half current} 1060 -320 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -100 0 0 {name=MTL
-l=1u
-w=\{0.3*wref\}
+C {devices/lab_pin.sym} 1020 -330 0 1 {name=l301 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 980 -300 0 0 {name=l302 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1020 -270 0 1 {name=l303 sig_type=std_logic lab=ra}
+C {devices/lab_pin.sym} 1020 -300 0 1 {name=l304 sig_type=std_logic lab=vss}
+T {quad device copy, half size at half current} 1060 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1300 -300 0 0 {name=RRA
+w=0.5e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1300 -330 0 1 {name=l305 sig_type=std_logic lab=ra}
+C {devices/lab_pin.sym} 1300 -270 0 1 {name=l306 sig_type=std_logic lab=rs}
+T {degeneration copy, 2 R at half current} 1340 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -300 0 0 {name=MRD
+l=2u
+w=4.5u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 -130 0 1 {name=l73 sig_type=std_logic lab=tail}
-C {devices/lab_pin.sym} 980 -100 0 0 {name=l74 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1020 -70 0 1 {name=l75 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1020 -100 0 1 {name=l76 sig_type=std_logic lab=vss}
-T {tail replica, triode, 0.3 W puts tail node at 80 to 160 mV} 1060 -120 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 1620 -330 0 1 {name=l307 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l308 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1620 -270 0 1 {name=l309 sig_type=std_logic lab=rd}
+C {devices/lab_pin.sym} 1620 -300 0 1 {name=l310 sig_type=std_logic lab=vss}
+T {follower copy, carries as much as MRA} 1660 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1900 -300 0 0 {name=RRD
+w=0.5e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1900 -330 0 1 {name=l311 sig_type=std_logic lab=rd}
+C {devices/lab_pin.sym} 1900 -270 0 1 {name=l312 sig_type=std_logic lab=rs}
+T {degeneration copy} 1940 -320 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1300 -100 0 0 {name=RRX
+w=1e-6
+l=18e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 1300 -130 0 1 {name=l313 sig_type=std_logic lab=rs}
+C {devices/lab_pin.sym} 1300 -70 0 1 {name=l314 sig_type=std_logic lab=rq}
+T {sets the shunt Vds, scales with the bias current as its Vds(sat) does} 1340 -120 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -100 0 0 {name=MRS
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1620 -130 0 1 {name=l315 sig_type=std_logic lab=rq}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l316 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l317 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1620 -100 0 1 {name=l318 sig_type=std_logic lab=vss}
+T {shunt copy at its density, in triode} 1660 -120 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MEP
 l=0.13u
 w=1u

@@ -46,25 +46,25 @@ C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {ibias diode, L=4u to hold mirror ratios} 70 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 0 0 0 {name=MB1
 l=4u
-w=54u
+w=64u
 ng=8
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 340 -30 340 -60 {lab=pb}
-C {devices/lab_pin.sym} 340 -60 0 0 {name=l5 sig_type=std_logic lab=pb}
+N 340 -30 340 -60 {lab=pbc}
+C {devices/lab_pin.sym} 340 -60 0 0 {name=l5 sig_type=std_logic lab=pbc}
 N 300 0 260 0 {lab=ibias}
 C {devices/lab_pin.sym} 260 0 2 1 {name=l6 sig_type=std_logic lab=ibias}
 N 340 30 340 60 {lab=vss}
 C {devices/lab_pin.sym} 340 60 0 0 {name=l7 sig_type=std_logic lab=vss}
 N 340 0 380 0 {lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
-T {54u not 64u: trims DIBL gain to 1:1} 390 20 0 0 0.2 0.2 {}
+T {64u, 1:1 with MB0 now that MB1C holds its drain low} 390 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 0 0 0 {name=MPB
 l=1u
-w=32u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -77,7 +77,7 @@ N 660 -30 660 -60 {lab=vdd}
 C {devices/lab_pin.sym} 660 -60 0 0 {name=l11 sig_type=std_logic lab=vdd}
 N 660 0 700 0 {lab=vdd}
 C {devices/lab_pin.sym} 700 0 0 0 {name=l12 sig_type=std_logic lab=vdd}
-T {PMOS unit, 20 uA on 32u/1u} 710 20 0 0 0.2 0.2 {}
+T {PMOS unit, 20 uA on 48u/1u for a low Vsd(sat)} 710 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MB2
 l=4u
 w=64u
@@ -97,7 +97,7 @@ C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {wide-swing cascode bias leg} 1030 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=MPR1
 l=1u
-w=6u
+w=10u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -111,11 +111,11 @@ N 1300 -30 1300 -60 {lab=vdd}
 C {devices/lab_pin.sym} 1300 -60 0 0 {name=l19 sig_type=std_logic lab=vdd}
 N 1300 0 1340 0 {lab=vdd}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
-T {triode by design, sets Vsd of MSRP} 1350 20 0 0 0.2 0.2 {}
+T {triode by design, sets Vsd of MSRP near its edge} 1350 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPR2
 l=0.3u
-w=14u
-ng=2
+w=28u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -128,24 +128,24 @@ N 1620 -30 1620 -60 {lab=vr}
 C {devices/lab_pin.sym} 1620 -60 0 0 {name=l23 sig_type=std_logic lab=vr}
 N 1620 0 1660 0 {lab=vdd}
 C {devices/lab_pin.sym} 1660 0 0 0 {name=l24 sig_type=std_logic lab=vdd}
-T {MCP at 20 uA, so fp tracks vr} 1670 20 0 0 0.2 0.2 {}
+T {MCP density at 20 uA, so fp tracks vr} 1670 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=MP2
 l=1u
-w=32u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 20 250 20 280 {lab=nk}
-C {devices/lab_pin.sym} 20 280 0 0 {name=l25 sig_type=std_logic lab=nk}
+N 20 250 20 280 {lab=nkc}
+C {devices/lab_pin.sym} 20 280 0 0 {name=l25 sig_type=std_logic lab=nkc}
 N -20 220 -60 220 {lab=pb}
 C {devices/lab_pin.sym} -60 220 2 1 {name=l26 sig_type=std_logic lab=pb}
 N 20 190 20 160 {lab=vdd}
 C {devices/lab_pin.sym} 20 160 0 0 {name=l27 sig_type=std_logic lab=vdd}
 N 20 220 60 220 {lab=vdd}
 C {devices/lab_pin.sym} 60 220 0 0 {name=l28 sig_type=std_logic lab=vdd}
-T {20 uA for the fixed sinks} 70 240 0 0 0.2 0.2 {}
+T {unit, 20 uA for the fixed sinks} 70 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=MNK
 l=2u
 w=32u
@@ -163,12 +163,46 @@ C {devices/lab_pin.sym} 340 280 0 0 {name=l31 sig_type=std_logic lab=vss}
 N 340 220 380 220 {lab=vss}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {diode for MKP, MKN} 390 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MB1C
+l=1u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1940 -30 1940 -60 {lab=pb}
+C {devices/lab_pin.sym} 1940 -60 0 0 {name=l221 sig_type=std_logic lab=pb}
+N 1900 0 1860 0 {lab=vcm}
+C {devices/lab_pin.sym} 1860 0 2 1 {name=l222 sig_type=std_logic lab=vcm}
+N 1940 30 1940 60 {lab=pbc}
+C {devices/lab_pin.sym} 1940 60 0 0 {name=l223 sig_type=std_logic lab=pbc}
+N 1940 0 1980 0 {lab=vss}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=l224 sig_type=std_logic lab=vss}
+T {cascode on vcm, MB1 drain at the MB0 level at any vdd} 1990 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MP2C
+l=0.3u
+w=24u
+ng=4
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 660 190 660 160 {lab=nkc}
+C {devices/lab_pin.sym} 660 160 0 0 {name=l225 sig_type=std_logic lab=nkc}
+N 620 220 580 220 {lab=vbpc}
+C {devices/lab_pin.sym} 580 220 2 1 {name=l226 sig_type=std_logic lab=vbpc}
+N 660 250 660 280 {lab=nk}
+C {devices/lab_pin.sym} 660 280 0 0 {name=l227 sig_type=std_logic lab=nk}
+N 660 220 700 220 {lab=vdd}
+C {devices/lab_pin.sym} 700 220 0 0 {name=l228 sig_type=std_logic lab=vdd}
+T {MCP density, MP2 sees the Vsd of MSRP, so the sinks track the fold} 710 240 0 0 0.2 0.2 {}
 T {Cross-coupled quad} -60 480 0 0 0.4 0.4 {}
 T {Linear cross-coupled quad as in 'A reconfigurable analog baseband circuit for WLAN, WCDMA, and Bluetooth', section 3.2.
 MQC and MQD are the level-shifting followers. Their shunts hold each follower current constant, so Vgs of MQA is vin + Vgs of MQD.} -60 520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MQA
-l=1u
-w=3.5u
+l=2u
+w=9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -178,14 +212,14 @@ N 20 570 20 540 {lab=fn}
 C {devices/lab_pin.sym} 20 540 0 0 {name=l33 sig_type=std_logic lab=fn}
 N -20 600 -60 600 {lab=inp}
 C {devices/lab_pin.sym} -60 600 2 1 {name=l34 sig_type=std_logic lab=inp}
-N 20 630 20 660 {lab=sn}
-C {devices/lab_pin.sym} 20 660 0 0 {name=l35 sig_type=std_logic lab=sn}
+N 20 630 20 660 {lab=sa}
+C {devices/lab_pin.sym} 20 660 0 0 {name=l35 sig_type=std_logic lab=sa}
 N 20 600 60 600 {lab=vss}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {quad unit 3.5u/1u, Gm = its gm} 70 620 0 0 0.2 0.2 {}
+T {quad 9u/2u: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQA} 70 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MQD
-l=1u
-w=3.5u
+l=2u
+w=9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -195,14 +229,14 @@ N 340 570 340 540 {lab=xn}
 C {devices/lab_pin.sym} 340 540 0 0 {name=l37 sig_type=std_logic lab=xn}
 N 300 600 260 600 {lab=inn}
 C {devices/lab_pin.sym} 260 600 2 1 {name=l38 sig_type=std_logic lab=inn}
-N 340 630 340 660 {lab=sn}
-C {devices/lab_pin.sym} 340 660 0 0 {name=l39 sig_type=std_logic lab=sn}
+N 340 630 340 660 {lab=sd}
+C {devices/lab_pin.sym} 340 660 0 0 {name=l39 sig_type=std_logic lab=sd}
 N 340 600 380 600 {lab=vss}
 C {devices/lab_pin.sym} 380 600 0 0 {name=l40 sig_type=std_logic lab=vss}
-T {follower, same size and current density} 390 620 0 0 0.2 0.2 {}
+T {follower, same size, current and degeneration} 390 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MQB
-l=1u
-w=3.5u
+l=2u
+w=9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -212,14 +246,14 @@ N 660 570 660 540 {lab=fp}
 C {devices/lab_pin.sym} 660 540 0 0 {name=l41 sig_type=std_logic lab=fp}
 N 620 600 580 600 {lab=inn}
 C {devices/lab_pin.sym} 580 600 2 1 {name=l42 sig_type=std_logic lab=inn}
-N 660 630 660 660 {lab=sp}
-C {devices/lab_pin.sym} 660 660 0 0 {name=l43 sig_type=std_logic lab=sp}
+N 660 630 660 660 {lab=sb}
+C {devices/lab_pin.sym} 660 660 0 0 {name=l43 sig_type=std_logic lab=sb}
 N 660 600 700 600 {lab=vss}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {quad unit 3.5u/1u, Gm = its gm} 710 620 0 0 0.2 0.2 {}
+T {quad 9u/2u: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQB} 710 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MQC
-l=1u
-w=3.5u
+l=2u
+w=9u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -229,15 +263,15 @@ N 980 570 980 540 {lab=xp}
 C {devices/lab_pin.sym} 980 540 0 0 {name=l45 sig_type=std_logic lab=xp}
 N 940 600 900 600 {lab=inp}
 C {devices/lab_pin.sym} 900 600 2 1 {name=l46 sig_type=std_logic lab=inp}
-N 980 630 980 660 {lab=sp}
-C {devices/lab_pin.sym} 980 660 0 0 {name=l47 sig_type=std_logic lab=sp}
+N 980 630 980 660 {lab=sc}
+C {devices/lab_pin.sym} 980 660 0 0 {name=l47 sig_type=std_logic lab=sc}
 N 980 600 1020 600 {lab=vss}
 C {devices/lab_pin.sym} 1020 600 0 0 {name=l48 sig_type=std_logic lab=vss}
-T {follower, same size and current density} 1030 620 0 0 0.2 0.2 {}
+T {follower, same size, current and degeneration} 1030 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 600 0 0 {name=MSN
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -250,11 +284,11 @@ N 1300 630 1300 660 {lab=vss}
 C {devices/lab_pin.sym} 1300 660 0 0 {name=l51 sig_type=std_logic lab=vss}
 N 1300 600 1340 600 {lab=vss}
 C {devices/lab_pin.sym} 1340 600 0 0 {name=l52 sig_type=std_logic lab=vss}
-T {shunt, L=0.13u lifts xn for the follower} 1350 620 0 0 0.2 0.2 {}
+T {shunt 8u: narrow keeps xn high for MQD, wide keeps sn in saturation} 1350 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 600 0 0 {name=MSP
 l=0.13u
-w=16u
-ng=4
+w=8u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -267,11 +301,11 @@ N 1620 630 1620 660 {lab=vss}
 C {devices/lab_pin.sym} 1620 660 0 0 {name=l55 sig_type=std_logic lab=vss}
 N 1620 600 1660 600 {lab=vss}
 C {devices/lab_pin.sym} 1660 600 0 0 {name=l56 sig_type=std_logic lab=vss}
-T {shunt, L=0.13u lifts xp for the follower} 1670 620 0 0 0.2 0.2 {}
+T {shunt 8u: narrow keeps xp high for MQC, wide keeps sp in saturation} 1670 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 820 0 0 {name=MFN
 l=1u
-w=32u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -284,11 +318,11 @@ N 20 790 20 760 {lab=vdd}
 C {devices/lab_pin.sym} 20 760 0 0 {name=l59 sig_type=std_logic lab=vdd}
 N 20 820 60 820 {lab=vdd}
 C {devices/lab_pin.sym} 60 820 0 0 {name=l60 sig_type=std_logic lab=vdd}
-T {follower current sets the quad density} 70 840 0 0 0.2 0.2 {}
+T {unit, follower current sets the quad density} 70 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 820 0 0 {name=MFP
 l=1u
-w=32u
-ng=4
+w=48u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -301,12 +335,68 @@ N 340 790 340 760 {lab=vdd}
 C {devices/lab_pin.sym} 340 760 0 0 {name=l63 sig_type=std_logic lab=vdd}
 N 340 820 380 820 {lab=vdd}
 C {devices/lab_pin.sym} 380 820 0 0 {name=l64 sig_type=std_logic lab=vdd}
-T {follower current sets the quad density} 390 840 0 0 0.2 0.2 {}
+T {unit, follower current sets the quad density} 390 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 820 0 0 {name=RQA
+w=1e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 640 790 640 760 {lab=sa}
+C {devices/lab_pin.sym} 640 760 0 0 {name=l201 sig_type=std_logic lab=sa}
+N 640 850 640 880 {lab=sn}
+C {devices/lab_pin.sym} 640 880 0 0 {name=l202 sig_type=std_logic lab=sn}
+T {455 Ohm, gm R near 0.1 cancels the quad expansion} 710 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 820 0 0 {name=RQD
+w=1e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 960 790 960 760 {lab=sd}
+C {devices/lab_pin.sym} 960 760 0 0 {name=l203 sig_type=std_logic lab=sd}
+N 960 850 960 880 {lab=sn}
+C {devices/lab_pin.sym} 960 880 0 0 {name=l204 sig_type=std_logic lab=sn}
+T {455 Ohm, gm R near 0.1 cancels the quad expansion} 1030 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1280 820 0 0 {name=RQB
+w=1e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1280 790 1280 760 {lab=sb}
+C {devices/lab_pin.sym} 1280 760 0 0 {name=l205 sig_type=std_logic lab=sb}
+N 1280 850 1280 880 {lab=sp}
+C {devices/lab_pin.sym} 1280 880 0 0 {name=l206 sig_type=std_logic lab=sp}
+T {455 Ohm, gm R near 0.1 cancels the quad expansion} 1350 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 820 0 0 {name=RQC
+w=1e-6
+l=1.5e-6
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1600 790 1600 760 {lab=sc}
+C {devices/lab_pin.sym} 1600 760 0 0 {name=l207 sig_type=std_logic lab=sc}
+N 1600 850 1600 880 {lab=sp}
+C {devices/lab_pin.sym} 1600 880 0 0 {name=l208 sig_type=std_logic lab=sp}
+T {455 Ohm, gm R near 0.1 cancels the quad expansion} 1670 840 0 0 0.2 0.2 {}
 T {Folded cascode} -60 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MSRP
 l=1u
-w=196u
-ng=20
+w=360u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -319,11 +409,11 @@ N 20 1170 20 1140 {lab=vdd}
 C {devices/lab_pin.sym} 20 1140 0 0 {name=l67 sig_type=std_logic lab=vdd}
 N 20 1200 60 1200 {lab=vdd}
 C {devices/lab_pin.sym} 60 1200 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {6x unit, covers the Ia peak at 400 mVpp} 70 1220 0 0 0.2 0.2 {}
+T {7.5x unit, covers the quad peak at 400 mVpp cold} 70 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MSRN
 l=1u
-w=196u
-ng=20
+w=360u
+ng=36
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -336,11 +426,11 @@ N 340 1170 340 1140 {lab=vdd}
 C {devices/lab_pin.sym} 340 1140 0 0 {name=l71 sig_type=std_logic lab=vdd}
 N 340 1200 380 1200 {lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {6x unit, covers the Ia peak at 400 mVpp} 390 1220 0 0 0.2 0.2 {}
+T {7.5x unit, covers the quad peak at 400 mVpp cold} 390 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MCP
 l=0.3u
-w=64u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -353,11 +443,11 @@ N 660 1170 660 1140 {lab=fp}
 C {devices/lab_pin.sym} 660 1140 0 0 {name=l75 sig_type=std_logic lab=fp}
 N 660 1200 700 1200 {lab=vdd}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {short L for the folding pole} 710 1220 0 0 0.2 0.2 {}
+T {short L for the folding pole, wide for Vsd(sat)} 710 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MCN
 l=0.3u
-w=64u
-ng=8
+w=160u
+ng=16
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -370,11 +460,11 @@ N 980 1170 980 1140 {lab=fn}
 C {devices/lab_pin.sym} 980 1140 0 0 {name=l79 sig_type=std_logic lab=fn}
 N 980 1200 1020 1200 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {short L for the folding pole} 1030 1220 0 0 0.2 0.2 {}
+T {short L for the folding pole, wide for Vsd(sat)} 1030 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MNCP
 l=1u
-w=24u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -387,11 +477,11 @@ N 1300 1230 1300 1260 {lab=dp}
 C {devices/lab_pin.sym} 1300 1260 0 0 {name=l83 sig_type=std_logic lab=dp}
 N 1300 1200 1340 1200 {lab=vss}
 C {devices/lab_pin.sym} 1340 1200 0 0 {name=l84 sig_type=std_logic lab=vss}
-T {cascode, gate from booster} 1350 1220 0 0 0.2 0.2 {}
+T {cascode 60u, low Vds(sat) for the output low swing, gate from booster} 1350 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1200 0 0 {name=MNCN
 l=1u
-w=24u
-ng=4
+w=60u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -404,7 +494,7 @@ N 1620 1230 1620 1260 {lab=dn}
 C {devices/lab_pin.sym} 1620 1260 0 0 {name=l87 sig_type=std_logic lab=dn}
 N 1620 1200 1660 1200 {lab=vss}
 C {devices/lab_pin.sym} 1660 1200 0 0 {name=l88 sig_type=std_logic lab=vss}
-T {cascode, gate from booster} 1670 1220 0 0 0.2 0.2 {}
+T {cascode 60u, low Vds(sat) for the output low swing, gate from booster} 1670 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1420 0 0 {name=MGP
 l=1u
 w=3u
@@ -441,7 +531,7 @@ C {devices/lab_pin.sym} 380 1420 0 0 {name=l96 sig_type=std_logic lab=vss}
 T {booster, Vgs sets dn near 0.25 V} 390 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1420 0 0 {name=MBGP
 l=1u
-w=3.2u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -455,10 +545,10 @@ N 660 1390 660 1360 {lab=vdd}
 C {devices/lab_pin.sym} 660 1360 0 0 {name=l99 sig_type=std_logic lab=vdd}
 N 660 1420 700 1420 {lab=vdd}
 C {devices/lab_pin.sym} 700 1420 0 0 {name=l100 sig_type=std_logic lab=vdd}
-T {booster load, 2 uA} 710 1440 0 0 0.2 0.2 {}
+T {booster load, 2 uA, unit density} 710 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1420 0 0 {name=MBGN
 l=1u
-w=3.2u
+w=4.8u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -472,11 +562,11 @@ N 980 1390 980 1360 {lab=vdd}
 C {devices/lab_pin.sym} 980 1360 0 0 {name=l103 sig_type=std_logic lab=vdd}
 N 980 1420 1020 1420 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1420 0 0 {name=l104 sig_type=std_logic lab=vdd}
-T {booster load, 2 uA} 1030 1440 0 0 0.2 0.2 {}
+T {booster load, 2 uA, unit density} 1030 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1420 0 0 {name=MKP
 l=2u
-w=100u
-ng=12
+w=150u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -489,11 +579,11 @@ N 1300 1450 1300 1480 {lab=vss}
 C {devices/lab_pin.sym} 1300 1480 0 0 {name=l107 sig_type=std_logic lab=vss}
 N 1300 1420 1340 1420 {lab=vss}
 C {devices/lab_pin.sym} 1340 1420 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {fixed part of the sink} 1350 1440 0 0 0.2 0.2 {}
+T {sized so that MMP carries about its balance current, ibias} 1350 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1420 0 0 {name=MKN
 l=2u
-w=100u
-ng=12
+w=150u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -506,7 +596,7 @@ N 1620 1450 1620 1480 {lab=vss}
 C {devices/lab_pin.sym} 1620 1480 0 0 {name=l111 sig_type=std_logic lab=vss}
 N 1620 1420 1660 1420 {lab=vss}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {fixed part of the sink} 1670 1440 0 0 0.2 0.2 {}
+T {sized so that MMN carries about its balance current, ibias} 1670 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MMP
 l=0.5u
 w=8u
@@ -716,8 +806,8 @@ C {devices/lab_pin.sym} 960 2680 0 0 {name=l156 sig_type=std_logic lab=sense}
 T {1.2 pF, 10x the sense node} 1030 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 2620 0 0 {name=CFP
 model=cap_cmim
-w=7.4e-6
-l=7.4e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }
@@ -725,11 +815,11 @@ N 1280 2590 1280 2560 {lab=inp}
 C {devices/lab_pin.sym} 1280 2560 0 0 {name=l157 sig_type=std_logic lab=inp}
 N 1280 2650 1280 2680 {lab=outp}
 C {devices/lab_pin.sym} 1280 2680 0 0 {name=l158 sig_type=std_logic lab=outp}
-T {82 fF lead cancels folding lag} 1350 2640 0 0 0.2 0.2 {}
+T {127 fF lead cancels the wider folding node lag} 1350 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2620 0 0 {name=CFN
 model=cap_cmim
-w=7.4e-6
-l=7.4e-6
+w=9.2e-6
+l=9.2e-6
 m=1
 spiceprefix=X
 }
@@ -737,7 +827,7 @@ N 1600 2590 1600 2560 {lab=inn}
 C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
 N 1600 2650 1600 2680 {lab=outn}
 C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=outn}
-T {82 fF lead cancels folding lag} 1670 2640 0 0 0.2 0.2 {}
+T {127 fF lead cancels the wider folding node lag} 1670 2640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2840 0 0 {name=CWFP
 m=1
 value=5f

@@ -108,4 +108,18 @@ While you work on one bench, run it at one corner with `signoff sim signoff/lpf.
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
 
-`benches/ota.sp` is the block testbench of one OTA (Gm, Gm Rout and phase error at 10 MHz, HD3 at 200 mVpp and 400 mVpp, noise factor, headroom margin). `make ota CORNER=ss_1v08_105C` runs it at one corner. No row holds its figures, so `signoff run` does not run it.
+`benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA (sat_margin_mv) with the outputs 100 mV either side of vcm, and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. No row holds their figures, so `signoff run` does not run them.
+
+| Figure | Definition |
+|---|---|
+| gm_us | differential Gm at 100 kHz, outputs held at vcm |
+| gm_rout, excess_deg, phase_err_deg | Gm over the output conductance, excess phase of Gm, and excess phase less 57.3/gm_rout degrees, at 10 MHz |
+| cout_ff, cin_ff | output and input capacitance at 10 MHz |
+| cm_dc_db, cm_ugf_mhz, cm_pm_deg | own common-mode loop broken between cmo and cmi, 1 pF per output, double injection |
+| cm_gain | output over input common mode at 10 kHz, own loop closed, 0.5 pF per output |
+| gm_swing_pct, gout_swing_ratio | worst drop of Gm (%) and worst rise of output conductance with the outputs 100 mV either side of vcm, both signs |
+| noise_f | output noise current over 4kT Gm at 20 MHz |
+| hd3_200_dbc, hd3_400_dbc | HD3 of the output current at 2 MHz for 200 mVpp and 400 mVpp differential input, outputs into 2.5 kOhm |
+| idd_ua | supply current of one OTA with its ibias |
+
+Note that the inputs, output holds and loads of the block bench sit on a copy of vcm (a unity-gain controlled source). The currents of the holds would otherwise move the bias cell's vcm output, which drives only gates in the filter. Each AC injection runs in its own analysis, because every copy couples into the shared vcm net through its error amplifier.
