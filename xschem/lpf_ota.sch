@@ -396,7 +396,7 @@ T {Folded cascode} -60 1080 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MSRP
 l=1u
 w=360u
-ng=36
+ng=45
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -409,11 +409,11 @@ N 20 1170 20 1140 {lab=vdd}
 C {devices/lab_pin.sym} 20 1140 0 0 {name=l67 sig_type=std_logic lab=vdd}
 N 20 1200 60 1200 {lab=vdd}
 C {devices/lab_pin.sym} 60 1200 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {7.5x unit, covers the quad peak at 400 mVpp cold} 70 1220 0 0 0.2 0.2 {}
+T {7.5x unit in 8u fingers as MPB, covers the quad peak at 400 mVpp cold} 70 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 1200 0 0 {name=MSRN
 l=1u
 w=360u
-ng=36
+ng=45
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -426,7 +426,7 @@ N 340 1170 340 1140 {lab=vdd}
 C {devices/lab_pin.sym} 340 1140 0 0 {name=l71 sig_type=std_logic lab=vdd}
 N 340 1200 380 1200 {lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {7.5x unit, covers the quad peak at 400 mVpp cold} 390 1220 0 0 0.2 0.2 {}
+T {7.5x unit in 8u fingers as MPB, covers the quad peak at 400 mVpp cold} 390 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MCP
 l=0.3u
 w=160u
@@ -565,8 +565,8 @@ C {devices/lab_pin.sym} 1020 1420 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {booster load, 2 uA, unit density} 1030 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1420 0 0 {name=MKP
 l=2u
-w=150u
-ng=15
+w=160u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -579,11 +579,11 @@ N 1300 1450 1300 1480 {lab=vss}
 C {devices/lab_pin.sym} 1300 1480 0 0 {name=l107 sig_type=std_logic lab=vss}
 N 1300 1420 1340 1420 {lab=vss}
 C {devices/lab_pin.sym} 1340 1420 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {sized so that MMP carries about its balance current, ibias} 1350 1440 0 0 0.2 0.2 {}
+T {8u fingers as MNK, so MMP stays near ibias at every corner} 1350 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1420 0 0 {name=MKN
 l=2u
-w=150u
-ng=15
+w=160u
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -596,7 +596,7 @@ N 1620 1450 1620 1480 {lab=vss}
 C {devices/lab_pin.sym} 1620 1480 0 0 {name=l111 sig_type=std_logic lab=vss}
 N 1620 1420 1660 1420 {lab=vss}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {sized so that MMN carries about its balance current, ibias} 1670 1440 0 0 0.2 0.2 {}
+T {8u fingers as MNK, so MMN stays near ibias at every corner} 1670 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MMP
 l=0.5u
 w=8u
