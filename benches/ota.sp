@@ -85,7 +85,8 @@ xl4n o4n l4n vss rppd w=1e-6 l=9.35e-6 b=0 m=1
 vl4p l4p vcmo 0
 vl4n l4n vcmo 0
 
-* eighth bias output into an idle OTA, as in the filter
+* eighth bias output into an idle OTA with its outputs free, as in the filter
+* Its output common mode shows whether the fixed sinks leave the error amplifier balanced.
 xq vcmo vcmo oqp oqn vcm ib8 cmq cmq vdd vss lpf_ota
 xclqp oqp vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 xclqn oqn vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
@@ -96,9 +97,10 @@ xclqn oqn vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 op
 let idd_ua = (i(vmib) - i(vddg))*1e6
 let vcm_v = v(vcm)
+let cm_offset_mv = 1e3*((v(oqp) + v(oqn))/2 - v(vcm))
 let tkel = v(tk) + 273.15
 set tkel = "$&tkel"
-print idd_ua vcm_v
+print idd_ua vcm_v cm_offset_mv
 
 * small signal: Gm, output admittance and input capacitance
 * Each injection runs alone, because every copy couples into the shared vcm net

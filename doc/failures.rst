@@ -14,8 +14,8 @@ PMOS drain and source swapped
 
 NMOS mirrors copied 1.2 times
    The bias mirrors from ibias copied 1.19 to 1.25 times even at L = 4 um, because of DIBL at the
-   diode's low drain voltage. MB1 is narrower than its diode (54 um against 64 um) to bring the
-   ratio back to one at tt. The error still moves with the corner.
+   diode's low drain voltage. MB1 was first made narrower than its diode, which held the ratio
+   at tt only. MB1 is as wide as its diode now and cascoded on vcm (0.95 to 1.05 over the corners).
 
 Wide PMOS fingers gave half the current
    A 184 um PMOS in 8 fingers carried half its expected current, because the model clamps the
@@ -23,7 +23,7 @@ Wide PMOS fingers gave half the current
 
 HD3 of -18 dBc at 400 mVpp
    The input devices' peak current (71 uA) exceeded the folding current, so the cascode cut off and
-   the folding node collapsed. The folding sources carry about 110 uA now.
+   the folding node collapsed. The folding sources carry 7.5 unit currents now (141 uA at tt).
 
 Gm Rout of 95
    sg13_lv NMOS output resistance barely grows with L (gm ro of 15 to 39 at 0.25 V). The NMOS
@@ -35,11 +35,34 @@ PMOS cascode booster
 
 No common-mode range at ss_1v08_105C
    The fixed output sinks took 85 % of the branch current, so the CMFB had no range left and its
-   loop gain fell to 1 dB. The sinks that cmi controls carry about 25 % now.
+   loop gain fell to 1 dB. The sinks that cmi controls carry their balance current (ibias), about
+   a fifth of the branch at every corner.
 
 Excess phase of 1.1 to 1.6 degrees
    The wide PMOS devices load the folding node. An 82 fF lead capacitor from each input to its
    same-sign output cancels the lag, and the net phase error is -0.34 to -0.04 degrees.
+
+Quad expanded cold with the real bias
+   Fed from lpf_bias, the block bench read HD3 of -44.3 dBc at 200 mVpp and -29.4 dBc at
+   400 mVpp at ss_1v08_m40C. At 0.61 of its typical current the quad sits near weak inversion,
+   where its Gm rose 6 % at 0.1 V of input. A 455 Ohm rppd in each quad source (gm R near 0.1)
+   cancels the expansion, and Gm stays within 5 % up to 0.2 V at the ff, -40 C, wcs crossing.
+
+Folding current short of the quad peak cold
+   With the degenerated quad the output still clipped at 0.18 V of input at ss_1v08_m40C, where
+   the folding sources carried 6 times the quad current. They carry 7.5 unit currents now.
+
+Common mode 100 mV under vcm in the filter cold
+   thd was -29.3 dBc at ss_1v08_m40C while the block bench read HD3 of -69 dBc, because every
+   node's common mode sat 100 mV under vcm with 40 mV at 4 MHz on top. The fixed sinks drifted
+   against the folding sources over the corners (MKP in 10 um fingers against 8 um in MNK, MP2 at
+   0.8 V of Vsd against 0.11 V in MSRP), so MMP had to carry 0.6 to 1.3 times its balance current.
+   MB1 is cascoded on vcm, MP2 sees the Vsd of MSRP through MP2C, the mirror fingers match, and
+   MMP carries 1.0 to 1.4 times its balance current.
+
+Excess phase of 1.3 degrees after the folding stage was widened
+   The 360 um folding sources and the wider cascodes load the folding node. The lead capacitors
+   are 180 fF now.
 
 Bias generator
 --------------
@@ -56,6 +79,14 @@ vcm near its limit at ss_1v08_105C
 Braces in xschem attributes
    An unescaped ``{wref}`` in a device attribute cut xschem's parsing short, which lost ng= and left
    the core resistor's body on sub!. Braces in attributes are escaped.
+
+vcm off the OTA's input window
+   The replica of the first cut gave vcm of 0.539 V at tt and 0.666 V at ss_1v08_105C, so the quad
+   shunts ran in triode cold and the PMOS cascodes hot. The replica now copies the quad device, its
+   degeneration, the follower and the shunt at the OTA's density. An 18 um rppd in the shunt leg
+   sets the shunt's drain voltage, because it scales with the bias current as the shunt's Vds(sat)
+   does at 105 C. vcm is 0.549 V at tt, 0.580 V at ss_1v08_m40C, 0.630 V at ss_1v08_105C and
+   0.582 V at ff_1v32_105C.
 
 Trim banks
 ----------
@@ -103,3 +134,18 @@ Operating point with en low
    Once the eight OTAs replaced the stand-in diodes as the start-up bench's loads, the operating
    point with en low no longer converged, because the unbiased OTAs leave their nodes floating.
    The off current is read in the en toggle transient now, 9 us after en falls.
+
+Output holds moved vcm
+   Once the block bench took vcm from lpf_bias, the output currents of the held copies flowed into
+   the bias cell's vcm output and moved it 90 mV. The inputs, holds and loads sit on a copy of vcm
+   made by a unity-gain controlled source, and the cells' vcm pins stay on lpf_bias.
+
+Injections coupled through vcm
+   With every AC source on at once, the common-mode loop read a 9 degree margin, because each copy
+   couples into the shared vcm net through its error amplifier. Each injection runs in its own
+   analysis now, and the margin reads 79 degrees at tt.
+
+Held outputs hide the fixed sink balance
+   The held copies absorb the common-mode current that a wrong fixed sink leaves (14 uA at
+   ff_1v32_105C), so only the whole filter showed it. The block bench prints cm_offset_mv from an
+   OTA with its outputs free.

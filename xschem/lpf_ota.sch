@@ -113,9 +113,9 @@ N 1300 0 1340 0 {lab=vdd}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l20 sig_type=std_logic lab=vdd}
 T {triode by design, sets Vsd of MSRP near its edge} 1350 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MPR2
-l=0.3u
-w=28u
-ng=4
+l=0.45u
+w=42u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,9 +181,9 @@ N 1940 0 1980 0 {lab=vss}
 C {devices/lab_pin.sym} 1980 0 0 0 {name=l224 sig_type=std_logic lab=vss}
 T {cascode on vcm, MB1 drain at the MB0 level at any vdd} 1990 20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 220 0 0 {name=MP2C
-l=0.3u
-w=24u
-ng=4
+l=0.45u
+w=36u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -428,9 +428,9 @@ N 340 1200 380 1200 {lab=vdd}
 C {devices/lab_pin.sym} 380 1200 0 0 {name=l72 sig_type=std_logic lab=vdd}
 T {7.5x unit in 8u fingers as MPB, covers the quad peak at 400 mVpp cold} 390 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1200 0 0 {name=MCP
-l=0.3u
-w=160u
-ng=16
+l=0.45u
+w=240u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -443,11 +443,11 @@ N 660 1170 660 1140 {lab=fp}
 C {devices/lab_pin.sym} 660 1140 0 0 {name=l75 sig_type=std_logic lab=fp}
 N 660 1200 700 1200 {lab=vdd}
 C {devices/lab_pin.sym} 700 1200 0 0 {name=l76 sig_type=std_logic lab=vdd}
-T {short L for the folding pole, wide for Vsd(sat)} 710 1220 0 0 0.2 0.2 {}
+T {L=0.45u for gm ro, wide for Vsd(sat), short enough for the folding pole} 710 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1200 0 0 {name=MCN
-l=0.3u
-w=160u
-ng=16
+l=0.45u
+w=240u
+ng=24
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -460,7 +460,7 @@ N 980 1170 980 1140 {lab=fn}
 C {devices/lab_pin.sym} 980 1140 0 0 {name=l79 sig_type=std_logic lab=fn}
 N 980 1200 1020 1200 {lab=vdd}
 C {devices/lab_pin.sym} 1020 1200 0 0 {name=l80 sig_type=std_logic lab=vdd}
-T {short L for the folding pole, wide for Vsd(sat)} 1030 1220 0 0 0.2 0.2 {}
+T {L=0.45u for gm ro, wide for Vsd(sat), short enough for the folding pole} 1030 1220 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1200 0 0 {name=MNCP
 l=1u
 w=60u
@@ -806,8 +806,8 @@ C {devices/lab_pin.sym} 960 2680 0 0 {name=l156 sig_type=std_logic lab=sense}
 T {1.2 pF, 10x the sense node} 1030 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 2620 0 0 {name=CFP
 model=cap_cmim
-w=9.2e-6
-l=9.2e-6
+w=11e-6
+l=11e-6
 m=1
 spiceprefix=X
 }
@@ -815,11 +815,11 @@ N 1280 2590 1280 2560 {lab=inp}
 C {devices/lab_pin.sym} 1280 2560 0 0 {name=l157 sig_type=std_logic lab=inp}
 N 1280 2650 1280 2680 {lab=outp}
 C {devices/lab_pin.sym} 1280 2680 0 0 {name=l158 sig_type=std_logic lab=outp}
-T {127 fF lead cancels the wider folding node lag} 1350 2640 0 0 0.2 0.2 {}
+T {180 fF lead cancels the folding node lag} 1350 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2620 0 0 {name=CFN
 model=cap_cmim
-w=9.2e-6
-l=9.2e-6
+w=11e-6
+l=11e-6
 m=1
 spiceprefix=X
 }
@@ -827,7 +827,7 @@ N 1600 2590 1600 2560 {lab=inn}
 C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
 N 1600 2650 1600 2680 {lab=outn}
 C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=outn}
-T {127 fF lead cancels the wider folding node lag} 1670 2640 0 0 0.2 0.2 {}
+T {180 fF lead cancels the folding node lag} 1670 2640 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 2840 0 0 {name=CWFP
 m=1
 value=5f

@@ -121,5 +121,6 @@ Trimmed benches first search the code: a binary search over the four bits, then 
 | noise_f | output noise current over 4kT Gm at 20 MHz |
 | hd3_200_dbc, hd3_400_dbc | HD3 of the output current at 2 MHz for 200 mVpp and 400 mVpp differential input, outputs into 2.5 kOhm |
 | idd_ua | supply current of one OTA with its ibias |
+| cm_offset_mv | output common mode of a free OTA less vcm |
 
 Note that the inputs, output holds and loads of the block bench sit on a copy of vcm (a unity-gain controlled source). The currents of the holds would otherwise move the bias cell's vcm output, which drives only gates in the filter. Each AC injection runs in its own analysis, because every copy couples into the shared vcm net through its error amplifier.
