@@ -565,7 +565,7 @@ C {devices/lab_pin.sym} 1020 1420 0 0 {name=l104 sig_type=std_logic lab=vdd}
 T {booster load, 2 uA, unit density} 1030 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1420 0 0 {name=MKP
 l=2u
-w=160u
+w=162u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -579,10 +579,10 @@ N 1300 1450 1300 1480 {lab=vss}
 C {devices/lab_pin.sym} 1300 1480 0 0 {name=l107 sig_type=std_logic lab=vss}
 N 1300 1420 1340 1420 {lab=vss}
 C {devices/lab_pin.sym} 1340 1420 0 0 {name=l108 sig_type=std_logic lab=vss}
-T {8u fingers as MNK, so MMP stays near ibias at every corner} 1350 1440 0 0 0.2 0.2 {}
+T {162u in 8u fingers as MNK, centres the free output common mode over the corners} 1350 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1420 0 0 {name=MKN
 l=2u
-w=160u
+w=162u
 ng=20
 m=1
 model=sg13_lv_nmos
@@ -596,7 +596,7 @@ N 1620 1450 1620 1480 {lab=vss}
 C {devices/lab_pin.sym} 1620 1480 0 0 {name=l111 sig_type=std_logic lab=vss}
 N 1620 1420 1660 1420 {lab=vss}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
-T {8u fingers as MNK, so MMN stays near ibias at every corner} 1670 1440 0 0 0.2 0.2 {}
+T {162u in 8u fingers as MNK, centres the free output common mode over the corners} 1670 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MMP
 l=0.5u
 w=8u
