@@ -57,8 +57,18 @@ Common mode 100 mV under vcm in the filter cold
    node's common mode sat 100 mV under vcm with 40 mV at 4 MHz on top. The fixed sinks drifted
    against the folding sources over the corners (MKP in 10 um fingers against 8 um in MNK, MP2 at
    0.8 V of Vsd against 0.11 V in MSRP), so MMP had to carry 0.6 to 1.3 times its balance current.
-   MB1 is cascoded on vcm, MP2 sees the Vsd of MSRP through MP2C, the mirror fingers match, and
-   MMP carries 1.0 to 1.4 times its balance current.
+   MB1 is cascoded on vcm, MP2 sees the Vsd of MSRP through MP2C, and the mirror fingers match.
+
+Common mode 43 mV over vcm in the filter hot
+   With MKP at 160 um, thd was -41.3 dBc at ff_1v32_105C, where a free OTA's output common mode
+   sat 43 mV over vcm (-22 mV at ss_1v08_m40C), which squeezes the quad followers. MKP is 162 um
+   now, which centres the offset between -30 mV cold and +30 mV hot and gives -45.4 dBc there.
+
+Ripple near 1.1 dB after the OTA grew
+   The new OTA brings 214 fF of input and 854 fF of output capacitance at tt (70 fF and 715 fF
+   before), which raised the ripple to 1.12 dB at ss_1v08_m40C. A larger lead capacitor changed
+   nothing, and a larger n3 balance capacitor made it worse. The n3 balance pair is 10 um now
+   (150 fF each), which gives 0.87 dB.
 
 Excess phase of 1.3 degrees after the folding stage was widened
    The 360 um folding sources and the wider cascodes load the folding node. The lead capacitors
