@@ -51,9 +51,10 @@ doc/lpf_ota_layout.png: build/layout/lpf_ota.gds layout/png.py
 ac: netlist
 	signoff sim signoff/lpf.toml ac --corner $(CORNER) --samples 0
 
-# Block testbench of one OTA at one corner
+# Block testbenches of one OTA at one corner: net figures, then device margins
 ota: netlist
 	signoff sim signoff/lpf.toml ota --corner $(CORNER)
+	signoff sim signoff/lpf.toml ota_sat --corner $(CORNER) --schematic
 
 # Shortest bench of each block at the crossings of the corner ranges, outside CI
 CROSSINGS := ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs
