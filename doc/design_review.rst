@@ -86,3 +86,97 @@ output offset at mid-code read -3.01569 mV before and after an alterparam and re
 on the four trim-pin sources and never resets in any case. It then returns to mid-code and stops
 with an error if the output offset moved by more than 20 uV, and every trimmed bench prints that
 drift as trim_drift_uv (a few nV in the ten mismatch samples of the ac bench).
+
+Review of the first transistor-level filter
+-------------------------------------------
+
+The first schematic filter was then reviewed from its netlists, testbenches and one whole sign-off
+run, and one reviewer who had no part in the work read the plan of the corner work and worked cases
+by hand. Findings 10 to 19 are theirs. The OTA was reworked for them: rppd source degeneration of the
+quad, a wider folding stage, fixed sinks that track the folding sources, cross-coupled error
+amplifier loads, and a vcm replica of the OTA's input stack.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - thd of -15.3 dBc at ss_1v08_m40C and -39.1 dBc at ff_1v32_105C, hidden by an OTA block
+       bench that fed a fixed 20 uA and 0.6 V where lpf_bias gives 0.61 of typical current cold.
+     - serious
+     - The block bench takes every bias current and vcm from lpf_bias at the same corner. The quad
+       is degenerated in rppd and the folding sources carry 7.5 unit currents, above the quad's
+       peak current cold.
+     - rows thd and thd_mismatch at every corner; OTA block bench hd3_200_dbc and hd3_400_dbc
+       (signoff/ota.toml runs it on the extracted OTA).
+   * - 11
+     - The nL probe read a loop gain of -41 at DC at ff_1v32_105C, so the filter's common mode
+       relied on one node's loop holding the others.
+     - serious
+     - Cross-coupled error amplifier loads give each node seven times more loop gain at DC with the
+       same gain near crossover. Every probe reads a positive DC gain, which the cmfb bench prints
+       for every case (loop_dc_NODE_CODE_LOAD).
+     - row cmfb_phase_margin at every corner; tran cm_dev_mv; make crossings (cmfb at the three
+       crossings).
+   * - 12
+     - Gm Rout of 86 and saturation margins of -22 mV and -72 mV at the hot corners;
+       function_gain -0.99 dB at ss_1v08_105C.
+     - serious
+     - Longer, wider PMOS cascodes and a fold that leaves each stack its share of 1.08 V.
+       function_gain at ss_1v08_105C is -0.41 dB now. Gm Rout and the hot saturation margin are
+       still short at ss_1v08_105C, where 0.35 V is left for the two PMOS devices, so the rows stay
+       open with their attempts in the design failure notes.
+     - rows function_gain and ripple; own rows ota_gm_rout and ota_swing_gout in
+       signoff/ota.toml; make ota (ota_sat sat_margin_mv, schematic).
+   * - 13
+     - vcm of 0.539 V at tt against the 0.6 V that the OTA was sized for, from a replica that
+       copied neither the follower nor the shunt device.
+     - minor
+     - The replica is the quad device with its degeneration, the follower and the shunt at the
+       same current density. vcm is 0.549 V to 0.630 V over the corners.
+     - startup bench vcm_v; OTA block bench vcm_v and cm_offset_mv.
+   * - 14
+     - Test scratch files committed in tests/.
+     - minor
+     - Removed. Every test writes into a temporary folder outside the tree.
+     - a clean ``git status`` after ``make test``.
+   * - 15
+     - A constant-gm quad is linear only up to its overdrive, 0.6 of typical at ff MOS, -40 C, wcs
+       passives, against a 0.105 V node peak at 2 MHz.
+     - serious
+     - rppd source degeneration (455 Ohm, gm R near 0.1), so Gm still follows 1/R. The linear
+       range (Gm within 5 %) is 0.22 V at that crossing, 2.1 times the node peak.
+     - thd at every corner; OTA block bench at the crossing ff_1v08_m40C_wcs (make crossings).
+   * - 16
+     - Loop gain from output resistance feeds the node-to-node common-mode path, so more of it
+       makes the probe read worse.
+     - serious
+     - Loop gain comes from the error amplifier (cross-coupled loads). The input-to-output common
+       mode gain with the OTA's own loop closed is at most 0.016 on the schematic.
+     - own row ota_cm_gain (at most 0.2) in signoff/ota.toml; cmfb at every corner and at the
+       ff_1v08_105C_bcs crossing.
+   * - 17
+     - The OTA block bench read device probes, which the extracted netlist renumbers.
+     - serious
+     - benches/ota.sp probes only nets and zero-volt sources and judges headroom from Gm and
+       output conductance at 100 mV of swing per wire. Device margins moved to benches/ota_sat.sp,
+       which runs on the schematic only.
+     - signoff/ota.toml (row ota_cmfb_phase_margin on the extracted OTA); make ota.
+   * - 18
+     - A bias-ratio fault planted inside lpf_ota would vanish once the extracted OTA is
+       simulated.
+     - serious
+     - The fault halves lpf_bias's output mirrors, which stay schematic.
+     - [[fault]] bias_ratio in signoff/lpf.toml, caught by edge_midcode. The model's Gm row comes
+       with the model.
+   * - 19
+     - An excess-phase pole left in the ideal ladder errs by 14.8 dB near the notch.
+     - minor
+     - The ideal ladder sets excess phase to zero and shares its full-precision values with the
+       RLC prototype.
+     - ideal bench (row model_ideal), not built yet, on the pending list.
