@@ -190,6 +190,24 @@ Extracted OTA stalled the filter's operating point
    operating point converges by gmin stepping. The ac bench takes 3 to 4 times as long as on the
    schematic, because Magic extracts every finger as a device of its own.
 
+Sense resistor segments after the common-mode rework
+   With the cross loads and their 389 um gate resistors in place, the four-segment sense
+   resistors failed gmin stepping 20 times in the ac bench at tt_1v20_27C, which took 549 s. The
+   schematic with only the sense resistors cut into two or four segments fails the same way, and
+   with the gate resistors cut into two it converges. Every resistor is one snake-folded rppd
+   device now, and the ac bench converges by gmin stepping in 92 s.
+
+Snake resistor open at its second contact
+   The kit's snake geometry leaves 0.13 um between the last finger and the poly of the second
+   contact (Rppd.a, Rppd.e, Sal.e), so LVS found no device. The script flattens each snake and
+   paints the gap with poly. The generator also moves the snake by the box it finds and leaves
+   Magic in internal units, so the script clears the box and restores the units around it.
+
+Metal2 area of single short fingers
+   MSN and MSP have single 4 um fingers of 0.13 um length, whose gate-contact Metal2 was under
+   0.144 um2 at both ends (M2.d). Single fingers under 0.42 um get a 0.6 by 0.29 um pad there. The
+   same pad on longer fingers came closer than 0.21 um to the strip Metal2 (M2.b).
+
 Testbenches
 -----------
 

@@ -4,76 +4,91 @@
 # Widths and lengths in um, w the total width. Terminals are d g s b for MOS,
 # the two ends for rppd (bulk on the substrate) and top, bottom plate for
 # cap_cmim. A MOS terminal given as - is left unconnected.
-# A resistor's ng column is unused: it is drawn as many straight segments as it
-# has entries in its placement row, each of length l divided by that count.
+# A resistor's ng column is unused: it is drawn as one rppd device folded into
+# as many straight fingers as it has entries in its placement row.
 set devices {
     MB0   nmos  64    4     8   ibias ibias vss   vss
-    MB1   nmos  54    4     8   pb    ibias vss   vss
+    MB1   nmos  64    4     8   pbc   ibias vss   vss
+    MB1C  nmos  20    1     2   pb    vcm   pbc   vss
     MB2   nmos  64    4     8   vbpc  ibias vss   vss
     MET   nmos  64    4     8   et    ibias vss   vss
-    MPB   pmos  32    1     4   pb    pb    vdd   vdd
-    MPR1  pmos  6     1     1   vr    vbpc  vdd   vdd
-    MPR2  pmos  14    0.3   2   vbpc  vbpc  vr    vdd
-    MP2   pmos  32    1     4   nk    pb    vdd   vdd
+    MPB   pmos  48    1     6   pb    pb    vdd   vdd
+    MPR1  pmos  10    1     1   vr    vbpc  vdd   vdd
+    MPR2  pmos  42    0.45  6   vbpc  vbpc  vr    vdd
+    MP2   pmos  48    1     6   nkc   pb    vdd   vdd
+    MP2C  pmos  36    0.45  6   nk    vbpc  nkc   vdd
     MNK   nmos  32    2     4   nk    nk    vss   vss
-    MQA   nmos  3.5   1     1   fn    inp   sn    vss
-    MQD   nmos  3.5   1     1   xn    inn   sn    vss
-    MQB   nmos  3.5   1     1   fp    inn   sp    vss
-    MQC   nmos  3.5   1     1   xp    inp   sp    vss
-    DQ1   nmos  3.5   1     1   vss   vss   vss   vss
-    DQ2   nmos  3.5   1     1   vss   vss   vss   vss
-    DQ3   nmos  3.5   1     1   vss   vss   vss   vss
-    DQ4   nmos  3.5   1     1   vss   vss   vss   vss
-    MSN   nmos  16    0.13  4   sn    xn    vss   vss
-    MSP   nmos  16    0.13  4   sp    xp    vss   vss
-    MFN   pmos  32    1     4   xn    pb    vdd   vdd
-    MFP   pmos  32    1     4   xp    pb    vdd   vdd
-    MSRP  pmos  196   1     20  fp    pb    vdd   vdd
-    MSRN  pmos  196   1     20  fn    pb    vdd   vdd
-    MCP   pmos  64    0.3   8   outp  vbpc  fp    vdd
-    MCN   pmos  64    0.3   8   outn  vbpc  fn    vdd
-    MNCP  nmos  24    1     4   outp  gp    dp    vss
-    MNCN  nmos  24    1     4   outn  gn    dn    vss
+    MQA   nmos  9     2     1   fn    inp   sa    vss
+    MQD   nmos  9     2     1   xn    inn   sd    vss
+    MQB   nmos  9     2     1   fp    inn   sb    vss
+    MQC   nmos  9     2     1   xp    inp   sc    vss
+    DQ1   nmos  9     2     1   vss   vss   vss   vss
+    DQ2   nmos  9     2     1   vss   vss   vss   vss
+    DQ3   nmos  9     2     1   vss   vss   vss   vss
+    DQ4   nmos  9     2     1   vss   vss   vss   vss
+    XRQA  rppd  1     1.5   -   sa    sn    -     -
+    XRQD  rppd  1     1.5   -   sd    sn    -     -
+    XRQB  rppd  1     1.5   -   sb    sp    -     -
+    XRQC  rppd  1     1.5   -   sc    sp    -     -
+    MSN   nmos  8     0.13  2   sn    xn    vss   vss
+    MSP   nmos  8     0.13  2   sp    xp    vss   vss
+    MFN   pmos  48    1     6   xn    pb    vdd   vdd
+    MFP   pmos  48    1     6   xp    pb    vdd   vdd
+    MSRP  pmos  360   1     45  fp    pb    vdd   vdd
+    MSRN  pmos  360   1     45  fn    pb    vdd   vdd
+    MCP   pmos  240   0.45  24  outp  vbpc  fp    vdd
+    MCN   pmos  240   0.45  24  outn  vbpc  fn    vdd
+    MNCP  nmos  60    1     6   outp  gp    dp    vss
+    MNCN  nmos  60    1     6   outn  gn    dn    vss
     MGP   nmos  3     1     1   gp    dp    vss   vss
     MGN   nmos  3     1     1   gn    dn    vss   vss
-    MBGP  pmos  3.2   1     1   gp    pb    vdd   vdd
-    MBGN  pmos  3.2   1     1   gn    pb    vdd   vdd
-    MKP   nmos  100   2     12  dp    nk    vss   vss
-    MKN   nmos  100   2     12  dn    nk    vss   vss
-    MMP   nmos  8     0.5   1   dp    cmi   vss   vss
-    MMN   nmos  8     0.5   1   dn    cmi   vss   vss
+    MBGP  pmos  4.8   1     1   gp    pb    vdd   vdd
+    MBGN  pmos  4.8   1     1   gn    pb    vdd   vdd
+    MKP   nmos  162   2     20  dp    nk    vss   vss
+    MKN   nmos  162   2     20  dn    nk    vss   vss
+    MMP   nmos  16    0.5   2   dp    cmi   vss   vss
+    MMN   nmos  16    0.5   2   dn    cmi   vss   vss
     ME1   nmos  4     1     1   ea    sense et    vss
     ME2   nmos  4     1     1   eb    vcm   et    vss
-    MLA   pmos  8     0.5   1   ea    ea    vdd   vdd
-    MLB   pmos  8     0.5   1   eb    eb    vdd   vdd
-    MO    pmos  8     0.5   1   cmo   ea    vdd   vdd
-    MD    nmos  4     0.5   1   cmo   cmo   vss   vss
+    MLA   pmos  4     0.5   1   ea    ea    vdd   vdd
+    MLB   pmos  4     0.5   1   eb    eb    vdd   vdd
+    MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
+    MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
+    MO    pmos  9     0.5   1   cmo   ea    vdd   vdd
+    MD    nmos  8     0.5   1   cmo   cmo   vss   vss
+    XRXA  rppd  0.5   389   -   eb    ga    -     -
+    XRXB  rppd  0.5   389   -   ea    gb    -     -
+    XCXA  cmim  16.3  16.3  -   ea    ga    -     -
+    XCXB  cmim  16.3  16.3  -   eb    gb    -     -
     XRSP  rppd  0.5   973   -   outp  sense -     -
     XRSN  rppd  0.5   973   -   outn  sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
-    XCFP  cmim  7.4   7.4   -   inp   outp  -     -
-    XCFN  cmim  7.4   7.4   -   inn   outn  -     -
+    XCFP  cmim  11    11    -   inp   outp  -     -
+    XCFN  cmim  11    11    -   inn   outn  -     -
 }
 
 # Placement rows, bottom to top
 # A MOS name listed k times is split into k units of ng/k fingers, placed in
 # the order given, so matched devices interleave by the order of their units.
+# A resistor row is centred on the units below it that share its nets.
 # Resistors listed in a capacitor row hang from it as a column to the right of
-# every row, with both ends of each chain at the top. Keep the sense resistors
-# to four segments or fewer, because a longer chain of rppd segments stalls
-# the filter's operating point in gmin stepping.
+# every row, with their first ends at the top. Draw every resistor as a single
+# device, because even two rppd segments in series make the filter's operating
+# point fail gmin stepping.
 set rows {}
 lappend rows {MB0 MB1 MB1 MB0}
 lappend rows {MB2 MET MET MB2}
 lappend rows {MKP MKN MKN MKP MKP MKN MKN MKP}
-lappend rows {MNCP MNCN MNCN MNCP MMP MMN MGP MGN MNK MD}
+lappend rows {MNCP MNCN MNCN MNCP MMP MMN MMN MMP MGP MGN MNK MD MB1C}
 lappend rows {DQ3 MQC MQD DQ4 ME1 ME2}
+lappend rows {XRQC XRQA XRQD XRQB}
 lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
-lappend rows {MSRP MSRN MSRN MSRP MSRP MSRN MSRN MSRP}
-lappend rows {MFN MFP MFP MFN MCP MCN MCN MCP MPB MP2}
-lappend rows {MPR1 MPR2 MBGP MBGN MLA MLB MO}
-lappend rows {XCFP XCSP XCSN XCFN XRSP XRSN XRSN XRSP XRSP XRSN XRSN XRSP}
+lappend rows {MSRP MSRN MSRN MSRP MSRP}
+lappend rows {MSRN MSRP MSRP MSRN MSRN}
+lappend rows {MCP MCN MCN MCP MCP MCN MCN MCP MFN MFP MFP MFN MPB MP2 MP2C}
+lappend rows {MPR1 MPR2 MBGP MBGN MLA MXA MXB MLB MO}
+lappend rows {XCFP XCSP XCSN XCFN XCXA XCXB XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRXA XRXA XRXA XRXA XRXA XRXB XRXB XRXB XRXB XRXB}
 
 # Ports, in the schematic's order
 set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
@@ -83,8 +98,8 @@ set wire 0.3
 set pitch 0.8
 set unit_gap 1.0
 set unit_half_min 1.8
-set res_pitch 1.4
-set res_stagger 2.0
+set res_space 0.9
+set snake_space 0.48
 set res_gap 3.0
 set spine_x0 -2.0
 set strap_reach 2.6
@@ -136,12 +151,17 @@ proc vwire {layer x y1 y2} {
     rect $layer [expr {$x - $wire / 2}] $y1 [expr {$x + $wire / 2}] $y2
 }
 
-# Make one generator cell, once for each set of parameters
+# Make one generator cell, once for each set of parameters. Clear the box
+# first, because the snake resistor is drawn off centre from any other box,
+# and keep the units, which the snake generator leaves internal.
 proc make_cell {device args} {
     global cell_cache
     set key [list $device {*}$args]
     if {![info exists cell_cache($key)]} {
+        set saved [units]
+        box values 0 0 0 0
         set cell_cache($key) [magic::gencell_makecell sg13g2::$device {*}$args]
+        units {*}$saved
     }
     return $cell_cache($key)
 }
@@ -246,11 +266,15 @@ proc draw_mos {instance type w l nf nets x y} {
 
     # Lift the gate to its riser. With an even finger count the riser sits
     # over a strip, so bridge the gate vias on either side to leave no notch.
+    # Widen both gate contacts of a single short finger, for the Metal2 area.
     if {$gate eq "-"} return
     set gate_y [expr {$y + $w / 2.0 + 0.22}]
     set gate_via [expr {max(0.1, ($l - 0.22) / 2.0)}]
     if {$nf % 2 == 0} {
         pad m2 $x $gate_y [expr {$strip_pitch / 2.0 + $gate_via}] 0.145
+    } elseif {$nf == 1 && $l < 0.42} {
+        pad m2 $x $gate_y 0.3 0.145
+        pad m2 $x [expr {$y - $w / 2.0 - 0.22}] 0.3 0.145
     }
     via 2 $x $gate_y
     pad m3 $x $gate_y 0.2
@@ -258,67 +282,85 @@ proc draw_mos {instance type w l nf nets x y} {
     riser $gate $x $gate_y
 }
 
-# Draw a row of resistor segments and chain each resistor in series. A chain
-# starts at the bottom of its first segment, or at the top when ends is top.
+# Draw a row of resistors. A resistor listed k times is one rppd device
+# folded into k straight fingers by the kit's snake geometry, so its entries
+# must be adjacent. Its first end is at the bottom of its first finger, or at
+# the top when ends is top, and shorter resistors are moved to that side.
+# Returns the row's right edge.
 proc draw_res_row {names x0 y {ends bottom}} {
-    global devices_by_name res_pitch res_stagger
-    set order {}
-    foreach name $names {
-        if {[lsearch $order $name] < 0} {lappend order $name}
-    }
-    set counts [dict create]
-    foreach name $names {dict incr counts $name}
-    set x $x0
-    set positions [dict create]
-    foreach name $names {
-        dict lappend positions $name $x
-        set x [expr {$x + $res_pitch}]
-    }
-    global extblock
+    global devices_by_name res_space snake_space extblock
+    set longest [longest_segment $names]
+    set side [expr {$ends eq "top" ? 1 : -1}]
     set covers {}
 
-    # Stagger the resistors vertically so that no join meets another
-    # resistor's contact. Single segments have no joins and stay aligned.
-    set most [tcl::mathfunc::max {*}[dict values $counts]]
-    set stagger [expr {$most > 1 ? $res_stagger : 0}]
+    # Position the fingers, the kit's snake pitch within a resistor
+    set order {}
+    set positions [dict create]
+    set x $x0
+    set previous ""
+    foreach name $names {
+        set w [lindex [dict get $devices_by_name $name] 1]
+        if {$previous eq $name} {
+            set x [expr {$x + $w + $snake_space}]
+        } elseif {$previous ne ""} {
+            if {[lsearch $order $name] >= 0} {error "$name: fingers must be adjacent"}
+            set previous_w [lindex [dict get $devices_by_name $previous] 1]
+            set x [expr {$x + ($previous_w + $w) / 2.0 + $res_space}]
+        }
+        if {[lsearch $order $name] < 0} {lappend order $name}
+        dict lappend positions $name $x
+        set previous $name
+    }
+    set right [expr {$x + [lindex [dict get $devices_by_name $previous] 1] / 2.0}]
+
     foreach name $order {
         lassign [dict get $devices_by_name $name] type w l ng first second
-        set count [dict get $counts $name]
-        set seg_l [snap [expr {$l / double($count)}]]
-        set cell [make_cell rppd w $w l $seg_l bar 0 guard 0]
-        set offset [expr {[lsearch $order $name] * $stagger}]
-        set top [expr {$y + $offset + $seg_l / 2.0 + 0.28}]
-        set bottom [expr {$y + $offset - $seg_l / 2.0 - 0.28}]
         set xs [dict get $positions $name]
-        lappend covers [list [expr {[lindex $xs 0] - 0.6}] [expr {$bottom - 0.6}] \
-            [expr {[lindex $xs end] + 0.6}] [expr {$top + 0.6}]]
-        set index 0
-        foreach seg_x $xs {
-            place $cell ${name}_$index $seg_x [expr {$y + $offset}]
-            incr index
+        set count [llength $xs]
+        set seg_l [snap [expr {$l / double($count)}]]
+        if {$count > 1} {
+            set cell [make_cell rppd w $w l $seg_l nx $count snake 1 bar 0 guard 0]
+            set reach [expr {$count % 2 == 0 ? 0.165 : 0.48}]
+        } else {
+            set cell [make_cell rppd w $w l $seg_l bar 0 guard 0]
+            set reach 0.28
+        }
+        set center_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set center_y [expr {$y + $side * ($longest - $seg_l) / 2.0}]
+        set near [expr {$center_y + $side * ($seg_l / 2.0 + $reach)}]
+        set far [expr {$center_y - $side * ($seg_l / 2.0 + $reach)}]
+        set margin [expr {$w / 2.0 + 0.35}]
+        lappend covers [list [expr {[lindex $xs 0] - $margin}] [expr {min($near, $far) - 0.6}] \
+            [expr {[lindex $xs end] + $margin}] [expr {max($near, $far) + 0.6}]]
+
+        # Turn the device over when its first end goes at the top
+        place $cell $name $center_x $center_y
+        if {$ends eq "top"} {
+            select cell $name
+            upsidedown
+            select clear
         }
 
-        # Join segments, alternately at the far and the near end
-        if {$ends eq "top"} {lassign [list $top $bottom] bottom top}
-        for {set i 0} {$i < $count - 1} {incr i} {
-            set join_y [expr {$i % 2 == 0 ? $top : $bottom}]
-            hwire m2 [lindex $xs $i] [lindex $xs [expr {$i + 1}]] $join_y
+        # The generator leaves 0.13 um of poly out between a snake's last
+        # finger and its second contact. Flatten it and fill the gap.
+        set second_y [expr {$count % 2 == 0 ? $near : $far}]
+        if {$count > 1} {
+            flatten -nolabels -doinplace $name
+            set inward [expr {$second_y == $near ? -$side : $side}]
+            rect poly [expr {[lindex $xs end] - $w / 2.0}] [expr {$second_y + 0.15 * $inward}] \
+                [expr {[lindex $xs end] + $w / 2.0}] [expr {$second_y + 0.28 * $inward}]
         }
 
-        # Lift both ends
-        set start_x [expr {[lindex $xs 0] - 0.35}]
-        hwire m2 [expr {[lindex $xs 0] - 0.55}] [lindex $xs 0] $bottom
-        via 2 $start_x $bottom
-        pad m3 $start_x $bottom 0.2
-        via 3 $start_x $bottom
-        riser $first $start_x $bottom
-        set end_y [expr {($count - 1) % 2 == 0 ? $top : $bottom}]
-        set end_x [expr {[lindex $xs end] + 0.35}]
-        hwire m2 [lindex $xs end] [expr {[lindex $xs end] + 0.55}] $end_y
-        via 2 $end_x $end_y
-        pad m3 $end_x $end_y 0.2
-        via 3 $end_x $end_y
-        riser $second $end_x $end_y
+        # Lift both ends, the second at the near end after an even finger count
+        foreach net [list $first $second] end_x [list [lindex $xs 0] [lindex $xs end]] \
+            end_y [list $near $second_y] offset {-0.35 0.35} {
+            set via_x [expr {$end_x + $offset}]
+            hwire m2 $end_x [expr {$via_x + ($offset > 0 ? 0.2 : -0.2)}] $end_y
+            via 2 $via_x $end_y
+            pad m3 $via_x $end_y 0.2
+            via 3 $via_x $end_y
+            riser $net $via_x $end_y
+        }
     }
 
     # Cover the whole row with one EXTBlock area, to avoid notches
@@ -327,6 +369,7 @@ proc draw_res_row {names x0 y {ends bottom}} {
         foreach area $covers {lappend values [lindex $area $side]}
         lappend extblock [snap [tcl::mathfunc::$pick {*}$values]]
     }
+    return $right
 }
 
 # Longest segment of the resistors in a row
@@ -415,18 +458,40 @@ set tracks {}
 set extblock {}
 set row_index 0
 set right_edge 0.0
+set placed_units [dict create]
 foreach row $rows {
     set risers {}
     set kind [lindex [dict get $devices_by_name [lindex $row 0]] 0]
     puts "lpf_ota: row $row_index ($kind) from y = [snap $row_y] um: [lsort -unique $row]"
 
     if {$kind eq "rppd"} {
-        set count [llength [lsort -unique $row]]
         set longest [longest_segment $row]
         set center_y [expr {$row_y + $longest / 2.0 + 1.0}]
-        draw_res_row $row 1.0 $center_y
-        set row_top [expr {$center_y + $longest / 2.0 + ($count - 1) * $res_stagger + 1.0}]
-        set right_edge [expr {max($right_edge, 1.0 + [llength $row] * $res_pitch)}]
+
+        # Centre the row on the units below that share a net with it
+        set served {}
+        set widest 0
+        foreach name $row {
+            lassign [dict get $devices_by_name $name] type w l ng first second
+            lappend served $first $second
+            set widest [expr {max($widest, $w)}]
+        }
+        set xs {}
+        dict for {instance unit} $placed_units {
+            lassign $unit x unit_nets
+            foreach net [lrange $unit_nets 0 2] {
+                if {[lsearch $served $net] >= 0} {lappend xs $x; break}
+            }
+        }
+        set x0 1.0
+        if {$xs ne ""} {
+            set span [expr {([llength $row] - 1) * ($widest + $res_space)}]
+            set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+            set x0 [expr {max(1.0, $middle - $span / 2.0)}]
+        }
+        set x [draw_res_row $row $x0 $center_y]
+        set row_top [expr {$center_y + $longest / 2.0 + 1.0}]
+        set right_edge [expr {max($right_edge, $x)}]
     } elseif {$kind eq "cmim"} {
         set caps {}
         set column {}
@@ -454,10 +519,9 @@ foreach row $rows {
 
         # Hang the resistor column from the plate tops, beside all rows below
         if {$column ne ""} {
-            set count [llength [lsort -unique $column]]
             set longest [longest_segment $column]
             set res_top [expr {$center_y + $height / 2.0 + 1.2}]
-            set res_y [expr {$res_top - ($count - 1) * $res_stagger - $longest / 2.0 - 0.28}]
+            set res_y [expr {$res_top - $longest / 2.0 - 0.28}]
             draw_res_row $column [expr {$right_edge + $res_gap}] $res_y top
         }
         set row_top [expr {$center_y + $height / 2.0 + 0.6 + 2.6}]
@@ -486,10 +550,12 @@ foreach row $rows {
             lassign $unit instance type finger_w l nf unit_nets half
             set x [expr {$x + $half}]
             draw_mos $instance $type $finger_w $l $nf $unit_nets $x $center_y
+            dict set placed_units $instance [list $x $unit_nets]
             set x [expr {$x + $half + $unit_gap}]
         }
         set right_edge [expr {max($right_edge, $x)}]
         set row_top [expr {$row_y + $height + 0.6}]
+        puts "lpf_ota: row $row_index ends at x = [snap $x] um"
     }
 
     # Channel above the row, one track for each net that the row lifts

@@ -100,9 +100,11 @@ While you work on one bench, run it at one corner with `signoff sim signoff/lpf.
 
 One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators. `make layout` writes `build/layout/lpf_ota.gds`, and `signoff run signoff/ota.toml` checks it (DRC, LVS against the schematic, extraction with capacitance only). `signoff extract signoff/ota.toml lpf_ota` writes the extracted netlist to `build/extracted/lpf_ota.spice`. `make layout-png` redraws `doc/lpf_ota_layout.png`.
 
-Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. A resistor row lists one entry per straight rppd segment, and each resistor is chained in series in the order of its entries. Resistors listed in the capacitor row hang from it as a column beside the other rows, with both ends of each chain at the top. To add or resize a device, you edit its table line and its placement row.
+Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. A resistor is always one rppd device. It appears in a row once for each straight finger, its entries must be adjacent, and the kit's snake geometry folds it. A resistor row is centred on the units below it that share its nets, which puts the quad's degeneration resistors XRQA to XRQD on the quad's axis. Resistors listed in the capacitor row hang from it as a column beside the other rows, with their first ends at the top. To add or resize a device, you edit its table line and its placement row.
 
-The sense resistors XRSP and XRSN are drawn as four straight segments of 243.25 um each. Keep them to four segments or fewer, because the filter's operating point with a longer chain of rppd segments fails gmin stepping and falls back to source stepping. Magic also gives every rppd segment a body node that only capacitors touch (signoff ties it to ground through 1e15 Ohm), so each extra segment adds one floating node to every OTA of the filter. The folding nodes fn, fp and the outputs outp, outn are kept a double pitch from their neighbours in the spine and in every channel (the `quiet` list in the script). The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
+The sense resistors XRSP and XRSN are folded into five fingers of 194.6 um, and the cross-gate resistors XRXA and XRXB into five fingers of 77.8 um. Never split a resistor into segments in series. With the common-mode loop of this revision, even two segments of a sense resistor make the filter's operating point fail gmin stepping, and the fallback to source stepping made the ac bench several times slower. The generator leaves 0.13 um of poly out at a snake's second contact, so the script flattens each snake into the top cell and fills the gap. Magic measures a snake about 0.6 um longer at each bend, so XRSP and XRSN extract 0.24 % long and XRXA and XRXB 0.6 % long, inside the 1 % that LVS allows. Magic also gives every rppd device a body node that only capacitors touch (signoff ties it to ground through 1e15 Ohm).
+
+The folding nodes fn, fp and the outputs outp, outn are kept a double pitch from their neighbours in the spine and in every channel (the `quiet` list in the script), and the cascodes MCP and MCN sit next to the spine in their row. The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
 
 ![lpf_ota layout](doc/lpf_ota_layout.png)
 
