@@ -195,7 +195,15 @@ Sense resistor segments after the common-mode rework
    resistors failed gmin stepping 20 times in the ac bench at tt_1v20_27C, which took 549 s. The
    schematic with only the sense resistors cut into two or four segments fails the same way, and
    with the gate resistors cut into two it converges. Every resistor is one snake-folded rppd
-   device now, and the ac bench converges by gmin stepping in 92 s.
+   device now, and the ac bench at tt_1v20_27C converges by gmin stepping in about 100 s.
+
+Extracted OTA at ss_1v08_m40C
+   The ac bench with the extracted OTA fails gmin and source stepping in every operating point
+   at ss_1v08_m40C, falls back to a transient operating point and is stopped at its 10 minute
+   limit. The extracted netlist with every capacitor removed fails the same way, and the same
+   netlist converges by gmin stepping once the pre_layout=0 that the extraction writes on every
+   MOS finger is set to 1. The failure follows the model's post-layout variant, not the drawn
+   wiring. This is still open.
 
 Snake resistor open at its second contact
    The kit's snake geometry leaves 0.13 um between the last finger and the poly of the second
