@@ -9,8 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist budget ac ota crossings layout layout-png test script-test signoff clean
-all: netlist budget ac layout
+.PHONY: all netlist budget ac ota crossings layout extract layout-png test script-test signoff clean
+all: netlist budget layout extract ac
 
 netlist: $(NETLISTS)
 
@@ -40,6 +40,16 @@ build/layout/lpf_ota.gds: layout/lpf_ota.tcl
 	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lpf_ota.tcl $@ </dev/null
 	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+# Extracted OTA with its parallel fingers merged into multi-finger devices. Magic
+# writes every finger as a device of its own, which slows the filter benches and
+# stops the operating point converging at ss_1v08_m40C.
+extract: build/merged/lpf_ota.spice
+
+build/merged/lpf_ota.spice: build/layout/lpf_ota.gds build/netlist/lpf_ota.spice layout/merge_fingers.tcl
+	@mkdir -p build/merged
+	signoff extract layout/extract.toml lpf_ota
+	tclsh layout/merge_fingers.tcl build/extracted/lpf_ota.spice $@
 
 # Picture of the drawn OTA
 layout-png: doc/lpf_ota_layout.png
@@ -71,11 +81,11 @@ script-test:
 	tclsh tests/all.tcl
 
 # Every configuration, then the open items
-signoff: netlist layout
+signoff: netlist layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist layout build/doc/budget.rst script-test signoff
+test: netlist layout extract build/doc/budget.rst script-test signoff
 
 clean:
 	rm -rf build

@@ -64,8 +64,8 @@ set devices {
     XRSN  rppd  0.5   973   -   outn  sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
-    XCFP  cmim  11    11    -   inp   outp  -     -
-    XCFN  cmim  11    11    -   inn   outn  -     -
+    XCFP  cmim  12    12    -   inp   outp  -     -
+    XCFN  cmim  12    12    -   inn   outn  -     -
 }
 
 # Placement rows, bottom to top

@@ -35,8 +35,8 @@ xcl nlp nln t3 t2 t1 t0 vdd vss lpf_cbank_cl
 xc3 outp outn t3 t2 t1 t0 vdd vss lpf_cbank_c1
 
 * Balance n3 against n1, which carries two more OTA outputs than n3 and its 0.5 pF load
-xb3p outp outn cap_cmim w=10u l=10u m=1
-xb3n outn outp cap_cmim w=10u l=10u m=1
+xb3p outp outn cap_cmim w=7u l=7u m=1
+xb3n outn outp cap_cmim w=7u l=7u m=1
 
 * Floating capacitors of the notch, one per wire
 xc2p n1p outp t3 t2 t1 t0 vdd vss lpf_cbank_c2

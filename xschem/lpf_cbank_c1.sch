@@ -98,10 +98,10 @@ C {devices/lab_pin.sym} -530 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {Fixed part, 0.95 pF across the node} -200 -700 0 0 0.4 0.4 {}
 T {The four OTAs on n1 bring 3.0 pF of the 3.98 pF at code 0000.} -200 -660 0 0 0.25 0.25 {}
 T {Two halves with swapped plates keep p and n symmetric.} -200 -635 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=17.75e-6 l=17.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -550 0 1 {name=l95 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -150 -490 0 1 {name=l96 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=17.75e-6 l=17.75e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=6.2e-6 l=6.2e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 -550 0 1 {name=l98 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -50 -490 0 1 {name=l99 sig_type=std_logic lab=p}
 T {Bank, 0.468 pF unit MIMs, top plate on the wire} 100 -700 0 0 0.4 0.4 {}
