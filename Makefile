@@ -68,11 +68,12 @@ ota: netlist
 
 # Shortest bench of each block at the crossings of the corner ranges, outside CI
 CROSSINGS := ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs
-crossings: netlist
+JOBS ?= $(shell nproc)
+crossings: netlist layout extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 	    echo "crossing $$corner"; \
-	    signoff sim crossings/crossings.toml ota startup bank ac cmfb --corner $$corner --samples 0 \
+	    signoff sim crossings/crossings.toml ota startup bank ac cmfb --corner $$corner --samples 0 -j $(JOBS) \
 	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || echo "crossing $$corner: a bench failed"; \
 	done
 	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)

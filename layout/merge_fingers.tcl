@@ -100,12 +100,12 @@ proc merge::netlist {text} {
         } else {
             incr merged
         }
-        dict with groups $key {
-            incr count
-            foreach area {ad as pd ps} {
-                set $area [expr {[set $area] + [number [dict get $params $area]]}]
-            }
+        set group [dict get $groups $key]
+        dict incr group count
+        foreach area {ad as pd ps} {
+            dict set group $area [expr {[dict get $group $area] + [number [dict get $params $area]]}]
         }
+        dict set groups $key $group
     }
     if {$inside} {
         error "merge: the netlist ends inside a subcircuit"
