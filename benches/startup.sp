@@ -82,7 +82,7 @@ alterparam t1=1m
 alterparam t2=1.001m
 alterparam t3=1.002m
 reset
-tran 2u 1.02m 0 2u uic
+tran 1u 1.02m 0 0.5u uic
 let last = length(time) - 1
 let value = i(vref)[last] / $iop
 let leak = 100 * (abs(@n.xdut.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmsp.nsg13_lv_pmos[ids])) / $iop

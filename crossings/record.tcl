@@ -12,6 +12,10 @@ proc read_log {path} {
     set rows {}
     foreach line [split $text "\n"] {
         if {[regexp {^(\w+) (\w+): (.*)$} $line -> bench corner list]} {
+            if {![regexp {^\w+=} $list]} {
+                dict set figures $bench run "failed: [string range $list 0 120]"
+                continue
+            }
             foreach pair [split $list ","] {
                 if {![regexp {^\s*(\w+)=(\S+)\s*$} $pair -> name value]} {
                     error "record: $path: cannot read '$pair'"

@@ -1,9 +1,10 @@
 Design failures
 ===============
 
-Each note gives what failed, its cause and the fix now in the design. Every figure comes from the
-schematic: the OTA notes from benches/ota.sp, the bias notes from benches/startup.sp, the bank notes
-from benches/bank.sp, the filter notes from the ac bench and the common-mode notes from
+Each note gives what failed, its cause and the fix now in the design. Figures come from the
+schematic unless a note names the drawn OTA (extracted with capacitance only, fingers merged): the
+OTA notes from benches/ota.sp, the bias notes from benches/startup.sp, the bank notes from
+benches/bank.sp, the filter notes from the ac bench and the common-mode notes from
 benches/cmfb.sp or from one OTA biased by lpf_bias, each at the corner named.
 
 Unit OTA
@@ -74,6 +75,19 @@ Ripple near 1.1 dB after the OTA grew
 Excess phase of 1.3 degrees after the folding stage was widened
    The 360 um folding sources and the wider cascodes load the folding node. The lead capacitors
    are 180 fF now.
+
+Gm Rout and output headroom short at ss_1v08_105C
+   The drawn OTA reads Gm Rout of 75 at ss_1v08_105C against the plan's 100, and its output
+   conductance rises 1.36 times with 100 mV of output swing per wire, where the PMOS cascode MCP
+   leaves saturation (-18 mV on the schematic). With vcm at 0.63 V and 1.08 V of supply, 0.35 V
+   is left for the folding source and its cascode, and the sense pair alone (455 kOhm per wire at
+   bcs) caps Gm Rout near 94 even with an ideal NMOS side. Attempts, each at ss_1v08_105C on the
+   schematic: cascodes of 160 um by 0.3 um gave 68; 240 um by 0.45 um gave 78.7; sweeps of MPR1,
+   which sets the folding source's drain voltage, traded the gain of one device for the headroom
+   of the other; 1 MOhm sense resistors gave 125 but broke the filter's operating point (see the
+   common-mode notes), and 750 kOhm and two 500 kOhm halves in series failed the same way. The
+   rows ota_gm_rout and ota_swing_gout stay open. Folding sources of 2 um length at twice the width
+   are the next step (about twice their output resistance for the same saturation voltage).
 
 Common-mode loops
 -----------------
@@ -160,6 +174,29 @@ Mid-code edge at 7.9 MHz
    balances its two OTAs and the 0.5 pF load against the four OTAs on n1. The mid-code edge is
    9.54 MHz.
 
+Trim range off centre with the drawn OTA
+   With the drawn OTA in all eight places, the mid-code edge fell to 8.92 MHz at tt_1v20_27C and
+   7.24 MHz at ss_1v08_m40C, where the search needed code 0001 and the ripple read 1.008 dB. The
+   fixed capacitors were cut by about 14 % of each node's capacitance (C1 and C3 to 6.2 um
+   squares, CL to 13.3 um, C2 to 11.86 um), which puts the untrimmed window around 10 MHz: the
+   trimmed codes are 0100 at ss_1v08_m40C, 1000 at tt_1v20_27C and 1100 at ff_1v32_105C.
+
+Ripple near 1 dB with the drawn OTA
+   The drawn wiring adds about 0.5 degrees of lag at 10 MHz, and the ripple at ss_1v08_m40C stayed
+   at 0.99 dB after the trim was centred. Lead capacitors of 216 fF (12 um) bring the net phase
+   error to 0.44 degrees at tt_1v20_27C. 254 fF made the ripple worse (0.90 dB at tt_1v20_27C,
+   1.02 dB at ss_1v08_m40C), because the ripple there comes mostly from the OTAs' fixed
+   capacitance against the banks at low codes. The n3 balance pair is 7 um now: at 10 um the
+   ripple was 0.99 dB at ss_1v08_m40C and at 13 um 1.05 dB. These comparisons ran on the netlist
+   of the first merge script, whose junction areas were wrong (see the layout notes), and were
+   not repeated.
+
+Bank-weight slip absorbed by the trim
+   With the C1 and C3 MSB drawn at LSB size, the search at ff_1v32_105C still reached 10.08 MHz at
+   code 1111, through CL, C2 and the other C1 bits, so edge_trimmed did not move out of its window.
+   The mid-code edge at that corner rose from 11.67 MHz to 13.35 MHz, so edge_midcode catches the
+   slip. Both fault entries stay in signoff/lpf.toml, the edge_trimmed one as a listed miss.
+
 Layout
 ------
 
@@ -198,12 +235,21 @@ Sense resistor segments after the common-mode rework
    device now, and the ac bench at tt_1v20_27C converges by gmin stepping in about 100 s.
 
 Extracted OTA at ss_1v08_m40C
-   The ac bench with the extracted OTA fails gmin and source stepping in every operating point
-   at ss_1v08_m40C, falls back to a transient operating point and is stopped at its 10 minute
-   limit. The extracted netlist with every capacitor removed fails the same way, and the same
-   netlist converges by gmin stepping once the pre_layout=0 that the extraction writes on every
-   MOS finger is set to 1. The failure follows the model's post-layout variant, not the drawn
-   wiring. This is still open.
+   With the drawn OTA in all eight places, every operating point of the ac bench at ss_1v08_m40C
+   failed gmin and source stepping and fell back to a transient operating point, so the bench was
+   stopped at its 10 minute limit. Magic writes each of the OTA's 307 fingers as a device of its
+   own. In hand runs of one operating point, removing every capacitor, raising rshunt, a nodeset
+   from the schematic's operating point, KLU and pre_layout=1 each still failed. With the parallel
+   fingers merged back into multi-finger devices, as the schematic has them, it converged by gmin
+   stepping in 4 s. layout/merge_fingers.tcl makes that netlist from Magic's, and signoff checks
+   it against the schematic before every filter bench uses it.
+
+Finger merge counted one finger's areas
+   The first merge script read the areas of the group's first finger in place of the finger at
+   hand, so every merged device got that finger's drain and source areas times its finger count.
+   Its known-answer test caught it (tests/merge.test). The trim centring and the ripple
+   comparisons above were made on that netlist; every figure in the README comes from the
+   corrected one.
 
 Snake resistor open at its second contact
    The kit's snake geometry leaves 0.13 um between the last finger and the poly of the second
@@ -232,6 +278,12 @@ Operating point with en low
    Once the eight OTAs replaced the stand-in diodes as the start-up bench's loads, the operating
    point with en low no longer converged, because the unbiased OTAs leave their nodes floating.
    The off current is read in the en toggle transient now, 9 us after en falls.
+
+Start-up bench stalled at the ss, -40 C, bcs crossing
+   At ss MOS, 1.08 V, -40 C with bcs passives, the 1 ms supply ramp of the start-up bench stopped
+   with a timestep too small at 0.44 ms (about 0.47 V of supply) on node en, with the drawn OTAs
+   as loads. The ramp ran with a 2 us maximum step. It runs with 0.5 us now, which passes there
+   (start_ratio 1.000, leak_pct 0.014 %), and signoff/crossing.toml keeps that corner in CI.
 
 Output holds moved vcm
    Once the block bench took vcm from lpf_bias, the output currents of the held copies flowed into

@@ -91,14 +91,15 @@ While you work on one bench, run it at one corner with `signoff sim signoff/lpf.
 | netlist/ | lpf_core.spice (the ladder, bias and banks) and lpf_top.spice (the filter) |
 | benches/ | ngspice testbenches, the shared fixture and trim search, and measure.tcl |
 | model/ | ladder.tcl, the prototype and error budget |
-| layout/ | lpf_ota.tcl, the Magic script that draws the OTA, and png.py for its picture |
-| signoff/ | the sign-off configuration, the copied limits and the pending list |
+| layout/ | lpf_ota.tcl, the Magic script that draws the OTA, extract.toml and merge_fingers.tcl for its extracted netlist, and png.py for its picture |
+| crossings/ | the configuration and record script of the crossing runs (`make crossings`) |
+| signoff/ | the sign-off configurations of the filter (lpf.toml) and of the drawn OTA (ota.toml), the copied limits and the pending list |
 | tests/ | tcltest files, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | the error budget (generated), the design review, the design failure notes and the OTA layout picture |
+| doc/ | the error budget (generated), the crossing record (generated), the design review, the design failure notes and the OTA layout picture |
 
 ## Layout
 
-One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators. `make layout` writes `build/layout/lpf_ota.gds`, and `signoff run signoff/ota.toml` checks it (DRC, LVS against the schematic, extraction with capacitance only). `signoff extract signoff/ota.toml lpf_ota` writes the extracted netlist to `build/extracted/lpf_ota.spice`. `make layout-png` redraws `doc/lpf_ota_layout.png`.
+One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators, and every OTA of every filter bench is that drawn OTA, extracted with capacitance only. `make layout` writes `build/layout/lpf_ota.gds`. `make extract` has signoff extract it with Magic (`layout/extract.toml`) and then merges the parallel fingers that Magic writes as separate devices back into multi-finger devices (`layout/merge_fingers.tcl`, to `build/merged/lpf_ota.spice`). The merge keeps every net, device size and capacitor, and signoff checks the merged netlist against the schematic before any bench uses it. Without it, the 307 single-finger devices of each OTA make the filter's operating point fail to converge at ss_1v08_m40C. `signoff run signoff/ota.toml` checks the drawn OTA alone (DRC, LVS, its block bench on the extracted netlist), and `make layout-png` redraws `doc/lpf_ota_layout.png`.
 
 Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. A resistor is always one rppd device. It appears in a row once for each straight finger, its entries must be adjacent, and the kit's snake geometry folds it. A resistor row is centred on the units below it that share its nets, which puts the quad's degeneration resistors XRQA to XRQD on the quad's axis. Resistors listed in the capacitor row hang from it as a column beside the other rows, with their first ends at the top. To add or resize a device, you edit its table line and its placement row.
 
