@@ -180,3 +180,57 @@ amplifier loads, and a vcm replica of the OTA's input stack.
      - The ideal ladder sets excess phase to zero and shares its full-precision values with the
        RLC prototype.
      - ideal bench (row model_ideal), not built yet, on the pending list.
+
+Review of the reworked OTA
+--------------------------
+
+The reworked OTA and its bias cell were then reviewed by a reader who had no part in the work,
+from the specification, the plan, the locks and the schematics, with hand calculation and runs of
+the schematic benches. Five faults were reported. None fails a locked row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The saturation check held the OTA's inputs at vcm. With 100 mV per input wire the FVF
+       shunts MSN and MSP leave saturation by 68 mV to 141 mV over the corners, and no vcm at
+       ss_1v08_105C keeps both the shunts and the PMOS output stack saturated.
+     - serious
+     - benches/ota_sat.sp swings the inputs too and lists every device. The shunts are left in
+       triode under input swing, where the FVF loop still holds, and the linearity rows carry
+       the effect. Open on the pending list (ota_input_headroom).
+     - make ota (sat_in_margin_mv); thd and thd_mismatch; OTA block bench hd3_200_dbc and
+       hd3_400_dbc.
+   * - 21
+     - Gm Rout is 77 at ss_1v08_105C and about 56 at the swing peak, and the sense pair alone
+       caps it near 94 there.
+     - minor
+     - None yet. Three attempts are recorded in the design failure notes; longer folding sources
+       are the next step.
+     - own rows ota_gm_rout and ota_swing_gout in signoff/ota.toml, open on the pending list;
+       function_gain and ripple hold.
+   * - 22
+     - Gm times R moves -14.6 % at ss_1v08_105C against the 4 % budget, because the core's
+       reference device is not a copy of the degenerated quad device.
+     - minor
+     - None yet (gm_tracking on the pending list). The trim covers it.
+     - edge_midcode (8.28 MHz to 11.67 MHz) and edge_trimmed at every corner.
+   * - 23
+     - The noise budget assumed F of at most 10, and the OTA has 13.4 to 16.2.
+     - minor
+     - The noise row holds with 33 uVrms of margin (217 uVrms at ss_1v08_105C). The budget is
+       stated with the measured F.
+     - row noise at every corner; OTA block bench noise_f.
+   * - 24
+     - The ripple of 0.87 dB at ss_1v08_m40C exceeds the plan's 0.7 dB, from the OTAs' fixed
+       capacitance against the banks at low codes, with one trim code in reserve.
+     - minor
+     - The fixed capacitors were cut so that the untrimmed window sits around 10 MHz, which moves
+       ss_1v08_m40C to code 0100. The ripple is 0.94 dB there with the drawn OTA.
+     - rows ripple and ripple_mismatch.

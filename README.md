@@ -17,36 +17,42 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-All figures come from the transistor schematics (the filter configuration does not use the drawn OTA yet), from `signoff run signoff/lpf.toml` on this revision. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` on this revision. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.75 MHz to 10.18 MHz | ss_1v08_m40C, ss_1v08_105C | met |
-| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.86 MHz to 10.15 MHz | 10 samples | met |
-| edge_midcode | 7 MHz to 13 MHz | 7.36 MHz to 10.36 MHz | ss_1v08_m40C, ff_1v32_105C | met |
-| ripple | at most 1 dB | 0.69 dB | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 dB | 0.64 dB | 10 samples | met |
-| attenuation | at least 30 dB | 39.4 dB | ss_1v08_105C | met |
-| attenuation_mismatch | at least 30 dB | 39.5 dB | 10 samples | met |
-| attenuation_40db (stretch) | at least 40 dB | 39.4 dB | ss_1v08_105C | missed |
-| thd | at most -40 dBc | -15.3 dBc (-49.4 dBc at tt) | ss_1v08_m40C | missed, pending |
-| thd_mismatch | at most -40 dBc | -44.0 dBc | 10 samples | met |
-| thd_46dbc (stretch) | at most -46 dBc | -15.3 dBc | ss_1v08_m40C | missed |
-| noise | at most 250 uVrms | 188 uVrms | ff_1v32_105C | met |
-| power | at most 5 mW | 3.66 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 deg | 61.6 deg, no value at ff_1v32_105C | ss_1v08_m40C | pending |
+| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.84 MHz to 10.19 MHz | ss_1v08_105C, tt_1v20_27C | met |
+| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.82 MHz to 10.18 MHz | 10 samples | met |
+| edge_midcode | 7 MHz to 13 MHz | 8.28 MHz to 11.67 MHz | ss_1v08_m40C, ff_1v32_105C | met |
+| ripple | at most 1 dB | 0.94 dB | ss_1v08_m40C | met |
+| ripple_mismatch | at most 1 dB | 0.87 dB | 10 samples | met |
+| attenuation | at least 30 dB | 39.7 dB | ss_1v08_m40C | met |
+| attenuation_mismatch | at least 30 dB | 39.9 dB | 10 samples | met |
+| attenuation_40db (stretch) | at least 40 dB | 39.7 dB | ss_1v08_m40C | missed |
+| thd | at most -40 dBc | -46.2 dBc | ss_1v08_m40C | met |
+| thd_mismatch | at most -40 dBc | -44.6 dBc | 10 samples | met |
+| thd_46dbc (stretch) | at most -46 dBc | -46.2 dBc | ss_1v08_m40C | met |
+| noise | at most 250 uVrms | 217 uVrms | ss_1v08_105C | met |
+| power | at most 5 mW | 4.34 mW | tt_1v20_27C | met |
+| cmfb_phase_margin | at least 45 deg | 57.1 deg | ss_1v08_m40C | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | every corner | met |
 | function_gain_typical | -1 dB to 1 dB | -0.27 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 39.9 dB | tt_1v20_27C | met |
-| function_gain | -1 dB to 1 dB | -0.99 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 39.4 dB | ss_1v08_m40C | met |
+| function_rejection_typical | at least 30 dB | 40.0 dB | tt_1v20_27C | met |
+| function_gain | -1 dB to 1 dB | -0.41 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 dB | 39.6 dB | ss_1v08_m40C | met |
 | model_edge | at most 4 % | model not built | | pending |
 | model_ideal | at most 0.1 dB | ideal ladder not built | | pending |
-| bias_leak (own) | at most 1 % | 0.24 % | ff_1v32_105C | met |
-| settle (own) | at most 10 us | 1.19 us | ss_1v08_m40C | met |
+| bias_leak (own) | at most 1 % | 0.25 % | ff_1v32_105C | met |
+| settle (own) | at most 10 us | 1.79 us | ss_1v08_m40C | met |
 | bank_recovery (own) | at most 1 us | 0.13 us | ss_1v08_m40C | met |
+| ota_cmfb_phase_margin (drawn OTA) | at least 45 deg | met at every corner | signoff/ota.toml | met |
+| ota_cm_gain (own, drawn OTA) | at most 0.2 | at most 0.016 | signoff/ota.toml | met |
+| ota_gm_rout (own, drawn OTA) | at least 100 | 75.1 | ss_1v08_105C | missed, pending |
+| ota_swing_gm (own, drawn OTA) | at most 1 % | under 0.02 % | signoff/ota.toml | met |
+| ota_swing_gout (own, drawn OTA) | at most 1.25 | 1.36 | ss_1v08_105C | missed, pending |
+| crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
 
-The trim codes found were 0111 at tt_1v20_27C, 0010 at ss_1v08_m40C, 0101 at ss_1v08_105C and 1001 at ff_1v32_105C. Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 49633 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
@@ -124,7 +130,7 @@ The folding nodes fn, fp and the outputs outp, outn are kept a double pitch from
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
 
-`benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA (sat_margin_mv) with the outputs 100 mV either side of vcm, and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
+`benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA with 100 mV of swing per wire, on the outputs (sat_margin_mv) and on the inputs (sat_in_margin_mv), and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
 
 | Figure | Definition |
 |---|---|
