@@ -58,11 +58,11 @@ doc/lpf_ota_layout.png: build/layout/lpf_ota.gds layout/png.py
 	GDS=$< PNG=$@ WIDTH=600 klayout -zz -r layout/png.py
 
 # AC response at one corner
-ac: netlist
+ac: netlist layout extract
 	signoff sim signoff/lpf.toml ac --corner $(CORNER) --samples 0
 
 # Block testbenches of one OTA at one corner: net figures, then device margins
-ota: netlist
+ota: netlist layout extract
 	signoff sim signoff/lpf.toml ota --corner $(CORNER)
 	signoff sim signoff/lpf.toml ota_sat --corner $(CORNER) --schematic
 

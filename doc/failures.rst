@@ -41,7 +41,7 @@ No common-mode range at ss_1v08_105C
    a fifth of the branch at every corner.
 
 Excess phase of 1.1 to 1.6 degrees
-   The wide PMOS devices load the folding node. An 82 fF lead capacitor from each input to its
+   The wide PMOS devices load the folding node. An 82 fF phase-lead capacitor from each input to its
    same-sign output cancels the lag, and the net phase error is -0.34 to -0.04 degrees.
 
 Quad expanded cold with the real bias
@@ -68,12 +68,12 @@ Common mode 43 mV over vcm in the filter hot
 
 Ripple near 1.1 dB after the OTA grew
    The new OTA brings 214 fF of input and 854 fF of output capacitance at tt (70 fF and 715 fF
-   before), which raised the ripple to 1.12 dB at ss_1v08_m40C. A larger lead capacitor changed
+   before), which raised the ripple to 1.12 dB at ss_1v08_m40C. A larger phase-lead capacitor changed
    nothing, and a larger n3 balance capacitor made it worse. The n3 balance pair is 10 um now
    (150 fF each), which gives 0.87 dB.
 
 Excess phase of 1.3 degrees after the folding stage was widened
-   The 360 um folding sources and the wider cascodes load the folding node. The lead capacitors
+   The 360 um folding sources and the wider cascodes load the folding node. The phase-lead capacitors
    are 180 fF now.
 
 Gm Rout and output headroom short at ss_1v08_105C
@@ -183,7 +183,7 @@ Trim range off centre with the drawn OTA
 
 Ripple near 1 dB with the drawn OTA
    The drawn wiring adds about 0.5 degrees of lag at 10 MHz, and the ripple at ss_1v08_m40C stayed
-   at 0.99 dB after the trim was centred. Lead capacitors of 216 fF (12 um) bring the net phase
+   at 0.99 dB after the trim was centred. Phase-lead capacitors of 216 fF (12 um) bring the net phase
    error to 0.44 degrees at tt_1v20_27C. 254 fF made the ripple worse (0.90 dB at tt_1v20_27C,
    1.02 dB at ss_1v08_m40C), because the ripple there comes mostly from the OTAs' fixed
    capacitance against the banks at low codes. The n3 balance pair is 7 um now: at 10 um the
