@@ -204,7 +204,8 @@ the schematic benches. Five faults were reported. None fails a locked row.
      - serious
      - benches/ota_sat.sp swings the inputs too and lists every device. The shunts are left in
        triode under input swing, where the FVF loop still holds, and the linearity rows carry
-       the effect. Open on the pending list (ota_input_headroom).
+       the effect. Four attempts on the quad and shunt sizes are recorded in the design failure
+       notes, and none is kept. Open on the pending list (ota_input_headroom).
      - make ota (sat_in_margin_mv); thd and thd_mismatch; OTA block bench hd3_200_dbc and
        hd3_400_dbc.
    * - 21
@@ -219,7 +220,10 @@ the schematic benches. Five faults were reported. None fails a locked row.
      - Gm times R moves -14.6 % at ss_1v08_105C against the 4 % budget, because the core's
        reference device is not a copy of the degenerated quad device.
      - minor
-     - None yet (gm_tracking on the pending list). The trim covers it.
+     - A core copying the quad device gave -13.2 %, and a 1.32 V supply at the same corner
+       halves the loss, so most of it is the folding stage's headroom. Three attempts are
+       recorded in the design failure notes, none is kept, and gm_tracking stays on the pending
+       list. The trim covers it.
      - edge_midcode (8.28 MHz to 11.67 MHz) and edge_trimmed at every corner.
    * - 23
      - The noise budget assumed F of at most 10, and the OTA has 13.4 to 16.2.

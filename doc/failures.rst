@@ -86,8 +86,38 @@ Gm Rout and output headroom short at ss_1v08_105C
    which sets the folding source's drain voltage, traded the gain of one device for the headroom
    of the other; 1 MOhm sense resistors gave 125 but broke the filter's operating point (see the
    common-mode notes), and 750 kOhm and two 500 kOhm halves in series failed the same way. The
-   rows ota_gm_rout and ota_swing_gout stay open. Folding sources of 2 um length at twice the width
-   are the next step (about twice their output resistance for the same saturation voltage).
+   rows ota_gm_rout and ota_swing_gout stay open. Folding sources of 720 um by 2 um, for twice
+   their output resistance at the same saturation voltage, gave 77.4 and a conductance rise of
+   1.35 (77.0 and 1.37 before, schematic), which confirms that the sense pair sets the limit.
+
+Input stack short of headroom with 100 mV of input swing
+   With 100 mV per input wire at ss_1v08_105C the FVF shunt MSN or MSP leaves saturation by
+   123 mV (ota_sat sat_in_margin_mv, schematic, vcm 0.63 V). The quad device sets the shunt's
+   drain (sn at 0.17 V at rest) and the shunt sets the follower's drain (xn at 0.55 V), so a
+   smaller quad gate-source voltage helps the shunt and costs the follower, and the two margins
+   share one sum. Attempts, each at ss_1v08_105C on the schematic: shunts of 32 um gave -93 mV,
+   with xn 87 mV lower; a quad of 18 um in two fingers gave -57 mV (follower MQD -57 mV, shunt
+   MSP -48 mV), but Gm rose to 247 uS and the phase error to +0.74 degrees; the same quad with
+   1.1 kOhm of degeneration brought Gm back to 217 uS at tt_1v20_27C and gave -61 mV, but HD3 at
+   tt_1v20_27C fell to -45.5 dBc, because the degeneration then passes the point where it cancels the quad's
+   expansion; a quad of 27 um with 16 um shunts gave -107 mV. The design keeps the 9 um quad and
+   8 um shunts, and ota_input_headroom stays open with -123 mV. The shunts work in triode only at
+   the signal peaks, where the FVF loop still holds, and thd, thd_mismatch and the block bench's
+   HD3 carry the effect.
+
+Gm R tracking of -14.4 % at ss_1v08_105C
+   The OTA's Gm times the rppd resistance reads 540 kOhm uS at tt_1v20_27C, -4.6 % at
+   ss_1v08_m40C, -14.4 % at ss_1v08_105C and -2.4 % at ff_1v32_105C (ota bench gm_us, schematic,
+   against a 10 um rppd resistor at each corner), where the plan allows 4 %. Raising the supply to
+   1.32 V at ss, 105 C lifts Gm from 192 uS to 208 uS, so about half of the loss is the 1.08 V
+   headroom of the folding stage and the rest the quad's departure from the core's reference
+   device. Attempts, each read at ss_1v08_105C against tt_1v20_27C on the schematic: 32 um shunts
+   gave -13.6 %; the 18 um quad with 1.1 kOhm of degeneration gave -11.5 %, with HD3 at -45.5
+   dBc at tt_1v20_27C; a core whose reference devices copy the quad device with its
+   degeneration (9 um by 2 um, the 4-times device as four copies) gave -13.2 % with the output
+   margin at -34 mV. None is kept, and gm_tracking stays open with -14.4 %. The mid-code edge
+   stays inside its 7 MHz to 13 MHz row (8.28 MHz to 11.67 MHz with the drawn OTA), and the
+   trim takes the rest.
 
 Common-mode loops
 -----------------
@@ -162,6 +192,15 @@ C2 gate drive recovers slowly
    Below threshold the diode pull-down decays about 60 mV per decade of time, so full gate drive is
    not back within 1 us. The C2 switches were doubled, so every bit is under 1 degree from 0.14 us
    after the wires settle at ss_1v08_m40C.
+
+C2 pull-downs leaking hot
+   At rest the diode pull-downs sit at 0 V, where their conductance is their leakage current over
+   kT/q. At ff, 105 C this loaded each wire with 1.04 uS at code 0000 and put -3.7 degrees on the
+   C2 bits at 10 MHz (0.16 degrees at ss_1v08_m40C). Longer switches made it worse, because their
+   on resistance adds loss at code 1111. The pull-downs are 16 um long now, at the same widths:
+   0.35 uS and -0.87 degrees at ff_1v32_105C, and 0.44 us of recovery at ss_1v08_m40C against
+   the 1 us row (bank bench, schematic). The fixed C2 part was cut to 11.72 um squares for the
+   pull-downs' gate capacitance, which moved C2 at code 1000 by under 0.1 %.
 
 Filter
 ------

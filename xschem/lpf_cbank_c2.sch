@@ -95,29 +95,29 @@ C {devices/lab_pin.sym} -530 80 0 1 {name=l87 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} -530 20 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -570 50 0 0 {name=l89 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} -530 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {Fixed part, 0.538 pF from p to n} -200 -700 0 0 0.4 0.4 {}
+T {Fixed part, 0.526 pF from p to n} -200 -700 0 0 0.4 0.4 {}
 T {Tuned later for the OTA parasitics: edit w and l here.} -200 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=11.86e-6 l=11.86e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=11.72e-6 l=11.72e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -550 0 1 {name=l94 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -150 -490 0 1 {name=l95 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=11.86e-6 l=11.86e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=11.72e-6 l=11.72e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 -550 0 1 {name=l97 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -50 -490 0 1 {name=l98 sig_type=std_logic lab=p}
 T {Series bank, 63.4 fF unit MIMs, top plate on the middle node} 100 -700 0 0 0.4 0.4 {}
 T {Diode pull-downs bring both switch terminals back toward vss after the wires} 100 -660 0 0 0.25 0.25 {}
-T {rise at start-up, and carry no current at rest, so they do not load the bit at 10 MHz.} 100 -635 0 0 0.25 0.25 {}
+T {rise at start-up. They are 16 um long because their leakage at 0 V loads each wire hot (1.04 uS at ff, 105 C at 1 um).} 100 -635 0 0 0.25 0.25 {}
 T {A gate-on resistive pull-down costs 1.5 uS to 5 uS per wire at 10 MHz through its gate capacitance.} 100 -610 0 0 0.25 0.25 {}
 T {Switches sized for under 1 deg at ss while the terminals are still at 0.25 vdd.} 100 -585 0 0 0.25 0.25 {}
 T {bit 0} 40 -530 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -450 0 0 {name=C0P1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -480 0 1 {name=l106 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 100 -420 0 1 {name=l107 sig_type=std_logic lab=p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -430 0 0 {name=MD0P l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -430 0 0 {name=MD0P l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -460 0 1 {name=l109 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 270 -400 0 1 {name=l110 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 230 -430 0 0 {name=l111 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 270 -430 0 1 {name=l112 sig_type=std_logic lab=vss}
-T {pull-down 0.15u/1u} 310 -460 0 0 0.25 0.25 {}
+T {pull-down 0.15u/16u} 310 -460 0 0 0.25 0.25 {}
 C {devices/capa.sym} 450 -430 0 0 {name=CW0P m=1 value=2f}
 C {devices/lab_pin.sym} 450 -460 0 1 {name=l115 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 450 -400 0 1 {name=l116 sig_type=std_logic lab=vss}
@@ -125,12 +125,12 @@ T {wire estimate} 470 -460 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=C0N1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -330 0 1 {name=l119 sig_type=std_logic lab=m0n}
 C {devices/lab_pin.sym} 100 -270 0 1 {name=l120 sig_type=std_logic lab=n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 -280 0 0 {name=MD0N l=1u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 -280 0 0 {name=MD0N l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 270 -310 0 1 {name=l122 sig_type=std_logic lab=m0n}
 C {devices/lab_pin.sym} 270 -250 0 1 {name=l123 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 230 -280 0 0 {name=l124 sig_type=std_logic lab=m0n}
 C {devices/lab_pin.sym} 270 -280 0 1 {name=l125 sig_type=std_logic lab=vss}
-T {pull-down 0.15u/1u} 310 -310 0 0 0.25 0.25 {}
+T {pull-down 0.15u/16u} 310 -310 0 0 0.25 0.25 {}
 C {devices/capa.sym} 450 -280 0 0 {name=CW0N m=1 value=2f}
 C {devices/lab_pin.sym} 450 -310 0 1 {name=l128 sig_type=std_logic lab=m0n}
 C {devices/lab_pin.sym} 450 -250 0 1 {name=l129 sig_type=std_logic lab=vss}
@@ -148,12 +148,12 @@ C {devices/lab_pin.sym} 100 -40 0 1 {name=l140 sig_type=std_logic lab=p}
 C {sg13g2_pr/cap_cmim.sym} 170 -70 0 0 {name=C1P2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 -100 0 1 {name=l142 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 170 -40 0 1 {name=l143 sig_type=std_logic lab=p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 -50 0 0 {name=MD1P l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 -50 0 0 {name=MD1P l=16u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 -80 0 1 {name=l145 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 340 -20 0 1 {name=l146 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 -50 0 0 {name=l147 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 340 -50 0 1 {name=l148 sig_type=std_logic lab=vss}
-T {pull-down 0.25u/1u} 380 -80 0 0 0.25 0.25 {}
+T {pull-down 0.25u/16u} 380 -80 0 0 0.25 0.25 {}
 C {devices/capa.sym} 520 -50 0 0 {name=CW1P m=1 value=2f}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l151 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l152 sig_type=std_logic lab=vss}
@@ -164,12 +164,12 @@ C {devices/lab_pin.sym} 100 110 0 1 {name=l156 sig_type=std_logic lab=n}
 C {sg13g2_pr/cap_cmim.sym} 170 80 0 0 {name=C1N2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 50 0 1 {name=l158 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 170 110 0 1 {name=l159 sig_type=std_logic lab=n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 100 0 0 {name=MD1N l=1u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 100 0 0 {name=MD1N l=16u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 340 70 0 1 {name=l161 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 340 130 0 1 {name=l162 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 300 100 0 0 {name=l163 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 340 100 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {pull-down 0.25u/1u} 380 70 0 0 0.25 0.25 {}
+T {pull-down 0.25u/16u} 380 70 0 0 0.25 0.25 {}
 C {devices/capa.sym} 520 100 0 0 {name=CW1N m=1 value=2f}
 C {devices/lab_pin.sym} 520 70 0 1 {name=l167 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 520 130 0 1 {name=l168 sig_type=std_logic lab=vss}
@@ -193,12 +193,12 @@ C {devices/lab_pin.sym} 240 340 0 1 {name=l185 sig_type=std_logic lab=p}
 C {sg13g2_pr/cap_cmim.sym} 310 310 0 0 {name=C2P4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 280 0 1 {name=l187 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 310 340 0 1 {name=l188 sig_type=std_logic lab=p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 330 0 0 {name=MD2P l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 330 0 0 {name=MD2P l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 300 0 1 {name=l190 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 480 360 0 1 {name=l191 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 330 0 0 {name=l192 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 480 330 0 1 {name=l193 sig_type=std_logic lab=vss}
-T {pull-down 0.5u/1u} 520 300 0 0 0.25 0.25 {}
+T {pull-down 0.5u/16u} 520 300 0 0 0.25 0.25 {}
 C {devices/capa.sym} 660 330 0 0 {name=CW2P m=1 value=2f}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l196 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 660 360 0 1 {name=l197 sig_type=std_logic lab=vss}
@@ -215,12 +215,12 @@ C {devices/lab_pin.sym} 240 490 0 1 {name=l207 sig_type=std_logic lab=n}
 C {sg13g2_pr/cap_cmim.sym} 310 460 0 0 {name=C2N4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 430 0 1 {name=l209 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 310 490 0 1 {name=l210 sig_type=std_logic lab=n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 480 0 0 {name=MD2N l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 480 0 0 {name=MD2N l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 480 450 0 1 {name=l212 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 480 510 0 1 {name=l213 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 440 480 0 0 {name=l214 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 480 480 0 1 {name=l215 sig_type=std_logic lab=vss}
-T {pull-down 0.5u/1u} 520 450 0 0 0.25 0.25 {}
+T {pull-down 0.5u/16u} 520 450 0 0 0.25 0.25 {}
 C {devices/capa.sym} 660 480 0 0 {name=CW2N m=1 value=2f}
 C {devices/lab_pin.sym} 660 450 0 1 {name=l218 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 660 510 0 1 {name=l219 sig_type=std_logic lab=vss}
@@ -256,12 +256,12 @@ C {devices/lab_pin.sym} 520 720 0 1 {name=l248 sig_type=std_logic lab=p}
 C {sg13g2_pr/cap_cmim.sym} 590 690 0 0 {name=C3P8 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 590 660 0 1 {name=l250 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 590 720 0 1 {name=l251 sig_type=std_logic lab=p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 710 0 0 {name=MD3P l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 710 0 0 {name=MD3P l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 680 0 1 {name=l253 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 760 740 0 1 {name=l254 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 710 0 0 {name=l255 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 760 710 0 1 {name=l256 sig_type=std_logic lab=vss}
-T {pull-down 1u/1u} 800 680 0 0 0.25 0.25 {}
+T {pull-down 1u/16u} 800 680 0 0 0.25 0.25 {}
 C {devices/capa.sym} 940 710 0 0 {name=CW3P m=1 value=2f}
 C {devices/lab_pin.sym} 940 680 0 1 {name=l259 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 940 740 0 1 {name=l260 sig_type=std_logic lab=vss}
@@ -290,12 +290,12 @@ C {devices/lab_pin.sym} 520 870 0 1 {name=l282 sig_type=std_logic lab=n}
 C {sg13g2_pr/cap_cmim.sym} 590 840 0 0 {name=C3N8 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 590 810 0 1 {name=l284 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 590 870 0 1 {name=l285 sig_type=std_logic lab=n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MD3N l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MD3N l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 760 830 0 1 {name=l287 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 760 890 0 1 {name=l288 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 860 0 0 {name=l289 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 760 860 0 1 {name=l290 sig_type=std_logic lab=vss}
-T {pull-down 1u/1u} 800 830 0 0 0.25 0.25 {}
+T {pull-down 1u/16u} 800 830 0 0 0.25 0.25 {}
 C {devices/capa.sym} 940 860 0 0 {name=CW3N m=1 value=2f}
 C {devices/lab_pin.sym} 940 830 0 1 {name=l293 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 940 890 0 1 {name=l294 sig_type=std_logic lab=vss}
