@@ -9,8 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist budget ac ota crossings layout extract layout-png test script-test signoff clean
-all: netlist budget layout extract ac
+.PHONY: all netlist model budget ac ota crossings layout extract layout-png test script-test signoff clean
+all: netlist model budget layout extract ac
 
 netlist: $(NETLISTS)
 
@@ -20,6 +20,13 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc
 	xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' -o build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "$@ has no .subckt $*"; exit 1; }
+
+# Behavioural OTA for the model and ideal ladders
+model: build/model/lpf_ota.osdi
+
+build/model/lpf_ota.osdi: model/lpf_ota.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 # Prototype values and error budget; signoff checks that the committed copy is current
 build/doc/budget.rst: model/ladder.tcl
@@ -82,11 +89,11 @@ script-test:
 	tclsh tests/all.tcl
 
 # Every configuration, then the open items
-signoff: netlist layout extract
+signoff: netlist model layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist layout extract build/doc/budget.rst script-test signoff
+test: netlist model layout extract build/doc/budget.rst script-test signoff
 
 clean:
 	rm -rf build
