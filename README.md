@@ -17,18 +17,18 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` on this revision. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` in the clean-clone CI run of revision ed9e468. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.84 MHz to 10.19 MHz | ss_1v08_105C, tt_1v20_27C | met |
-| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.82 MHz to 10.18 MHz | 10 samples | met |
-| edge_midcode | 7 MHz to 13 MHz | 8.28 MHz to 11.67 MHz | ss_1v08_m40C, ff_1v32_105C | met |
-| ripple | at most 1 dB | 0.94 dB | ss_1v08_m40C | met |
+| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.84 MHz to 10.20 MHz | ss_1v08_105C, tt_1v20_27C | met |
+| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.83 MHz to 10.19 MHz | 10 samples | met |
+| edge_midcode | 7 MHz to 13 MHz | 8.29 MHz to 11.68 MHz | ss_1v08_m40C, ff_1v32_105C | met |
+| ripple | at most 1 dB | 0.95 dB | ss_1v08_m40C | met |
 | ripple_mismatch | at most 1 dB | 0.87 dB | 10 samples | met |
-| attenuation | at least 30 dB | 39.7 dB | ss_1v08_m40C | met |
-| attenuation_mismatch | at least 30 dB | 39.9 dB | 10 samples | met |
-| attenuation_40db (stretch) | at least 40 dB | 39.7 dB | ss_1v08_m40C | missed |
+| attenuation | at least 30 dB | 39.6 dB | tt_1v20_27C | met |
+| attenuation_mismatch | at least 30 dB | 39.5 dB | 10 samples | met |
+| attenuation_40db (stretch) | at least 40 dB | 39.6 dB | tt_1v20_27C | missed |
 | thd | at most -40 dBc | -46.2 dBc | ss_1v08_m40C | met |
 | thd_mismatch | at most -40 dBc | -44.6 dBc | 10 samples | met |
 | thd_46dbc (stretch) | at most -46 dBc | -46.2 dBc | ss_1v08_m40C | met |
@@ -36,15 +36,15 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | power | at most 5 mW | 4.34 mW | tt_1v20_27C | met |
 | cmfb_phase_margin | at least 45 deg | 57.1 deg | ss_1v08_m40C | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | every corner | met |
-| function_gain_typical | -1 dB to 1 dB | -0.27 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 40.0 dB | tt_1v20_27C | met |
-| function_gain | -1 dB to 1 dB | -0.41 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 39.6 dB | ss_1v08_m40C | met |
+| function_gain_typical | -1 dB to 1 dB | -0.28 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 dB | 40.5 dB | tt_1v20_27C | met |
+| function_gain | -1 dB to 1 dB | -0.42 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 dB | 40.0 dB | ss_1v08_m40C | met |
 | model_edge | at most 4 % | model not built | | pending |
 | model_ideal | at most 0.1 dB | ideal ladder not built | | pending |
 | bias_leak (own) | at most 1 % | 0.25 % | ff_1v32_105C | met |
 | settle (own) | at most 10 us | 1.79 us | ss_1v08_m40C | met |
-| bank_recovery (own) | at most 1 us | 0.13 us | ss_1v08_m40C | met |
+| bank_recovery (own) | at most 1 us | 0.44 us | ss_1v08_m40C | met |
 | ota_cmfb_phase_margin (drawn OTA) | at least 45 deg | met at every corner | signoff/ota.toml | met |
 | ota_cm_gain (own, drawn OTA) | at most 0.2 | at most 0.016 | signoff/ota.toml | met |
 | ota_gm_rout (own, drawn OTA) | at least 100 | 75.1 | ss_1v08_105C | missed, pending |
