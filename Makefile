@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist model budget ac ota crossings layout extract layout-png test script-test signoff clean
+.PHONY: all netlist model budget ac ota crossings plots area layout extract layout-png test script-test signoff clean
 all: netlist model budget layout extract ac
 
 netlist: $(NETLISTS)
@@ -57,6 +57,20 @@ build/merged/lpf_ota.spice: build/layout/lpf_ota.gds build/netlist/lpf_ota.spice
 	@mkdir -p build/merged
 	signoff extract layout/extract.toml lpf_ota
 	tclsh layout/merge_fingers.tcl build/extracted/lpf_ota.spice $@
+
+# Datasheet plots of the trimmed response and the output noise at the four corners, outside CI
+CORNERS := tt_1v20_27C ss_1v08_m40C ss_1v08_105C ff_1v32_105C
+comma := ,
+empty :=
+space := $(empty) $(empty)
+plots: netlist model layout extract
+	signoff sim signoff/lpf.toml ac noise --corner $(subst $(space),$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/plots
+	tclsh benches/plot.tcl build/plots doc $(CORNERS)
+
+# Area of the filter: the drawn OTA from signoff's figure, the other blocks from their devices
+OTA_AREA ?= 49633
+area: netlist
+	tclsh layout/area.tcl $(OTA_AREA) $(NETLISTS) netlist/lpf_core.spice
 
 # Picture of the drawn OTA
 layout-png: doc/lpf_ota_layout.png

@@ -13,5 +13,9 @@ vin sin vcm dc 0 ac 0.5 180
 noise v(outp,outn) vip dec 20 100k 10meg
 let vn_uvrms = onoise_total * 1e6
 print vn_uvrms
+
+* Keep the density for the datasheet plot
+setplot previous
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end
