@@ -9,8 +9,8 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist model budget ac ota crossings layout extract layout-png test script-test signoff clean
-all: netlist model budget layout extract ac
+.PHONY: all netlist model budget ladders ac ota crossings layout extract layout-png test script-test signoff clean
+all: netlist model budget ladders layout extract ac
 
 netlist: $(NETLISTS)
 
@@ -35,6 +35,16 @@ build/doc/budget.rst: model/ladder.tcl
 
 budget: build/doc/budget.rst
 	cp build/doc/budget.rst doc/budget.rst
+
+# Ideal Gm-C ladder and its RLC prototype, from the same values; signoff checks that the committed copies are current
+LADDERS := build/ladder/lpf_ideal.spice build/ladder/lpf_rlc.spice
+
+build/ladder/lpf_%.spice: model/ladder.tcl
+	@mkdir -p build/ladder
+	tclsh model/ladder.tcl $* $@
+
+ladders: $(LADDERS)
+	cp $(LADDERS) netlist/
 
 # Drawn OTA from its Magic script. Magic exits with 0 after a Tcl error, so
 # the old GDS is removed first and a missing one fails the build.
@@ -93,7 +103,7 @@ signoff: netlist model layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist model layout extract build/doc/budget.rst script-test signoff
+test: netlist model layout extract build/doc/budget.rst $(LADDERS) script-test signoff
 
 clean:
 	rm -rf build

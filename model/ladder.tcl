@@ -337,13 +337,121 @@ proc ladder::report {channel} {
     puts $channel "======================================== ========= =========== ============= ==========="
 }
 
+# Element values at the design edge, unrounded: prototype in ohms, farads and henries,
+# Gm-C capacitors per wire in farads
+proc ladder::elements {proto} {
+    variable gm
+    variable edge_hz
+    variable pi
+    lassign $proto c1 l2 c2
+    set w [expr {2.0 * $pi * $edge_hz}]
+    dict create \
+        r [expr {1.0 / $gm}] \
+        c1 [farads $c1 $edge_hz] \
+        l2 [expr {$l2 / ($gm * $w)}] \
+        c2 [farads $c2 $edge_hz] \
+        c1_wire [expr {2.0 * [farads $c1 $edge_hz]}] \
+        cl_wire [expr {2.0 * [farads $l2 $edge_hz]}] \
+        c2_wire [expr {2.0 * [farads $c2 $edge_hz]}]
+}
+
+proc ladder::netlist_head {channel title name} {
+    puts $channel "* $title, written by model/ladder.tcl"
+    puts $channel "* Rebuild with make ladders (tclsh model/ladder.tcl $name netlist/lpf_$name.spice)."
+    puts $channel "* Generated file, do not edit by hand."
+}
+
+# Write the ideal Gm-C ladder: lpf_core's topology with exact model OTAs and plain capacitors
+proc ladder::write_ideal {channel} {
+    variable gm
+    variable edge_hz
+    set values [elements [prototype]]
+    netlist_head $channel "Ideal Gm-C ladder" ideal
+    puts $channel "*"
+    puts $channel "* Each OTA drives gm times the differential input into each output wire, so a"
+    puts $channel "* differential node sees Gm = gm, and a capacitor on each wire counts half."
+    puts $channel "* The input pair at 2 gm takes out the 6.02 dB loss of the doubly terminated"
+    puts $channel "* prototype, so v(outp, outn) / v(inp, inn) is twice lpf_rlc's out / src."
+    puts $channel [format "* Design edge %g MHz, gm %g uS." [expr {$edge_hz / 1e6}] [expr {$gm * 1e6}]]
+    puts $channel ""
+    puts $channel ".subckt lpf_ideal inp inn outp outn vcm vdd vss"
+    puts $channel ""
+    puts $channel "* Input transconductor, two unit OTAs into n1"
+    puts $channel "nin1 inp inn n1p n1n vcm ib1 cm1 cm1 vdd vss lpf_ideal_ota"
+    puts $channel "nin2 inp inn n1p n1n vcm ib2 cm1 cm1 vdd vss lpf_ideal_ota"
+    puts $channel ""
+    puts $channel "* Source termination on n1"
+    puts $channel "nrs n1p n1n n1n n1p vcm ib3 cm1 cm1 vdd vss lpf_ideal_ota"
+    puts $channel ""
+    puts $channel "* Gyrators for L2"
+    puts $channel "nl1 nlp nln n1n n1p vcm ib4 cm1 cm1 vdd vss lpf_ideal_ota"
+    puts $channel "n1l n1p n1n nlp nln vcm ib5 cml cml vdd vss lpf_ideal_ota"
+    puts $channel "n3l outp outn nln nlp vcm ib6 cml cml vdd vss lpf_ideal_ota"
+    puts $channel "nl3 nlp nln outp outn vcm ib7 cm3 cm3 vdd vss lpf_ideal_ota"
+    puts $channel ""
+    puts $channel "* Load termination on n3"
+    puts $channel "nrl outp outn outn outp vcm ib8 cm3 cm3 vdd vss lpf_ideal_ota"
+    puts $channel ""
+    puts $channel "* Integrating capacitors, twice the differential value on each wire"
+    foreach {name plus minus key} {c1 n1p n1n c1_wire cl nlp nln cl_wire c3 outp outn c1_wire} {
+        puts $channel "${name}p $plus vss [dict get $values $key]"
+        puts $channel "${name}n $minus vss [dict get $values $key]"
+    }
+    puts $channel ""
+    puts $channel "* Notch capacitors, one per wire"
+    puts $channel "c2p n1p outp [dict get $values c2_wire]"
+    puts $channel "c2n n1n outn [dict get $values c2_wire]"
+    puts $channel ""
+    puts $channel ".model lpf_ideal_ota lpf_ota_va gm=[expr {double($gm)}] go=0 co=0 ci=0 cf=0 c3=0 tp=0 tz=0"
+    puts $channel ".ends lpf_ideal"
+}
+
+# Write the doubly terminated RLC prototype with 1/gm terminations
+proc ladder::write_rlc {channel} {
+    variable gm
+    variable edge_hz
+    set values [elements [prototype]]
+    netlist_head $channel "Passive RLC prototype" rlc
+    puts $channel "*"
+    puts $channel "* Doubly terminated, so out / src is 0.5 at DC."
+    puts $channel [format "* Design edge %g MHz, terminations 1/gm with gm %g uS." [expr {$edge_hz / 1e6}] [expr {$gm * 1e6}]]
+    puts $channel ""
+    puts $channel ".subckt lpf_rlc src out ref"
+    puts $channel "rs src n1 [dict get $values r]"
+    puts $channel "c1 n1 ref [dict get $values c1]"
+    puts $channel "l2 n1 out [dict get $values l2]"
+    puts $channel "c2 n1 out [dict get $values c2]"
+    puts $channel "c3 out ref [dict get $values c1]"
+    puts $channel "rl out ref [dict get $values r]"
+    puts $channel ".ends lpf_rlc"
+}
+
+# Budget to stdout or a file; a netlist (ideal or rlc) to a file
 if {[info exists argv0] && [file tail $argv0] eq "ladder.tcl"} {
-    if {[llength $argv] == 1} {
-        set channel [open [lindex $argv 0] w]
-        ladder::report $channel
-        close $channel
-        puts "ladder: wrote [lindex $argv 0]"
-    } else {
-        ladder::report stdout
+    switch [llength $argv] {
+        0 {
+            ladder::report stdout
+        }
+        1 {
+            set channel [open [lindex $argv 0] w]
+            ladder::report $channel
+            close $channel
+            puts "ladder: wrote [lindex $argv 0]"
+        }
+        2 {
+            lassign $argv what path
+            if {$what ni {ideal rlc}} {
+                puts stderr "ladder: unknown netlist $what, expected ideal or rlc"
+                exit 1
+            }
+            set channel [open $path w]
+            ladder::write_$what $channel
+            close $channel
+            puts "ladder: wrote $path"
+        }
+        default {
+            puts stderr "usage: tclsh model/ladder.tcl ?budget.rst? | ideal|rlc FILE"
+            exit 1
+        }
     }
 }

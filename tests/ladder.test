@@ -48,5 +48,50 @@ test farads {C1 at a 9.5 MHz edge with 200 uS} -body {
     format %.3f [expr {[ladder::farads 1.747 9.5e6] * 1e12}]
 } -result 5.854
 
+# Element values of a written netlist, by instance name, and its model line
+proc written {what} {
+    set path [file join [temporaryDirectory] $what.spice]
+    set channel [open $path w]
+    ladder::write_$what $channel
+    close $channel
+    set channel [open $path r]
+    set values {}
+    set model ""
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^([crl]\w*) \S+ \S+ (\S+)$} $line -> name value]} {
+            dict set values $name $value
+        } elseif {[string match .model* $line]} {
+            set model $line
+        }
+    }
+    close $channel
+    file delete $path
+    list $values $model
+}
+
+test netlist-ideal {ideal ladder capacitors per wire are twice the unrounded differential values} -body {
+    lassign [ladder::prototype] c1 l2 c2
+    set values [lindex [written ideal] 0]
+    list [expr {[dict get $values c1p] == 2.0 * [ladder::farads $c1 10e6]}] \
+        [expr {[dict get $values c3n] == [dict get $values c1p]}] \
+        [expr {[dict get $values cln] == 2.0 * [ladder::farads $l2 10e6]}] \
+        [expr {[dict get $values c2p] == 2.0 * [ladder::farads $c2 10e6]}] \
+        [format %.4f [expr {[dict get $values c1p] * 1e12}]]
+} -result {1 1 1 1 11.1331}
+
+test netlist-model {ideal OTAs at exactly 200 uS with no parasitic or excess phase} -body {
+    lindex [written ideal] 1
+} -result {.model lpf_ideal_ota lpf_ota_va gm=0.0002 go=0 co=0 ci=0 cf=0 c3=0 tp=0 tz=0}
+
+test netlist-rlc {prototype at 10 MHz with 1/gm terminations, the same values as the ladder} -body {
+    set rlc [lindex [written rlc] 0]
+    set ideal [lindex [written ideal] 0]
+    list [dict get $rlc rs] [dict get $rlc rl] \
+        [expr {2.0 * [dict get $rlc c1] == [dict get $ideal c1p]}] \
+        [expr {2.0 * [dict get $rlc c2] == [dict get $ideal c2n]}] \
+        [expr {abs(2.0 * [dict get $rlc l2] * 200e-6 * 200e-6 / [dict get $ideal clp] - 1.0) < 1e-14}] \
+        [format %.3f [expr {1.0 / (2.0 * acos(-1.0) * sqrt([dict get $rlc l2] * [dict get $rlc c2])) / 1e6}]]
+} -result {5000.0 5000.0 1 1 1 26.922}
+
 cleanupTests
 file delete -force $scratch
