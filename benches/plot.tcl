@@ -59,13 +59,14 @@ proc plot::draw {png title xlabel ylabel curves {extra {}}} {
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] plot[pid]]
     file mkdir $folder
     set commands [list \
-        "set terminal pngcairo size 640,400 font ',10'" \
+        "set terminal pngcairo noenhanced size 640,400 font ',10'" \
         "set output '[file normalize $png]'" \
         "set title '$title'" \
         "set xlabel '$xlabel'" \
         "set ylabel '$ylabel'" \
         "set grid" \
         "set logscale x" \
+        "set format x '%.0s %cHz'" \
         "set key bottom left"]
     lappend commands {*}$extra
     set plots {}
@@ -107,7 +108,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         lappend curves [list $corner [plot::gain_db [file join $runs spec ac $corner ac_trim.txt]]]
     }
     plot::draw [file join $doc ac_response.png] "Trimmed response, extracted OTA" \
-        "frequency (Hz)" "gain (dB)" $curves {"set yrange [-70:5]" "set xrange [1e5:2.1e8]"}
+        "frequency" "gain (dB)" $curves {"set yrange [-70:5]" "set xrange [1e5:2.1e8]"}
 
     # Output noise density at each corner
     set curves {}
@@ -115,5 +116,5 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
         lappend curves [list $corner [plot::density_nv [file join $runs spec noise $corner noise_density.txt]]]
     }
     plot::draw [file join $doc noise_density.png] "Differential output noise (.noise estimate), extracted OTA" \
-        "frequency (Hz)" "density (nV/rtHz)" $curves {"set key top right"}
+        "frequency" "density (nV/rtHz)" $curves {"set key top right"}
 }
