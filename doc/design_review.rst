@@ -29,7 +29,8 @@ and the test or run that covers it.
      - serious
      - A separate ideal ladder with exact 200 uS transconductors and full-precision capacitors is
        compared with the RLC prototype less its 6.02 dB.
-     - ideal bench (row model_ideal). Not built yet, so the row is on the pending list.
+     - ideal bench (row model_ideal), met at 4.0e-10 dB (netlist/lpf_ideal.spice against
+       netlist/lpf_rlc.spice).
    * - 3
      - The start-up figure compared the bias with itself: a leg that never releases, or a core stuck
        at zero in both runs, read 1.00. en was never toggled.
@@ -43,8 +44,8 @@ and the test or run that covers it.
      - serious
      - Corner ss_1v08_105C is in the lock and every stack is sized there. The ff MOS crossing at
        1.08 V and 105 C runs outside CI.
-     - every row at ss_1v08_105C. The crossing runs come with the corner work and are on the
-       pending list.
+     - every row at ss_1v08_105C, and the crossing runs recorded in the crossing record (make
+       crossings).
    * - 5
      - A series switch between two MIMs loses its gate drive after start-up, so at ss_1v08_m40C code
        0010 acts as 0000 for 5 us to 20 us.
@@ -179,7 +180,9 @@ amplifier loads, and a vcm replica of the OTA's input stack.
      - minor
      - The ideal ladder sets excess phase to zero and shares its full-precision values with the
        RLC prototype.
-     - ideal bench (row model_ideal), not built yet, on the pending list.
+     - ideal bench (row model_ideal), met at 4.0e-10 dB. With a 1 GHz pole left in the model
+       OTAs it read 38.4 dB, and with capacitors rounded to four digits 1.11 dB (runs on scratch
+       copies, not kept).
 
 Review of the reworked OTA
 --------------------------
