@@ -1,0 +1,87 @@
+# lpf_ota characterisation and model ladder
+
+source [file join [file dirname [file normalize [info script]]] card.tcl]
+
+# Environment that signoff gives a command bench
+proc corner_setting {name} {
+    global env
+    if {![info exists env($name)] || $env($name) eq ""} {
+        error "card: $name is not set; run this through signoff sim"
+    }
+    return $env($name)
+}
+
+proc characterise {} {
+    set corner [corner_setting SIGNOFF_CORNER]
+    set header [corner_setting SIGNOFF_HEADER]
+    set netlist [corner_setting SIGNOFF_NETLIST]
+    set folder [corner_setting SIGNOFF_DIR]
+    set vdd [corner_setting SIGNOFF_VDD]
+    set root $card::root
+
+    # Block bench of the extracted OTA, biased by lpf_bias
+    puts "characterise: block bench at $corner"
+    set deck [file join $folder block.sp]
+    card::spill $deck [join [list "* lpf_ota block bench at $corner" ".include $header" ".include $netlist" \
+        [card::body [file join $root benches ota.sp]] ".end" ""] "\n"]
+    set block [card::figures [card::spice $deck]]
+
+    # Reverse admittance and flicker noise
+    puts "characterise: reverse admittance and flicker at $corner"
+    set deck [file join $folder extra.sp]
+    card::spill $deck [join [list "* lpf_ota card figures at $corner" ".include $header" ".include $netlist" \
+        [card::body [file join $root model ota_card.sp]] ".end" ""] "\n"]
+    set extra [card::figures [card::spice $deck]]
+
+    # Card, kept in the run folder and under build
+    set parameters [card::parameters $block $extra]
+    set card [file join $folder card.spice]
+    card::spill $card [card::text $corner $parameters]
+    file mkdir [file join build model cards]
+    file copy -force $card [file join build model cards $corner.spice]
+    puts "characterise: wrote build/model/cards/$corner.spice"
+
+    # Model ladder: trim search as the ac bench, then the sweep at the code found
+    puts "characterise: model ladder at $corner"
+    set cells [file join $folder cells_model.spice]
+    card::spill $cells [card::without_subckt [card::slurp $netlist] lpf_ota]
+    set control [join [list [card::body [file join $root benches trim.inc]] \
+        ".control" $card::sweep "let vout = v(outp) - v(outn)" "wrdata ladder_model.txt vout" ".endc"] "\n"]
+    set deck [file join $folder ladder_model.sp]
+    card::spill $deck [card::ladder_deck "* model ladder at $corner" $header $cells $card $control]
+    lassign [card::need [card::figures [card::spice $deck]] trim_code] code
+    set code [expr {int($code)}]
+    set model_hz [card::edge_hz [file join $folder ladder_model.txt]]
+
+    # Transistor ladder at the same code
+    puts "characterise: transistor ladder at $corner, code [card::bits $code]"
+    set control [join [list ".control" [card::pins $code $vdd] $card::sweep \
+        "let vout = v(outp) - v(outn)" "wrdata ladder_ota.txt vout" ".endc"] "\n"]
+    set deck [file join $folder ladder_ota.sp]
+    card::spill $deck [card::ladder_deck "* transistor ladder at $corner" $header $netlist "" $control]
+    card::spice $deck
+    set transistor_hz [card::edge_hz [file join $folder ladder_ota.txt]]
+
+    # Figures
+    measure::say trim_code $code
+    measure::say edge_model_mhz [expr {$model_hz / 1e6}]
+    measure::say edge_ota_mhz [expr {$transistor_hz / 1e6}]
+    measure::say edge_error_pct [card::edge_error_pct $model_hz $transistor_hz]
+    dict with parameters {
+        measure::say model_gm_us [expr {$gm * 1e6}]
+        measure::say model_go_us [expr {$go * 1e6}]
+        measure::say model_co_ff [expr {$co * 1e15}]
+        measure::say model_ci_ff [expr {$ci * 1e15}]
+        measure::say model_cf_ff [expr {$cf * 1e15}]
+        measure::say model_tp_ps [expr {$tp * 1e12}]
+        measure::say model_tz_ps [expr {$tz * 1e12}]
+        measure::say model_c3 $c3
+        measure::say model_nf $nf
+        measure::say model_kf_na2 [expr {$kf * 1e18}]
+    }
+}
+
+if {[catch characterise message]} {
+    puts "Error: $message"
+    exit 1
+}
