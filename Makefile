@@ -10,6 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
 .PHONY: all netlist model budget ac ota crossings layout extract layout-png test script-test signoff clean
+.PHONY: model-card sweep-codes
 all: netlist model budget layout extract ac
 
 netlist: $(NETLISTS)
@@ -84,6 +85,28 @@ crossings: netlist layout extract
 	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || echo "crossing $$corner: a bench failed"; \
 	done
 	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)
+
+# Model card at one corner from the model bench, and the model ladder at every trim code
+# at the four corners, outside CI
+CORNERS := tt_1v20_27C ss_1v08_m40C ss_1v08_105C ff_1v32_105C
+MODEL_SOURCES := model/card.tcl model/characterise.tcl model/ota_card.sp benches/ota.sp \
+	benches/measure.tcl benches/trim.inc benches/ac.sp benches/fixture.inc benches/filter.inc \
+	netlist/lpf_core.spice netlist/lpf_top.spice
+
+build/model/cards/%.spice: $(NETLISTS) build/merged/lpf_ota.spice build/model/lpf_ota.osdi $(MODEL_SOURCES)
+	signoff sim signoff/lpf.toml model --corner $* --out build/model/runs/$* || { rm -f $@; exit 1; }
+	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
+
+model-card:
+	@rm -f build/model/cards/$(CORNER).spice
+	$(MAKE) build/model/cards/$(CORNER).spice
+
+sweep-codes: $(CORNERS:%=build/model/cards/%.spice) model/sweep_codes.tcl model/sweep.toml
+	@for corner in $(CORNERS); do \
+	    rm -f build/model/sweep/$$corner.txt; \
+	    signoff sim model/sweep.toml sweep_codes --corner $$corner --out build/model/sweep/runs/$$corner || exit 1; \
+	done
+	tclsh model/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $$(git describe --always --dirty) $(CORNERS)
 
 script-test:
 	tclsh tests/all.tcl
