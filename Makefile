@@ -85,6 +85,34 @@ crossings: netlist layout extract
 	done
 	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)
 
+# Long sweeps on the model ladder at one corner, outside CI. Each records its result in
+# doc/sweeps.rst, a failure too, and then fails.
+CARD ?= build/model/cards/$(CORNER).spice
+SWEEP_RUN = SWEEP_CARD=$(CARD) signoff sim model/sweeps.toml sweep_$(1) --corner $(CORNER) --samples 0 \
+	--out build/sweeps/$(CORNER)/$(1) > build/sweeps/$(CORNER)/$(1).log 2>&1
+
+.PHONY: sweeps sweep-thd sweep-im3 sweep-blockers sweep-speed sweep-card
+sweeps: sweep-thd sweep-im3 sweep-blockers sweep-speed
+
+sweep-card:
+	@test -s $(CARD) || { echo "no model card $(CARD); pass CARD=FILE"; exit 1; }
+
+sweep-thd sweep-im3 sweep-blockers: sweep-%: netlist model sweep-card
+	@mkdir -p build/sweeps/$(CORNER)
+	@rm -rf build/sweeps/$(CORNER)/$*
+	@echo "sweep $* at $(CORNER) with $(CARD)"
+	@$(call SWEEP_RUN,$*); status=$$?; cat build/sweeps/$(CORNER)/$*.log; \
+	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
+
+sweep-speed: netlist model layout extract sweep-card
+	@mkdir -p build/sweeps/$(CORNER)
+	@rm -rf build/sweeps/$(CORNER)/speed_model build/sweeps/$(CORNER)/speed_transistor
+	@echo "two-tone record at $(CORNER) on the model ladder with $(CARD), then on the transistor ladder"
+	@status=0; \
+	    $(call SWEEP_RUN,speed_model) || status=1; cat build/sweeps/$(CORNER)/speed_model.log; \
+	    $(call SWEEP_RUN,speed_transistor) || status=1; cat build/sweeps/$(CORNER)/speed_transistor.log; \
+	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
+
 script-test:
 	tclsh tests/all.tcl
 
