@@ -346,6 +346,11 @@ proc sweeps::number {value {digits 3}} {
     format %.${digits}g $value
 }
 
+# Trim code as its four pins, t3 first
+proc sweeps::code {value} {
+    format %04b $value
+}
+
 proc sweeps::fixed {value {places 1}} {
     format %.${places}f $value
 }
@@ -446,8 +451,9 @@ proc sweeps::record {output} {
     # THD
     append text [heading "THD against output level" -]
     append text "A 2 MHz tone is set from the 2 MHz gain of the trimmed filter for each differential output level, as\n"
-    append text "in the thd bench. THD counts harmonics 2 to 10. The specification's point is 200 mVpp, at most\n"
-    append text "-40 dBc (stretch -46 dBc).\n\n"
+    append text "in the thd bench. THD counts harmonics 2 to 10. The specification asks for at most -40 dBc at\n"
+    append text "200 mVpp (stretch -46 dBc). The model OTA is odd-symmetric, so HD2 on the model ladder comes only\n"
+    append text "from the banks and the bias cell, and from numerical error.\n\n"
     set curves {}
     if {[dict exists $found thd]} {
         dict for {corner result} [dict get $found thd] {
@@ -464,8 +470,8 @@ proc sweeps::record {output} {
                 lappend points [list $vout $thd]
                 if {$level == 200} {
                     set verdict [expr {$thd <= -46.0 ? "meets the limit and the stretch" : ($thd <= -40.0 ? "meets the limit, not the stretch" : "misses the limit")}]
-                    append text "At 200 mVpp the THD is [fixed $thd] dBc, which $verdict. The trim code is\n"
-                    append text "[dict get $result extra trim_code] and the 2 MHz gain [fixed [dict get $result extra gain_2m] 3].\n\n"
+                    append text "At 200 mVpp the THD is [fixed $thd] dBc, which $verdict."
+                    append text " The trim code is [code [dict get $result extra trim_code]] and the 2 MHz gain [fixed [dict get $result extra gain_2m] 3].\n\n"
                 }
             }
             append text [table {{Level (mVpp)} {Output (mVpp)} {Input (mVpp)} {THD (dBc)} {HD2 (dBc)} {HD3 (dBc)}} $rows]
@@ -473,7 +479,7 @@ proc sweeps::record {output} {
         }
         if {$curves ne {}} {
             plot $picture\_thd.png "THD at 2 MHz, model ladder" "differential output (mVpp)" "THD (dBc)" $curves \
-                "set arrow from graph 0, first -40 to graph 1, first -40 nohead dt 2\nset arrow from graph 0, first -46 to graph 1, first -46 nohead dt 3\nset arrow from 200, graph 0 to 200, graph 1 nohead dt 2\nset xrange \[40:1000\]\nset xtics (50, 100, 200, 400, 800)\n" 1
+                "set arrow from graph 0, first -40 to graph 1, first -40 nohead dt 2\nset arrow from graph 0, first -46 to graph 1, first -46 nohead dt 3\nset arrow from 200, graph 0 to 200, graph 1 nohead dt 2\nset label 'limit -40 dBc' at graph 0.02, first -39\nset label 'stretch -46 dBc' at graph 0.02, first -45\nset label 'specification point 200 mVpp' at 210, graph 0.95\nset xrange \[40:1000\]\nset xtics (50, 100, 200, 400, 800)\n" 1
             append text ".. image:: [file tail $picture]_thd.png\n\n"
         }
     } else {
@@ -496,9 +502,8 @@ proc sweeps::record {output} {
                 continue
             }
             set extra [dict get $result extra]
-            append text "The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV and the output intercept\n"
-            append text "[fixed [dict get $extra oip3_dbv]] dBV. The product rises [number [dict get $extra im3_slope]] dB per dB over\n"
-            append text "the three lowest levels, at trim code [dict get $extra trim_code].\n\n"
+            append text "The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV and the output intercept is [fixed [dict get $extra oip3_dbv]] dBV."
+            append text " The product rises [number [dict get $extra im3_slope]] dB per dB over the three lowest levels, at trim code [code [dict get $extra trim_code]].\n\n"
             set rows {}
             set tone {}
             set product {}
@@ -529,7 +534,8 @@ proc sweeps::record {output} {
     append text "Two blockers of equal level at 25 MHz and 40 MHz put their product 2 x 25 MHz - 40 MHz at 10 MHz,\n"
     append text "in band. The product at the output is referred to the input through the filter's small-signal gain\n"
     append text "at 10 MHz, as a wanted signal there would be, and taken in dBc against the blockers' geometric\n"
-    append text "mean level at the input pins. The input intercept is extrapolated from the three lowest levels.\n\n"
+    append text "mean level at the input pins. The input intercept is extrapolated from the three lowest levels.\n"
+    append text "The level is each blocker's at the source.\n\n"
     set curves {}
     if {[dict exists $found blockers]} {
         dict for {corner result} [dict get $found blockers] {
@@ -539,14 +545,13 @@ proc sweeps::record {output} {
                 continue
             }
             set extra [dict get $result extra]
-            append text "The gain at 10 MHz is [fixed [dict get $extra gain_10m_db] 2] dB at trim code [dict get $extra trim_code]. The\n"
-            append text "extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV, and the product rises\n"
-            append text "[number [dict get $extra product_slope]] dB per dB over the three lowest levels.\n\n"
+            append text "The gain at 10 MHz is [fixed [dict get $extra gain_10m_db] 2] dB at trim code [code [dict get $extra trim_code]]."
+            append text " The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV, and the product rises [number [dict get $extra product_slope]] dB per dB over the three lowest levels.\n\n"
             set rows {}
             set points {}
             foreach row [dict get $result rows] {
                 lassign $row level low high out referred dbc iip3
-                lappend rows [list $level [fixed $low] [fixed $high] [number $out] [number $referred] [fixed $dbc] [fixed $iip3]]
+                lappend rows [list $level [fixed $low] [fixed $high] [fixed $out 2] [fixed $referred 2] [fixed $dbc] [fixed $iip3]]
                 lappend points [list [spectrum::db [expr {sqrt($low * $high) / 2000.0}]] [spectrum::db [expr {$referred / 1e6}]]]
             }
             append text [table {{Level (mVpp)} {25 MHz in (mVpp)} {40 MHz in (mVpp)} {Product out (uV)} {Product at input (uV)} {Product (dBc)} {IIP3 (dBV)}} $rows]
