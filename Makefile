@@ -111,8 +111,7 @@ crossings: netlist layout extract
 	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)
 
 # Model card at one corner from the model bench, and the model ladder at every trim code
-# at the four corners, outside CI
-CORNERS := tt_1v20_27C ss_1v08_m40C ss_1v08_105C ff_1v32_105C
+# at the four corners (CORNERS above), outside CI
 MODEL_SOURCES := model/card.tcl model/characterise.tcl model/ota_card.sp benches/ota.sp \
 	benches/measure.tcl benches/trim.inc benches/ac.sp benches/fixture.inc benches/filter.inc \
 	netlist/lpf_core.spice netlist/lpf_top.spice
@@ -131,6 +130,34 @@ sweep-codes: $(CORNERS:%=build/model/cards/%.spice) model/sweep_codes.tcl model/
 	    signoff sim model/sweep.toml sweep_codes --corner $$corner --out build/model/sweep/runs/$$corner || exit 1; \
 	done
 	tclsh model/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $$(git describe --always --dirty) $(CORNERS)
+
+# Long sweeps on the model ladder at one corner, outside CI. Each records its result in
+# doc/sweeps.rst, a failure too, and then fails.
+CARD ?= build/model/cards/$(CORNER).spice
+SWEEP_RUN = SWEEP_CARD=$(CARD) signoff sim model/sweeps.toml sweep_$(1) --corner $(CORNER) --samples 0 \
+	--out build/sweeps/$(CORNER)/$(1) > build/sweeps/$(CORNER)/$(1).log 2>&1
+
+.PHONY: sweeps sweep-thd sweep-im3 sweep-blockers sweep-speed sweep-card
+sweeps: sweep-thd sweep-im3 sweep-blockers sweep-speed
+
+sweep-card:
+	@test -s $(CARD) || { echo "no model card $(CARD); pass CARD=FILE"; exit 1; }
+
+sweep-thd sweep-im3 sweep-blockers: sweep-%: netlist model sweep-card
+	@mkdir -p build/sweeps/$(CORNER)
+	@rm -rf build/sweeps/$(CORNER)/$*
+	@echo "sweep $* at $(CORNER) with $(CARD)"
+	@$(call SWEEP_RUN,$*); status=$$?; cat build/sweeps/$(CORNER)/$*.log; \
+	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
+
+sweep-speed: netlist model layout extract sweep-card
+	@mkdir -p build/sweeps/$(CORNER)
+	@rm -rf build/sweeps/$(CORNER)/speed_model build/sweeps/$(CORNER)/speed_transistor
+	@echo "two-tone record at $(CORNER) on the model ladder with $(CARD), then on the transistor ladder"
+	@status=0; \
+	    $(call SWEEP_RUN,speed_model) || status=1; cat build/sweeps/$(CORNER)/speed_model.log; \
+	    $(call SWEEP_RUN,speed_transistor) || status=1; cat build/sweeps/$(CORNER)/speed_transistor.log; \
+	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
 
 script-test:
 	tclsh tests/all.tcl
