@@ -307,15 +307,15 @@ proc ladder::report {channel} {
     puts $channel "so a step is 4 % of C(8). A grounded capacitor on each wire counts half as a differential one,"
     puts $channel "and each wire of C2 carries twice its differential value."
     puts $channel ""
-    puts $channel "====== ============== =============== ================ ======================="
+    puts $channel "====== ============== =============== ================= ======================="
     puts $channel "Node   C(8) diff (pF) C(0) diff (pF)  LSB per wire (fF) Realisation"
-    puts $channel "====== ============== =============== ================ ======================="
+    puts $channel "====== ============== =============== ================= ======================="
     foreach name {C1 CL C2} x [list $c1 $l2 $c2] how {"bank grounded" "bank grounded" "series pairs, per wire"} {
         set c8 [expr {[farads $x $midcode_hz] * 1e12}]
         set lsb [expr {$c8 * 0.04 * 2.0 * 1e3}]
-        puts $channel [format "%-6s %-14.3f %-15.3f %-16.1f %s" $name $c8 [expr {0.68 * $c8}] $lsb $how]
+        puts $channel [format "%-6s %-14.3f %-15.3f %-17.1f %s" $name $c8 [expr {0.68 * $c8}] $lsb $how]
     }
-    puts $channel "====== ============== =============== ================ ======================="
+    puts $channel "====== ============== =============== ================= ======================="
     puts $channel ""
     puts $channel "Error budget"
     puts $channel "------------"
