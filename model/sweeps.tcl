@@ -269,7 +269,11 @@ proc sweeps::run {kind ladder} {
     puts "sweeps: ngspice took [format %.1f $wall] s"
     set result [measure_$kind $folder $levels $log]
 
-    set revision [exec git -C $root describe --always --dirty]
+    # Mark the revision dirty only for changes outside doc/, which the sweeps themselves write
+    set revision [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no -- . :(exclude)doc] ne ""} {
+        append revision -dirty
+    }
     set card_model {}
     if {$card ne {}} {
         regexp -line {^\.model\s.*$} [slurp $card] card_model
