@@ -236,6 +236,28 @@ Bank-weight slip absorbed by the trim
    The mid-code edge at that corner rose from 11.67 MHz to 13.35 MHz, so edge_midcode catches the
    slip. Both fault entries stay in signoff/lpf.toml, the edge_trimmed one as a listed miss.
 
+Model
+-----
+
+The model notes come from the model bench (``make model-card``, extracted OTA) and the sweeps on the
+model ladder (``make sweeps``), each at the corner named.
+
+Model THD 5.6 dB better than the transistors
+   With the card characterised at tt_1v20_27C, the model ladder reads -54.9 dBc of THD at 200 mVpp
+   and 2 MHz, where the thd bench on the transistors reads -49.3 dBc. The card's cubic term comes
+   from one point, the block bench's HD3 of -59.0 dBc at 200 mVpp of input, but that HD3 rises only
+   7.4 dB to 400 mVpp where a pure cubic rises 12 dB, so no one cubic fits both levels. Distortion
+   that the block bench does not see (the ladder's inner nodes swing more than its output, and the
+   terminating OTAs see their own outputs on their inputs) is not in the model either. Not fixed.
+   The model's linearity sweeps are shapes, and the linearity rows stand on the transistor benches.
+   The item is on the pending list (model_linearity).
+
+ngspice exits with 0 after an error in a control block
+   An index into a one-point AC vector, a singular matrix, a failed meas or a missing vector all
+   leave ngspice's exit status at 0. The model bench and the sweeps scan each log for those lines
+   and fail, and never take the exit status alone. Figures of a one-point AC run are taken from the
+   vector, not by index.
+
 Layout
 ------
 

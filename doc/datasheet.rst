@@ -1,0 +1,253 @@
+enngmc channel filter
+=====================
+
+enngmc is a third-order elliptic low-pass filter for the zero-IF receive baseband of an IHP
+SG13G2 radio chip. It passes the wanted channel up to a -3 dB edge of 10 MHz, which a 4-bit
+code on pins trims to within 5 % at every process, supply and temperature corner, and it places
+a notch near 27 MHz that holds at least 30 dB of attenuation from 25 MHz to 200 MHz. The filter
+is a fully differential Gm-C leap-frog simulation of a doubly terminated RLC ladder with 0.5 dB
+of ripple. Eight identical 200 uS transconductors (lpf_ota) make the two terminations, the
+input and the two gyrators of the series inductor, and floating capacitors between the first
+and third ladder nodes make the notch. A constant-gm bias cell (lpf_bias) sets every OTA's
+current from an rppd resistor, so the edge follows 1/(R C), and the trim corrects what is left.
+
+.. image:: ac_response.png
+   :alt: Trimmed AC response at the four corners
+
+Pins
+----
+
+============== ========= =================================================================
+Pin            Direction Description
+============== ========= =================================================================
+inp, inn       input     differential input, common mode at vcm
+outp, outn     output    differential output (the third ladder node), at most 0.5 pF per
+                         side and no resistive load
+vcm            output    common-mode reference from lpf_bias, for the stage ahead
+en             input     1.2 V CMOS, high to run
+t3, t2, t1, t0 input     1.2 V CMOS trim code, static, t3 the most significant bit
+vdd, vss       supply    1.2 V supply and ground
+============== ========= =================================================================
+
+Operating conditions
+--------------------
+
+=============================== ======================= ==========================================
+Condition                       Range                   Note
+=============================== ======================= ==========================================
+Supply vdd                      1.08 V to 1.32 V        1.2 V typical
+Junction temperature            -40 C to 105 C
+Input common mode               vcm                     0.55 V to 0.63 V over the corners
+Source impedance                1 kOhm per wire         as in every testbench
+Load                            at most 0.5 pF per side capacitive only
+Output level                    200 mVpp differential   the level at which THD is specified
+=============================== ======================= ==========================================
+
+Operation
+---------
+
+Raise en with the supply up, or let the supply ramp with en high. The bias cell starts on its
+own (its start-up leg turns off once the core runs), and every node's common mode settles
+within 5 mV of its final value in under 2 us. The inputs must sit at the vcm that the filter
+puts out, because each OTA's input stack has only the headroom that vcm leaves at 1.08 V.
+
+The trim code sets every integrating and floating capacitor of the ladder at once, so the notch
+follows the edge. Each code step adds 4 % of the mid-code capacitance, and a higher code lowers
+the edge. The code must be chosen for each part and each operating point:
+
+1. Set the code to 0000.
+2. For each bit from t3 down to t0, set the bit, measure the -3 dB edge against the gain at
+   100 kHz, and keep the bit if the edge is still above 10 MHz.
+3. Measure the edge at the code found and at the next code up, and keep whichever is nearer to
+   10 MHz.
+
+This is the search that every trimmed testbench runs. It found 1000 at tt_1v20_27C, 0100 at
+ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C, and the untrimmed edge at
+mid-code 1000 lies between 8.29 MHz and 11.68 MHz over the corners.
+
+Characteristics
+---------------
+
+Each figure is the worst over the four corners tt_1v20_27C (typical, 1.2 V, 27 C),
+ss_1v08_m40C (slow, 1.08 V, -40 C, high passives), ss_1v08_105C (slow, 1.08 V, 105 C, low
+passives) and ff_1v32_105C (fast, 1.32 V, 105 C, low passives), or over ten fixed-seed mismatch
+samples at tt_1v20_27C where the row says so. The source column says what was simulated:
+
+* transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
+  cell and banks are their schematics (run A, the clean-clone CI run of revision ed9e468,
+  `signoff run signoff/lpf.toml`);
+* drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
+  `signoff run signoff/ota.toml`);
+* model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
+  corner, in each of the eight places (the runs are named in the rows).
+
+Noise figures are .noise estimates.
+
+Filter
+~~~~~~
+
+========================================== ===================== ====================== ==================== ============== ====
+Figure                                     Limit                 Worst                  Where                Source         Run
+========================================== ===================== ====================== ==================== ============== ====
+-3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.84 MHz to 10.20 MHz  ss_1v08_105C, tt     transistors    A
+-3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.83 MHz to 10.19 MHz  10 samples           transistors    A
+-3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       8.29 MHz to 11.68 MHz  ss_1v08_m40C, ff     transistors    A
+Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.95 dB                ss_1v08_m40C         transistors    A
+Passband ripple, mismatch                  at most 1 dB          0.87 dB                10 samples           transistors    A
+Attenuation, 25 MHz to 200 MHz             at least 30 dB        39.6 dB                tt_1v20_27C          transistors    A
+Attenuation, mismatch                      at least 30 dB        39.5 dB                10 samples           transistors    A
+Attenuation, stretch goal                  at least 40 dB        39.6 dB (missed)       tt_1v20_27C          transistors    A
+THD, 200 mVpp output at 2 MHz              at most -40 dBc       -46.2 dBc              ss_1v08_m40C         transistors    A
+THD, mismatch                              at most -40 dBc       -44.6 dBc              10 samples           transistors    A
+THD, stretch goal                          at most -46 dBc       -46.2 dBc              ss_1v08_m40C         transistors    A
+Output noise, 100 kHz to 10 MHz            at most 250 uVrms     217 uVrms              ss_1v08_105C         transistors    A
+Total power                                at most 5 mW          4.34 mW                tt_1v20_27C          transistors    A
+Common-mode loop phase margin              at least 45 deg       57.1 deg               ss_1v08_m40C         transistors    A
+Bias start-up, current after the ramp      0.95 to 1.05          1.000                  every corner         transistors    A
+Start-up leg current after start           at most 1 %           0.25 %                 ff_1v32_105C         transistors    A
+Common-mode settling after the ramp        at most 10 us         1.79 us                ss_1v08_m40C         transistors    A
+Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.42 dB               ss_1v08_105C         transistors    A
+Blocker rejection at 40 MHz                at least 30 dB        40.0 dB                ss_1v08_m40C         transistors    A
+C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us                ss_1v08_m40C         transistors    A
+========================================== ===================== ====================== ==================== ============== ====
+
+Transconductor
+~~~~~~~~~~~~~~
+
+================================================ ================ ========== ============== ============== ====
+Figure                                           Limit            Worst      Where          Source         Run
+================================================ ================ ========== ============== ============== ====
+Common-mode loop phase margin, one OTA           at least 45 deg  66.5 deg   ff_1v32_105C   drawn OTA      B
+Input-to-output common-mode gain                 at most 0.2      0.016      ff_1v32_105C   drawn OTA      B
+Gm over output conductance at 10 MHz             at least 100     75.1       ss_1v08_105C   drawn OTA      B
+Gm drop, outputs 100 mV either side of vcm       at most 1 %      0.016 %    ss_1v08_105C   drawn OTA      B
+Output conductance rise, same swing              at most 1.25     1.36       ss_1v08_105C   drawn OTA      B
+================================================ ================ ========== ============== ============== ====
+
+The OTA block bench of run B also reads, per OTA with its bias: Gm of 179 uS (ss_1v08_m40C) to
+218 uS (ff_1v32_105C), supply current of 253 uA to 765 uA, HD3 of -53.1 dBc to -71.4 dBc at
+200 mVpp and -42.1 dBc to -51.6 dBc at 400 mVpp of differential input at 2 MHz, and an output
+noise factor of 11.8 to 16.1.
+
+Model
+~~~~~
+
+The behavioural OTA (model/lpf_ota.va) is characterised at each corner from the extracted OTA,
+biased by lpf_bias, by the model bench (`signoff run signoff/lpf.toml`, bench model). The bench
+then trims the model ladder, runs it and the transistor ladder at the same code, and compares
+their -3 dB edges. The figures below come from `make sweep-codes` on revision d0dd62d, which
+runs that bench at each corner (model and transistors).
+
+============== ========== =============== ==================== ====================
+Corner         Code       Model edge      Transistor edge      Edge error
+============== ========== =============== ==================== ====================
+tt_1v20_27C    1001       9.805 MHz       9.795 MHz            0.10 %
+ss_1v08_m40C   0100       9.991 MHz       9.996 MHz            0.05 %
+ss_1v08_105C   1001       9.880 MHz       9.853 MHz            0.27 %
+ff_1v32_105C   1100       10.093 MHz      10.062 MHz           0.31 %
+============== ========== =============== ==================== ====================
+
+The model edge must lie within 4 % of the transistors' (met, 0.31 % at worst). The
+characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of the bias
+resistor and the 4 % tracking budget allow, and reads 179.5 uS (ss_1v08_m40C) to 218.5 uS
+(ff_1v32_105C). With lpf_bias's output mirrors drawn at half width it falls to 147.2 uS, so the
+row catches that slip. The ideal ladder (eight model OTAs of exactly 200 uS and ideal capacitors)
+matches the passive RLC prototype within 4.0e-10 dB up to 50 MHz (`signoff sim signoff/lpf.toml
+ideal` on revision ddf8d6f, model).
+
+At tt_1v20_27C the card holds gm 204.7 uS, go 3.52 uS, co 1.59 pF, ci 0.31 pF, cf 0.22 pF
+(the phase-lead capacitor), an excess-phase pole of 0.79 ns, c3 0.449 per V2, a noise factor of
+13.3 and a flicker density of 9.0e-18 A2/Hz at 1 Hz.
+
+Limitations
+-----------
+
+These figures are not met, and each is kept open with its reason in the project's pending
+list:
+
+* Gm over output conductance of one OTA is 75 at ss_1v08_105C against its own limit of 100, and
+  its output conductance rises 1.36 times with 100 mV of swing there. At 1.08 V with vcm at
+  0.63 V the PMOS folding stage has little headroom, and the resistive sense network alone
+  caps the figure near 94. Ripple and the wanted-tone gain hold at that corner.
+* With 100 mV of swing on each input wire, the input stage's shunt devices leave saturation at
+  ss_1v08_105C. THD holds its limit there.
+* Gm times R falls 14 % at ss_1v08_105C, against a tracking budget of 4 %. The mid-code edge
+  stays inside its window and the trim corrects the rest.
+* The 40 dB attenuation goal is missed by 0.4 dB at tt_1v20_27C.
+* The model ladder is about 5.6 dB more linear than the transistors at the THD point, because
+  its cubic term comes from one level of the OTA block bench.
+
+Trim range
+----------
+
+.. image:: sweep_codes.png
+   :alt: Model edge against trim code at the four corners
+
+The edge of the model ladder at every code (`make sweep-codes` on revision d0dd62d, model,
+with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
+12.6 MHz to 17.4 MHz and code 1111 gives 6.4 MHz to 9.2 MHz over the corners, so 10 MHz lies
+inside the range at every corner.
+
+Linearity on the model
+----------------------
+
+The long records run on the model ladder at tt_1v20_27C with the characterised card (`make
+sweeps` on revision d1e8aef, model, the model sweep record). Note that the model is about 5.6 dB
+more linear than the transistors at the specified point: at 200 mVpp and 2 MHz the model ladder
+reads -54.9 dBc of THD where the transistor thd bench reads -49.3 dBc (run A). Read the model
+curves for their shape, and take the rows from the transistor figures above.
+
+.. image:: sweeps_thd.png
+   :alt: THD against output level at 2 MHz, model
+
+.. image:: sweeps_im3.png
+   :alt: Two-tone IM3 at 8 MHz and 9 MHz against level, model
+
+.. image:: sweeps_blockers.png
+   :alt: In-band product of blockers at 25 MHz and 40 MHz, model
+
+============================================== ==================================
+Figure (model, tt_1v20_27C)                    Result
+============================================== ==================================
+THD at 200 mVpp output, 2 MHz                  -54.9 dBc
+Output level for -40 dBc THD                   about 460 mVpp
+Two-tone IM3, 8 MHz and 9 MHz, 100 mVpp a tone -42.1 dBc (product at 10 MHz)
+Two-tone input intercept                       -4.9 dBV
+Blocker product at 10 MHz, 25 and 40 MHz       input intercept 4.8 dBV
+Model run time against the transistors         6.8 times faster on one two-tone record
+============================================== ==================================
+
+Area
+----
+
+One lpf_ota is drawn, 49633 um2 by signoff's area figure (run B). The other blocks are not
+drawn, and their figures are device areas with no allowance for wiring (`make area`, which
+runs layout/area.tcl on the schematics). The drawn OTA takes 5.1 times its own device area,
+so expect the undrawn blocks to grow by a similar factor once drawn.
+
+================ ===== =============== ===================
+Block            Count Area each (um2) Source
+================ ===== =============== ===================
+lpf_ota          8     49633           drawn
+lpf_cbank_c1     2     10802           device area
+lpf_cbank_cl     1     7772            device area
+lpf_cbank_c2     2     2175            device area
+lpf_bias         1     2632            device area
+lpf_core own     1     134             device area
+Total                  433557          estimate
+================ ===== =============== ===================
+
+Noise density
+-------------
+
+.. image:: noise_density.png
+   :alt: Differential output noise density at the four corners
+
+The density of the differential output noise with the code the trim picks at each corner
+(`make plots` on revision f1e7837, transistors with the extracted OTA, .noise estimate).
+
+OTA layout
+----------
+
+.. image:: lpf_ota_layout.png
+   :alt: Layout of lpf_ota
