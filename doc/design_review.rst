@@ -173,8 +173,9 @@ amplifier loads, and a vcm replica of the OTA's input stack.
        simulated.
      - serious
      - The fault halves lpf_bias's output mirrors, which stay schematic.
-     - [[fault]] bias_ratio in signoff/lpf.toml, caught by edge_midcode. The model's Gm row comes
-       with the model.
+     - [[fault]] bias_ratio in signoff/lpf.toml, caught by edge_midcode, and [[fault]]
+       bias_ratio_model, caught by the own row model_gm (147.2 uS at tt_1v20_27C against at least
+       176.3 uS).
    * - 19
      - An excess-phase pole left in the ideal ladder errs by 14.8 dB near the notch.
      - minor
