@@ -1,8 +1,8 @@
 # Area estimate from device sizes
 
-namespace eval area {
-    variable scale {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+source [file join [file dirname [file normalize [info script]]] merge_fingers.tcl]
 
+namespace eval area {
     # Allowances around each drawn device, in metres
     variable diffusion 0.5e-6
     variable mim_border 0.6e-6
@@ -10,17 +10,8 @@ namespace eval area {
     variable resistor_side 0.2e-6
 }
 
-# Read a SPICE number with its scale suffix; anything else is an error
-proc area::number {text} {
-    variable scale
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> mantissa suffix]} {
-        error "area: not a number '$text'"
-    }
-    if {$suffix eq ""} {
-        return [expr {double($mantissa)}]
-    }
-    expr {$mantissa * [dict get $scale [string tolower $suffix]]}
-}
+# SPICE numbers are read as the finger merge reads them
+interp alias {} area::number {} merge::number
 
 # Split a netlist into subcircuits, each a list of device lines
 proc area::subcircuits {text} {

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 source [file join $root model spectrum.tcl]
+source [file join $root model card.tcl]
 
 namespace eval sweeps {
     # Every record is 2 us at 0.5 ns, so bins are 0.5 MHz wide and every tone falls on one
@@ -10,21 +11,9 @@ namespace eval sweeps {
     variable points 4000
 }
 
-proc sweeps::slurp {path} {
-    if {![file readable $path]} {
-        error "sweeps: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc sweeps::spit {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
+# File helpers shared with the model bench
+interp alias {} sweeps::slurp {} card::slurp
+interp alias {} sweeps::spit {} card::spill
 
 # Inline a deck's includes. Cell netlists under build/ are dropped, because the run's own
 # netlist and the card define the cells.
