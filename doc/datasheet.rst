@@ -79,7 +79,7 @@ samples at tt_1v20_27C where the row says so. The source column says what was si
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
 * model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
-  corner, in each of the eight places (the runs are named in the rows).
+  corner, in each of the eight places (the runs are named with the figures).
 
 Noise figures are .noise estimates.
 
