@@ -75,7 +75,8 @@ samples at tt_1v20_27C where the row says so. The source column says what was si
 
 * transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
   cell and banks are their schematics (run A, the clean-clone CI run of revision ed9e468,
-  `signoff run signoff/lpf.toml`);
+  `signoff run signoff/lpf.toml`, which the CI run of revision 60cffe3 repeated to the last
+  digit);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
 * model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
@@ -136,7 +137,8 @@ The behavioural OTA (model/lpf_ota.va) is characterised at each corner from the 
 biased by lpf_bias, by the model bench (`signoff run signoff/lpf.toml`, bench model). The bench
 then trims the model ladder, runs it and the transistor ladder at the same code, and compares
 their -3 dB edges. The figures below come from `make sweep-codes` on revision d0dd62d, which
-runs that bench at each corner (model and transistors).
+runs that bench at each corner (model and transistors), and the CI run of revision 60cffe3
+read the same edge errors and Gm.
 
 ============== ========== =============== ==================== ====================
 Corner         Code       Model edge      Transistor edge      Edge error
