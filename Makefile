@@ -129,7 +129,7 @@ sweep-codes: $(CORNERS:%=build/model/cards/%.spice) model/sweep_codes.tcl model/
 	    rm -f build/model/sweep/$$corner.txt; \
 	    signoff sim model/sweep.toml sweep_codes --corner $$corner --out build/model/sweep/runs/$$corner || exit 1; \
 	done
-	tclsh model/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $$(git rev-parse --short HEAD)$$(git status --porcelain --untracked-files=no -- . ':(exclude)doc' | grep -q . && echo -dirty) $(CORNERS)
+	tclsh model/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $(CORNERS)
 
 # Long sweeps on the model ladder at one corner, outside CI. Each records its result in
 # doc/sweeps.rst, a failure too, and then fails.

@@ -1,61 +1,27 @@
 # Datasheet plots from bench output
 
-namespace eval plot {}
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
-# Read ngspice wrdata columns as a list of rows of numbers; a short or garbled row is an error
-proc plot::read_columns {path columns} {
-    if {![file exists $path]} {
-        error "plot: no file $path"
-    }
-    set channel [open $path r]
-    set rows {}
-    foreach line [split [read $channel] "\n"] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        set row [regexp -all -inline {\S+} $line]
-        if {[llength $row] < $columns} {
-            close $channel
-            error "plot: short row '$line' in $path"
-        }
-        foreach value [lrange $row 0 [expr {$columns - 1}]] {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-                close $channel
-                error "plot: not a number '$value' in $path"
-            }
-        }
-        lappend rows [lrange $row 0 [expr {$columns - 1}]]
-    }
-    close $channel
-    if {[llength $rows] < 2} {
-        error "plot: fewer than two rows in $path"
-    }
-    return $rows
-}
+namespace eval plot {}
 
 # Gain in dB against frequency from a complex wrdata file (frequency, real, imaginary)
 proc plot::gain_db {path} {
-    set points {}
-    foreach row [read_columns $path 3] {
-        lassign $row frequency real imaginary
-        set magnitude [expr {hypot($real, $imaginary)}]
-        if {$magnitude <= 0} {
-            error "plot: zero gain at $frequency Hz in $path"
-        }
-        lappend points [list $frequency [expr {20.0 * log10($magnitude)}]]
-    }
-    return $points
+    measure::gain_db [measure::read_table $path 3]
 }
 
 # Density in nV per root hertz against frequency from a real wrdata file
 proc plot::density_nv {path} {
-    lmap row [read_columns $path 2] {
+    lmap row [measure::read_table $path 2] {
         list [lindex $row 0] [expr {[lindex $row 1] * 1e9}]
     }
 }
 
-# Draw curves into a PNG with gnuplot; each curve is {title points}
-proc plot::draw {png title xlabel ylabel curves {extra {}}} {
+# Draw curves into a PNG with gnuplot. Curves are triples of title, points and gnuplot
+# style; extra holds more gnuplot lines.
+proc plot::draw {png title xlabel ylabel curves {extra {}} {logx 0}} {
+    if {[auto_execok gnuplot] eq ""} {
+        error "plot: gnuplot is not installed (apt-get install gnuplot-nox)"
+    }
     set folder [file join [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}] plot[pid]]
     file mkdir $folder
     set commands [list \
@@ -65,21 +31,21 @@ proc plot::draw {png title xlabel ylabel curves {extra {}}} {
         "set xlabel '$xlabel'" \
         "set ylabel '$ylabel'" \
         "set grid" \
-        "set logscale x" \
-        "set format x '%.0s %cHz'" \
-        "set key bottom left"]
-    lappend commands {*}$extra
+        "set key bottom right"]
+    if {$logx} {
+        lappend commands "set logscale x"
+    }
+    lappend commands $extra
     set plots {}
     set index 0
-    foreach curve $curves {
-        lassign $curve name points
+    foreach {name points style} $curves {
         set data [file join $folder curve$index.dat]
         set channel [open $data w]
         foreach point $points {
             puts $channel [join $point " "]
         }
         close $channel
-        lappend plots "'$data' using 1:2 with lines linewidth 2 title '$name'"
+        lappend plots "'$data' using 1:2 with $style title '$name'"
         incr index
     }
     lappend commands "plot [join $plots {, }]"
@@ -87,8 +53,12 @@ proc plot::draw {png title xlabel ylabel curves {extra {}}} {
     set channel [open $script w]
     puts $channel [join $commands "\n"]
     close $channel
+    file delete -force $png
     exec gnuplot $script
     file delete -force $folder
+    if {![file exists $png] || [file size $png] == 0} {
+        error "plot: gnuplot wrote no $png"
+    }
     puts "plot: wrote $png"
 }
 
@@ -105,16 +75,18 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     # Trimmed response at each corner
     set curves {}
     foreach corner $corners {
-        lappend curves [list $corner [plot::gain_db [file join $runs spec ac $corner ac_trim.txt]]]
+        lappend curves $corner [plot::gain_db [file join $runs spec ac $corner ac_trim.txt]] "lines linewidth 2"
     }
     plot::draw [file join $doc ac_response.png] "Trimmed response, extracted OTA" \
-        "frequency" "gain (dB)" $curves {"set yrange [-70:5]" "set xrange [1e5:2.1e8]"}
+        "frequency" "gain (dB)" $curves \
+        "set format x '%.0s %cHz'\nset key bottom left\nset yrange \[-70:5\]\nset xrange \[1e5:2.1e8\]" 1
 
     # Output noise density at each corner
     set curves {}
     foreach corner $corners {
-        lappend curves [list $corner [plot::density_nv [file join $runs spec noise $corner noise_density.txt]]]
+        lappend curves $corner [plot::density_nv [file join $runs spec noise $corner noise_density.txt]] "lines linewidth 2"
     }
     plot::draw [file join $doc noise_density.png] "Differential output noise (.noise estimate), extracted OTA" \
-        "frequency" "density (nV/rtHz)" $curves {"set key top right"}
+        "frequency" "density (nV/rtHz)" $curves \
+        "set format x '%.0s %cHz'\nset key top right" 1
 }

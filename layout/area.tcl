@@ -17,15 +17,7 @@ interp alias {} area::number {} merge::number
 proc area::subcircuits {text} {
     set cells {}
     set current {}
-    set lines {}
-    foreach line [split $text "\n"] {
-        if {[string index $line 0] eq "+" && $lines ne {}} {
-            lset lines end "[lindex $lines end] [string range $line 1 end]"
-        } else {
-            lappend lines $line
-        }
-    }
-    foreach line $lines {
+    foreach line [merge::logical_lines $text] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] in {* $}} {
             continue
@@ -36,9 +28,7 @@ proc area::subcircuits {text} {
             dict set cells $current {}
         } elseif {$word eq ".ends"} {
             set current {}
-        } elseif {$current ne "" && $word eq ".param"} {
-            dict lappend cells $current $line
-        } elseif {$current ne "" && [string index $word 0] ne "."} {
+        } elseif {$current ne "" && ($word eq ".param" || [string index $word 0] ne ".")} {
             dict lappend cells $current $line
         }
     }

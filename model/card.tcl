@@ -38,6 +38,17 @@ proc card::spill {path text} {
     close $channel
 }
 
+# Short revision of the tree, marked dirty only for changes outside doc/, which the
+# records themselves rewrite
+proc card::revision {} {
+    variable root
+    set revision [exec git -C $root rev-parse --short HEAD]
+    if {[exec git -C $root status --porcelain --untracked-files=no -- . :(exclude)doc] ne ""} {
+        append revision -dirty
+    }
+    return $revision
+}
+
 # Lines of a deck or netlist without its title, .include lines and .end
 proc card::body {path {keep_title 0}} {
     set lines [split [slurp $path] "\n"]
@@ -263,7 +274,7 @@ proc card::spice {deck} {
         error "card: ngspice failed on [file tail $deck]: $message"
     }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|aborted|timestep too small|no such vector|not available|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|aborted|timestep too small|singular matrix|no such vector|not available|failed!} $line]} {
             error "card: [file tail $deck]: [string trim $line]"
         }
     }

@@ -1,6 +1,7 @@
 # Trim-code sweep of the model ladder
 
 source [file join [file dirname [file normalize [info script]]] card.tcl]
+source [file join [file dirname [file normalize [info script]]] .. benches plot.tcl]
 
 namespace eval sweep {
     variable target_hz 10e6
@@ -148,41 +149,22 @@ proc sweep::report {rst png revision corners} {
     card::spill $rst [join $out "\n"]
     puts "sweep: wrote $rst"
 
-    # Plot through gnuplot, one line a corner
-    set data [file normalize [file join build model sweep plot.dat]]
-    set lines {}
+    # Plot one line a corner
+    set curves {}
     foreach corner $corners {
-        lappend lines "# $corner"
+        set points {}
         for {set code 0} {$code < 16} {incr code} {
-            lappend lines "$code [dict get $all $corner $code]"
+            lappend points [list $code [dict get $all $corner $code]]
         }
-        lappend lines "" ""
-    }
-    card::spill $data [join $lines "\n"]
-    set plots {}
-    set index 0
-    foreach corner $corners {
-        lappend plots "'$data' index $index with linespoints title '[string map {_ { }} $corner]'"
-        incr index
+        lappend curves [string map {_ { }} $corner] $points linespoints
     }
     lassign $window_mhz low high
-    set script [join [list \
-        "set terminal pngcairo size 640,400 font ',10'" \
-        "set output '[file normalize $png]'" \
-        "set xlabel 'trim code'" \
-        "set ylabel '-3 dB edge (MHz)'" \
+    plot::draw $png "Model ladder edge against trim code" "trim code" "-3 dB edge (MHz)" $curves [join [list \
         "set xrange \[-0.5:15.5\]" \
         "set xtics 0,1,15" \
-        "set grid" \
         "set key top right" \
         "set arrow from -0.5,$low to 15.5,$low nohead dashtype 2" \
-        "set arrow from -0.5,$high to 15.5,$high nohead dashtype 2" \
-        "plot [join $plots {, }]" ""] "\n"]
-    exec gnuplot << $script
-    if {![file exists $png] || [file size $png] == 0} {
-        error "sweep: gnuplot wrote no $png"
-    }
-    puts "sweep: wrote $png"
+        "set arrow from -0.5,$high to 15.5,$high nohead dashtype 2"] "\n"]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "sweep_codes.tcl"} {
@@ -193,13 +175,13 @@ if {[info exists argv0] && [file tail $argv0] eq "sweep_codes.tcl"} {
                 sweep::bench
             }
             report {
-                if {[llength $argv] < 5} {
-                    error "usage: tclsh model/sweep_codes.tcl report RST PNG REVISION CORNER..."
+                if {[llength $argv] < 4} {
+                    error "usage: tclsh model/sweep_codes.tcl report RST PNG CORNER..."
                 }
-                sweep::report [lindex $argv 1] [lindex $argv 2] [lindex $argv 3] [lrange $argv 4 end]
+                sweep::report [lindex $argv 1] [lindex $argv 2] [card::revision] [lrange $argv 3 end]
             }
             default {
-                error "usage: tclsh model/sweep_codes.tcl bench | report RST PNG REVISION CORNER..."
+                error "usage: tclsh model/sweep_codes.tcl bench | report RST PNG CORNER..."
             }
         }
     } message]} {

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches measure.tcl]
 source [file join $root model spectrum.tcl]
 source [file join $root model card.tcl]
+source [file join $root benches plot.tcl]
 
 namespace eval sweeps {
     # Every record is 2 us at 0.5 ns, so bins are 0.5 MHz wide and every tone falls on one
@@ -11,9 +12,10 @@ namespace eval sweeps {
     variable points 4000
 }
 
-# File helpers shared with the model bench
+# File and plot helpers shared with the model bench and the datasheet plots
 interp alias {} sweeps::slurp {} card::slurp
 interp alias {} sweeps::spit {} card::spill
+interp alias {} sweeps::plot {} plot::draw
 
 # Inline a deck's includes. Cell netlists under build/ are dropped, because the run's own
 # netlist and the card define the cells.
@@ -99,26 +101,11 @@ proc sweeps::compose {kind ladder folder} {
     list $run $card
 }
 
-# Run ngspice on a deck; any error in its log fails the sweep
+# Run ngspice on a deck as the model bench does, and time it
 proc sweeps::simulate {deck} {
-    set folder [file dirname $deck]
-    set log [file join $folder run.log]
-    set here [pwd]
-    cd $folder
     set start [clock milliseconds]
-    set status [catch {exec ngspice -b [file tail $deck] >& $log} message]
-    set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-    cd $here
-    set text [slurp $log]
-    if {$status} {
-        error "sweeps: ngspice failed on $deck: $message"
-    }
-    foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*error|timestep too small|singular matrix|aborted} $line]} {
-            error "sweeps: $log: $line"
-        }
-    }
-    list $wall $text
+    set text [card::spice $deck]
+    list [expr {([clock milliseconds] - $start) / 1000.0}] $text
 }
 
 # Figure printed in the log as name = number
@@ -258,11 +245,7 @@ proc sweeps::run {kind ladder} {
     puts "sweeps: ngspice took [format %.1f $wall] s"
     set result [measure_$kind $folder $levels $log]
 
-    # Mark the revision dirty only for changes outside doc/, which the sweeps themselves write
-    set revision [exec git -C $root rev-parse --short HEAD]
-    if {[exec git -C $root status --porcelain --untracked-files=no -- . :(exclude)doc] ne ""} {
-        append revision -dirty
-    }
+    set revision [card::revision]
     set card_model {}
     if {$card ne {}} {
         regexp -line {^\.model\s.*$} [slurp $card] card_model
@@ -346,33 +329,6 @@ proc sweeps::code {value} {
 
 proc sweeps::fixed {value {places 1}} {
     format %.${places}f $value
-}
-
-# Plot with gnuplot from data blocks written beside the results
-proc sweeps::plot {png title xlabel ylabel curves extra {logx 0}} {
-    set folder [file join build sweeps plot]
-    file mkdir $folder
-    set script "set terminal pngcairo noenhanced size 640,420 font 'sans,9'\nset output '$png'\n"
-    append script "set title '$title'\nset xlabel '$xlabel'\nset ylabel '$ylabel'\nset grid\nset key bottom right\n"
-    if {$logx} {
-        append script "set logscale x\n"
-    }
-    append script $extra
-    set plots {}
-    set index 0
-    foreach {label points style} $curves {
-        set data [file join $folder [file rootname [file tail $png]]_$index.dat]
-        spit $data [join [lmap point $points {join $point " "}] "\n"]\n
-        lappend plots "'$data' using 1:2 with $style title '$label'"
-        incr index
-    }
-    append script "plot [join $plots {, }]\n"
-    set path [file join $folder [file rootname [file tail $png]].gp]
-    spit $path $script
-    if {[auto_execok gnuplot] eq ""} {
-        error "sweeps: gnuplot is not installed (apt-get install gnuplot-nox)"
-    }
-    exec gnuplot $path
 }
 
 # One line a run: the command, corner, revision, card and time

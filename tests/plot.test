@@ -28,11 +28,11 @@ test plot-density {a density of 2e-8 V per root hertz reads 20 nV} -body {
 
 test plot-missing {a missing file fails} -body {
     plot::gain_db [file join $scratch none.txt]
-} -returnCodes error -match glob -result {*no file*}
+} -returnCodes error -match glob -result {*no data file*}
 
 test plot-short {a row without its imaginary part fails} -body {
     plot::gain_db [write_case short.txt " 1e5 0.5 0\n 1e6 0.5\n"]
-} -returnCodes error -match glob -result {*short row*}
+} -returnCodes error -match glob -result {*expected 3 columns*}
 
 test plot-garbled {a garbled number fails} -body {
     plot::gain_db [write_case garbled.txt " 1e5 0.5 0\n 1e6 nan 0\n"]
@@ -40,7 +40,7 @@ test plot-garbled {a garbled number fails} -body {
 
 test plot-empty {an empty record fails} -body {
     plot::density_nv [write_case empty.txt ""]
-} -returnCodes error -match glob -result {*fewer than two rows*}
+} -returnCodes error -match glob -result {*holds no data*}
 
 file delete -force $scratch
 cleanupTests
