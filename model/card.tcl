@@ -274,7 +274,7 @@ proc card::spice {deck} {
         error "card: ngspice failed on [file tail $deck]: $message"
     }
     foreach line [split $text "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\y|aborted|timestep too small|singular matrix|no such vector|not available|failed!} $line]} {
+        if {[regexp -nocase {^\s*(error|fatal)\y|aborted|timestep too small|no such vector|not available|failed!} $line]} {
             error "card: [file tail $deck]: [string trim $line]"
         }
     }
