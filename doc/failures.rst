@@ -258,6 +258,13 @@ ngspice exits with 0 after an error in a control block
    and fail, and never take the exit status alone. Figures of a one-point AC run are taken from the
    vector, not by index.
 
+A singular-matrix warning taken for a failure
+   When the sweeps and the model bench were given one log scan, a singular-matrix line was added
+   to it, and the model bench then failed at tt_1v20_27C on the block bench. ngspice prints that
+   warning (at node xbias.rs) during gmin stepping on its way to a good operating point. The scan
+   leaves the warning out, and a failed operating point still shows as an error line or as a
+   missing figure.
+
 Layout
 ------
 
