@@ -136,7 +136,7 @@ Model
 The behavioural OTA (model/lpf_ota.va) is characterised at each corner from the extracted OTA,
 biased by lpf_bias, by the model bench (`signoff run signoff/lpf.toml`, bench model). The bench
 then trims the model ladder, runs it and the transistor ladder at the same code, and compares
-their -3 dB edges. The figures below come from `make sweep-codes` on revision d0dd62d, which
+their -3 dB edges. The figures below come from `make sweep-codes` on revision 5267c6a, which
 runs that bench at each corner (model and transistors), and the CI run of revision 60cffe3
 read the same edge errors and Gm.
 
@@ -185,7 +185,7 @@ Trim range
 .. image:: sweep_codes.png
    :alt: Model edge against trim code at the four corners
 
-The edge of the model ladder at every code (`make sweep-codes` on revision d0dd62d, model,
+The edge of the model ladder at every code (`make sweep-codes` on revision 5267c6a, model,
 with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
 12.6 MHz to 17.4 MHz and code 1111 gives 6.4 MHz to 9.2 MHz over the corners, so 10 MHz lies
 inside the range at every corner.

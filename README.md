@@ -40,7 +40,7 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | function_rejection_typical | at least 30 dB | 40.5 dB | tt_1v20_27C | met |
 | function_gain | -1 dB to 1 dB | -0.42 dB | ss_1v08_105C | met |
 | function_rejection | at least 30 dB | 40.0 dB | ss_1v08_m40C | met |
-| model_edge | at most 4 % | 0.31 % (model against transistors, `make sweep-codes` at d0dd62d) | ff_1v32_105C | met |
+| model_edge | at most 4 % | 0.31 % (model against transistors, `make sweep-codes` at 5267c6a) | ff_1v32_105C | met |
 | model_gm (own) | 176.3 uS to 227.5 uS | 179.5 uS to 218.5 uS (same runs) | ss_1v08_m40C, ff_1v32_105C | met |
 | model_ideal | at most 0.1 dB | 4.0e-10 dB (model, `signoff sim signoff/lpf.toml ideal` at ddf8d6f) | one run | met |
 | bias_leak (own) | at most 1 % | 0.25 % | ff_1v32_105C | met |
