@@ -18,14 +18,14 @@ set devices {
     MP2   pmos  48    1     6   nkc   pb    vdd   vdd
     MP2C  pmos  36    0.45  6   nk    vbpc  nkc   vdd
     MNK   nmos  32    2     4   nk    nk    vss   vss
-    MQA   nmos  9     2     1   fn    inp   sa    vss
-    MQD   nmos  9     2     1   xn    inn   sd    vss
-    MQB   nmos  9     2     1   fp    inn   sb    vss
-    MQC   nmos  9     2     1   xp    inp   sc    vss
-    DQ1   nmos  9     2     1   vss   vss   vss   vss
-    DQ2   nmos  9     2     1   vss   vss   vss   vss
-    DQ3   nmos  9     2     1   vss   vss   vss   vss
-    DQ4   nmos  9     2     1   vss   vss   vss   vss
+    MQA   nmos  9     2     2   fn    inp   sa    vss
+    MQD   nmos  9     2     2   xn    inn   sd    vss
+    MQB   nmos  9     2     2   fp    inn   sb    vss
+    MQC   nmos  9     2     2   xp    inp   sc    vss
+    DQ1   nmos  4.5   2     1   vss   vss   vss   vss
+    DQ2   nmos  4.5   2     1   vss   vss   vss   vss
+    DQ3   nmos  4.5   2     1   vss   vss   vss   vss
+    DQ4   nmos  4.5   2     1   vss   vss   vss   vss
     XRQA  rppd  1     1.5   -   sa    sn    -     -
     XRQD  rppd  1     1.5   -   sd    sn    -     -
     XRQB  rppd  1     1.5   -   sb    sp    -     -
@@ -68,27 +68,38 @@ set devices {
     XCFN  cmim  12    12    -   inn   outn  -     -
 }
 
+# Mirror partners
+# The two halves are mirror images about x = 0. A device's partner is the
+# device whose terminals are its own with every net below swapped, and the
+# pairs listed in partners are partners by name.
+set mirror_nets {inp inn outp outn fp fn dp dn gp gn xp xn sp sn sa sb sc sd ea eb ga gb}
+set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4}
+
 # Placement rows, bottom to top
-# A MOS name listed k times is split into k units of ng/k fingers, placed in
-# the order given, so matched devices interleave by the order of their units.
-# A resistor row is centred on the units below it that share its nets.
-# Resistors listed in a capacitor row hang from it as a column to the right of
-# every row, with their first ends at the top. Draw every resistor as a single
-# device, because even two rppd segments in series make the filter's operating
-# point fail gmin stepping.
+# Every row reads the same from both ends with each entry replaced by its
+# partner, and a middle entry without a partner sits on the axis. A MOS name
+# listed k times is split into k units of ng/k fingers, and units right of
+# the axis are drawn mirrored. A single-finger resistor is placed over the
+# one unit below that carries its first net.
+# In the capacitor row, resistors before the first capacitor hang as a column
+# left of every row and those after the last one as its mirror on the right,
+# first ends at the top. Draw every resistor as a single device, because even
+# two rppd segments in series make the filter's operating point fail gmin
+# stepping.
 set rows {}
 lappend rows {MB0 MB1 MB1 MB0}
-lappend rows {MB2 MET MET MB2}
-lappend rows {MKP MKN MKN MKP MKP MKN MKN MKP}
-lappend rows {MNCP MNCN MNCN MNCP MMP MMN MMN MMP MGP MGN MNK MD MB1C}
-lappend rows {DQ3 MQC MQD DQ4 ME1 ME2}
-lappend rows {XRQC XRQA XRQD XRQB}
-lappend rows {DQ1 MQA MQB DQ2 MSN MSP MSP MSN}
-lappend rows {MSRP MSRN MSRN MSRP MSRP}
-lappend rows {MSRN MSRP MSRP MSRN MSRN}
-lappend rows {MCP MCN MCN MCP MCP MCN MCN MCP MFN MFP MFP MFN MPB MP2 MP2C}
-lappend rows {MPR1 MPR2 MBGP MBGN MLA MXA MXB MLB MO}
-lappend rows {XCFP XCSP XCSN XCFN XCXA XCXB XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRXA XRXA XRXA XRXA XRXA XRXB XRXB XRXB XRXB XRXB}
+lappend rows {MB2 MB1C MNK MET ME1 MD ME2 MET MNK MB1C MB2}
+lappend rows {MKP MKN MKN MKP MKN MKP MKP MKN}
+lappend rows {MGP MMP MMN MNCP MNCN MNCN MNCP MNCP MNCN MMP MMN MGN}
+lappend rows {MSP MSN DQ3 MQD MQB MQA MQC DQ4 MSP MSN}
+lappend rows {XRQD XRQB XRQA XRQC}
+lappend rows {DQ1 MQC MQA MQB MQD DQ2}
+lappend rows {MSRN MSRP MSRN MSRP}
+lappend rows {MSRP MSRN MSRP MSRN MSRP MSRN}
+lappend rows {MFP MFN MCP MCN MCN MCP MCN MCP MCP MCN MFP MFN}
+lappend rows {MPB MP2 MP2C MPR2 MBGP MPR1 MBGN MPR2 MP2C MP2 MPB}
+lappend rows {MLA MXA MO MXB MLB}
+lappend rows {XRXA XRXA XRXA XRXA XRXA XRSP XRSP XRSP XRSP XRSP XCXA XCSP XCFP XCFN XCSN XCXB XRSN XRSN XRSN XRSN XRSN XRXB XRXB XRXB XRXB XRXB}
 
 # Ports, in the schematic's order
 set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
@@ -101,12 +112,21 @@ set unit_half_min 1.8
 set res_space 0.9
 set snake_space 0.48
 set res_gap 3.0
-set spine_x0 -2.0
+set spine_gap 2.0
 set strap_reach 2.6
 
-# Nets kept a double pitch from their neighbours in the spine and in every
+# Nets kept a double pitch from their neighbours in the spines and in every
 # channel, because their coupling adds excess phase or loads the outputs
 set quiet {fn fp outp outn}
+
+# Order of the spines from the rows outward, and of the tracks in every
+# channel. The inputs and the regulated cascode gates are kept apart from the
+# error amplifier and the common-mode nets by vss and the bias nets, and a
+# channel that holds both gets a vss track between them as a shield.
+set order {outp outn fp fn xp xn sp sn sa sb sc sd dp dn gp gn inp inn
+    vss pb vbpc nk nkc pbc ibias vr et vcm vdd sense ea eb ga gb cmo cmi}
+set sensitive {inp inn gp gn}
+set aggressors {ea eb ga gb cmo cmi sense}
 
 set output [lindex $argv end]
 if {![string match *.gds $output]} {set output build/layout/lpf_ota.gds}
@@ -201,15 +221,21 @@ proc riser {net x y} {
     lappend risers [list $net [snap $x] [snap $y]]
 }
 
-# Draw one MOS unit centred at x, y and record its risers
-proc draw_mos {instance type w l nf nets x y} {
+# Draw one MOS unit centred at x, y and record its risers. A mirrored unit
+# (side -1) is turned sideways, with its straps and risers mirrored too.
+proc draw_mos {instance type w l nf nets x y side} {
     lassign $nets drain gate source bulk
     set cell [mos_cell $type $w $l $nf]
     place $cell $instance $x $y
+    if {$side < 0} {
+        select cell $instance
+        sideways
+        select clear
+    }
     load $cell
     set ring [property FIXED_BBOX]
     load lpf_ota
-    set ring_x [expr {$x + [lindex $ring 0]}]
+    set ring_x [expr {$x + $side * [lindex $ring 0]}]
 
     # Assign one strap height to each source, drain or bulk net
     set straps [dict create]
@@ -229,26 +255,26 @@ proc draw_mos {instance type w l nf nets x y} {
     set slots {-0.7 0.7 -1.4 1.4}
     foreach net [list $drain $source $bulk] {
         if {$net ne "-" && ![dict exists $columns $net]} {
-            dict set columns $net [expr {$x + [lindex $slots 0]}]
+            dict set columns $net [expr {$x + $side * [lindex $slots 0]}]
             set slots [lrange $slots 1 end]
         }
     }
 
     # Strap the diffusion strips, drains on even strips
     set strip_pitch [expr {$l + 0.38}]
-    set left [expr {$x - $nf * $strip_pitch / 2.0}]
+    set first_strip [expr {$x - $side * $nf * $strip_pitch / 2.0}]
     dict for {net strap_y} $straps {
         set xs [list [dict get $columns $net]]
         for {set i 0} {$i <= $nf} {incr i} {
             set strip_net [expr {$i % 2 == 0 ? $drain : $source}]
             if {$strip_net eq $net} {
-                set strip_x [expr {$left + $i * $strip_pitch}]
+                set strip_x [expr {$first_strip + $side * $i * $strip_pitch}]
                 via 2 $strip_x $strap_y
                 lappend xs $strip_x
             }
         }
         if {$net eq $bulk} {
-            set stack_x [expr {$ring_x - 0.1}]
+            set stack_x [expr {$ring_x - $side * 0.1}]
             pad m1 $stack_x $strap_y 0.15 0.25
             via 1 $stack_x $strap_y
             pad m2 $stack_x $strap_y 0.2
@@ -282,12 +308,32 @@ proc draw_mos {instance type w l nf nets x y} {
     riser $gate $x $gate_y
 }
 
+# Width of a resistor row from its first finger's centre to its last
+proc res_row_span {names} {
+    global devices_by_name res_space snake_space
+    set span 0.0
+    set previous ""
+    foreach name $names {
+        set w [lindex [dict get $devices_by_name $name] 1]
+        if {$previous eq $name} {
+            set span [expr {$span + $w + $snake_space}]
+        } elseif {$previous ne ""} {
+            set previous_w [lindex [dict get $devices_by_name $previous] 1]
+            set span [expr {$span + ($previous_w + $w) / 2.0 + $res_space}]
+        }
+        set previous $name
+    }
+    return $span
+}
+
 # Draw a row of resistors. A resistor listed k times is one rppd device
 # folded into k straight fingers by the kit's snake geometry, so its entries
 # must be adjacent. Its first end is at the bottom of its first finger, or at
 # the top when ends is top, and shorter resistors are moved to that side.
+# Resistors right of the axis are mirrored, first end on their right finger.
+# Positions, when given, hold the first finger's centre of each resistor.
 # Returns the row's right edge.
-proc draw_res_row {names x0 y {ends bottom}} {
+proc draw_res_row {names x0 y {ends bottom} {positions {}}} {
     global devices_by_name res_space snake_space extblock
     set longest [longest_segment $names]
     set side [expr {$ends eq "top" ? 1 : -1}]
@@ -295,27 +341,31 @@ proc draw_res_row {names x0 y {ends bottom}} {
 
     # Position the fingers, the kit's snake pitch within a resistor
     set order {}
-    set positions [dict create]
+    set fingers [dict create]
     set x $x0
     set previous ""
     foreach name $names {
         set w [lindex [dict get $devices_by_name $name] 1]
         if {$previous eq $name} {
             set x [expr {$x + $w + $snake_space}]
-        } elseif {$previous ne ""} {
+        } else {
             if {[lsearch $order $name] >= 0} {error "$name: fingers must be adjacent"}
-            set previous_w [lindex [dict get $devices_by_name $previous] 1]
-            set x [expr {$x + ($previous_w + $w) / 2.0 + $res_space}]
+            if {[dict exists $positions $name]} {
+                set x [dict get $positions $name]
+            } elseif {$previous ne ""} {
+                set previous_w [lindex [dict get $devices_by_name $previous] 1]
+                set x [expr {$x + ($previous_w + $w) / 2.0 + $res_space}]
+            }
         }
         if {[lsearch $order $name] < 0} {lappend order $name}
-        dict lappend positions $name $x
+        dict lappend fingers $name $x
         set previous $name
     }
     set right [expr {$x + [lindex [dict get $devices_by_name $previous] 1] / 2.0}]
 
     foreach name $order {
         lassign [dict get $devices_by_name $name] type w l ng first second
-        set xs [dict get $positions $name]
+        set xs [dict get $fingers $name]
         set count [llength $xs]
         set seg_l [snap [expr {$l / double($count)}]]
         if {$count > 1} {
@@ -326,6 +376,7 @@ proc draw_res_row {names x0 y {ends bottom}} {
             set reach 0.28
         }
         set center_x [expr {([lindex $xs 0] + [lindex $xs end]) / 2.0}]
+        set mirrored [expr {$center_x > 0.0}]
         set center_y [expr {$y + $side * ($longest - $seg_l) / 2.0}]
         set near [expr {$center_y + $side * ($seg_l / 2.0 + $reach)}]
         set far [expr {$center_y - $side * ($seg_l / 2.0 + $reach)}]
@@ -333,12 +384,19 @@ proc draw_res_row {names x0 y {ends bottom}} {
         lappend covers [list [expr {[lindex $xs 0] - $margin}] [expr {min($near, $far) - 0.6}] \
             [expr {[lindex $xs end] + $margin}] [expr {max($near, $far) + 0.6}]]
 
-        # Turn the device over when its first end goes at the top
+        # Turn the device over when its first end goes at the top, and
+        # sideways right of the axis
         place $cell $name $center_x $center_y
-        if {$ends eq "top"} {
+        if {$ends eq "top" || $mirrored} {
             select cell $name
-            upsidedown
+            if {$ends eq "top"} {upsidedown}
+            if {$mirrored} {sideways}
             select clear
+        }
+        set outward -0.35
+        if {$mirrored} {
+            set xs [lreverse $xs]
+            set outward 0.35
         }
 
         # The generator leaves 0.13 um of poly out between a snake's last
@@ -353,7 +411,7 @@ proc draw_res_row {names x0 y {ends bottom}} {
 
         # Lift both ends, the second at the near end after an even finger count
         foreach net [list $first $second] end_x [list [lindex $xs 0] [lindex $xs end]] \
-            end_y [list $near $second_y] offset {-0.35 0.35} {
+            end_y [list $near $second_y] offset [list $outward [expr {-$outward}]] {
             set via_x [expr {$end_x + $offset}]
             hwire m2 $end_x [expr {$via_x + ($offset > 0 ? 0.2 : -0.2)}] $end_y
             via 2 $via_x $end_y
@@ -384,8 +442,9 @@ proc longest_segment {names} {
     return $longest
 }
 
-# Draw one MIM capacitor with its top plate taken out on TopMetal1
-proc draw_cap {instance w l nets x y} {
+# Draw one MIM capacitor with its top plate taken out on TopMetal1, the
+# bottom plate's riser at the outer corner
+proc draw_cap {instance w l nets x y side} {
     lassign $nets top bottom
     set cell [make_cell cap_cmim w $w l $l]
     place $cell $instance $x $y
@@ -396,7 +455,7 @@ proc draw_cap {instance w l nets x y} {
     pad m5 $x $via_y 0.6
     via 4 $x $via_y
     riser $top $x $via_y
-    set bottom_x [expr {$x + $w / 2.0 - 0.7}]
+    set bottom_x [expr {$x + $side * ($w / 2.0 - 0.7)}]
     set bottom_y [expr {$plate_top - 1.0}]
     via 4 $bottom_x $bottom_y
     riser $bottom $bottom_x $bottom_y
@@ -411,15 +470,67 @@ foreach {name type w l ng t1 t2 t3 t4} $devices {
     dict set devices_by_name $name [list $type $w $l $ng $t1 $t2 $t3 $t4]
 }
 
-# Net order for the spine, quiet nets nearest the rows, then ports
-set nets $quiet
-foreach net $ports {
+# Mirror of a net, and partner of a device
+set net_mirror [dict create]
+foreach {p n} $mirror_nets {
+    dict set net_mirror $p $n
+    dict set net_mirror $n $p
+}
+proc mirror {net} {
+    global net_mirror
+    if {[dict exists $net_mirror $net]} {return [dict get $net_mirror $net]}
+    return $net
+}
+
+set partner [dict create]
+foreach {a b} $partners {
+    dict set partner $a $b
+    dict set partner $b $a
+}
+dict for {name device} $devices_by_name {
+    if {[dict exists $partner $name]} continue
+    lassign $device type w l ng t1 t2 t3 t4
+    set image [list $type $w $l $ng]
+    foreach net [list $t1 $t2 $t3 $t4] {lappend image [mirror $net]}
+    dict for {other candidate} $devices_by_name {
+        if {$candidate eq $image} {
+            dict set partner $name $other
+            break
+        }
+    }
+}
+dict for {a b} $partner {
+    if {[lrange [dict get $devices_by_name $a] 0 3] ne [lrange [dict get $devices_by_name $b] 0 3]} {
+        error "$a and $b are partners of different size"
+    }
+}
+
+# Check that every row is its own mirror image
+foreach row $rows {
+    set count [llength $row]
+    for {set i 0} {$i < $count / 2} {incr i} {
+        set left [lindex $row $i]
+        set right [lindex $row end-$i]
+        if {![dict exists $partner $left] || [dict get $partner $left] ne $right} {
+            error "row {$row}: $left and $right do not mirror"
+        }
+    }
+}
+
+# Spine and track order: the order list first, then the other nets
+set nets {}
+foreach net [concat $order $ports] {
     if {[lsearch $nets $net] < 0} {lappend nets $net}
 }
 foreach {name type w l ng t1 t2 t3 t4} $devices {
     foreach net [list $t1 $t2 $t3 $t4] {
         if {$net ne "-" && [lsearch $nets $net] < 0} {lappend nets $net}
     }
+}
+proc by_order {names} {
+    global nets
+    lsort -command [list apply {{nets a b} {
+        expr {[lsearch $nets $a] - [lsearch $nets $b]}}} $nets] $names
 }
 
 # Offsets of a list of nets at one pitch, a double pitch around quiet nets
@@ -440,170 +551,285 @@ proc spaced {names} {
     return $offsets
 }
 
-# Spine column of each net
-set spine_x [dict create]
-dict for {net offset} [spaced $nets] {
-    dict set spine_x $net [expr {$spine_x0 - $offset}]
+# Add a vss shield to a channel that holds both input or gate nets and
+# error amplifier or common-mode nets
+proc shielded {names} {
+    global sensitive aggressors
+    set has_sensitive 0
+    set has_aggressor 0
+    foreach net $names {
+        if {[lsearch $sensitive $net] >= 0} {set has_sensitive 1}
+        if {[lsearch $aggressors $net] >= 0} {set has_aggressor 1}
+    }
+    if {$has_sensitive && $has_aggressor && [lsearch $names vss] < 0} {
+        lappend names vss
+    }
+    by_order $names
 }
 
-# Count the units of each device, segments for a resistor
+# Count the units of each device, fingers for a resistor
 set units [dict create]
 foreach row $rows {
     foreach name $row {dict incr units $name}
 }
 
-# Place rows and their channels, bottom to top
+# Size every MOS unit of a row: {instance type finger_w l nf nets half}
+proc mos_units {row} {
+    global devices_by_name units unit_half_min
+    set seen [dict create]
+    set unit_list {}
+    foreach name $row {
+        lassign [dict get $devices_by_name $name] type w l ng d g s b
+        set parts [dict get $units $name]
+        if {$ng % $parts != 0} {error "$name: $ng fingers do not split into $parts units"}
+        set nf [expr {$ng / $parts}]
+        set finger_w [snap [expr {$w / double($ng)}]]
+        set cell [mos_cell $type $finger_w $l $nf]
+        lassign [cell_bbox $cell] bx1 by1 bx2 by2
+        set half [expr {max(-$bx1, $bx2, $unit_half_min)}]
+        dict incr seen $name
+        lappend unit_list [list ${name}_[dict get $seen $name] $type $finger_w $l $nf \
+            [list $d $g $s $b] $half [expr {$by2 - $by1}]]
+    }
+    return $unit_list
+}
+
+# Half width of the widest MOS or capacitor row
+set row_half 0.0
+foreach row $rows {
+    set kind [lindex [dict get $devices_by_name [lindex $row 0]] 0]
+    foreach name $row {
+        if {[lindex [dict get $devices_by_name $name] 0] eq "cmim"} {set kind cmim}
+    }
+    set width 0.0
+    if {$kind in {nmos pmos}} {
+        foreach unit [mos_units $row] {
+            set width [expr {$width + 2.0 * [lindex $unit 6] + $unit_gap}]
+        }
+        set width [expr {$width - $unit_gap}]
+    } elseif {$kind eq "cmim"} {
+        foreach name $row {
+            lassign [dict get $devices_by_name $name] type w
+            if {$type eq "cmim"} {set width [expr {$width + $w + 3.2}]}
+        }
+        set width [expr {$width - 2.0}]
+    }
+    set row_half [expr {max($row_half, $width / 2.0)}]
+}
+
+# Place rows and their channels, bottom to top. Tracks are drawn after the
+# spines are placed, each as {net side y inner_x}.
 set row_y 0.0
 set tracks {}
 set extblock {}
 set row_index 0
-set right_edge 0.0
+set outer_edge $row_half
 set placed_units [dict create]
 foreach row $rows {
     set risers {}
-    set kind [lindex [dict get $devices_by_name [lindex $row 0]] 0]
+    set kinds {}
+    foreach name $row {lappend kinds [lindex [dict get $devices_by_name $name] 0]}
+    set kind [expr {"cmim" in $kinds ? "cmim" : [lindex $kinds 0]}]
     puts "lpf_ota: row $row_index ($kind) from y = [snap $row_y] um: [lsort -unique $row]"
 
     if {$kind eq "rppd"} {
         set longest [longest_segment $row]
         set center_y [expr {$row_y + $longest / 2.0 + 1.0}]
 
-        # Centre the row on the units below that share a net with it
-        set served {}
-        set widest 0
-        foreach name $row {
-            lassign [dict get $devices_by_name $name] type w l ng first second
-            lappend served $first $second
-            set widest [expr {max($widest, $w)}]
-        }
-        set xs {}
-        dict for {instance unit} $placed_units {
-            lassign $unit x unit_nets
-            foreach net [lrange $unit_nets 0 2] {
-                if {[lsearch $served $net] >= 0} {lappend xs $x; break}
+        # Put each single-finger resistor over the one unit below on its
+        # first net, or else centre the row on the axis
+        set positions [dict create]
+        foreach name [lsort -unique $row] {
+            if {[dict get $units $name] != 1} continue
+            set first [lindex [dict get $devices_by_name $name] 4]
+            set xs {}
+            dict for {instance unit} $placed_units {
+                lassign $unit x unit_nets
+                if {[lsearch [lrange $unit_nets 0 2] $first] >= 0} {lappend xs $x}
             }
+            if {[llength $xs] == 1} {dict set positions $name [lindex $xs 0]}
         }
-        set x0 1.0
-        if {$xs ne ""} {
-            set span [expr {([llength $row] - 1) * ($widest + $res_space)}]
-            set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-            set x0 [expr {max(1.0, $middle - $span / 2.0)}]
-        }
-        set x [draw_res_row $row $x0 $center_y]
+        set x0 [expr {-[res_row_span $row] / 2.0}]
+        draw_res_row $row $x0 $center_y bottom $positions
         set row_top [expr {$center_y + $longest / 2.0 + 1.0}]
-        set right_edge [expr {max($right_edge, $x)}]
+        set placed_units [dict create]
     } elseif {$kind eq "cmim"} {
         set caps {}
-        set column {}
+        set left_column {}
+        set right_column {}
         foreach name $row {
             if {[lindex [dict get $devices_by_name $name] 0] eq "rppd"} {
-                lappend column $name
+                if {$caps eq ""} {lappend left_column $name} else {lappend right_column $name}
             } else {
                 lappend caps $name
             }
         }
         set height 0
+        set width -2.0
         foreach name $caps {
             lassign [dict get $devices_by_name $name] type w l
             if {$l > $height} {set height $l}
+            set width [expr {$width + $w + 3.2}]
         }
         set center_y [expr {$row_y + $height / 2.0 + 0.6}]
-        set x 0.0
+        set x [expr {-$width / 2.0 - 0.6}]
         foreach name $caps {
             lassign [dict get $devices_by_name $name] type w l ng t1 t2
             set x [expr {$x + $w / 2.0 + 0.6}]
-            draw_cap $name $w $l [list $t1 $t2] $x [expr {$center_y - ($height - $l) / 2.0}]
+            set side [expr {$x > 0.0 ? 1 : -1}]
+            draw_cap $name $w $l [list $t1 $t2] $x [expr {$center_y - ($height - $l) / 2.0}] $side
             set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
         }
-        set right_edge [expr {max($right_edge, $x)}]
 
-        # Hang the resistor column from the plate tops, beside all rows below
-        if {$column ne ""} {
-            set longest [longest_segment $column]
-            set res_top [expr {$center_y + $height / 2.0 + 1.2}]
+        # Hang the resistor columns from the plate tops, beside all rows below
+        set res_top [expr {$center_y + $height / 2.0 + 1.2}]
+        if {$left_column ne ""} {
+            set longest [longest_segment $left_column]
             set res_y [expr {$res_top - $longest / 2.0 - 0.28}]
-            draw_res_row $column [expr {$right_edge + $res_gap}] $res_y top
+            set span [res_row_span $left_column]
+            set right_x [expr {-$row_half - $res_gap}]
+            draw_res_row $left_column [expr {$right_x - $span}] $res_y top
+            set first_w [lindex [dict get $devices_by_name [lindex $left_column 0]] 1]
+            set outer_edge [expr {max($outer_edge, $span - $right_x + $first_w / 2.0)}]
+        }
+        if {$right_column ne ""} {
+            set longest [longest_segment $right_column]
+            set res_y [expr {$res_top - $longest / 2.0 - 0.28}]
+            set span [res_row_span $right_column]
+            set edge [draw_res_row $right_column [expr {$row_half + $res_gap}] $res_y top]
+            set outer_edge [expr {max($outer_edge, $edge)}]
         }
         set row_top [expr {$center_y + $height / 2.0 + 0.6 + 2.6}]
     } else {
-        # Size each unit, then centre the row on its tallest unit
-        set seen [dict create]
-        set unit_list {}
+        # Centre the row on the axis and on its tallest unit
+        set unit_list [mos_units $row]
         set height 0
-        foreach name $row {
-            lassign [dict get $devices_by_name $name] type w l ng d g s b
-            set parts [dict get $units $name]
-            if {$ng % $parts != 0} {error "$name: $ng fingers do not split into $parts units"}
-            set nf [expr {$ng / $parts}]
-            set finger_w [snap [expr {$w / double($ng)}]]
-            set cell [mos_cell $type $finger_w $l $nf]
-            lassign [cell_bbox $cell] bx1 by1 bx2 by2
-            set half [expr {max(-$bx1, $bx2, $unit_half_min)}]
-            set unit_h [expr {$by2 - $by1}]
-            if {$unit_h > $height} {set height $unit_h}
-            dict incr seen $name
-            lappend unit_list [list ${name}_[dict get $seen $name] $type $finger_w $l $nf [list $d $g $s $b] $half]
+        set width [expr {-$unit_gap}]
+        foreach unit $unit_list {
+            set height [expr {max($height, [lindex $unit 7])}]
+            set width [expr {$width + 2.0 * [lindex $unit 6] + $unit_gap}]
         }
         set center_y [expr {$row_y + $height / 2.0}]
-        set x 0.0
+        set x [expr {-$width / 2.0}]
+        set placed_units [dict create]
         foreach unit $unit_list {
             lassign $unit instance type finger_w l nf unit_nets half
             set x [expr {$x + $half}]
-            draw_mos $instance $type $finger_w $l $nf $unit_nets $x $center_y
+            set side [expr {$x > 0.001 ? -1 : 1}]
+            draw_mos $instance $type $finger_w $l $nf $unit_nets $x $center_y $side
             dict set placed_units $instance [list $x $unit_nets]
             set x [expr {$x + $half + $unit_gap}]
         }
-        set right_edge [expr {max($right_edge, $x)}]
         set row_top [expr {$row_y + $height + 0.6}]
-        puts "lpf_ota: row $row_index ends at x = [snap $x] um"
     }
 
-    # Channel above the row, one track for each net that the row lifts
-    set row_nets {}
+    # Channel above the row. A net lifted left of the axis takes the slot of
+    # its name, one lifted right of it the slot of its mirror, so the two
+    # halves of a channel are mirror images.
+    set slots {}
+    set lifted [dict create]
     foreach item $risers {
-        set net [lindex $item 0]
-        if {[lsearch $row_nets $net] < 0} {lappend row_nets $net}
+        lassign $item net x y
+        set half [expr {$x > 0.001 ? "right" : "left"}]
+        set slot_net [expr {$half eq "right" ? [mirror $net] : $net}]
+        if {[lsearch $slots $slot_net] < 0} {lappend slots $slot_net}
+        dict lappend lifted [list $net $half] $x $y
     }
-    set offsets [spaced $row_nets]
+    set slots [shielded $slots]
+    set offsets [spaced $slots]
     set track_y [expr {$row_top + 0.8 - $pitch}]
-    foreach net $row_nets {
+    set slot_y [dict create]
+    foreach net $slots {
         set track_y [snap [expr {$row_top + 0.8 + [dict get $offsets $net]}]]
+        dict set slot_y $net $track_y
+    }
+    dict for {key coordinates} $lifted {
+        lassign $key net half
+        set y [dict get $slot_y [expr {$half eq "right" ? [mirror $net] : $net}]]
         set xs {}
-        foreach item $risers {
-            lassign $item riser_net x y
-            if {$riser_net ne $net} continue
-            vwire m4 $x [expr {min($y - 0.2, $track_y - 0.6)}] [expr {$track_y + 0.2}]
-            via 4 $x $track_y
+        foreach {x riser_y} $coordinates {
+            vwire m4 $x [expr {min($riser_y - 0.2, $y - 0.6)}] [expr {$y + 0.2}]
+            via 4 $x $y
             lappend xs $x
         }
-        set spine [dict get $spine_x $net]
-        via 4 $spine $track_y
-        hwire m5 [expr {$spine - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y
-        lappend tracks [list $net $track_y]
+        if {$half eq "left"} {
+            lappend tracks [list $net -1 $y [expr {[tcl::mathfunc::max {*}$xs] + 0.2}]]
+        } else {
+            lappend tracks [list $net 1 $y [expr {[tcl::mathfunc::min {*}$xs] - 0.2}]]
+        }
+    }
+
+    # Shield tracks without risers run from the spines to the axis
+    foreach net $slots {
+        if {![dict exists $lifted [list $net left]] && ![dict exists $lifted [list [mirror $net] right]]} {
+            lappend tracks [list $net -1 [dict get $slot_y $net] -0.5]
+            lappend tracks [list [mirror $net] 1 [dict get $slot_y $net] 0.5]
+        }
     }
     set row_y [expr {$track_y + $pitch + 1.2}]
     incr row_index
 }
 
-# Spine, one vertical wire for each net joining its tracks
-foreach net $nets {
-    set ys {}
-    foreach item $tracks {
-        if {[lindex $item 0] eq $net} {lappend ys [lindex $item 1]}
-    }
-    if {$ys eq ""} continue
-    set spine [dict get $spine_x $net]
-    set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
-    set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
-    vwire m4 $spine $y1 $y2
+# Spines, mirrored pairs of vertical wires. A net's left spine sits at the
+# offset of its name, its right spine at the offset of its mirror.
+set spine_offsets [spaced $nets]
+set spine_x0 [expr {$outer_edge + $spine_gap}]
+proc spine_x {net side} {
+    global spine_offsets spine_x0
+    set name [expr {$side < 0 ? $net : [mirror $net]}]
+    expr {$side * ($spine_x0 + [dict get $spine_offsets $name])}
+}
 
-    # Label every net on its spine, ports as ports
-    box values [snap [expr {$spine - 0.1}]]um [snap $y1]um [snap [expr {$spine + 0.1}]]um [snap [expr {$y1 + 0.3}]]um
-    label $net c m4
-    if {[lsearch $ports $net] >= 0} {
-        select area label
-        port make
-        select clear
+# Draw the row tracks out to their spines
+set spine_ys [dict create]
+foreach item $tracks {
+    lassign $item net side y inner
+    set x [spine_x $net $side]
+    via 4 $x $y
+    hwire m5 [expr {$x + $side * 0.2}] $inner $y
+    dict lappend spine_ys [list $net $side] $y
+}
+
+# Join the two spines of every net that has both, in one channel above
+# every row, partners on neighbouring tracks
+set crossing {}
+foreach net $nets {
+    if {[dict exists $spine_ys [list $net -1]] && [dict exists $spine_ys [list $net 1]]} {
+        lappend crossing $net
+    }
+}
+set offsets [spaced $crossing]
+foreach net $crossing {
+    set y [snap [expr {$row_y + 0.8 + [dict get $offsets $net]}]]
+    set left [spine_x $net -1]
+    set right [spine_x $net 1]
+    via 4 $left $y
+    via 4 $right $y
+    hwire m5 [expr {$left - 0.2}] [expr {$right + 0.2}] $y
+    dict lappend spine_ys [list $net -1] $y
+    dict lappend spine_ys [list $net 1] $y
+}
+
+# Draw the spines and label each net once, on its left spine if it has one,
+# ports as ports
+foreach net $nets {
+    set labelled 0
+    foreach side {-1 1} {
+        if {![dict exists $spine_ys [list $net $side]]} continue
+        set ys [dict get $spine_ys [list $net $side]]
+        set x [spine_x $net $side]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.6}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        vwire m4 $x $y1 $y2
+        if {$labelled} continue
+        set labelled 1
+        box values [snap [expr {$x - 0.1}]]um [snap $y1]um [snap [expr {$x + 0.1}]]um [snap [expr {$y1 + 0.3}]]um
+        label $net c m4
+        if {[lsearch $ports $net] >= 0} {
+            select area label
+            port make
+            select clear
+        }
     }
 }
 

@@ -203,7 +203,7 @@ MQC and MQD are the level-shifting followers. Their shunts hold each follower cu
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MQA
 l=2u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -216,11 +216,11 @@ N 20 630 20 660 {lab=sa}
 C {devices/lab_pin.sym} 20 660 0 0 {name=l35 sig_type=std_logic lab=sa}
 N 20 600 60 600 {lab=vss}
 C {devices/lab_pin.sym} 60 600 0 0 {name=l36 sig_type=std_logic lab=vss}
-T {quad 9u/2u: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQA} 70 620 0 0 0.2 0.2 {}
+T {quad 9u/2u in two fingers: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQA} 70 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 600 0 0 {name=MQD
 l=2u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -237,7 +237,7 @@ T {follower, same size, current and degeneration} 390 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 600 0 0 {name=MQB
 l=2u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -250,11 +250,11 @@ N 660 630 660 660 {lab=sb}
 C {devices/lab_pin.sym} 660 660 0 0 {name=l43 sig_type=std_logic lab=sb}
 N 660 600 700 600 {lab=vss}
 C {devices/lab_pin.sym} 700 600 0 0 {name=l44 sig_type=std_logic lab=vss}
-T {quad 9u/2u: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQB} 710 620 0 0 0.2 0.2 {}
+T {quad 9u/2u in two fingers: Vgs 40 mV under 4.5u/1u, Gm 200 uS with XRQB} 710 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 600 0 0 {name=MQC
 l=2u
 w=9u
-ng=1
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
