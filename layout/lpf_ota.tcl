@@ -617,12 +617,62 @@ foreach row $rows {
     set row_half [expr {max($row_half, $width / 2.0)}]
 }
 
+# Sides of the axis on which each net is lifted, and the top row of each
+# net, whose channel takes the track that joins the net's two spines
+set presence [dict create]
+set top_row [dict create]
+set row_index 0
+foreach row $rows {
+    set count [llength $row]
+    for {set i 0} {$i < $count} {incr i} {
+        lassign [dict get $devices_by_name [lindex $row $i]] type w l ng t1 t2 t3 t4
+        set sides [expr {2 * $i + 1 < $count ? "-1" : (2 * $i + 1 > $count ? "1" : "-1 1")}]
+        foreach net [list $t1 $t2 $t3 $t4] {
+            if {$net eq "-"} continue
+            dict set top_row $net $row_index
+            foreach side $sides {dict set presence [list $net $side] 1}
+        }
+    }
+    incr row_index
+}
+
+# Tracks that join the two spines of the nets whose top row this is.
+# Partners take neighbouring tracks, and vss shields separate each pair or
+# single net from the next and from the row's own tracks, so both partners
+# see the same neighbours.
+proc crossings {row_index} {
+    global nets top_row presence net_mirror
+    set groups {}
+    foreach net $nets {
+        if {![dict exists $top_row $net] || [dict get $top_row $net] != $row_index} continue
+        if {![dict exists $presence [list $net -1]] || ![dict exists $presence [list $net 1]]} continue
+        if {[dict exists $net_mirror $net]} {
+            set pair [lsort [list $net [mirror $net]]]
+            if {[lsearch $groups $pair] < 0} {lappend groups $pair}
+        } else {
+            lappend groups [list $net]
+        }
+    }
+    if {$groups eq ""} {return {}}
+    set entries {}
+    foreach group $groups {
+        if {[lindex $entries end] ne "vss" && $group ne "vss"} {
+            lappend entries vss
+        }
+        lappend entries {*}[by_order $group]
+    }
+    if {[lindex $entries end] ne "vss"} {lappend entries vss}
+    return $entries
+}
+
 # Place rows and their channels, bottom to top. Tracks are drawn after the
-# spines are placed, each as {net side y inner_x}.
+# spines are placed, each as {net side y inner_x}, and the crossings that
+# join two spines as {net y}.
+set crossing {}
+set row_index 0
 set row_y 0.0
 set tracks {}
 set extblock {}
-set row_index 0
 set outer_edge $row_half
 set placed_units [dict create]
 foreach row $rows {
@@ -766,6 +816,14 @@ foreach row $rows {
             lappend tracks [list [mirror $net] 1 [dict get $slot_y $net] 0.5]
         }
     }
+
+    # Crossings above the row's own tracks
+    set joined [crossings $row_index]
+    if {$joined ne ""} {puts "lpf_ota: row $row_index joins the spines of $joined"}
+    foreach net $joined {
+        set track_y [snap [expr {$track_y + $pitch}]]
+        lappend crossing [list $net $track_y]
+    }
     set row_y [expr {$track_y + $pitch + 1.2}]
     incr row_index
 }
@@ -790,17 +848,9 @@ foreach item $tracks {
     dict lappend spine_ys [list $net $side] $y
 }
 
-# Join the two spines of every net that has both, in one channel above
-# every row, partners on neighbouring tracks
-set crossing {}
-foreach net $nets {
-    if {[dict exists $spine_ys [list $net -1]] && [dict exists $spine_ys [list $net 1]]} {
-        lappend crossing $net
-    }
-}
-set offsets [spaced $crossing]
-foreach net $crossing {
-    set y [snap [expr {$row_y + 0.8 + [dict get $offsets $net]}]]
+# Join the two spines of every net that has both
+foreach item $crossing {
+    lassign $item net y
     set left [spine_x $net -1]
     set right [spine_x $net 1]
     via 4 $left $y
