@@ -9,7 +9,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 CORNER ?= tt_1v20_27C
 
-.PHONY: all netlist model budget ladders ac ota crossings plots area layout extract layout-png test script-test signoff clean
+.PHONY: all netlist model budget ladders ac ota crossings plots area layout extract balance layout-png test script-test signoff clean
 .PHONY: model-card sweep-codes
 all: netlist model budget ladders layout extract ac
 
@@ -68,6 +68,10 @@ build/merged/lpf_ota.spice: build/layout/lpf_ota.gds build/netlist/lpf_ota.spice
 	@mkdir -p build/merged
 	signoff extract layout/extract.toml lpf_ota
 	tclsh layout/merge_fingers.tcl build/extracted/lpf_ota.spice $@
+
+# Wiring capacitance of each p net against its n net in the merged netlist
+balance: build/merged/lpf_ota.spice layout/balance.tcl
+	tclsh layout/balance.tcl build/merged/lpf_ota.spice
 
 # Datasheet plots of the trimmed response and the output noise at the four corners, outside CI
 CORNERS := tt_1v20_27C ss_1v08_m40C ss_1v08_105C ff_1v32_105C
@@ -167,7 +171,7 @@ signoff: netlist model layout extract
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
-test: netlist model layout extract build/doc/budget.rst $(LADDERS) script-test signoff
+test: netlist model layout extract balance build/doc/budget.rst $(LADDERS) script-test signoff
 
 clean:
 	rm -rf build
