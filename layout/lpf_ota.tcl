@@ -80,7 +80,8 @@ set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4}
 # partner, and a middle entry without a partner sits on the axis. A MOS name
 # listed k times is split into k units of ng/k fingers, and units right of
 # the axis are drawn mirrored. A single-finger resistor is placed over the
-# one unit below that carries its first net.
+# one unit below that carries its first net, and a row of folded resistors
+# has both ends of each at the top, next to its channel.
 # In the capacitor row, resistors before the first capacitor hang as a column
 # left of every row and those after the last one as its mirror on the right,
 # first ends at the top. Draw every resistor as a single device, because even
@@ -99,7 +100,8 @@ lappend rows {MFP MFN MCP MCN MCN MCP MCN MCP MCP MCN MFP MFN}
 lappend rows {MSP MSN DQ3 MQD MQB MQA MQC DQ4 MSP MSN}
 lappend rows {XRQD XRQB XRQA XRQC}
 lappend rows {DQ1 MQC MQA MQB MQD DQ2}
-lappend rows {XRXA XRXA XRXA XRXA XRXA XRSP XRSP XRSP XRSP XRSP XCXA XCSP XCFP XCFN XCSN XCXB XRSN XRSN XRSN XRSN XRSN XRXB XRXB XRXB XRXB XRXB}
+lappend rows {XCXA XCSP XCFP XCFN XCSN XCXB}
+lappend rows {XRXA XRXA XRXA XRXA XRXA XRXA XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRXB XRXB XRXB XRXB XRXB XRXB}
 
 # Ports, in the schematic's order
 set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
@@ -111,6 +113,7 @@ set unit_gap 1.0
 set unit_half_min 1.8
 set res_space 0.9
 set snake_space 0.48
+set bend_length 0.58
 set res_gap 3.0
 set spine_gap 2.0
 set strap_reach 2.6
@@ -367,7 +370,7 @@ proc draw_res_row {names x0 y {ends bottom} {positions {}}} {
         lassign [dict get $devices_by_name $name] type w l ng first second
         set xs [dict get $fingers $name]
         set count [llength $xs]
-        set seg_l [snap [expr {$l / double($count)}]]
+        set seg_l [segment_length $name]
         if {$count > 1} {
             set cell [make_cell rppd w $w l $seg_l nx $count snake 1 bar 0 guard 0]
             set reach [expr {$count % 2 == 0 ? 0.165 : 0.48}]
@@ -430,13 +433,20 @@ proc draw_res_row {names x0 y {ends bottom} {positions {}}} {
     return $right
 }
 
+# Straight length of each finger of a resistor. Magic measures every bend of
+# a snake 0.58 um long, so the fingers are drawn that much shorter in all.
+proc segment_length {name} {
+    global devices_by_name units bend_length
+    lassign [dict get $devices_by_name $name] type w l
+    set count [dict get $units $name]
+    snap [expr {($l - $bend_length * ($count - 1)) / double($count)}]
+}
+
 # Longest segment of the resistors in a row
 proc longest_segment {names} {
-    global devices_by_name units
     set longest 0
     foreach name [lsort -unique $names] {
-        lassign [dict get $devices_by_name $name] type w l
-        set seg_l [expr {$l / double([dict get $units $name])}]
+        set seg_l [segment_length $name]
         if {$seg_l > $longest} {set longest $seg_l}
     }
     return $longest
@@ -675,8 +685,10 @@ set tracks {}
 set extblock {}
 set outer_edge $row_half
 set placed_units [dict create]
+set extents {}
 foreach row $rows {
     set risers {}
+    set row_bottom $row_y
     set kinds {}
     foreach name $row {lappend kinds [lindex [dict get $devices_by_name $name] 0]}
     set kind [expr {"cmim" in $kinds ? "cmim" : [lindex $kinds 0]}]
@@ -700,7 +712,11 @@ foreach row $rows {
             if {[llength $xs] == 1} {dict set positions $name [lindex $xs 0]}
         }
         set x0 [expr {-[res_row_span $row] / 2.0}]
-        draw_res_row $row $x0 $center_y bottom $positions
+        set ends bottom
+        foreach name $row {
+            if {[dict get $units $name] > 1} {set ends top}
+        }
+        set here [expr {[draw_res_row $row $x0 $center_y $ends $positions] + 0.6}]
         set row_top [expr {$center_y + $longest / 2.0 + 1.0}]
         set placed_units [dict create]
     } elseif {$kind eq "cmim"} {
@@ -731,6 +747,8 @@ foreach row $rows {
             set x [expr {$x + $w / 2.0 + 0.6 + 2.0}]
         }
 
+        set here [expr {$width / 2.0 + 0.6}]
+
         # Hang the resistor columns from the plate tops, beside all rows below
         set res_top [expr {$center_y + $height / 2.0 + 1.2}]
         if {$left_column ne ""} {
@@ -748,6 +766,9 @@ foreach row $rows {
             set span [res_row_span $right_column]
             set edge [draw_res_row $right_column [expr {$row_half + $res_gap}] $res_y top]
             set outer_edge [expr {max($outer_edge, $edge)}]
+        }
+        if {$left_column ne "" || $right_column ne ""} {
+            lappend extents [list 0.0 $res_top [expr {$outer_edge + 0.6}]]
         }
         set row_top [expr {$center_y + $height / 2.0 + 0.6 + 2.6}]
     } else {
@@ -771,6 +792,7 @@ foreach row $rows {
             set x [expr {$x + $half + $unit_gap}]
         }
         set row_top [expr {$row_y + $height + 0.6}]
+        set here [expr {$width / 2.0}]
     }
 
     # Channel above the row. A net lifted left of the axis takes the slot of
@@ -824,28 +846,80 @@ foreach row $rows {
         set track_y [snap [expr {$track_y + $pitch}]]
         lappend crossing [list $net $track_y]
     }
+    lappend extents [list $row_bottom [expr {$track_y + 0.2}] $here]
     set row_y [expr {$track_y + $pitch + 1.2}]
     incr row_index
 }
 
+# Vertical reach of each spine, {net side}, from its tracks and crossings
+set spine_ys [dict create]
+foreach item $tracks {
+    lassign $item net side y
+    dict lappend spine_ys [list $net $side] $y
+}
+foreach item $crossing {
+    lassign $item net y
+    dict lappend spine_ys [list $net -1] $y
+    dict lappend spine_ys [list $net 1] $y
+}
+
 # Spines, mirrored pairs of vertical wires. A net's left spine sits at the
-# offset of its name, its right spine at the offset of its mirror.
-set spine_offsets [spaced $nets]
-set spine_x0 [expr {$outer_edge + $spine_gap}]
-proc spine_x {net side} {
-    global spine_offsets spine_x0
+# offset of its name, its right spine at the offset of its mirror, so each
+# name takes the reach of both. Each name, in spine order, takes the place
+# nearest the axis that clears every row it passes and every spine placed
+# before it that it overlaps, a double pitch from quiet nets.
+set reach [dict create]
+dict for {key ys} $spine_ys {
+    lassign $key net side
     set name [expr {$side < 0 ? $net : [mirror $net]}]
-    expr {$side * ($spine_x0 + [dict get $spine_offsets $name])}
+    if {[dict exists $reach $name]} {lappend ys {*}[dict get $reach $name]}
+    dict set reach $name [list [expr {[tcl::mathfunc::min {*}$ys] - 0.6}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]]
+}
+set spine_place [dict create]
+foreach name $nets {
+    if {![dict exists $reach $name]} continue
+    lassign [dict get $reach $name] y1 y2
+    set start 0.0
+    foreach extent $extents {
+        lassign $extent bottom top half
+        if {$bottom < $y2 + 0.5 && $top > $y1 - 0.5} {set start [expr {max($start, $half)}]}
+    }
+    set start [expr {$start + $spine_gap}]
+    set blocked {}
+    set candidates [list $start]
+    dict for {other x} $spine_place {
+        lassign [dict get $reach $other] other_y1 other_y2
+        if {$other_y1 > $y2 + 1.0 || $other_y2 < $y1 - 1.0} continue
+        set separation $pitch
+        if {[lsearch $quiet $name] >= 0 || [lsearch $quiet $other] >= 0} {
+            set separation [expr {2 * $pitch}]
+        }
+        lappend blocked [list $x $separation]
+        lappend candidates [expr {$x + $separation}]
+    }
+    foreach candidate [lsort -real $candidates] {
+        if {$candidate < $start} continue
+        set free 1
+        foreach item $blocked {
+            lassign $item x separation
+            if {abs($candidate - $x) < $separation - 0.001} {set free 0; break}
+        }
+        if {$free} break
+    }
+    dict set spine_place $name [snap $candidate]
+}
+proc spine_x {net side} {
+    global spine_place
+    set name [expr {$side < 0 ? $net : [mirror $net]}]
+    expr {$side * [dict get $spine_place $name]}
 }
 
 # Draw the row tracks out to their spines
-set spine_ys [dict create]
 foreach item $tracks {
     lassign $item net side y inner
     set x [spine_x $net $side]
     via 4 $x $y
     hwire m5 [expr {$x + $side * 0.2}] $inner $y
-    dict lappend spine_ys [list $net $side] $y
 }
 
 # Join the two spines of every net that has both
@@ -856,8 +930,6 @@ foreach item $crossing {
     via 4 $left $y
     via 4 $right $y
     hwire m5 [expr {$left - 0.2}] [expr {$right + 0.2}] $y
-    dict lappend spine_ys [list $net -1] $y
-    dict lappend spine_ys [list $net 1] $y
 }
 
 # Draw the spines and label each net once, on its left spine if it has one,
