@@ -148,6 +148,16 @@ proc measure::thd {samples frequency periods} {
     list [expr {10.0 * log10($power) - 20.0 * log10($fundamental)}] $fundamental
 }
 
+# One harmonic against the fundamental, in dBc
+proc measure::harmonic_dbc {samples frequency periods order} {
+    set fundamental [tone $samples $frequency $periods]
+    set harmonic [tone $samples [expr {$order * $frequency}] [expr {$order * $periods}]]
+    if {$fundamental <= 0.0 || $harmonic <= 0.0} {
+        error "measure: no tone at harmonic $order of $frequency Hz"
+    }
+    expr {20.0 * log10($harmonic / $fundamental)}
+}
+
 # Loop gain by Middlebrook's double injection from the two probe runs
 proc measure::loop_gain {voltage_rows current_rows} {
     if {[llength $voltage_rows] != [llength $current_rows]} {
@@ -286,6 +296,8 @@ proc measure::bench {name folder} {
             set rows [read_table [file join $folder thd_out.txt] 2]
             lassign [thd $rows 2e6 4] value amplitude
             say thd_dbc $value
+            say hd2_dbc [harmonic_dbc $rows 2e6 4 2]
+            say hd3_dbc [harmonic_dbc $rows 2e6 4 3]
             say vout_mvpp [expr {2000.0 * $amplitude}]
         }
         tran {

@@ -136,6 +136,35 @@ test thd-short {a record shorter than the window fails} -body {
     measure::thd [lrange [sine_rows 2e6 {0.1 0.0 0.001}] 0 300] 2e6 4
 } -returnCodes error -match glob -result {*shorter than*}
 
+test harmonic-known {second and third harmonic read apart, each in its own place} -body {
+    set rows [sine_rows 2e6 {0.1 0.001 0.0001}]
+    list [format %.2f [measure::harmonic_dbc $rows 2e6 4 2]] [format %.2f [measure::harmonic_dbc $rows 2e6 4 3]]
+} -result {-40.00 -60.00}
+
+test harmonic-swapped {the same levels the other way round} -body {
+    set rows [sine_rows 2e6 {0.1 0.0001 0.001}]
+    list [format %.2f [measure::harmonic_dbc $rows 2e6 4 2]] [format %.2f [measure::harmonic_dbc $rows 2e6 4 3]]
+} -result {-60.00 -40.00}
+
+test harmonic-short {a record shorter than the window fails} -body {
+    measure::harmonic_dbc [lrange [sine_rows 2e6 {0.1 0.001}] 0 300] 2e6 4 2
+} -returnCodes error -match glob -result {*shorter than*}
+
+test thd-bench-harmonics {the thd bench prints HD2 and HD3 beside THD} -body {
+    set folder [file join [temporaryDirectory] thd-bench]
+    file mkdir $folder
+    file copy -force [scratch thd_out.txt [sine_rows 2e6 {0.1 0.002 0.0005}]] [file join $folder thd_out.txt]
+    set printed [exec tclsh [file join $::here .. benches measure.tcl] thd $folder]
+    list [regexp {hd2_dbc = -33\.97} $printed] [regexp {hd3_dbc = -46\.02} $printed]
+} -result {1 1}
+
+test thd-bench-missing {the thd bench fails without its record} -body {
+    set folder [file join [temporaryDirectory] thd-empty]
+    file mkdir $folder
+    catch {exec tclsh [file join $::here .. benches measure.tcl] thd $folder} out
+    set out
+} -match glob -result {*Error:*}
+
 test tone-other {a tone at another frequency reads near zero} -body {
     expr {[measure::tone [sine_rows 2e6 {0.1}] 4e6 8] < 1e-4}
 } -result 1
