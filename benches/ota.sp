@@ -29,25 +29,25 @@ vmgp gp1 gp 0
 vmgn gn1 gn 0
 vogp gop vcmo 0
 vogn gon vcmo 0
-xg gp gn gop gon vcm ibg cmg cmg vddg vss lpf_ota
+xg gp gn gop gon vcm ibg cmg cmg vddg vddg vss lpf_ota
 
 * output admittance and output noise current, inputs at vcm
 * The inputs are tied straight to the copy of vcm so that noise_f holds the OTA and its bias alone.
 vyp yop vcmo dc 0 ac 0.5
 vyn yon vcmo dc 0 ac -0.5
-xy vcmo vcmo yop yon vcm ib2 cmy cmy vdd vss lpf_ota
+xy vcmo vcmo yop yon vcm ib2 cmy cmy vdd vdd vss lpf_ota
 hn1 no1 0 vyp 0.5
 hn2 no2 no1 vyn -0.5
 
 * common-mode loop broken between cmo and cmi, 1 pF per wire
 * Two copies take the voltage and the current injection, combined as Middlebrook's double injection.
-xv vcmo vcmo vop von vcm ib3 cvo cvi vdd vss lpf_ota
+xv vcmo vcmo vop von vcm ib3 cvo cvi vdd vdd vss lpf_ota
 vinj cvi cvo dc 0 ac 1
 xclvp vop vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 xclvn von vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * current injection at the same break
-xi vcmo vcmo iop ion vcm ib4 cio cii vdd vss lpf_ota
+xi vcmo vcmo iop ion vcm ib4 cio cii vdd vdd vss lpf_ota
 vix cnode cii 0
 viy cnode cio 0
 iinj 0 cnode dc 0 ac 1
@@ -58,7 +58,7 @@ xclin ion vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 vsc scm vcmo dc 0 ac 1
 xrcp scm icp vss rppd w=1e-6 l=3.6e-6 b=0 m=1
 xrcn scm icn vss rppd w=1e-6 l=3.6e-6 b=0 m=1
-xc icp icn ocp ocn vcm ib5 cmc cmc vdd vss lpf_ota
+xc icp icn ocp ocn vcm ib5 cmc cmc vdd vdd vss lpf_ota
 xclcp ocp vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 xclcn ocn vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 
@@ -69,7 +69,7 @@ vs2p s2p vcmo dc 0 sin(0 50m 2meg)
 vs2n s2n vcmo dc 0 sin(0 -50m 2meg)
 xr2p s2p i2p vss rppd w=1e-6 l=3.6e-6 b=0 m=1
 xr2n s2n i2n vss rppd w=1e-6 l=3.6e-6 b=0 m=1
-x2 i2p i2n o2p o2n vcm ib6 cm2 cm2 vdd vss lpf_ota
+x2 i2p i2n o2p o2n vcm ib6 cm2 cm2 vdd vdd vss lpf_ota
 xl2p o2p l2p vss rppd w=1e-6 l=9.35e-6 b=0 m=1
 xl2n o2n l2n vss rppd w=1e-6 l=9.35e-6 b=0 m=1
 vl2p l2p vcmo 0
@@ -79,7 +79,7 @@ vs4p s4p vcmo dc 0 sin(0 100m 2meg)
 vs4n s4n vcmo dc 0 sin(0 -100m 2meg)
 xr4p s4p i4p vss rppd w=1e-6 l=3.6e-6 b=0 m=1
 xr4n s4n i4n vss rppd w=1e-6 l=3.6e-6 b=0 m=1
-x4 i4p i4n o4p o4n vcm ib7 cm4 cm4 vdd vss lpf_ota
+x4 i4p i4n o4p o4n vcm ib7 cm4 cm4 vdd vdd vss lpf_ota
 xl4p o4p l4p vss rppd w=1e-6 l=9.35e-6 b=0 m=1
 xl4n o4n l4n vss rppd w=1e-6 l=9.35e-6 b=0 m=1
 vl4p l4p vcmo 0
@@ -87,7 +87,7 @@ vl4n l4n vcmo 0
 
 * eighth bias output into an idle OTA with its outputs free, as in the filter
 * Its output common mode shows whether the fixed sinks leave the error amplifier balanced.
-xq vcmo vcmo oqp oqn vcm ib8 cmq cmq vdd vss lpf_ota
+xq vcmo vcmo oqp oqn vcm ib8 cmq cmq vdd vdd vss lpf_ota
 xclqp oqp vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 xclqn oqn vss cap_cmim w=18.2e-6 l=18.2e-6 m=1
 

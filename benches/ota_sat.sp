@@ -21,16 +21,16 @@ vigp gip vcmo 0
 vign gin vcmo 0
 vogp gop vcmo 0
 vogn gon vcmo 0
-xg gip gin gop gon vcm ibg cmg cmg vddg vss lpf_ota
+xg gip gin gop gon vcm ibg cmg cmg vddg vddg vss lpf_ota
 
 * the other seven bias outputs into OTAs with their outputs free
-xq2 vcmo vcmo q2p q2n vcm ib2 c2 c2 vdd vss lpf_ota
-xq3 vcmo vcmo q3p q3n vcm ib3 c3 c3 vdd vss lpf_ota
-xq4 vcmo vcmo q4p q4n vcm ib4 c4 c4 vdd vss lpf_ota
-xq5 vcmo vcmo q5p q5n vcm ib5 c5 c5 vdd vss lpf_ota
-xq6 vcmo vcmo q6p q6n vcm ib6 c6 c6 vdd vss lpf_ota
-xq7 vcmo vcmo q7p q7n vcm ib7 c7 c7 vdd vss lpf_ota
-xq8 vcmo vcmo q8p q8n vcm ib8 c8 c8 vdd vss lpf_ota
+xq2 vcmo vcmo q2p q2n vcm ib2 c2 c2 vdd vdd vss lpf_ota
+xq3 vcmo vcmo q3p q3n vcm ib3 c3 c3 vdd vdd vss lpf_ota
+xq4 vcmo vcmo q4p q4n vcm ib4 c4 c4 vdd vdd vss lpf_ota
+xq5 vcmo vcmo q5p q5n vcm ib5 c5 c5 vdd vdd vss lpf_ota
+xq6 vcmo vcmo q6p q6n vcm ib6 c6 c6 vdd vdd vss lpf_ota
+xq7 vcmo vcmo q7p q7n vcm ib7 c7 c7 vdd vdd vss lpf_ota
+xq8 vcmo vcmo q8p q8n vcm ib8 c8 c8 vdd vdd vss lpf_ota
 
 .control
 

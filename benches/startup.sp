@@ -17,14 +17,14 @@ xdut en vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd 0 lpf_bias
 
 * Eight OTAs as the loads, each wired as a termination, reference current read through vref
 vref ib1 load1 0
-xo1 a1p a1n a1n a1p vcm load1 c1 c1 vdd 0 lpf_ota
-xo2 a2p a2n a2n a2p vcm ib2 c2 c2 vdd 0 lpf_ota
-xo3 a3p a3n a3n a3p vcm ib3 c3 c3 vdd 0 lpf_ota
-xo4 a4p a4n a4n a4p vcm ib4 c4 c4 vdd 0 lpf_ota
-xo5 a5p a5n a5n a5p vcm ib5 c5 c5 vdd 0 lpf_ota
-xo6 a6p a6n a6n a6p vcm ib6 c6 c6 vdd 0 lpf_ota
-xo7 a7p a7n a7n a7p vcm ib7 c7 c7 vdd 0 lpf_ota
-xo8 a8p a8n a8n a8p vcm ib8 c8 c8 vdd 0 lpf_ota
+xo1 a1p a1n a1n a1p vcm load1 c1 c1 vdd vdd 0 lpf_ota
+xo2 a2p a2n a2n a2p vcm ib2 c2 c2 vdd vdd 0 lpf_ota
+xo3 a3p a3n a3n a3p vcm ib3 c3 c3 vdd vdd 0 lpf_ota
+xo4 a4p a4n a4n a4p vcm ib4 c4 c4 vdd vdd 0 lpf_ota
+xo5 a5p a5n a5n a5p vcm ib5 c5 c5 vdd vdd 0 lpf_ota
+xo6 a6p a6n a6n a6p vcm ib6 c6 c6 vdd vdd 0 lpf_ota
+xo7 a7p a7n a7n a7p vcm ib7 c7 c7 vdd vdd 0 lpf_ota
+xo8 a8p a8n a8n a8p vcm ib8 c8 c8 vdd vdd 0 lpf_ota
 
 .control
 save i(vref) i(vsup) v(vcm)

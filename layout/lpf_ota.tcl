@@ -7,17 +7,17 @@
 # A resistor's ng column is unused: it is drawn as one rppd device folded into
 # as many straight fingers as it has entries in its placement row.
 set devices {
-    MB0   nmos  64    4     8   ibias ibias vss   vss
-    MB1   nmos  64    4     8   pbc   ibias vss   vss
+    MB0   nmos  64    4     8   ibias ibias bsrc0 vss
+    MB1   nmos  64    4     8   pbc   ibias bsrc  vss
     MB1C  nmos  20    1     2   pb    vcm   pbc   vss
-    MB2   nmos  64    4     8   vbpc  ibias vss   vss
-    MET   nmos  64    4     8   et    ibias vss   vss
+    MB2   nmos  64    4     8   vbpc  ibias bsrc  vss
+    MET   nmos  64    4     8   et    ibias bsrc  vss
     MPB   pmos  48    1     6   pb    pb    vdd   vdd
     MPR1  pmos  10    1     1   vr    vbpc  vdd   vdd
     MPR2  pmos  42    0.45  6   vbpc  vbpc  vr    vdd
     MP2   pmos  48    1     6   nkc   pb    vdd   vdd
     MP2C  pmos  36    0.45  6   nk    vbpc  nkc   vdd
-    MNK   nmos  32    2     4   nk    nk    vss   vss
+    MNK   nmos  32    2     4   nk    nk    ksrc  vss
     MQA   nmos  9     2     1   fn    inp   sa    vss
     MQD   nmos  9     2     1   xn    inn   sd    vss
     MQB   nmos  9     2     1   fp    inn   sb    vss
@@ -44,28 +44,51 @@ set devices {
     MGN   nmos  3     1     1   gn    dn    vss   vss
     MBGP  pmos  4.8   1     1   gp    pb    vdd   vdd
     MBGN  pmos  4.8   1     1   gn    pb    vdd   vdd
-    MKP   nmos  162   2     20  dp    nk    vss   vss
-    MKN   nmos  162   2     20  dn    nk    vss   vss
-    MMP   nmos  16    0.5   2   dp    cmi   vss   vss
-    MMN   nmos  16    0.5   2   dn    cmi   vss   vss
+    MKP   nmos  162   2     20  dp    nk    ksrc  vss
+    MKN   nmos  162   2     20  dn    nk    ksrc  vss
+    MMP   nmos  16    0.5   2   dp    cmy   ksrc  vss
+    MMN   nmos  16    0.5   2   dn    cmy   ksrc  vss
     ME1   nmos  4     1     1   ea    sense et    vss
     ME2   nmos  4     1     1   eb    vcm   et    vss
     MLA   pmos  4     0.5   1   ea    ea    vdd   vdd
     MLB   pmos  4     0.5   1   eb    eb    vdd   vdd
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
-    MO    pmos  9     0.5   1   cmo   ea    vdd   vdd
-    MD    nmos  8     0.5   1   cmo   cmo   vss   vss
+    MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
+    MD    nmos  8     0.5   1   cmx   cmx   ksrc  vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -
     XCXA  cmim  16.3  16.3  -   ea    ga    -     -
     XCXB  cmim  16.3  16.3  -   eb    gb    -     -
-    XRSP  rppd  0.5   973   -   outp  sense -     -
-    XRSN  rppd  0.5   973   -   outn  sense -     -
+    XRSP  rppd  0.5   973   -   rp    sense -     -
+    XRSN  rppd  0.5   973   -   rn    sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
     XCFP  cmim  12    12    -   inp   outp  -     -
     XCFN  cmim  12    12    -   inn   outn  -     -
+    MPI   pmos  2.4   0.13  1   enb   en    vdd   vdd
+    MNI   nmos  2.4   0.13  1   enb   en    vss   vss
+    MZI   nmos  2.4   0.5   1   ibias enb   vss   vss
+    MZGP  nmos  2.4   0.5   1   gp    enb   vss   vss
+    MZGN  nmos  2.4   0.5   1   gn    enb   vss   vss
+    MZB   pmos  2.4   0.5   1   pb    en    vdd   vdd
+    MZC   pmos  2.4   0.5   1   vbpc  en    vdd   vdd
+    MTON  nmos  3     0.13  1   cmo   en    cmx   vss
+    MTOP  pmos  4     0.13  1   cmo   enb   cmx   vdd
+    MTIN  nmos  3     0.13  1   cmy   en    cmi   vss
+    MTIP  pmos  4     0.13  1   cmy   enb   cmi   vdd
+    MZM   nmos  2.4   0.5   1   cmy   enb   vss   vss
+    MTSPN nmos  9     0.13  2   outp  en    rp    vss
+    MTSPP pmos  12    0.13  2   outp  enb   rp    vdd
+    MTSNN nmos  9     0.13  2   outn  en    rn    vss
+    MTSNP pmos  12    0.13  2   outn  enb   rn    vdd
+    MFT   nmos  12    0.13  3   bsrc  en    vss   vss
+    MFT0  nmos  4     0.13  1   bsrc0 en    vss   vss
+    MFK   nmos  16    0.13  2   ksrc  en    vss   vss
+    MZEA  pmos  2.4   0.5   1   ea    en    vdd   vdd
+    MZEB  pmos  2.4   0.5   1   eb    en    vdd   vdd
+    MZDP  pmos  2.4   0.5   1   dp    en    vdd   vdd
+    MZDN  pmos  2.4   0.5   1   dn    en    vdd   vdd
 }
 
 # Placement rows, bottom to top
@@ -88,10 +111,12 @@ lappend rows {MSRP MSRN MSRN MSRP MSRP}
 lappend rows {MSRN MSRP MSRP MSRN MSRN}
 lappend rows {MCP MCN MCN MCP MCP MCN MCN MCP MFN MFP MFP MFN MPB MP2 MP2C}
 lappend rows {MPR1 MPR2 MBGP MBGN MLA MXA MXB MLB MO}
+lappend rows {MNI MZI MZGP MZGN MTON MTIN MZM MTSPN MTSNN MFT MFT0 MFK}
+lappend rows {MPI MZB MZC MTOP MTIP MTSPP MTSNP MZEA MZEB MZDP MZDN}
 lappend rows {XCFP XCSP XCSN XCFN XCXA XCXB XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRXA XRXA XRXA XRXA XRXA XRXB XRXB XRXB XRXB XRXB}
 
 # Ports, in the schematic's order
-set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
+set ports {inp inn outp outn vcm ibias cmo cmi en vdd vss}
 
 # Wire width and pitches (um)
 set wire 0.3

@@ -184,7 +184,8 @@ proc card::parameters {block extra} {
     dict create gm $gm c3 $c3 go $go co $co ci $ci cf $cf tp $tp tz $tz nf $noise_f kf $kf
 }
 
-# Card text: a subcircuit lpf_ota around one behavioural OTA
+# Card text: a subcircuit lpf_ota around one behavioural OTA. The model has no
+# power-down and leaves en open, because every OTA of the ladder ties it on.
 proc card::text {corner parameters} {
     set values {}
     foreach name {gm c3 go co ci cf tp tz nf kf} {
@@ -195,7 +196,7 @@ proc card::text {corner parameters} {
     }
     return [join [list \
         "* lpf_ota model card at $corner, written by model/characterise.tcl" \
-        ".subckt lpf_ota inp inn outp outn vcm ibias cmo cmi vdd vss" \
+        ".subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss" \
         "nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card" \
         ".model lpf_ota_card lpf_ota_va [join $values]" \
         ".ends lpf_ota" ""] "\n"]

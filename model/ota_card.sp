@@ -20,7 +20,7 @@ vrp rip vcmo 0
 vrn rin vcmo 0
 vyp yop vcmo dc 0 ac 0.5
 vyn yon vcmo dc 0 ac -0.5
-xr rip rin yop yon vcm ib1 cmr cmr vdd vss lpf_ota
+xr rip rin yop yon vcm ib1 cmr cmr vdd vdd vss lpf_ota
 hn1 no1 0 vyp 0.5
 hn2 no2 no1 vyn -0.5
 

@@ -12,22 +12,22 @@
 xbias en vcm ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 vdd vss lpf_bias
 
 * Input transconductor, two unit OTAs into n1
-xin1 inp inn n1p n1n vcm ib1 cmo1 cmi1 vdd vss lpf_ota
-xin2 inp inn n1p n1n vcm ib2 cmo1 cmi1 vdd vss lpf_ota
+xin1 inp inn n1p n1n vcm ib1 cmo1 cmi1 vdd vdd vss lpf_ota
+xin2 inp inn n1p n1n vcm ib2 cmo1 cmi1 vdd vdd vss lpf_ota
 
 * Source termination on n1
-xrs n1p n1n n1n n1p vcm ib3 cmo1 cmi1 vdd vss lpf_ota
+xrs n1p n1n n1n n1p vcm ib3 cmo1 cmi1 vdd vdd vss lpf_ota
 
 * Gyrator for L2 between n1 and nL
-xl1 nlp nln n1n n1p vcm ib4 cmo1 cmi1 vdd vss lpf_ota
-x1l n1p n1n nlp nln vcm ib5 cmol cmil vdd vss lpf_ota
+xl1 nlp nln n1n n1p vcm ib4 cmo1 cmi1 vdd vdd vss lpf_ota
+x1l n1p n1n nlp nln vcm ib5 cmol cmil vdd vdd vss lpf_ota
 
 * Gyrator for L2 between nL and n3
-x3l outp outn nln nlp vcm ib6 cmol cmil vdd vss lpf_ota
-xl3 nlp nln outp outn vcm ib7 cmo3 cmi3 vdd vss lpf_ota
+x3l outp outn nln nlp vcm ib6 cmol cmil vdd vdd vss lpf_ota
+xl3 nlp nln outp outn vcm ib7 cmo3 cmi3 vdd vdd vss lpf_ota
 
 * Load termination on n3
-xrl outp outn outn outp vcm ib8 cmo3 cmi3 vdd vss lpf_ota
+xrl outp outn outn outp vcm ib8 cmo3 cmi3 vdd vdd vss lpf_ota
 
 * Integrating capacitors with their banks
 xc1 n1p n1n t3 t2 t1 t0 vdd vss lpf_cbank_c1

@@ -126,7 +126,7 @@ test card-text {the card wraps one behavioural OTA in lpf_ota and names its corn
     card::spill $path [card::text ss_1v08_105C $lagging]
     set lines [split [card::slurp $path] "\n"]
     list [card::corner_of $path] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
-} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 go=4e-06 co=1.5e-12 ci=3e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18} {.ends lpf_ota}}
+} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 go=4e-06 co=1.5e-12 ci=3e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18} {.ends lpf_ota}}
 
 test card-incomplete {a card with a parameter missing is not written} -body {
     card::text tt_1v20_27C [dict remove $lagging kf]

@@ -20,6 +20,8 @@ C {devices/opin.sym} -400 240 0 0 {name=p7 lab=cmo}
 N -400 240 -340 240 {lab=cmo}
 C {devices/ipin.sym} -400 280 0 0 {name=p8 lab=cmi}
 N -400 280 -340 280 {lab=cmi}
+C {devices/ipin.sym} -400 400 0 0 {name=p11 lab=en}
+N -400 400 -340 400 {lab=en}
 C {devices/iopin.sym} -400 320 0 0 {name=p9 lab=vdd}
 N -400 320 -340 320 {lab=vdd}
 C {devices/iopin.sym} -400 360 0 0 {name=p10 lab=vss}
@@ -39,8 +41,8 @@ N 20 -30 20 -60 {lab=ibias}
 C {devices/lab_pin.sym} 20 -60 0 0 {name=l1 sig_type=std_logic lab=ibias}
 N -20 0 -60 0 {lab=ibias}
 C {devices/lab_pin.sym} -60 0 2 1 {name=l2 sig_type=std_logic lab=ibias}
-N 20 30 20 60 {lab=vss}
-C {devices/lab_pin.sym} 20 60 0 0 {name=l3 sig_type=std_logic lab=vss}
+N 20 30 20 60 {lab=bsrc0}
+C {devices/lab_pin.sym} 20 60 0 0 {name=l3 sig_type=std_logic lab=bsrc0}
 N 20 0 60 0 {lab=vss}
 C {devices/lab_pin.sym} 60 0 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {ibias diode, L=4u to hold mirror ratios} 70 20 0 0 0.2 0.2 {}
@@ -56,8 +58,8 @@ N 340 -30 340 -60 {lab=pbc}
 C {devices/lab_pin.sym} 340 -60 0 0 {name=l5 sig_type=std_logic lab=pbc}
 N 300 0 260 0 {lab=ibias}
 C {devices/lab_pin.sym} 260 0 2 1 {name=l6 sig_type=std_logic lab=ibias}
-N 340 30 340 60 {lab=vss}
-C {devices/lab_pin.sym} 340 60 0 0 {name=l7 sig_type=std_logic lab=vss}
+N 340 30 340 60 {lab=bsrc}
+C {devices/lab_pin.sym} 340 60 0 0 {name=l7 sig_type=std_logic lab=bsrc}
 N 340 0 380 0 {lab=vss}
 C {devices/lab_pin.sym} 380 0 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {64u, 1:1 with MB0 now that MB1C holds its drain low} 390 20 0 0 0.2 0.2 {}
@@ -90,8 +92,8 @@ N 980 -30 980 -60 {lab=vbpc}
 C {devices/lab_pin.sym} 980 -60 0 0 {name=l13 sig_type=std_logic lab=vbpc}
 N 940 0 900 0 {lab=ibias}
 C {devices/lab_pin.sym} 900 0 2 1 {name=l14 sig_type=std_logic lab=ibias}
-N 980 30 980 60 {lab=vss}
-C {devices/lab_pin.sym} 980 60 0 0 {name=l15 sig_type=std_logic lab=vss}
+N 980 30 980 60 {lab=bsrc}
+C {devices/lab_pin.sym} 980 60 0 0 {name=l15 sig_type=std_logic lab=bsrc}
 N 980 0 1020 0 {lab=vss}
 C {devices/lab_pin.sym} 1020 0 0 0 {name=l16 sig_type=std_logic lab=vss}
 T {wide-swing cascode bias leg} 1030 20 0 0 0.2 0.2 {}
@@ -158,8 +160,8 @@ N 340 190 340 160 {lab=nk}
 C {devices/lab_pin.sym} 340 160 0 0 {name=l29 sig_type=std_logic lab=nk}
 N 300 220 260 220 {lab=nk}
 C {devices/lab_pin.sym} 260 220 2 1 {name=l30 sig_type=std_logic lab=nk}
-N 340 250 340 280 {lab=vss}
-C {devices/lab_pin.sym} 340 280 0 0 {name=l31 sig_type=std_logic lab=vss}
+N 340 250 340 280 {lab=ksrc}
+C {devices/lab_pin.sym} 340 280 0 0 {name=l31 sig_type=std_logic lab=ksrc}
 N 340 220 380 220 {lab=vss}
 C {devices/lab_pin.sym} 380 220 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {diode for MKP, MKN} 390 240 0 0 0.2 0.2 {}
@@ -575,8 +577,8 @@ N 1300 1390 1300 1360 {lab=dp}
 C {devices/lab_pin.sym} 1300 1360 0 0 {name=l105 sig_type=std_logic lab=dp}
 N 1260 1420 1220 1420 {lab=nk}
 C {devices/lab_pin.sym} 1220 1420 2 1 {name=l106 sig_type=std_logic lab=nk}
-N 1300 1450 1300 1480 {lab=vss}
-C {devices/lab_pin.sym} 1300 1480 0 0 {name=l107 sig_type=std_logic lab=vss}
+N 1300 1450 1300 1480 {lab=ksrc}
+C {devices/lab_pin.sym} 1300 1480 0 0 {name=l107 sig_type=std_logic lab=ksrc}
 N 1300 1420 1340 1420 {lab=vss}
 C {devices/lab_pin.sym} 1340 1420 0 0 {name=l108 sig_type=std_logic lab=vss}
 T {162u in 8u fingers as MNK, centres the free output common mode over the corners} 1350 1440 0 0 0.2 0.2 {}
@@ -592,8 +594,8 @@ N 1620 1390 1620 1360 {lab=dn}
 C {devices/lab_pin.sym} 1620 1360 0 0 {name=l109 sig_type=std_logic lab=dn}
 N 1580 1420 1540 1420 {lab=nk}
 C {devices/lab_pin.sym} 1540 1420 2 1 {name=l110 sig_type=std_logic lab=nk}
-N 1620 1450 1620 1480 {lab=vss}
-C {devices/lab_pin.sym} 1620 1480 0 0 {name=l111 sig_type=std_logic lab=vss}
+N 1620 1450 1620 1480 {lab=ksrc}
+C {devices/lab_pin.sym} 1620 1480 0 0 {name=l111 sig_type=std_logic lab=ksrc}
 N 1620 1420 1660 1420 {lab=vss}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {162u in 8u fingers as MNK, centres the free output common mode over the corners} 1670 1440 0 0 0.2 0.2 {}
@@ -607,10 +609,10 @@ spiceprefix=X
 }
 N 20 1610 20 1580 {lab=dp}
 C {devices/lab_pin.sym} 20 1580 0 0 {name=l113 sig_type=std_logic lab=dp}
-N -20 1640 -60 1640 {lab=cmi}
-C {devices/lab_pin.sym} -60 1640 2 1 {name=l114 sig_type=std_logic lab=cmi}
-N 20 1670 20 1700 {lab=vss}
-C {devices/lab_pin.sym} 20 1700 0 0 {name=l115 sig_type=std_logic lab=vss}
+N -20 1640 -60 1640 {lab=cmy}
+C {devices/lab_pin.sym} -60 1640 2 1 {name=l114 sig_type=std_logic lab=cmy}
+N 20 1670 20 1700 {lab=ksrc}
+C {devices/lab_pin.sym} 20 1700 0 0 {name=l115 sig_type=std_logic lab=ksrc}
 N 20 1640 60 1640 {lab=vss}
 C {devices/lab_pin.sym} 60 1640 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {2x MD, 16u keeps vds over vdsat at ff} 70 1660 0 0 0.2 0.2 {}
@@ -624,10 +626,10 @@ spiceprefix=X
 }
 N 340 1610 340 1580 {lab=dn}
 C {devices/lab_pin.sym} 340 1580 0 0 {name=l117 sig_type=std_logic lab=dn}
-N 300 1640 260 1640 {lab=cmi}
-C {devices/lab_pin.sym} 260 1640 2 1 {name=l118 sig_type=std_logic lab=cmi}
-N 340 1670 340 1700 {lab=vss}
-C {devices/lab_pin.sym} 340 1700 0 0 {name=l119 sig_type=std_logic lab=vss}
+N 300 1640 260 1640 {lab=cmy}
+C {devices/lab_pin.sym} 260 1640 2 1 {name=l118 sig_type=std_logic lab=cmy}
+N 340 1670 340 1700 {lab=ksrc}
+C {devices/lab_pin.sym} 340 1700 0 0 {name=l119 sig_type=std_logic lab=ksrc}
 N 340 1640 380 1640 {lab=vss}
 C {devices/lab_pin.sym} 380 1640 0 0 {name=l120 sig_type=std_logic lab=vss}
 T {2x MD, 16u keeps vds over vdsat at ff} 390 1660 0 0 0.2 0.2 {}
@@ -644,8 +646,8 @@ N 20 1990 20 1960 {lab=et}
 C {devices/lab_pin.sym} 20 1960 0 0 {name=l121 sig_type=std_logic lab=et}
 N -20 2020 -60 2020 {lab=ibias}
 C {devices/lab_pin.sym} -60 2020 2 1 {name=l122 sig_type=std_logic lab=ibias}
-N 20 2050 20 2080 {lab=vss}
-C {devices/lab_pin.sym} 20 2080 0 0 {name=l123 sig_type=std_logic lab=vss}
+N 20 2050 20 2080 {lab=bsrc}
+C {devices/lab_pin.sym} 20 2080 0 0 {name=l123 sig_type=std_logic lab=bsrc}
 N 20 2020 60 2020 {lab=vss}
 C {devices/lab_pin.sym} 60 2020 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {error amplifier tail, 20 uA} 70 2040 0 0 0.2 0.2 {}
@@ -725,8 +727,8 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-N 1620 2050 1620 2080 {lab=cmo}
-C {devices/lab_pin.sym} 1620 2080 0 0 {name=l141 sig_type=std_logic lab=cmo}
+N 1620 2050 1620 2080 {lab=cmx}
+C {devices/lab_pin.sym} 1620 2080 0 0 {name=l141 sig_type=std_logic lab=cmx}
 N 1580 2020 1540 2020 {lab=ea}
 C {devices/lab_pin.sym} 1540 2020 2 1 {name=l142 sig_type=std_logic lab=ea}
 N 1620 1990 1620 1960 {lab=vdd}
@@ -742,12 +744,12 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 2210 20 2180 {lab=cmo}
-C {devices/lab_pin.sym} 20 2180 0 0 {name=l145 sig_type=std_logic lab=cmo}
-N -20 2240 -60 2240 {lab=cmo}
-C {devices/lab_pin.sym} -60 2240 2 1 {name=l146 sig_type=std_logic lab=cmo}
-N 20 2270 20 2300 {lab=vss}
-C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vss}
+N 20 2210 20 2180 {lab=cmx}
+C {devices/lab_pin.sym} 20 2180 0 0 {name=l145 sig_type=std_logic lab=cmx}
+N -20 2240 -60 2240 {lab=cmx}
+C {devices/lab_pin.sym} -60 2240 2 1 {name=l146 sig_type=std_logic lab=cmx}
+N 20 2270 20 2300 {lab=ksrc}
+C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=ksrc}
 N 20 2240 60 2240 {lab=vss}
 C {devices/lab_pin.sym} 60 2240 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {half of MMP, low-impedance cmo} 70 2260 0 0 0.2 0.2 {}
@@ -849,8 +851,8 @@ spiceprefix=X
 b=0
 m=1
 }
-N 0 2590 0 2560 {lab=outp}
-C {devices/lab_pin.sym} 0 2560 0 0 {name=l149 sig_type=std_logic lab=outp}
+N 0 2590 0 2560 {lab=rp}
+C {devices/lab_pin.sym} 0 2560 0 0 {name=l149 sig_type=std_logic lab=rp}
 N 0 2650 0 2680 {lab=sense}
 C {devices/lab_pin.sym} 0 2680 0 0 {name=l150 sig_type=std_logic lab=sense}
 T {500 kOhm, Gm 2R = 200} 70 2640 0 0 0.2 0.2 {}
@@ -863,8 +865,8 @@ spiceprefix=X
 b=0
 m=1
 }
-N 320 2590 320 2560 {lab=outn}
-C {devices/lab_pin.sym} 320 2560 0 0 {name=l151 sig_type=std_logic lab=outn}
+N 320 2590 320 2560 {lab=rn}
+C {devices/lab_pin.sym} 320 2560 0 0 {name=l151 sig_type=std_logic lab=rn}
 N 320 2650 320 2680 {lab=sense}
 C {devices/lab_pin.sym} 320 2680 0 0 {name=l152 sig_type=std_logic lab=sense}
 T {500 kOhm, Gm 2R = 200} 390 2640 0 0 0.2 0.2 {}
@@ -916,3 +918,397 @@ C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
 N 1600 2650 1600 2680 {lab=outn}
 C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=outn}
 T {216 fF lead cancels the folding node lag, drawn wiring included} 1670 2640 0 0 0.2 0.2 {}
+T {Power-down} -60 2780 0 0 0.4 0.4 {}
+T {en low grounds ibias, the NMOS cascode gates and the sink mirror, lifts the PMOS bias and cascode gates to vdd,
+and opens the cmo, cmi and sense paths, so a stopped OTA leaves its node loop and adds no conductance to its outputs.} -60 2820 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2900 0 0 {name=MPI
+l=0.13u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 2930 20 2960 {lab=enb}
+C {devices/lab_pin.sym} 20 2960 0 0 {name=l301 sig_type=std_logic lab=enb}
+N -20 2900 -60 2900 {lab=en}
+C {devices/lab_pin.sym} -60 2900 2 1 {name=l302 sig_type=std_logic lab=en}
+N 20 2870 20 2840 {lab=vdd}
+C {devices/lab_pin.sym} 20 2840 0 0 {name=l303 sig_type=std_logic lab=vdd}
+N 20 2900 60 2900 {lab=vdd}
+C {devices/lab_pin.sym} 60 2900 0 0 {name=l304 sig_type=std_logic lab=vdd}
+T {inverter for the switch gates} 70 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 2900 0 0 {name=MNI
+l=0.13u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 2870 340 2840 {lab=enb}
+C {devices/lab_pin.sym} 340 2840 0 0 {name=l305 sig_type=std_logic lab=enb}
+N 300 2900 260 2900 {lab=en}
+C {devices/lab_pin.sym} 260 2900 2 1 {name=l306 sig_type=std_logic lab=en}
+N 340 2930 340 2960 {lab=vss}
+C {devices/lab_pin.sym} 340 2960 0 0 {name=l307 sig_type=std_logic lab=vss}
+N 340 2900 380 2900 {lab=vss}
+C {devices/lab_pin.sym} 380 2900 0 0 {name=l308 sig_type=std_logic lab=vss}
+T {inverter for the switch gates} 390 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2900 0 0 {name=MZI
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 660 2870 660 2840 {lab=ibias}
+C {devices/lab_pin.sym} 660 2840 0 0 {name=l309 sig_type=std_logic lab=ibias}
+N 620 2900 580 2900 {lab=enb}
+C {devices/lab_pin.sym} 580 2900 2 1 {name=l310 sig_type=std_logic lab=enb}
+N 660 2930 660 2960 {lab=vss}
+C {devices/lab_pin.sym} 660 2960 0 0 {name=l311 sig_type=std_logic lab=vss}
+N 660 2900 700 2900 {lab=vss}
+C {devices/lab_pin.sym} 700 2900 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {takes the bias current to vss} 710 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 2900 0 0 {name=MZGP
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1300 2870 1300 2840 {lab=gp}
+C {devices/lab_pin.sym} 1300 2840 0 0 {name=l317 sig_type=std_logic lab=gp}
+N 1260 2900 1220 2900 {lab=enb}
+C {devices/lab_pin.sym} 1220 2900 2 1 {name=l318 sig_type=std_logic lab=enb}
+N 1300 2930 1300 2960 {lab=vss}
+C {devices/lab_pin.sym} 1300 2960 0 0 {name=l319 sig_type=std_logic lab=vss}
+N 1300 2900 1340 2900 {lab=vss}
+C {devices/lab_pin.sym} 1340 2900 0 0 {name=l320 sig_type=std_logic lab=vss}
+T {NMOS cascode gate to vss} 1350 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2900 0 0 {name=MZGN
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1620 2870 1620 2840 {lab=gn}
+C {devices/lab_pin.sym} 1620 2840 0 0 {name=l321 sig_type=std_logic lab=gn}
+N 1580 2900 1540 2900 {lab=enb}
+C {devices/lab_pin.sym} 1540 2900 2 1 {name=l322 sig_type=std_logic lab=enb}
+N 1620 2930 1620 2960 {lab=vss}
+C {devices/lab_pin.sym} 1620 2960 0 0 {name=l323 sig_type=std_logic lab=vss}
+N 1620 2900 1660 2900 {lab=vss}
+C {devices/lab_pin.sym} 1660 2900 0 0 {name=l324 sig_type=std_logic lab=vss}
+T {NMOS cascode gate to vss} 1670 2920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3120 0 0 {name=MZB
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 3150 20 3180 {lab=pb}
+C {devices/lab_pin.sym} 20 3180 0 0 {name=l325 sig_type=std_logic lab=pb}
+N -20 3120 -60 3120 {lab=en}
+C {devices/lab_pin.sym} -60 3120 2 1 {name=l326 sig_type=std_logic lab=en}
+N 20 3090 20 3060 {lab=vdd}
+C {devices/lab_pin.sym} 20 3060 0 0 {name=l327 sig_type=std_logic lab=vdd}
+N 20 3120 60 3120 {lab=vdd}
+C {devices/lab_pin.sym} 60 3120 0 0 {name=l328 sig_type=std_logic lab=vdd}
+T {PMOS bias gate to vdd} 70 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3120 0 0 {name=MZC
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 3150 340 3180 {lab=vbpc}
+C {devices/lab_pin.sym} 340 3180 0 0 {name=l329 sig_type=std_logic lab=vbpc}
+N 300 3120 260 3120 {lab=en}
+C {devices/lab_pin.sym} 260 3120 2 1 {name=l330 sig_type=std_logic lab=en}
+N 340 3090 340 3060 {lab=vdd}
+C {devices/lab_pin.sym} 340 3060 0 0 {name=l331 sig_type=std_logic lab=vdd}
+N 340 3120 380 3120 {lab=vdd}
+C {devices/lab_pin.sym} 380 3120 0 0 {name=l332 sig_type=std_logic lab=vdd}
+T {PMOS cascode gate to vdd} 390 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3120 0 0 {name=MTON
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 660 3090 660 3060 {lab=cmo}
+C {devices/lab_pin.sym} 660 3060 0 0 {name=l333 sig_type=std_logic lab=cmo}
+N 620 3120 580 3120 {lab=en}
+C {devices/lab_pin.sym} 580 3120 2 1 {name=l334 sig_type=std_logic lab=en}
+N 660 3150 660 3180 {lab=cmx}
+C {devices/lab_pin.sym} 660 3180 0 0 {name=l335 sig_type=std_logic lab=cmx}
+N 660 3120 700 3120 {lab=vss}
+C {devices/lab_pin.sym} 700 3120 0 0 {name=l336 sig_type=std_logic lab=vss}
+T {cmo switch, far below the MD diode impedance} 710 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 3120 0 0 {name=MTOP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 980 3150 980 3180 {lab=cmo}
+C {devices/lab_pin.sym} 980 3180 0 0 {name=l337 sig_type=std_logic lab=cmo}
+N 940 3120 900 3120 {lab=enb}
+C {devices/lab_pin.sym} 900 3120 2 1 {name=l338 sig_type=std_logic lab=enb}
+N 980 3090 980 3060 {lab=cmx}
+C {devices/lab_pin.sym} 980 3060 0 0 {name=l339 sig_type=std_logic lab=cmx}
+N 980 3120 1020 3120 {lab=vdd}
+C {devices/lab_pin.sym} 1020 3120 0 0 {name=l340 sig_type=std_logic lab=vdd}
+T {cmo switch, far below the MD diode impedance} 1030 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 3120 0 0 {name=MTIN
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1300 3090 1300 3060 {lab=cmy}
+C {devices/lab_pin.sym} 1300 3060 0 0 {name=l341 sig_type=std_logic lab=cmy}
+N 1260 3120 1220 3120 {lab=en}
+C {devices/lab_pin.sym} 1220 3120 2 1 {name=l342 sig_type=std_logic lab=en}
+N 1300 3150 1300 3180 {lab=cmi}
+C {devices/lab_pin.sym} 1300 3180 0 0 {name=l343 sig_type=std_logic lab=cmi}
+N 1300 3120 1340 3120 {lab=vss}
+C {devices/lab_pin.sym} 1340 3120 0 0 {name=l344 sig_type=std_logic lab=vss}
+T {cmi switch into gates only} 1350 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3120 0 0 {name=MTIP
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 3150 1620 3180 {lab=cmy}
+C {devices/lab_pin.sym} 1620 3180 0 0 {name=l345 sig_type=std_logic lab=cmy}
+N 1580 3120 1540 3120 {lab=enb}
+C {devices/lab_pin.sym} 1540 3120 2 1 {name=l346 sig_type=std_logic lab=enb}
+N 1620 3090 1620 3060 {lab=cmi}
+C {devices/lab_pin.sym} 1620 3060 0 0 {name=l347 sig_type=std_logic lab=cmi}
+N 1620 3120 1660 3120 {lab=vdd}
+C {devices/lab_pin.sym} 1660 3120 0 0 {name=l348 sig_type=std_logic lab=vdd}
+T {cmi switch into gates only} 1670 3140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 3340 0 0 {name=MZM
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 20 3310 20 3280 {lab=cmy}
+C {devices/lab_pin.sym} 20 3280 0 0 {name=l349 sig_type=std_logic lab=cmy}
+N -20 3340 -60 3340 {lab=enb}
+C {devices/lab_pin.sym} -60 3340 2 1 {name=l350 sig_type=std_logic lab=enb}
+N 20 3370 20 3400 {lab=vss}
+C {devices/lab_pin.sym} 20 3400 0 0 {name=l351 sig_type=std_logic lab=vss}
+N 20 3340 60 3340 {lab=vss}
+C {devices/lab_pin.sym} 60 3340 0 0 {name=l352 sig_type=std_logic lab=vss}
+T {controlled sinks off} 70 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 3340 0 0 {name=MTSPN
+l=0.13u
+w=9u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 340 3310 340 3280 {lab=outp}
+C {devices/lab_pin.sym} 340 3280 0 0 {name=l353 sig_type=std_logic lab=outp}
+N 300 3340 260 3340 {lab=en}
+C {devices/lab_pin.sym} 260 3340 2 1 {name=l354 sig_type=std_logic lab=en}
+N 340 3370 340 3400 {lab=rp}
+C {devices/lab_pin.sym} 340 3400 0 0 {name=l355 sig_type=std_logic lab=rp}
+N 340 3340 380 3340 {lab=vss}
+C {devices/lab_pin.sym} 380 3340 0 0 {name=l356 sig_type=std_logic lab=vss}
+T {off cuts the sense pair from the output, on adds under 2 % to it} 390 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 3340 0 0 {name=MTSPP
+l=0.13u
+w=12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 660 3370 660 3400 {lab=outp}
+C {devices/lab_pin.sym} 660 3400 0 0 {name=l357 sig_type=std_logic lab=outp}
+N 620 3340 580 3340 {lab=enb}
+C {devices/lab_pin.sym} 580 3340 2 1 {name=l358 sig_type=std_logic lab=enb}
+N 660 3310 660 3280 {lab=rp}
+C {devices/lab_pin.sym} 660 3280 0 0 {name=l359 sig_type=std_logic lab=rp}
+N 660 3340 700 3340 {lab=vdd}
+C {devices/lab_pin.sym} 700 3340 0 0 {name=l360 sig_type=std_logic lab=vdd}
+T {off cuts the sense pair from the output, on adds under 2 % to it} 710 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3340 0 0 {name=MTSNN
+l=0.13u
+w=9u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 980 3310 980 3280 {lab=outn}
+C {devices/lab_pin.sym} 980 3280 0 0 {name=l361 sig_type=std_logic lab=outn}
+N 940 3340 900 3340 {lab=en}
+C {devices/lab_pin.sym} 900 3340 2 1 {name=l362 sig_type=std_logic lab=en}
+N 980 3370 980 3400 {lab=rn}
+C {devices/lab_pin.sym} 980 3400 0 0 {name=l363 sig_type=std_logic lab=rn}
+N 980 3340 1020 3340 {lab=vss}
+C {devices/lab_pin.sym} 1020 3340 0 0 {name=l364 sig_type=std_logic lab=vss}
+T {off cuts the sense pair from the output, on adds under 2 % to it} 1030 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3340 0 0 {name=MTSNP
+l=0.13u
+w=12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1300 3370 1300 3400 {lab=outn}
+C {devices/lab_pin.sym} 1300 3400 0 0 {name=l365 sig_type=std_logic lab=outn}
+N 1260 3340 1220 3340 {lab=enb}
+C {devices/lab_pin.sym} 1220 3340 2 1 {name=l366 sig_type=std_logic lab=enb}
+N 1300 3310 1300 3280 {lab=rn}
+C {devices/lab_pin.sym} 1300 3280 0 0 {name=l367 sig_type=std_logic lab=rn}
+N 1300 3340 1340 3340 {lab=vdd}
+C {devices/lab_pin.sym} 1340 3340 0 0 {name=l368 sig_type=std_logic lab=vdd}
+T {off cuts the sense pair from the output, on adds under 2 % to it} 1350 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 3340 0 0 {name=MFT
+l=0.13u
+w=12u
+ng=3
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1620 3310 1620 3280 {lab=bsrc}
+C {devices/lab_pin.sym} 1620 3280 0 0 {name=l369 sig_type=std_logic lab=bsrc}
+N 1580 3340 1540 3340 {lab=en}
+C {devices/lab_pin.sym} 1540 3340 2 1 {name=l370 sig_type=std_logic lab=en}
+N 1620 3370 1620 3400 {lab=vss}
+C {devices/lab_pin.sym} 1620 3400 0 0 {name=l371 sig_type=std_logic lab=vss}
+N 1620 3340 1660 3340 {lab=vss}
+C {devices/lab_pin.sym} 1660 3340 0 0 {name=l372 sig_type=std_logic lab=vss}
+T {footer of MB1, MB2 and MET, three fingers of the MB0 footer for the same drop; short L for a high threshold, because the long mirrors leak at zero gate voltage hot} 1670 3360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 3560 0 0 {name=MZEA
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 3590 20 3620 {lab=ea}
+C {devices/lab_pin.sym} 20 3620 0 0 {name=l373 sig_type=std_logic lab=ea}
+N -20 3560 -60 3560 {lab=en}
+C {devices/lab_pin.sym} -60 3560 2 1 {name=l374 sig_type=std_logic lab=en}
+N 20 3530 20 3500 {lab=vdd}
+C {devices/lab_pin.sym} 20 3500 0 0 {name=l375 sig_type=std_logic lab=vdd}
+N 20 3560 60 3560 {lab=vdd}
+C {devices/lab_pin.sym} 60 3560 0 0 {name=l376 sig_type=std_logic lab=vdd}
+T {error amplifier load off, so MO stops} 70 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 3560 0 0 {name=MZEB
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 340 3590 340 3620 {lab=eb}
+C {devices/lab_pin.sym} 340 3620 0 0 {name=l377 sig_type=std_logic lab=eb}
+N 300 3560 260 3560 {lab=en}
+C {devices/lab_pin.sym} 260 3560 2 1 {name=l378 sig_type=std_logic lab=en}
+N 340 3530 340 3500 {lab=vdd}
+C {devices/lab_pin.sym} 340 3500 0 0 {name=l379 sig_type=std_logic lab=vdd}
+N 340 3560 380 3560 {lab=vdd}
+C {devices/lab_pin.sym} 380 3560 0 0 {name=l380 sig_type=std_logic lab=vdd}
+T {error amplifier load off, so MO stops} 390 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 3560 0 0 {name=MFK
+l=0.13u
+w=16u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 980 3530 980 3500 {lab=ksrc}
+C {devices/lab_pin.sym} 980 3500 0 0 {name=l385 sig_type=std_logic lab=ksrc}
+N 940 3560 900 3560 {lab=en}
+C {devices/lab_pin.sym} 900 3560 2 1 {name=l386 sig_type=std_logic lab=en}
+N 980 3590 980 3620 {lab=vss}
+C {devices/lab_pin.sym} 980 3620 0 0 {name=l387 sig_type=std_logic lab=vss}
+N 980 3560 1020 3560 {lab=vss}
+C {devices/lab_pin.sym} 1020 3560 0 0 {name=l388 sig_type=std_logic lab=vss}
+T {footer of the output sinks and their diode, under 8 mV at 400 uA; off, it stops the sinks leaking from the live outputs hot} 1030 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3560 0 0 {name=MZDP
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1300 3590 1300 3620 {lab=dp}
+C {devices/lab_pin.sym} 1300 3620 0 0 {name=l389 sig_type=std_logic lab=dp}
+N 1260 3560 1220 3560 {lab=en}
+C {devices/lab_pin.sym} 1220 3560 2 1 {name=l390 sig_type=std_logic lab=en}
+N 1300 3530 1300 3500 {lab=vdd}
+C {devices/lab_pin.sym} 1300 3500 0 0 {name=l391 sig_type=std_logic lab=vdd}
+N 1300 3560 1340 3560 {lab=vdd}
+C {devices/lab_pin.sym} 1340 3560 0 0 {name=l392 sig_type=std_logic lab=vdd}
+T {lifts the cascode source off, so the NMOS cascode blocks the output} 1350 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 3560 0 0 {name=MZDN
+l=0.5u
+w=2.4u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1620 3590 1620 3620 {lab=dn}
+C {devices/lab_pin.sym} 1620 3620 0 0 {name=l393 sig_type=std_logic lab=dn}
+N 1580 3560 1540 3560 {lab=en}
+C {devices/lab_pin.sym} 1540 3560 2 1 {name=l394 sig_type=std_logic lab=en}
+N 1620 3530 1620 3500 {lab=vdd}
+C {devices/lab_pin.sym} 1620 3500 0 0 {name=l395 sig_type=std_logic lab=vdd}
+N 1620 3560 1660 3560 {lab=vdd}
+C {devices/lab_pin.sym} 1660 3560 0 0 {name=l396 sig_type=std_logic lab=vdd}
+T {lifts the cascode source off, so the NMOS cascode blocks the output} 1670 3580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 3560 0 0 {name=MFT0
+l=0.13u
+w=4u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 660 3530 660 3500 {lab=bsrc0}
+C {devices/lab_pin.sym} 660 3500 0 0 {name=l397 sig_type=std_logic lab=bsrc0}
+N 620 3560 580 3560 {lab=en}
+C {devices/lab_pin.sym} 580 3560 2 1 {name=l398 sig_type=std_logic lab=en}
+N 660 3590 660 3620 {lab=vss}
+C {devices/lab_pin.sym} 660 3620 0 0 {name=l399 sig_type=std_logic lab=vss}
+N 660 3560 700 3560 {lab=vss}
+C {devices/lab_pin.sym} 700 3560 0 0 {name=l400 sig_type=std_logic lab=vss}
+T {footer of MB0 alone, so the mirrors leak into no grounded ibias when off} 710 3580 0 0 0.2 0.2 {}

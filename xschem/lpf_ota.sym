@@ -31,6 +31,9 @@ B 5 117.5 -22.5 122.5 -17.5 {name=cmo dir=out}
 L 4 -120 60 -100 60 {}
 T {cmi} -95 54 0 0 0.2 0.2 {}
 B 5 -122.5 57.5 -117.5 62.5 {name=cmi dir=in}
+L 4 -120 100 -100 100 {}
+T {en} -95 94 0 0 0.2 0.2 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=en dir=in}
 L 4 -20 -160 -20 -140 {}
 T {vdd} -30 -152 0 0 0.2 0.2 {}
 B 5 -22.5 -162.5 -17.5 -157.5 {name=vdd dir=inout}
