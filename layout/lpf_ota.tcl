@@ -7,17 +7,17 @@
 # A resistor's ng column is unused: it is drawn as one rppd device folded into
 # as many straight fingers as it has entries in its placement row.
 set devices {
-    MB0   nmos  64    4     8   ibias ibias vss   vss
-    MB1   nmos  64    4     8   pbc   ibias vss   vss
+    MB0   nmos  64    4     8   ibias ibias bsrc0 vss
+    MB1   nmos  64    4     8   pbc   ibias bsrc  vss
     MB1C  nmos  20    1     2   pb    vcm   pbc   vss
-    MB2   nmos  64    4     8   vbpc  ibias vss   vss
-    MET   nmos  64    4     8   et    ibias vss   vss
+    MB2   nmos  64    4     8   vbpc  ibias bsrc  vss
+    MET   nmos  64    4     8   et    ibias bsrc  vss
     MPB   pmos  48    1     6   pb    pb    vdd   vdd
     MPR1  pmos  10    1     1   vr    vbpc  vdd   vdd
     MPR2  pmos  42    0.45  6   vbpc  vbpc  vr    vdd
     MP2   pmos  48    1     6   nkc   pb    vdd   vdd
     MP2C  pmos  36    0.45  6   nk    vbpc  nkc   vdd
-    MNK   nmos  32    2     4   nk    nk    vss   vss
+    MNK   nmos  32    2     4   nk    nk    ksrc  vss
     MQA   nmos  9     2     2   fn    inp   sa    vss
     MQD   nmos  9     2     2   xn    inn   sd    vss
     MQB   nmos  9     2     2   fp    inn   sb    vss
@@ -44,36 +44,60 @@ set devices {
     MGN   nmos  3     1     1   gn    dn    vss   vss
     MBGP  pmos  4.8   1     1   gp    pb    vdd   vdd
     MBGN  pmos  4.8   1     1   gn    pb    vdd   vdd
-    MKP   nmos  162   2     20  dp    nk    vss   vss
-    MKN   nmos  162   2     20  dn    nk    vss   vss
-    MMP   nmos  16    0.5   2   dp    cmi   vss   vss
-    MMN   nmos  16    0.5   2   dn    cmi   vss   vss
+    MKP   nmos  162   2     20  dp    nk    ksrc  vss
+    MKN   nmos  162   2     20  dn    nk    ksrc  vss
+    MMP   nmos  16    0.5   2   dp    cmy   ksrc  vss
+    MMN   nmos  16    0.5   2   dn    cmy   ksrc  vss
     ME1   nmos  4     1     1   ea    sense et    vss
     ME2   nmos  4     1     1   eb    vcm   et    vss
     MLA   pmos  4     0.5   1   ea    ea    vdd   vdd
     MLB   pmos  4     0.5   1   eb    eb    vdd   vdd
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
-    MO    pmos  9     0.5   1   cmo   ea    vdd   vdd
-    MD    nmos  8     0.5   1   cmo   cmo   vss   vss
+    MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
+    MD    nmos  8     0.5   1   cmx   cmx   ksrc  vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -
     XCXA  cmim  16.3  16.3  -   ea    ga    -     -
     XCXB  cmim  16.3  16.3  -   eb    gb    -     -
-    XRSP  rppd  0.5   973   -   outp  sense -     -
-    XRSN  rppd  0.5   973   -   outn  sense -     -
+    XRSP  rppd  0.5   973   -   rp    sense -     -
+    XRSN  rppd  0.5   973   -   rn    sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
     XCFP  cmim  12    12    -   inp   outp  -     -
     XCFN  cmim  12    12    -   inn   outn  -     -
+    MPI   pmos  2.4   0.13  1   enb   en    vdd   vdd
+    MNI   nmos  2.4   0.13  1   enb   en    vss   vss
+    MZI   nmos  2.4   0.5   1   ibias enb   vss   vss
+    MZGP  nmos  2.4   0.5   1   gp    enb   vss   vss
+    MZGN  nmos  2.4   0.5   1   gn    enb   vss   vss
+    MZB   pmos  2.4   0.5   1   pb    en    vdd   vdd
+    MZC   pmos  2.4   0.5   1   vbpc  en    vdd   vdd
+    MTON  nmos  3     0.13  1   cmo   en    cmx   vss
+    MTOP  pmos  4     0.13  1   cmo   enb   cmx   vdd
+    MTIN  nmos  3     0.13  1   cmy   en    cmi   vss
+    MTIP  pmos  4     0.13  1   cmy   enb   cmi   vdd
+    MZM   nmos  2.4   0.5   1   cmy   enb   vss   vss
+    MTSPN nmos  9     0.13  2   outp  en    rp    vss
+    MTSPP pmos  12    0.13  2   outp  enb   rp    vdd
+    MTSNN nmos  9     0.13  2   outn  en    rn    vss
+    MTSNP pmos  12    0.13  2   outn  enb   rn    vdd
+    MFT   nmos  12    0.13  3   bsrc  en    vss   vss
+    MFT0  nmos  4     0.13  1   bsrc0 en    vss   vss
+    MFK   nmos  16    0.13  2   ksrc  en    vss   vss
+    MZEA  pmos  2.4   0.5   1   ea    en    vdd   vdd
+    MZEB  pmos  2.4   0.5   1   eb    en    vdd   vdd
+    MZDP  pmos  2.4   0.5   1   dp    en    vdd   vdd
+    MZDN  pmos  2.4   0.5   1   dn    en    vdd   vdd
 }
 
 # Mirror partners
 # The two halves are mirror images about x = 0. A device's partner is the
 # device whose terminals are its own with every net below swapped, and the
-# pairs listed in partners are partners by name.
-set mirror_nets {inp inn outp outn fp fn dp dn gp gn xp xn sp sn sa sb sc sd ea eb ga gb}
-set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4}
+# pairs listed in partners are partners by name. Those of the power-down
+# switches pair two shared devices of one size on nets of neither half.
+set mirror_nets {inp inn outp outn fp fn dp dn gp gn xp xn sp sn sa sb sc sd ea eb ga gb rp rn}
+set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4 MZB MZC MTOP MTIP MZI MZM MTON MTIN}
 
 # Placement rows, bottom to top
 # Every row reads the same from both ends with each entry replaced by its
@@ -88,12 +112,13 @@ set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4}
 # two rppd segments in series make the filter's operating point fail gmin
 # stepping.
 set rows {}
-lappend rows {MB0 MB1 MB1 MB0}
+lappend rows {MB0 MB1 MFT0 MB1 MB0}
 lappend rows {MB2 MB1C MNK MET ME1 MD ME2 MET MNK MB1C MB2}
-lappend rows {MLA MXA MO MXB MLB}
-lappend rows {MPB MP2 MP2C MPR2 MBGP MPR1 MBGN MPR2 MP2C MP2 MPB}
-lappend rows {MKP MKN MKN MKP MKN MKP MKP MKN}
-lappend rows {MGP MMP MMN MNCP MNCN MNCN MNCP MNCP MNCN MMP MMN MGN}
+lappend rows {MZI MTON MFK MFT MFK MTIN MZM}
+lappend rows {MZEA MLA MXA MO MXB MLB MZEB}
+lappend rows {MZDP MTOP MZB MPB MP2 MP2C MPR2 MBGP MPR1 MBGN MPR2 MP2C MP2 MPB MZC MTIP MZDN}
+lappend rows {MKP MKN MKN MKP MNI MKN MKP MKP MKN}
+lappend rows {MZGP MGP MMP MMN MNCP MNCN MNCN MNCP MNCP MNCN MMP MMN MGN MZGN}
 lappend rows {MSRN MSRP MSRN MSRP}
 lappend rows {MSRP MSRN MSRP MSRN MSRP MSRN}
 lappend rows {MFP MFN MCP MCN MCN MCP MCN MCP MCP MCN MFP MFN}
@@ -101,10 +126,12 @@ lappend rows {MSP MSN DQ3 MQD MQB MQA MQC DQ4 MSP MSN}
 lappend rows {XRQD XRQB XRQA XRQC}
 lappend rows {DQ1 MQC MQA MQB MQD DQ2}
 lappend rows {XCXA XCSP XCFP XCFN XCSN XCXB}
+lappend rows {MTSPN MTSNN}
+lappend rows {MTSPP MPI MTSNP}
 lappend rows {XRXA XRXA XRXA XRXA XRXA XRXA XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRXB XRXB XRXB XRXB XRXB XRXB}
 
 # Ports, in the schematic's order
-set ports {inp inn outp outn vcm ibias cmo cmi vdd vss}
+set ports {inp inn outp outn vcm ibias cmo cmi en vdd vss}
 
 # Wire width and pitches (um)
 set wire 0.3
@@ -127,9 +154,10 @@ set quiet {fn fp outp outn}
 # error amplifier and the common-mode nets by vss and the bias nets, and a
 # channel that holds both gets a vss track between them as a shield.
 set order {outp outn fp fn xp xn sp sn sa sb sc sd dp dn gp gn inp inn
-    vss pb vbpc nk nkc pbc ibias vr et vcm vdd sense ea eb ga gb cmo cmi}
+    vss pb vbpc nk nkc pbc ibias vr et vcm vdd en enb bsrc bsrc0 ksrc rp rn
+    sense ea eb ga gb cmo cmi cmx cmy}
 set sensitive {inp inn gp gn}
-set aggressors {ea eb ga gb cmo cmi sense}
+set aggressors {ea eb ga gb cmo cmi cmx cmy sense}
 
 set output [lindex $argv end]
 if {![string match *.gds $output]} {set output build/layout/lpf_ota.gds}
