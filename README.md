@@ -53,7 +53,7 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | ota_swing_gout (own, drawn OTA) | at most 1.25 | 1.36 | ss_1v08_105C | missed, pending |
 | crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
 
-The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 49633 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 71639 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
@@ -121,13 +121,17 @@ The datasheet (doc/datasheet.rst) collects the figures with their sources and ru
 
 ## Layout
 
-One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators, and every OTA of every filter bench is that drawn OTA, extracted with capacitance only. `make layout` writes `build/layout/lpf_ota.gds`. `make extract` has signoff extract it with Magic (`layout/extract.toml`) and then merges the parallel fingers that Magic writes as separate devices back into multi-finger devices (`layout/merge_fingers.tcl`, to `build/merged/lpf_ota.spice`). The merge keeps every net, device size and capacitor, and signoff checks the merged netlist against the schematic before any bench uses it. Without it, the 307 single-finger devices of each OTA make the filter's operating point fail to converge at ss_1v08_m40C. `signoff run signoff/ota.toml` checks the drawn OTA alone (DRC, LVS, its block bench on the extracted netlist), and `make layout-png` redraws `doc/lpf_ota_layout.png`.
+One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators, and every OTA of every filter bench is that drawn OTA, extracted with capacitance only. `make layout` writes `build/layout/lpf_ota.gds`. `make extract` has signoff extract it with Magic (`layout/extract.toml`) and then merges the parallel fingers that Magic writes as separate devices back into multi-finger devices (`layout/merge_fingers.tcl`, to `build/merged/lpf_ota.spice`). The merge keeps every net, device size and capacitor, and signoff checks the merged netlist against the schematic before any bench uses it. Without it, the 327 single-finger devices of each OTA make the filter's operating point fail to converge at ss_1v08_m40C. `signoff run signoff/ota.toml` checks the drawn OTA alone (DRC, LVS, its block bench on the extracted netlist), and `make layout-png` redraws `doc/lpf_ota_layout.png`.
 
-Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. A resistor is always one rppd device. It appears in a row once for each straight finger, its entries must be adjacent, and the kit's snake geometry folds it. A resistor row is centred on the units below it that share its nets, which puts the quad's degeneration resistors XRQA to XRQD on the quad's axis. Resistors listed in the capacitor row hang from it as a column beside the other rows, with their first ends at the top. To add or resize a device, you edit its table line and its placement row.
+Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units, bottom to top. The two halves are mirror images about the vertical axis x = 0. Each device has a partner, the device whose terminals are its own with every p net swapped for its n net (inp and inn, outp and outn, fp and fn, dp and dn, gp and gn, xp and xn, sp and sn, sa and sb, sc and sd, ea and eb, ga and gb, rp and rn), and the script stops unless every row reads the same from both ends with each entry replaced by its partner. Shared devices sit on the axis or as mirrored pairs: a few power-down switches of equal size on neither half's nets are listed as partners by name. Units right of the axis are drawn turned sideways, with their straps and risers mirrored. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. To add or resize a device, you edit its table line and, for a new device or a new unit count, its placement row.
 
-The sense resistors XRSP and XRSN are folded into five fingers of 194.6 um, and the cross-gate resistors XRXA and XRXB into five fingers of 77.8 um. Never split a resistor into segments in series. With the common-mode loop of this revision, even two segments of a sense resistor make the filter's operating point fail gmin stepping, and the fallback to source stepping made the ac bench several times slower. The generator leaves 0.13 um of poly out at a snake's second contact, so the script flattens each snake into the top cell and fills the gap. Magic measures a snake about 0.6 um longer at each bend, so XRSP and XRSN extract 0.24 % long and XRXA and XRXB 0.6 % long, inside the 1 % that LVS allows. Magic also gives every rppd device a body node that only capacitors touch (signoff ties it to ground through 1e15 Ohm).
+The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of both rows. Each of XRQA to XRQD sits directly over the lower unit of its device. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
 
-The folding nodes fn, fp and the outputs outp, outn are kept a double pitch from their neighbours in the spine and in every channel (the `quiet` list in the script), and the cascodes MCP and MCN sit next to the spine in their row. The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
+Each row lifts its nets on Metal4 risers to a channel of Metal5 tracks above it. A net lifted left of the axis takes the track of its own name and one lifted right of it the track of its mirror, so the two halves of a channel are mirror images. Every net has a Metal4 spine on each side that it is lifted on, the left one for its name and the right one at the mirror place of its partner. Each spine takes the place nearest the axis that clears the rows it passes and the spines placed before it, in the order set in the script: the outputs, folding nodes and other signal nets nearest the rows, then vss and the bias nets, then the common-mode and error amplifier nets outermost. The track that joins a net's two spines runs in the channel of the net's top row, partners on neighbouring tracks and every pair between vss shields, so both partners see the same neighbours. A channel that holds input or cascode gate nets and common-mode or error amplifier nets also gets a vss track between them. The folding nodes and the outputs are kept a double pitch from their neighbours (the `quiet` list in the script).
+
+`make balance` reads the merged netlist and prints the wiring capacitance of each p net and its n net (inp/inn, outp/outn, fp/fn, dp/dn, gp/gn, xp/xn, sp/sn), and fails when a pair differs by 5 % or more or a net is missing. The drawn OTA balances within 0.6 %, and `make test` runs the check.
+
+A resistor is always one rppd device. It appears in a row once for each straight finger, its entries must be adjacent, and the kit's snake geometry folds it. Never split a resistor into segments in series. With the common-mode loop of this revision, even two segments of a sense resistor make the filter's operating point fail gmin stepping, and the fallback to source stepping made the ac bench several times slower. The sense resistors XRSP and XRSN (14 fingers) and the cross-gate resistors XRXA and XRXB (6 fingers) are folded side by side in the top row, with both ends of each at the top. Magic measures each bend of a snake about 0.5 to 0.6 um long, so the script draws the fingers 0.58 um shorter per bend, and XRSP and XRSN extract 0.09 % short and XRXA and XRXB 0.03 % short, inside the 1 % that LVS allows. The generator leaves 0.13 um of poly out at a snake's second contact, so the script flattens each snake into the top cell and fills the gap. Magic also gives every rppd device a body node that only capacitors touch (signoff ties it to ground through 1e15 Ohm). The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
 
 ![lpf_ota layout](doc/lpf_ota_layout.png)
 
