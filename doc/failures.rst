@@ -330,6 +330,41 @@ Metal2 area of single short fingers
    0.144 um2 at both ends (M2.d). Single fingers under 0.42 um get a 0.6 by 0.29 um pad there. The
    same pad on longer fingers came closer than 0.21 um to the strip Metal2 (M2.b).
 
+Halves of the drawn OTA not mirrored
+   With the spine on the left and the quad in one column per input, the thd bench at
+   ss_1v08_m40C without mismatch read -46.2 dBc with HD2 at -52.5 dBc, where the schematic gave
+   -50.0 dBc and no HD2. ea coupled 12.5 fF to inn and 0.07 fF to inp, and the p and n nets
+   differed by up to 30 % in wiring capacitance (inp 48.7 fF, inn 66.1 fF). The two halves are
+   mirror images now, with a mirrored pair of spines, the quad common-centroid in two-finger
+   devices, and the common-mode and error amplifier nets kept outside vss and the bias spines.
+   HD2 reads -93.8 dBc at ss_1v08_m40C, -100.5 dBc at tt_1v20_27C, -103.2 dBc at ss_1v08_105C
+   and -103.2 dBc at ff_1v32_105C, and every pair balances within 0.6 % (``make balance``).
+
+Crossing tracks next to a row's own tracks
+   The first mirrored cut joined each net's two spines with tracks in one channel above every
+   row. The first crossing in each channel lay beside the row's last track, which carries sd on
+   the left half and sc on the right, so sp took 8 fF from sc and sd where sn took 0.6 fF, and
+   sp and sn differed by 12 % (xp and xn by 9.6 %). Partners now take neighbouring crossings,
+   with vss shields before, between and after every pair, which brought every pair within
+   0.3 %.
+
+Mirrored spines doubled the wiring capacitance
+   With every spine outside the widest row and the sense resistors hanging beside the rows,
+   inp carried 188 fF and outp 191 fF (48.7 fF and 112 fF before), and the thd bench at
+   ss_1v08_m40C read -43.2 dBc with HD3 at -43.5 dBc. The same netlist with every wiring
+   capacitor halved read -46.3 dBc, so the wiring, not the layout's symmetry, cost the HD3.
+   Moving the quad under the capacitor row gave inp 140 fF and -43.5 dBc. Each spine now takes
+   the place nearest the axis that clears only the rows it passes, and the resistors are folded
+   in a row above the capacitors, which gives inp 109 fF, outp 197 fF and fp 158 fF, and -45.1 dBc
+   (HD3 -45.5 dBc) at ss_1v08_m40C with the power-down switches in place. The schematic with the
+   two-finger quad read -49.0 dBc there before the power-down switches, and thd_46dbc is missed
+   by 0.9 dB at ss_1v08_m40C on the drawn OTA.
+
+Snake bends measured long
+   Magic measures each bend of a 0.5 um snake 0.5 to 0.6 um longer than its straight fingers,
+   which would put the 14-finger sense resistors 0.8 % long. The script draws the fingers
+   0.58 um shorter for each bend, and XRSP and XRSN extract 0.09 % short.
+
 Testbenches
 -----------
 
