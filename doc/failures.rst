@@ -119,6 +119,38 @@ Gm R tracking of -14.4 % at ss_1v08_105C
    stays inside its 7 MHz to 13 MHz row (8.28 MHz to 11.67 MHz with the drawn OTA), and the
    trim takes the rest.
 
+Stopped OTA loaded its outputs through the sense resistors
+   With the power-down switches first placed between the sense resistors and the sense node, a
+   stopped OTA still added 53 % to 55 % of a running OTA's output conductance at 10 MHz
+   (benches/ota_off.sp, schematic, tt_1v20_27C and ff_1v32_105C). Each 500 kOhm rppd resistor is
+   a distributed RC line, and with its far end open its body capacitance still draws a real
+   current through the resistance. The transmission gates sit between each output and its sense
+   resistor now (9 um NMOS and 12 um PMOS, 8.3 kOhm at ss_1v08_m40C, under 2 % of the resistor).
+
+Stopped OTA leaked 9 uA hot
+   At ff_1v32_105C a stopped OTA drew 9.0 uA from its supply. The long sg13_lv NMOS mirrors
+   (MB1, MB2, MET at 4 um, MKP and MKN at 2 um) have thresholds near 0.2 V and conduct about
+   1.5 uA each at zero gate voltage hot, fed by the pull-ups on pb and vbpc and by the error
+   amplifier's load MLA, which MO copied 2.25 times into MD. The mirror sources now sit on short
+   NMOS footers (MFT, MFT0, MFK at 0.13 um, whose threshold is near 0.5 V), which open when en is
+   low, and MZEA and MZEB lift the error amplifier's loads. Two bypasses had to go before the
+   footers worked: the grounded ibias took MB1, MB2 and MET's leakage back through the diode MB0,
+   so MB0 has a footer of its own (one finger against three, for the same drop), and a pull-down
+   on nk took the sink leakage back through the diode MNK, so it was removed. Attempts at
+   ff_1v32_105C on the schematic: footers alone gave 1.20 uA, with the error amplifier's loads
+   lifted 0.82 uA, with the pull-ups on dp and dn below 1.29 uA, and with both bypasses closed
+   0.51 uA (0.50 uA on the drawn OTA).
+
+Stopped OTA's NMOS cascodes leaked from the outputs
+   With its gates grounded, the NMOS cascode MNCP still carried 1 uA from the live output at
+   ff_1v32_105C, and its drain-induced barrier lowering gave 10.3 % of a running OTA's output
+   conductance. A footer under the sinks brought it to 3.4 % (60 um) and 2.7 % (30 um), and 4 times
+   stronger gate pulls changed nothing. MZDP and MZDN now lift dp and dn to vdd, so the cascode's
+   source sits above its drain and the output sees only the PMOS cascode: 0.44 % on the drawn OTA
+   (ota_off bench, ff_1v32_105C). MD moved onto the sink footer with MMP, which it mirrors, since the
+   footer's drop had put 23.5 mV of output common-mode offset on a free OTA at ss_1v08_105C (6.2 mV
+   now, schematic).
+
 Common-mode loops
 -----------------
 
