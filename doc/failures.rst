@@ -147,9 +147,15 @@ Stopped OTA's NMOS cascodes leaked from the outputs
    conductance. A footer under the sinks brought it to 3.4 % (60 um) and 2.7 % (30 um), and 4 times
    stronger gate pulls changed nothing. MZDP and MZDN now lift dp and dn to vdd, so the cascode's
    source sits above its drain and the output sees only the PMOS cascode: 0.44 % on the drawn OTA
-   (ota_off bench, ff_1v32_105C). MD moved onto the sink footer with MMP, which it mirrors, since the
-   footer's drop had put 23.5 mV of output common-mode offset on a free OTA at ss_1v08_105C (6.2 mV
-   now, schematic).
+   (ota_off bench, ff_1v32_105C). The footer's drop against MD, which MMP mirrors, put 23.5 mV of
+   output common-mode offset on a free OTA at ss_1v08_105C with a 16 um footer (schematic).
+
+Common-mode probe read a positive loop with MD on the sink footer
+   With MD moved onto the sink footer to match MMP, the cmfb bench read DC loop gains of -89 to
+   -111 on every node at tt_1v20_27C. MD's current then reached every sink through the footer's
+   resistance, a second common-mode path that does not pass the cmi break and that feeds back with
+   the wrong sign. MD is on vss again, and the footer is 48 um wide so that its 4 mV barely moves
+   the balance: the free OTA's offset is 9.0 mV at ss_1v08_105C (schematic).
 
 Common-mode loops
 -----------------

@@ -55,7 +55,7 @@ set devices {
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
     MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
-    MD    nmos  8     0.5   1   cmx   cmx   ksrc  vss
+    MD    nmos  8     0.5   1   cmx   cmx   vss   vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -
     XCXA  cmim  16.3  16.3  -   ea    ga    -     -
@@ -84,7 +84,7 @@ set devices {
     MTSNP pmos  12    0.13  2   outn  enb   rn    vdd
     MFT   nmos  12    0.13  3   bsrc  en    vss   vss
     MFT0  nmos  4     0.13  1   bsrc0 en    vss   vss
-    MFK   nmos  16    0.13  2   ksrc  en    vss   vss
+    MFK   nmos  48    0.13  6   ksrc  en    vss   vss
     MZEA  pmos  2.4   0.5   1   ea    en    vdd   vdd
     MZEB  pmos  2.4   0.5   1   eb    en    vdd   vdd
     MZDP  pmos  2.4   0.5   1   dp    en    vdd   vdd

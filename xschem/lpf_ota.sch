@@ -748,8 +748,8 @@ N 20 2210 20 2180 {lab=cmx}
 C {devices/lab_pin.sym} 20 2180 0 0 {name=l145 sig_type=std_logic lab=cmx}
 N -20 2240 -60 2240 {lab=cmx}
 C {devices/lab_pin.sym} -60 2240 2 1 {name=l146 sig_type=std_logic lab=cmx}
-N 20 2270 20 2300 {lab=ksrc}
-C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=ksrc}
+N 20 2270 20 2300 {lab=vss}
+C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vss}
 N 20 2240 60 2240 {lab=vss}
 C {devices/lab_pin.sym} 60 2240 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {half of MMP, low-impedance cmo} 70 2260 0 0 0.2 0.2 {}
@@ -1246,8 +1246,8 @@ C {devices/lab_pin.sym} 380 3560 0 0 {name=l380 sig_type=std_logic lab=vdd}
 T {error amplifier load off, so MO stops} 390 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3560 0 0 {name=MFK
 l=0.13u
-w=16u
-ng=2
+w=48u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1260,7 +1260,7 @@ N 980 3590 980 3620 {lab=vss}
 C {devices/lab_pin.sym} 980 3620 0 0 {name=l387 sig_type=std_logic lab=vss}
 N 980 3560 1020 3560 {lab=vss}
 C {devices/lab_pin.sym} 1020 3560 0 0 {name=l388 sig_type=std_logic lab=vss}
-T {footer of the output sinks and their diode, under 8 mV at 400 uA; off, it stops the sinks leaking from the live outputs hot} 1030 3580 0 0 0.2 0.2 {}
+T {footer of the sinks and their diode, 4 mV at 400 uA; off, it stops the sinks leaking from the live outputs hot. MD stays on vss, because on the footer its current would reach the sinks outside the cmi path} 1030 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3560 0 0 {name=MZDP
 l=0.5u
 w=2.4u
