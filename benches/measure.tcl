@@ -270,6 +270,89 @@ proc measure::settle {rows band start stop} {
     expr {$last - $start}
 }
 
+# Phase error of one integrator of a gyrator, in degrees, lag positive
+# Each row holds frequency and the complex voltages of nodes a and b. The integrator
+# runs from column pair "from" to "to"; sign is -1 where its outputs are swapped.
+proc measure::integrator_error {rows from to sign frequency} {
+    variable pi
+    set previous {}
+    foreach row $rows {
+        set f [lindex $row 0]
+        lassign [lrange $row [expr {2 * $from + 1}] [expr {2 * $from + 2}]] xr xi
+        lassign [lrange $row [expr {2 * $to + 1}] [expr {2 * $to + 2}]] yr yi
+        if {$xr == 0.0 && $xi == 0.0} {
+            error "measure: no drive on the integrator input at $f Hz"
+        }
+
+        # Ideal integration gives -90 degrees; the error is the phase beyond it
+        set phase [expr {atan2($sign * ($yi * $xr - $yr * $xi), $sign * ($yr * $xr + $yi * $xi)) * 180.0 / $pi}]
+        set error [expr {-$phase - 90.0}]
+        set error [expr {$error - 360.0 * round($error / 360.0)}]
+        if {abs($error) > 45.0} {
+            error "measure: the gyrator does not integrate at $f Hz (phase error [format %.1f $error] degrees)"
+        }
+        if {$f == $frequency} {
+            return $error
+        }
+        if {$previous ne {} && $f > $frequency} {
+            lassign $previous f0 e0
+            if {$f0 < $frequency} {
+                return [expr {$e0 + ($error - $e0) * ($frequency - $f0) / ($f - $f0)}]
+            }
+        }
+        set previous [list $f $error]
+    }
+    error "measure: [format %g $frequency] Hz lies outside the sweep"
+}
+
+# Resonance frequency and inverse Q of the node that the current drives
+# The node admittance is the test current over the node voltage; its imaginary part
+# rises through zero at resonance, and Q is f dIm/df over twice the real part there.
+proc measure::resonance {rows node} {
+    set previous {}
+    foreach row $rows {
+        set f [lindex $row 0]
+        lassign [lrange $row [expr {2 * $node + 1}] [expr {2 * $node + 2}]] vr vi
+        set d [expr {$vr * $vr + $vi * $vi}]
+        if {$d == 0.0} {
+            error "measure: no response on the driven node at $f Hz"
+        }
+        set yr [expr {$vr / $d}]
+        set yi [expr {-$vi / $d}]
+        if {$previous ne {}} {
+            lassign $previous f0 yr0 yi0
+            if {$yi0 > 0.0 && $yi <= 0.0} {
+                error "measure: the node admittance falls through zero at [format %g $f] Hz, so a source or a wire is reversed"
+            }
+            if {$yi0 <= 0.0 && $yi > 0.0} {
+                set t [expr {-$yi0 / ($yi - $yi0)}]
+                set resonance [expr {$f0 + $t * ($f - $f0)}]
+                set real [expr {$yr0 + $t * ($yr - $yr0)}]
+                set slope [expr {($yi - $yi0) / ($f - $f0)}]
+                return [list $resonance [expr {2.0 * $real / ($resonance * $slope)}]]
+            }
+        }
+        set previous [list $f $yr $yi]
+    }
+    error "measure: no resonance inside the sweep"
+}
+
+# Gyrator figures from the runs with the current into node a and into node b
+proc measure::gyrator_figures {rows_a rows_b frequency} {
+    variable pi
+    set forward [integrator_error $rows_a 0 1 1 $frequency]
+    set back [integrator_error $rows_b 1 0 -1 $frequency]
+    lassign [resonance $rows_a 0] resonance inverse_q
+    set worst [expr {abs($back) > abs($forward) ? $back : $forward}]
+    dict create \
+        f0_hz $resonance \
+        inverse_q $inverse_q \
+        loop_error_deg [expr {-0.5 * $inverse_q * 180.0 / $pi}] \
+        forward_deg $forward \
+        back_deg $back \
+        worst_deg $worst
+}
+
 # Keep two columns, time and one value, of a table
 proc measure::pick {rows index} {
     lmap row $rows {list [lindex $row 0] [lindex $row $index]}
@@ -346,6 +429,19 @@ proc measure::bench {name folder} {
                 error "measure: no phase margin for [join $broken {, }]"
             }
             say pm_deg $worst
+        }
+        gyrator {
+            set figures [gyrator_figures \
+                [read_table [file join $folder gyrator_a.txt] 5] \
+                [read_table [file join $folder gyrator_b.txt] 5] 10e6]
+            say gyr_f0_mhz [expr {[dict get $figures f0_hz] / 1e6}]
+            if {[dict get $figures inverse_q] != 0.0} {
+                say gyr_q [expr {1.0 / [dict get $figures inverse_q]}]
+            }
+            say gyr_loop_err_deg [dict get $figures loop_error_deg]
+            say gyr_err_ab_deg [dict get $figures forward_deg]
+            say gyr_err_ba_deg [dict get $figures back_deg]
+            say gyr_phase_err_deg [dict get $figures worst_deg]
         }
         default {
             error "measure: unknown bench $name"

@@ -291,5 +291,150 @@ test bench-missing {the ac entry point fails in a folder with no sweeps} -body {
     }
 } -returnCodes error -match glob -result {*no data file*}
 
+# Node voltages of a gyrator at 200 uS with node capacitors for 10 MHz, as the gyrator bench writes them
+# Each OTA has an excess delay giving lag1 or lag2 degrees at 10 MHz, and each node a conductance
+# giving loss_b or loss_a degrees there; swap is -1 for OTA 2 wired as in the ladder.
+proc gyrator_rows {lag1 loss_b lag2 loss_a {swap -1} {low 5e6}} {
+    set pi $measure::pi
+    set gm 200e-6
+    set w0 [expr {2.0 * $pi * 10e6}]
+    set c [expr {$gm / $w0}]
+    set ga [expr {$w0 * $c * tan($loss_a * $pi / 180.0)}]
+    set gb [expr {$w0 * $c * tan($loss_b * $pi / 180.0)}]
+    set rows_a {}
+    set rows_b {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set f [expr {$low + $i * (20e6 - $low) / 300.0}]
+        set w [expr {2.0 * $pi * $f}]
+        set t1 [expr {$lag1 * $pi / 180.0 * $f / 10e6}]
+        set t2 [expr {$lag2 * $pi / 180.0 * $f / 10e6}]
+        set g1 [list [expr {$gm * cos($t1)}] [expr {-$gm * sin($t1)}]]
+        set g2 [list [expr {$swap * $gm * cos($t2)}] [expr {-$swap * $gm * sin($t2)}]]
+        set ya [list $ga [expr {$w * $c}]]
+        set yb [list $gb [expr {$w * $c}]]
+        set loop [ladder::cmul $g1 $g2]
+
+        # Current into node a: ya va = i + g2 vb, yb vb = g1 va
+        set va [ladder::cdiv {1e-6 0.0} [ladder::csub $ya [ladder::cdiv $loop $yb]]]
+        set vb [ladder::cdiv [ladder::cmul $g1 $va] $yb]
+        lappend rows_a [list $f {*}$va {*}$vb]
+
+        # Current into node b
+        set vb [ladder::cdiv {1e-6 0.0} [ladder::csub $yb [ladder::cdiv $loop $ya]]]
+        set va [ladder::cdiv [ladder::cmul $g2 $vb] $ya]
+        lappend rows_b [list $f {*}$va {*}$vb]
+    }
+    list $rows_a $rows_b
+}
+
+# Gyrator figures rounded for comparison
+proc gyrator_result {args} {
+    set figures [measure::gyrator_figures {*}[gyrator_rows {*}$args] 10e6]
+    lmap key {forward_deg back_deg worst_deg} {format %.3f [dict get $figures $key]}
+}
+
+test gyrator-lossless {a lossless gyrator without excess phase reads zero and resonates at 10 MHz} -body {
+    set figures [measure::gyrator_figures {*}[gyrator_rows 0.0 0.0 0.0 0.0] 10e6]
+    list [expr {abs([dict get $figures worst_deg]) < 1e-9}] \
+        [expr {abs([dict get $figures inverse_q]) < 1e-9}] \
+        [format %.4f [expr {[dict get $figures f0_hz] / 1e6}]]
+} -result {1 1 10.0000}
+
+test gyrator-lag {a lag of 0.5 degrees in each OTA reads +0.5} -body {
+    gyrator_result 0.5 0.0 0.5 0.0
+} -result {0.500 0.500 0.500}
+
+test gyrator-lead {a lead of 0.4 degrees in each OTA reads -0.4} -body {
+    gyrator_result -0.4 0.0 -0.4 0.0
+} -result {-0.400 -0.400 -0.400}
+
+test gyrator-loss {a node loss of 0.3 degrees reads -0.3 and gives the resonator positive damping} -body {
+    set figures [measure::gyrator_figures {*}[gyrator_rows 0.0 0.3 0.0 0.3] 10e6]
+    list [format %.3f [dict get $figures worst_deg]] \
+        [expr {abs([dict get $figures loop_error_deg] + 0.3) < 0.005}] \
+        [expr {abs(1.0 / [dict get $figures inverse_q] - 95.5) < 1.0}]
+} -result {-0.300 1 1}
+
+test gyrator-net {a lag of 0.8 degrees against a loss of 0.5 degrees reads +0.3} -body {
+    set figures [measure::gyrator_figures {*}[gyrator_rows 0.8 0.5 0.8 0.5] 10e6]
+    list [format %.3f [dict get $figures worst_deg]] \
+        [expr {abs([dict get $figures loop_error_deg] - 0.3) < 0.01}] \
+        [expr {[dict get $figures inverse_q] < 0.0}]
+} -result {0.300 1 1}
+
+test gyrator-sides {each integrator reads its own OTA and the node it drives} -body {
+    list [gyrator_result 0.4 0.3 -0.2 0.1] [gyrator_result 0.0 0.0 0.6 0.0]
+} -result {{0.100 -0.300 -0.300} {0.000 0.600 0.600}}
+
+test gyrator-worst {the larger error is kept with its sign, in both orders} -body {
+    list [lindex [gyrator_result 0.1 0.0 -0.3 0.0] 2] [lindex [gyrator_result -0.3 0.0 0.1 0.0] 2] \
+        [lindex [gyrator_result 0.3 0.0 -0.1 0.0] 2] [lindex [gyrator_result -0.1 0.0 0.3 0.0] 2]
+} -result {-0.300 -0.300 0.300 0.300}
+
+test gyrator-unswapped {a gyrator with OTA 2's outputs not swapped fails} -body {
+    measure::gyrator_figures {*}[gyrator_rows 0.0 0.1 0.0 0.1 1] 10e6
+} -returnCodes error -match glob -result {*does not integrate*}
+
+test gyrator-reversed {a reversed test current fails} -body {
+    lassign [gyrator_rows 0.0 0.1 0.0 0.1] rows_a rows_b
+    set rows_a [lmap row $rows_a {
+        lassign $row f ar ai br bi
+        list $f [expr {-$ar}] [expr {-$ai}] [expr {-$br}] [expr {-$bi}]
+    }]
+    measure::gyrator_figures $rows_a $rows_b 10e6
+} -returnCodes error -match glob -result {*reversed*}
+
+test gyrator-outside {a sweep that starts above 10 MHz fails} -body {
+    measure::gyrator_figures {*}[gyrator_rows 0.0 0.1 0.0 0.1 -1 11e6] 10e6
+} -returnCodes error -match glob -result {*outside the sweep*}
+
+test gyrator-bench {the bench entry point prints the worst error, in both orders of the files} -body {
+    set folder [file join [temporaryDirectory] gyrator]
+    file delete -force $folder
+    file mkdir $folder
+    set result {}
+    foreach {lag1 lag2} {0.15 -0.25 -0.25 0.15} {
+        lassign [gyrator_rows $lag1 0.0 $lag2 0.0] rows_a rows_b
+        scratch gyrator/gyrator_a.txt $rows_a
+        scratch gyrator/gyrator_b.txt $rows_b
+        set out [exec tclsh [file join $::here .. benches measure.tcl] gyrator $folder]
+        regexp {gyr_phase_err_deg = (\S+)} $out -> worst
+        regexp {gyr_err_ab_deg = (\S+)} $out -> forward
+        lappend result [format %.3f $worst] [format %.3f $forward]
+    }
+    file delete -force $folder
+    set result
+} -result {-0.250 0.150 -0.250 -0.250}
+
+test gyrator-missing {the gyrator entry point fails without the second run} -body {
+    set folder [file join [temporaryDirectory] gyrator_missing]
+    file delete -force $folder
+    file mkdir $folder
+    scratch gyrator_missing/gyrator_a.txt [lindex [gyrator_rows 0.0 0.1 0.0 0.1] 0]
+    try {
+        exec tclsh [file join $::here .. benches measure.tcl] gyrator $folder
+    } finally {
+        file delete -force $folder
+    }
+} -returnCodes error -match glob -result {*no data file*gyrator_b.txt*}
+
+test gyrator-garbled {the gyrator entry point fails on a garbled run} -body {
+    set folder [file join [temporaryDirectory] gyrator_garbled]
+    file delete -force $folder
+    file mkdir $folder
+    lassign [gyrator_rows 0.0 0.1 0.0 0.1] rows_a rows_b
+    scratch gyrator_garbled/gyrator_b.txt $rows_b
+    file copy [file join $here cases garbled_gyrator.txt] [file join $folder gyrator_a.txt]
+    try {
+        exec tclsh [file join $::here .. benches measure.tcl] gyrator $folder
+    } finally {
+        file delete -force $folder
+    }
+} -returnCodes error -match glob -result {*not a number '-inf'*}
+
+test gyrator-columns {a gyrator run with one node missing fails} -body {
+    measure::read_table [file join $here cases short_gyrator.txt] 5
+} -returnCodes error -match glob -result {*expected 5 columns*}
+
 cleanupTests
 file delete -force $scratch
