@@ -270,17 +270,32 @@ proc measure::settle {rows band start stop} {
     expr {$last - $start}
 }
 
-# Phase error of one integrator of a gyrator, in degrees, lag positive
+# Excess phase and loss of one integrator of a gyrator, in degrees, lag positive
 # Each row holds frequency and the complex voltages of nodes a and b. The integrator
 # runs from column pair "from" to "to"; sign is -1 where its outputs are swapped.
+# The node capacitor holds the integrator at unity gain near 10 MHz only at tt, so the
+# phase error is fitted from 0.7 to 1.4 times the frequency as an excess phase growing
+# with frequency less a loss growing with the integrator's gain, and both are returned
+# at the frequency with unity gain, as in a trimmed ladder.
 proc measure::integrator_error {rows from to sign frequency} {
     variable pi
-    set previous {}
+    set low [expr {0.7 * $frequency}]
+    set high [expr {1.4 * $frequency}]
+    if {[lindex $rows 0 0] > $low || [lindex $rows end 0] < $high} {
+        error "measure: [format %g $low] Hz to [format %g $high] Hz lies outside the sweep"
+    }
+    set sxx 0.0
+    set sxm 0.0
+    set smm 0.0
+    set sxe 0.0
+    set sme 0.0
+    set count 0
     foreach row $rows {
         set f [lindex $row 0]
         lassign [lrange $row [expr {2 * $from + 1}] [expr {2 * $from + 2}]] xr xi
         lassign [lrange $row [expr {2 * $to + 1}] [expr {2 * $to + 2}]] yr yi
-        if {$xr == 0.0 && $xi == 0.0} {
+        set d [expr {$xr * $xr + $xi * $xi}]
+        if {$d == 0.0} {
             error "measure: no drive on the integrator input at $f Hz"
         }
 
@@ -291,18 +306,25 @@ proc measure::integrator_error {rows from to sign frequency} {
         if {abs($error) > 45.0} {
             error "measure: the gyrator does not integrate at $f Hz (phase error [format %.1f $error] degrees)"
         }
-        if {$f == $frequency} {
-            return $error
-        }
-        if {$previous ne {} && $f > $frequency} {
-            lassign $previous f0 e0
-            if {$f0 < $frequency} {
-                return [expr {$e0 + ($error - $e0) * ($frequency - $f0) / ($f - $f0)}]
-            }
-        }
-        set previous [list $f $error]
+        if {$f < $low || $f > $high} continue
+
+        # Least squares of error = excess x - loss gain
+        set x [expr {$f / $frequency}]
+        set gain [expr {sqrt(($yr * $yr + $yi * $yi) / $d)}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxm [expr {$sxm + $x * $gain}]
+        set smm [expr {$smm + $gain * $gain}]
+        set sxe [expr {$sxe + $x * $error}]
+        set sme [expr {$sme + $gain * $error}]
+        incr count
     }
-    error "measure: [format %g $frequency] Hz lies outside the sweep"
+    set det [expr {$sxm * $sxm - $sxx * $smm}]
+    if {$count < 3 || $det == 0.0} {
+        error "measure: too few points from [format %g $low] Hz to [format %g $high] Hz"
+    }
+    set excess [expr {($sxm * $sme - $smm * $sxe) / $det}]
+    set loss [expr {($sxx * $sme - $sxm * $sxe) / $det}]
+    list [expr {$excess - $loss}] $excess $loss
 }
 
 # Resonance frequency and inverse Q of the node that the current drives
@@ -340,14 +362,16 @@ proc measure::resonance {rows node} {
 # Gyrator figures from the runs with the current into node a and into node b
 proc measure::gyrator_figures {rows_a rows_b frequency} {
     variable pi
-    set forward [integrator_error $rows_a 0 1 1 $frequency]
-    set back [integrator_error $rows_b 1 0 -1 $frequency]
+    lassign [integrator_error $rows_a 0 1 1 $frequency] forward forward_excess forward_loss
+    lassign [integrator_error $rows_b 1 0 -1 $frequency] back back_excess back_loss
     lassign [resonance $rows_a 0] resonance inverse_q
     set worst [expr {abs($back) > abs($forward) ? $back : $forward}]
     dict create \
         f0_hz $resonance \
         inverse_q $inverse_q \
         loop_error_deg [expr {-0.5 * $inverse_q * 180.0 / $pi}] \
+        excess_deg [expr {0.5 * ($forward_excess + $back_excess)}] \
+        loss_deg [expr {0.5 * ($forward_loss + $back_loss)}] \
         forward_deg $forward \
         back_deg $back \
         worst_deg $worst
@@ -439,6 +463,8 @@ proc measure::bench {name folder} {
                 say gyr_q [expr {1.0 / [dict get $figures inverse_q]}]
             }
             say gyr_loop_err_deg [dict get $figures loop_error_deg]
+            say gyr_excess_deg [dict get $figures excess_deg]
+            say gyr_loss_deg [dict get $figures loss_deg]
             say gyr_err_ab_deg [dict get $figures forward_deg]
             say gyr_err_ba_deg [dict get $figures back_deg]
             say gyr_phase_err_deg [dict get $figures worst_deg]

@@ -291,16 +291,15 @@ test bench-missing {the ac entry point fails in a folder with no sweeps} -body {
     }
 } -returnCodes error -match glob -result {*no data file*}
 
-# Node voltages of a gyrator at 200 uS with node capacitors for 10 MHz, as the gyrator bench writes them
+# Node voltages of a gyrator at 200 uS with node capacitors for a resonance, as the gyrator bench writes them
 # Each OTA has an excess delay giving lag1 or lag2 degrees at 10 MHz, and each node a conductance
-# giving loss_b or loss_a degrees there; swap is -1 for OTA 2 wired as in the ladder.
-proc gyrator_rows {lag1 loss_b lag2 loss_a {swap -1} {low 5e6}} {
+# of loss_b or loss_a degrees times Gm; swap is -1 for OTA 2 wired as in the ladder.
+proc gyrator_rows {lag1 loss_b lag2 loss_a {swap -1} {low 5e6} {resonance 10e6}} {
     set pi $measure::pi
     set gm 200e-6
-    set w0 [expr {2.0 * $pi * 10e6}]
-    set c [expr {$gm / $w0}]
-    set ga [expr {$w0 * $c * tan($loss_a * $pi / 180.0)}]
-    set gb [expr {$w0 * $c * tan($loss_b * $pi / 180.0)}]
+    set c [expr {$gm / (2.0 * $pi * $resonance)}]
+    set ga [expr {$gm * tan($loss_a * $pi / 180.0)}]
+    set gb [expr {$gm * tan($loss_b * $pi / 180.0)}]
     set rows_a {}
     set rows_b {}
     for {set i 0} {$i <= 300} {incr i} {
@@ -371,6 +370,12 @@ test gyrator-worst {the larger error is kept with its sign, in both orders} -bod
         [lindex [gyrator_result 0.3 0.0 -0.1 0.0] 2] [lindex [gyrator_result -0.1 0.0 0.3 0.0] 2]
 } -result {-0.300 -0.300 0.300 0.300}
 
+test gyrator-detuned {node capacitors for 8 MHz still read the loss at unity gain} -body {
+    set figures [measure::gyrator_figures {*}[gyrator_rows 0.5 0.3 0.5 0.3 -1 5e6 8e6] 10e6]
+    list [format %.3f [dict get $figures worst_deg]] [format %.3f [dict get $figures excess_deg]] \
+        [format %.3f [dict get $figures loss_deg]] [format %.2f [expr {[dict get $figures f0_hz] / 1e6}]]
+} -result {0.200 0.500 0.300 8.00}
+
 test gyrator-unswapped {a gyrator with OTA 2's outputs not swapped fails} -body {
     measure::gyrator_figures {*}[gyrator_rows 0.0 0.1 0.0 0.1 1] 10e6
 } -returnCodes error -match glob -result {*does not integrate*}
@@ -384,8 +389,8 @@ test gyrator-reversed {a reversed test current fails} -body {
     measure::gyrator_figures $rows_a $rows_b 10e6
 } -returnCodes error -match glob -result {*reversed*}
 
-test gyrator-outside {a sweep that starts above 10 MHz fails} -body {
-    measure::gyrator_figures {*}[gyrator_rows 0.0 0.1 0.0 0.1 -1 11e6] 10e6
+test gyrator-outside {a sweep that starts above 7 MHz fails} -body {
+    measure::gyrator_figures {*}[gyrator_rows 0.0 0.1 0.0 0.1 -1 7.5e6] 10e6
 } -returnCodes error -match glob -result {*outside the sweep*}
 
 test gyrator-bench {the bench entry point prints the worst error, in both orders of the files} -body {
