@@ -89,6 +89,11 @@ Gm Rout and output headroom short at ss_1v08_105C
    rows ota_gm_rout and ota_swing_gout stay open. Folding sources of 720 um by 2 um, for twice
    their output resistance at the same saturation voltage, gave 77.4 and a conductance rise of
    1.35 (77.0 and 1.37 before, schematic), which confirms that the sense pair sets the limit.
+   Sense resistors of rhigh at 247 um (730 kOhm at tt_1v20_27C, and near the rppd's 457 kOhm at
+   ss_1v08_105C because of rhigh's temperature coefficient) gave 80.3 there and 152 at
+   tt_1v20_27C, but every operating point of the filter at tt_1v20_27C then failed gmin stepping
+   and fell back to source stepping, which made the ac bench there take 128 s against 28 s. At 200 um they
+   gave 73.1. Neither is kept.
 
 Input stack short of headroom with 100 mV of input swing
    With 100 mV per input wire at ss_1v08_105C the FVF shunt MSN or MSP leaves saturation by
@@ -104,6 +109,28 @@ Input stack short of headroom with 100 mV of input swing
    8 um shunts, and ota_input_headroom stays open with -123 mV. The shunts work in triode only at
    the signal peaks, where the FVF loop still holds, and thd, thd_mismatch and the block bench's
    HD3 carry the effect.
+
+Integrator phase error of +1.6 to +2.3 degrees in a gyrator
+   Two OTAs as a gyrator (benches/gyrator.sp) read a net phase error of +1.91 degrees at
+   tt_1v20_27C, +2.26 at ss_1v08_m40C, +1.64 at ss_1v08_105C and +1.69 at ff_1v32_105C, where
+   the block bench read -0.19 to +0.09 (schematic). The phase-lead capacitors from each input to its same-sign output
+   join each wire of one node to both wires of the other in a gyrator, so they cancel
+   differentially and only load the nodes. They run from each input to its same-sign folding
+   node now (inp to fp, inn to fn), where the cascode passes their current on and the output
+   voltage does not couple back. At 216 fF the gyrator read +0.12 to +0.35 degrees, and at
+   246 fF (12.8 um) it reads -0.09 to +0.14 degrees. The trimmed ripple fell from 0.74 dB to
+   0.36 dB at tt_1v20_27C and is 0.34 dB to 0.37 dB at the four corners (ac bench, schematic).
+
+Output capacitance held by the sense node
+   The OTA brings 0.82 pF to 0.93 pF to its output node (cout_ff), 0.6 pF of it from the 1.2 pF
+   sense capacitors. Moving the phase-lead capacitors off the outputs took 0.11 pF away (0.72 pF
+   to 0.82 pF now). The sense capacitors cannot shrink with rppd sense resistors, because the
+   sense node carries 111 fF to 116 fF, most of it the ends of the two 973 um resistors, so
+   1.2 pF is already at ten times its parasitic. Sense resistors of rhigh at 247 um put 42 fF to
+   48 fF on the sense node, and with 0.9 pF sense capacitors the output capacitance was
+   0.57 pF to 0.63 pF with the common-mode margins unchanged (cmfb 66.5 degrees at
+   ss_1v08_m40C), but the filter's operating point then needed source stepping at tt_1v20_27C
+   (see the Gm Rout note). The rppd network is kept.
 
 Gm R tracking of -14.4 % at ss_1v08_105C
    The OTA's Gm times the rppd resistance reads 540 kOhm uS at tt_1v20_27C, -4.6 % at
@@ -362,6 +389,14 @@ Injections coupled through vcm
    With every AC source on at once, the common-mode loop read a 9 degree margin, because each copy
    couples into the shared vcm net through its error amplifier. Each injection runs in its own
    analysis now, and the margin reads 79 degrees at tt.
+
+Gyrator read at a detuned resonance
+   The gyrator's node capacitors put its resonance at 10.0 MHz at tt_1v20_27C but at 8.1 MHz at
+   ss_1v08_m40C and 11.6 MHz at ff_1v32_105C, so the phase error read at 10 MHz weighted the node
+   loss by the integrator's gain there (+0.159 degrees at ss_1v08_m40C). The ladder's trim holds
+   its integrators at unity gain near the edge, so the bench fits the error from 7 MHz to 14 MHz
+   as an excess phase growing with frequency less a loss growing with the gain, and reads both
+   at 10 MHz and unity gain (+0.085 degrees there).
 
 Held outputs hide the fixed sink balance
    The held copies absorb the common-mode current that a wrong fixed sink leaves (14 uA at

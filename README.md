@@ -115,7 +115,7 @@ The datasheet (doc/datasheet.rst) collects the figures with their sources and ru
 | model/ | lpf_ota.va (the behavioural OTA), ladder.tcl (the prototype, the error budget and the ideal ladders), ideal.tcl (the ideal bench), characterise.tcl, card.tcl and ota_card.sp (the model bench), and the sweeps outside CI (sweep.toml and sweep_codes.tcl for the trim codes, sweeps.toml, sweeps.tcl, spectrum.tcl and the sweep decks for linearity and run time) |
 | layout/ | lpf_ota.tcl, the Magic script that draws the OTA, extract.toml and merge_fingers.tcl for its extracted netlist, png.py for its picture, and area.tcl for the area estimate (`make area`) |
 | crossings/ | the configuration and record script of the crossing runs (`make crossings`) |
-| signoff/ | the sign-off configurations of the filter (lpf.toml) and of the drawn OTA (ota.toml), the copied limits and the pending list |
+| signoff/ | the sign-off configurations of the filter (lpf.toml) and of the drawn OTA (ota.toml, with the block bench and the gyrator bench), the copied limits and the pending list |
 | tests/ | tcltest files, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet, the error budget, the crossing record and the sweep records (generated), the design review, the design failure notes, and the plots |
 
@@ -162,5 +162,16 @@ Trimmed benches first search the code: a binary search over the four bits, then 
 | hd3_200_dbc, hd3_400_dbc | HD3 of the output current at 2 MHz for 200 mVpp and 400 mVpp differential input, outputs into 2.5 kOhm |
 | idd_ua | supply current of one OTA with its ibias |
 | cm_offset_mv | output common mode of a free OTA less vcm |
+
+`benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
+
+| Figure | Definition |
+|---|---|
+| gyr_phase_err_deg | net phase error of each integrator as the ladder sees it, lag positive, the larger of the two with its sign: excess phase at 10 MHz less the node loss at unity integrator gain, fitted from 7 MHz to 14 MHz |
+| gyr_err_ab_deg, gyr_err_ba_deg | the same for each integrator |
+| gyr_excess_deg, gyr_loss_deg | the two parts, averaged over both integrators |
+| gyr_f0_mhz, gyr_q, gyr_loop_err_deg | resonance of node a, its Q (negative where the resonator gains), and -28.65/Q degrees, the mean error at the resonance |
+
+The phase-lead capacitors of the OTA cancel in a gyrator if they are tied to the outputs, which is why the block bench's phase_err_deg alone does not judge the integrator.
 
 Note that the inputs, output holds and loads of the block bench sit on a copy of vcm (a unity-gain controlled source). The currents of the holds would otherwise move the bias cell's vcm output, which drives only gates in the filter. Each AC injection runs in its own analysis, because every copy couples into the shared vcm net through its error amplifier.
