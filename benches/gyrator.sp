@@ -13,8 +13,8 @@ xren ens en vss rppd w=1u l=3.62u m=1 b=0
 xbias en vcm ib1 ib2 vdd vdd vdd vdd vdd vdd vdd vss lpf_bias
 
 * gyrator as x1l and xl1 in lpf_core, each node with its own common-mode loop
-x1 ap an bp bn vcm ib1 cmb cmb vdd vss lpf_ota
-x2 bp bn an ap vcm ib2 cma cma vdd vss lpf_ota
+x1 ap an bp bn vcm ib1 cmb cmb vdd vdd vss lpf_ota
+x2 bp bn an ap vcm ib2 cma cma vdd vdd vss lpf_ota
 
 * node capacitors, two plates swapped per node
 * With the OTAs' own capacitance each node holds Gm/(2 pi 10 MHz) at tt_1v20_27C.
