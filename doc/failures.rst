@@ -118,13 +118,13 @@ Integrator phase error of +1.6 to +2.3 degrees in a gyrator
    differentially and only load the nodes. They run from each input to its same-sign folding
    node now (inp to fp, inn to fn), where the cascode passes their current on and the output
    voltage does not couple back. At 216 fF the gyrator read +0.12 to +0.35 degrees, and at
-   246 fF (12.8 um) it reads -0.09 to +0.14 degrees. The trimmed ripple fell from 0.74 dB to
+   246 fF (12.8 um) it reads -0.11 to +0.12 degrees with the power-down switches in place. The trimmed ripple fell from 0.74 dB to
    0.36 dB at tt_1v20_27C and is 0.34 dB to 0.37 dB at the four corners (ac bench, schematic).
 
 Output capacitance held by the sense node
    The OTA brings 0.82 pF to 0.93 pF to its output node (cout_ff), 0.6 pF of it from the 1.2 pF
-   sense capacitors. Moving the phase-lead capacitors off the outputs took 0.11 pF away (0.72 pF
-   to 0.82 pF now). The sense capacitors cannot shrink with rppd sense resistors, because the
+   sense capacitors. Moving the phase-lead capacitors off the outputs took 0.11 pF away (0.74 pF
+   to 0.83 pF now, with the power-down switches of the sense resistors). The sense capacitors cannot shrink with rppd sense resistors, because the
    sense node carries 111 fF to 116 fF, most of it the ends of the two 973 um resistors, so
    1.2 pF is already at ten times its parasitic. Sense resistors of rhigh at 247 um put 42 fF to
    48 fF on the sense node, and with 0.9 pF sense capacitors the output capacitance was
