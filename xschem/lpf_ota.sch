@@ -748,8 +748,8 @@ N 20 2210 20 2180 {lab=cmx}
 C {devices/lab_pin.sym} 20 2180 0 0 {name=l145 sig_type=std_logic lab=cmx}
 N -20 2240 -60 2240 {lab=cmx}
 C {devices/lab_pin.sym} -60 2240 2 1 {name=l146 sig_type=std_logic lab=cmx}
-N 20 2270 20 2300 {lab=ksrc}
-C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=ksrc}
+N 20 2270 20 2300 {lab=vss}
+C {devices/lab_pin.sym} 20 2300 0 0 {name=l147 sig_type=std_logic lab=vss}
 N 20 2240 60 2240 {lab=vss}
 C {devices/lab_pin.sym} 60 2240 0 0 {name=l148 sig_type=std_logic lab=vss}
 T {half of MMP, low-impedance cmo} 70 2260 0 0 0.2 0.2 {}
@@ -896,28 +896,28 @@ C {devices/lab_pin.sym} 960 2680 0 0 {name=l156 sig_type=std_logic lab=sense}
 T {1.2 pF, 10x the sense node} 1030 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 2620 0 0 {name=CFP
 model=cap_cmim
-w=12e-6
-l=12e-6
+w=12.8e-6
+l=12.8e-6
 m=1
 spiceprefix=X
 }
 N 1280 2590 1280 2560 {lab=inp}
 C {devices/lab_pin.sym} 1280 2560 0 0 {name=l157 sig_type=std_logic lab=inp}
-N 1280 2650 1280 2680 {lab=outp}
-C {devices/lab_pin.sym} 1280 2680 0 0 {name=l158 sig_type=std_logic lab=outp}
-T {216 fF lead cancels the folding node lag, drawn wiring included} 1350 2640 0 0 0.2 0.2 {}
+N 1280 2650 1280 2680 {lab=fp}
+C {devices/lab_pin.sym} 1280 2680 0 0 {name=l158 sig_type=std_logic lab=fp}
+T {246 fF lead into the folding node, so it survives in a gyrator} 1350 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2620 0 0 {name=CFN
 model=cap_cmim
-w=12e-6
-l=12e-6
+w=12.8e-6
+l=12.8e-6
 m=1
 spiceprefix=X
 }
 N 1600 2590 1600 2560 {lab=inn}
 C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
-N 1600 2650 1600 2680 {lab=outn}
-C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=outn}
-T {216 fF lead cancels the folding node lag, drawn wiring included} 1670 2640 0 0 0.2 0.2 {}
+N 1600 2650 1600 2680 {lab=fn}
+C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=fn}
+T {246 fF lead into the folding node, so it survives in a gyrator} 1670 2640 0 0 0.2 0.2 {}
 T {Power-down} -60 2780 0 0 0.4 0.4 {}
 T {en low grounds ibias, the NMOS cascode gates and the sink mirror, lifts the PMOS bias and cascode gates to vdd,
 and opens the cmo, cmi and sense paths, so a stopped OTA leaves its node loop and adds no conductance to its outputs.} -60 2820 0 0 0.25 0.25 {}
@@ -1246,8 +1246,8 @@ C {devices/lab_pin.sym} 380 3560 0 0 {name=l380 sig_type=std_logic lab=vdd}
 T {error amplifier load off, so MO stops} 390 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 3560 0 0 {name=MFK
 l=0.13u
-w=16u
-ng=2
+w=48u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -1260,7 +1260,7 @@ N 980 3590 980 3620 {lab=vss}
 C {devices/lab_pin.sym} 980 3620 0 0 {name=l387 sig_type=std_logic lab=vss}
 N 980 3560 1020 3560 {lab=vss}
 C {devices/lab_pin.sym} 1020 3560 0 0 {name=l388 sig_type=std_logic lab=vss}
-T {footer of the output sinks and their diode, under 8 mV at 400 uA; off, it stops the sinks leaking from the live outputs hot} 1030 3580 0 0 0.2 0.2 {}
+T {footer of the sinks and their diode, 4 mV at 400 uA; off, it stops the sinks leaking from the live outputs hot. MD stays on vss, because on the footer its current would reach the sinks outside the cmi path} 1030 3580 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1280 3560 0 0 {name=MZDP
 l=0.5u
 w=2.4u
