@@ -53,7 +53,7 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | ota_swing_gout (own, drawn OTA) | at most 1.25 | 1.36 | ss_1v08_105C | missed, pending |
 | crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
 
-The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 71639 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 74824 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
