@@ -402,8 +402,8 @@ Halves of the drawn OTA not mirrored
    differed by up to 30 % in wiring capacitance (inp 48.7 fF, inn 66.1 fF). The two halves are
    mirror images now, with a mirrored pair of spines, the quad common-centroid in two-finger
    devices, and the common-mode and error amplifier nets kept outside vss and the bias spines.
-   HD2 reads -93.8 dBc at ss_1v08_m40C, -100.5 dBc at tt_1v20_27C, -103.2 dBc at ss_1v08_105C
-   and -103.2 dBc at ff_1v32_105C, and every pair balances within 0.6 % (``make balance``).
+   HD2 reads -92.7 dBc at ss_1v08_m40C, -99.9 dBc at tt_1v20_27C, -102.6 dBc at ss_1v08_105C
+   and -103.8 dBc at ff_1v32_105C, and every pair balances within 0.6 % (``make balance``).
 
 Crossing tracks next to a row's own tracks
    The first mirrored cut joined each net's two spines with tracks in one channel above every
@@ -420,10 +420,11 @@ Mirrored spines doubled the wiring capacitance
    capacitor halved read -46.3 dBc, so the wiring, not the layout's symmetry, cost the HD3.
    Moving the quad under the capacitor row gave inp 140 fF and -43.5 dBc. Each spine now takes
    the place nearest the axis that clears only the rows it passes, and the resistors are folded
-   in a row above the capacitors, which gives inp 109 fF, outp 197 fF and fp 158 fF, and -45.1 dBc
-   (HD3 -45.5 dBc) at ss_1v08_m40C with the power-down switches in place. The schematic with the
-   two-finger quad read -49.0 dBc there before the power-down switches, and thd_46dbc is missed
-   by 0.9 dB at ss_1v08_m40C on the drawn OTA.
+   in a row above the capacitors, which gave inp 109 fF, outp 197 fF and fp 158 fF, and -45.1 dBc
+   (HD3 -45.5 dBc) at ss_1v08_m40C with the power-down switches in place, where the schematic
+   with the two-finger quad had read -49.0 dBc before them. With the phase-lead capacitors on
+   the folding nodes, inp carries 113 fF, outp 193 fF and fp 203 fF, and thd reads -47.9 dBc
+   (HD3 -48.3 dBc) at ss_1v08_m40C.
 
 Snake bends measured long
    Magic measures each bend of a 0.5 um snake 0.5 to 0.6 um longer than its straight fingers,
