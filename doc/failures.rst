@@ -426,6 +426,12 @@ Mirrored spines doubled the wiring capacitance
    the folding nodes, inp carries 113 fF, outp 193 fF and fp 203 fF, and thd reads -47.9 dBc
    (HD3 -48.3 dBc) at ss_1v08_m40C.
 
+Gyrator phase on the drawn OTA
+   With the phase-lead capacitors on the folding nodes, ota_gyrator_phase reads 0.51 to 0.96
+   degrees on the mirrored drawn OTA (0.96 at ss_1v08_m40C) against 0.2, where the schematic
+   meets it. fp and fn carry 203 fF of wiring and plate capacitance each (116 fF in the
+   unmirrored layout, whose capacitors sat on outp and outn). The row stays open.
+
 Snake bends measured long
    Magic measures each bend of a 0.5 um snake 0.5 to 0.6 um longer than its straight fingers,
    which would put the 14-finger sense resistors 0.8 % long. The script draws the fingers
