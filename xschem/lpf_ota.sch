@@ -598,9 +598,9 @@ N 1620 1420 1660 1420 {lab=vss}
 C {devices/lab_pin.sym} 1660 1420 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {162u in 8u fingers as MNK, centres the free output common mode over the corners} 1670 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1640 0 0 {name=MMP
-l=0.5u
-w=16u
-ng=2
+l=1u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -613,11 +613,11 @@ N 20 1670 20 1700 {lab=vss}
 C {devices/lab_pin.sym} 20 1700 0 0 {name=l115 sig_type=std_logic lab=vss}
 N 20 1640 60 1640 {lab=vss}
 C {devices/lab_pin.sym} 60 1640 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {2x MD, 16u keeps vds over vdsat at ff} 70 1660 0 0 0.2 0.2 {}
+T {2x MD, 32 um2 for gm matching, the pair splits the 2f common-mode current} 70 1660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1640 0 0 {name=MMN
-l=0.5u
-w=16u
-ng=2
+l=1u
+w=32u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -630,7 +630,7 @@ N 340 1670 340 1700 {lab=vss}
 C {devices/lab_pin.sym} 340 1700 0 0 {name=l119 sig_type=std_logic lab=vss}
 N 340 1640 380 1640 {lab=vss}
 C {devices/lab_pin.sym} 380 1640 0 0 {name=l120 sig_type=std_logic lab=vss}
-T {2x MD, 16u keeps vds over vdsat at ff} 390 1660 0 0 0.2 0.2 {}
+T {2x MD, 32 um2 for gm matching, the pair splits the 2f common-mode current} 390 1660 0 0 0.2 0.2 {}
 T {Common-mode feedback} -60 1900 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2020 0 0 {name=MET
 l=4u
@@ -735,9 +735,9 @@ N 1620 2020 1660 2020 {lab=vdd}
 C {devices/lab_pin.sym} 1660 2020 0 0 {name=l144 sig_type=std_logic lab=vdd}
 T {1.29x ME1, centres the sink range} 1670 2040 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2240 0 0 {name=MD
-l=0.5u
-w=8u
-ng=1
+l=1u
+w=16u
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
