@@ -174,32 +174,42 @@ Controlled sinks at the edge of saturation
    margin there.
 
 HD2 with mismatch at ss_1v08_m40C from the controlled sinks
-   With the kit's mismatch models the thd bench read -42.05, -45.35 and -45.66 dBc for samples
-   1 to 3 on the schematic (HD2 -43.2, -47.6 and -46.9 dBc, HD3 -48.4 to -51.8 dBc), against
-   -50.0 dBc without mismatch. The drawn OTA read -36.1, -37.0 and -41.4 dBc, because its own
-   unmirrored wiring adds to the same HD2 (design review finding 26). Each half of the quad draws
-   a current whose square-law part is even in the input, so every OTA puts a common-mode current
-   at 4 MHz on its outputs, and the node loops have a loop gain near 2 there (the block bench's
-   loop crosses unity at 9.1 MHz). In sample 1 the nodes carried 55 mV (n1), 40 mV (nL) and
-   46 mV (n3) of common mode at 4 MHz, and cmi about 17 mV. The controlled sinks MMP and MMN
-   carry the loop's correction, and at 16u/0.5u (8 um2, gm/Id of 27 /V cold) their threshold
-   mismatch gives them gm about 5 % apart, so part of that correction flows differentially.
-   Diagnostic runs of sample 1 (code 0101, schematic) located it. Ideal common-mode clamps of
-   10 mS per wire at n1, nL and n3 gave HD2 -63.0 dBc and HD3 -59.9 dBc at the output. With
-   mismatch left out of the input stage of every OTA (quad, followers, shunts, degeneration)
-   HD2 read -39.2 dBc, out of the PMOS folding sources and cascodes -49.9 dBc, and out of MMP
-   and MMN alone -63.0 dBc. The quad's cubic under an input offset cannot give it (HD2/HD3 is
-   6 Vos/A, 0.2 for 3 mV at 100 mV peak). MMP and MMN are 32u/1u now, four times the area at
-   the same W/L, with MD at 16u/1u to keep its half. Sample 1 reads HD2 -48.3 dBc and HD3 -47.7
-   dBc, the cmfb bench still reads 57.1 degrees at ss_1v08_m40C, and the sinks keep 40 mV of
-   drain margin at ff_1v32_105C. Attempts on sample 1: 16u/1u (16 um2 at half the W/L) gave HD2
-   -48.4 dBc, and was not kept because its higher saturation voltage was not checked against
-   that margin; 64u/2u gave HD2 -52.2
-   dBc and HD3 -46.1 dBc, because the larger cmi node slowed the loop and n1 carried 61 mV at
-   4 MHz; 48u/1.5u gave HD2 -50.8 dBc and HD3 -47.0 dBc, with the cmfb margin down to 45.7
-   degrees at ss_1v08_m40C. The clamped run shows that the HD3 left at this corner comes from
-   the same common mode at 4 MHz mixing with the tone, so a faster node loop or a quad with
-   less even-order current would cut both.
+   With the kit's mismatch models the thd bench read -42.05, -45.35 and -45.66 dBc for samples 1 to
+   3 on the schematic (HD2 -43.2, -47.6 and -46.9 dBc, HD3 -48.4 to -51.8 dBc), against -50.0 dBc
+   without mismatch. The drawn OTA read -36.1, -37.0 and -41.4 dBc, because its own unmirrored
+   wiring adds to the same HD2 (design review finding 26). Each half of the quad draws a current
+   whose square-law part is even in the input, so every OTA puts a common-mode current at 4 MHz on
+   its outputs, and the node loops have a loop gain near 2 there (the block bench's loop crosses
+   unity at 9.1 MHz). In sample 1 the nodes carried 55 mV (n1), 40 mV (nL) and 46 mV (n3) of common
+   mode at 4 MHz, and cmi about 17 mV. The controlled sinks MMP and MMN carry the loop's correction,
+   and at 16u/0.5u (8 um2, gm/Id of 27 /V cold) their threshold mismatch gives them gm about 5 %
+   apart, so part of that correction flows differentially. Diagnostic runs of sample 1 (code 0101,
+   schematic) located it. Ideal common-mode clamps of 10 mS per wire at n1, nL and n3 gave HD2 -63.0
+   dBc and HD3 -59.9 dBc at the output. With mismatch left out of the input stage of every OTA
+   (quad, followers, shunts, degeneration) HD2 read -39.2 dBc, out of the PMOS folding sources and
+   cascodes -49.9 dBc, and out of MMP and MMN alone -63.0 dBc. The quad's cubic under an input
+   offset cannot give it (HD2/HD3 is 6 Vos/A, 0.2 for 3 mV at 100 mV peak). MMP and MMN are 32u/1u
+   now, four times the area at the same W/L, with MD at 16u/1u to keep its half. Sample 1 reads HD2
+   -48.3 dBc and HD3 -47.7 dBc, the cmfb bench still reads 57.1 degrees at ss_1v08_m40C, and the
+   sinks keep 40 mV of drain margin at ff_1v32_105C. Attempts on sample 1: 16u/1u (16 um2 at half
+   the W/L) gave HD2 -48.4 dBc, and was not kept because its higher saturation voltage was not
+   checked against that margin; 64u/2u gave HD2 -52.2 dBc and HD3 -46.1 dBc, because the larger cmi
+   node slowed the loop and n1 carried 61 mV at 4 MHz; 48u/1.5u gave HD2 -50.8 dBc and HD3 -47.0
+   dBc, with the cmfb margin down to 45.7 degrees at ss_1v08_m40C. Over samples 1 to 10 at
+   ss_1v08_m40C the thd bench reads -44.9 to -49.2 dBc (HD2 at most -47.0 dBc) before the power-down
+   input was merged, and -44.2 dBc at worst after it (HD2 -46.2 dBc, sample 4), where the new
+   devices move every sample's draws. At tt_1v20_27C the ten samples read -48.7 to -49.7 dBc. The
+   clamped run shows that the HD3 left at this corner comes from the same common mode at 4 MHz
+   mixing with the tone, so a faster node loop or a quad with less even-order current would cut
+   both.
+
+cmfb bench reads no loop after the power-down input was merged
+   On the schematic at ss_1v08_m40C, with the power-down input of main merged (footer MFK under
+   the sinks, transmission gates MTIN, MTIP, MTON and MTOP in the cmo and cmi paths), every case
+   of the cmfb bench reads a loop gain of about -1.0 at 10 kHz, so no margin is found. The same
+   run with the sinks and MD at their old sizes fails the same way, while the block bench reads
+   its own loop at 41.0 dB and 61.4 degrees there. Before the merge the bench read 57.1 to 60.2
+   degrees at the four corners with the new sinks. Not fixed here.
 
 Operating point lost with 1 MOhm sense resistors
    With the cross devices in place, 1 MOhm sense resistors made dynamic gmin stepping fail in most
