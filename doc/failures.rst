@@ -236,14 +236,6 @@ HD2 with mismatch at ss_1v08_m40C from the controlled sinks
    mixing with the tone, so a faster node loop or a quad with less even-order current would cut
    both.
 
-cmfb bench reads no loop after the power-down input was merged
-   On the schematic at ss_1v08_m40C, with the power-down input of main merged (footer MFK under
-   the sinks, transmission gates MTIN, MTIP, MTON and MTOP in the cmo and cmi paths), every case
-   of the cmfb bench reads a loop gain of about -1.0 at 10 kHz, so no margin is found. The same
-   run with the sinks and MD at their old sizes fails the same way, while the block bench reads
-   its own loop at 41.0 dB and 61.4 degrees there. Before the merge the bench read 57.1 to 60.2
-   degrees at the four corners with the new sinks. Not fixed here.
-
 Operating point lost with 1 MOhm sense resistors
    With the cross devices in place, 1 MOhm sense resistors made dynamic gmin stepping fail in most
    filter operating points, and at ss_1v08_m40C some failed outright, so the trim search of the
