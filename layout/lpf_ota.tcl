@@ -46,8 +46,8 @@ set devices {
     MBGN  pmos  4.8   1     1   gn    pb    vdd   vdd
     MKP   nmos  162   2     20  dp    nk    ksrc  vss
     MKN   nmos  162   2     20  dn    nk    ksrc  vss
-    MMP   nmos  16    0.5   2   dp    cmy   ksrc  vss
-    MMN   nmos  16    0.5   2   dn    cmy   ksrc  vss
+    MMP   nmos  32    1     4   dp    cmy   ksrc  vss
+    MMN   nmos  32    1     4   dn    cmy   ksrc  vss
     ME1   nmos  4     1     1   ea    sense et    vss
     ME2   nmos  4     1     1   eb    vcm   et    vss
     MLA   pmos  4     0.5   1   ea    ea    vdd   vdd
@@ -55,7 +55,7 @@ set devices {
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
     MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
-    MD    nmos  8     0.5   1   cmx   cmx   vss   vss
+    MD    nmos  16    1     2   cmx   cmx   vss   vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -
     XCXA  cmim  16.3  16.3  -   ea    ga    -     -
