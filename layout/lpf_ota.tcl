@@ -64,8 +64,8 @@ set devices {
     XRSN  rppd  0.5   973   -   rn    sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
-    XCFP  cmim  12.8  12.8  -   inp   fp    -     -
-    XCFN  cmim  12.8  12.8  -   inn   fn    -     -
+    XCFP  cmim  15.2  15.2  -   inp   fp    -     -
+    XCFN  cmim  15.2  15.2  -   inn   fn    -     -
     MPI   pmos  2.4   0.13  1   enb   en    vdd   vdd
     MNI   nmos  2.4   0.13  1   enb   en    vss   vss
     MZI   nmos  2.4   0.5   1   ibias enb   vss   vss

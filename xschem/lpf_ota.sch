@@ -896,8 +896,8 @@ C {devices/lab_pin.sym} 960 2680 0 0 {name=l156 sig_type=std_logic lab=sense}
 T {1.2 pF, 10x the sense node} 1030 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1280 2620 0 0 {name=CFP
 model=cap_cmim
-w=12.8e-6
-l=12.8e-6
+w=15.2e-6
+l=15.2e-6
 m=1
 spiceprefix=X
 }
@@ -905,11 +905,11 @@ N 1280 2590 1280 2560 {lab=inp}
 C {devices/lab_pin.sym} 1280 2560 0 0 {name=l157 sig_type=std_logic lab=inp}
 N 1280 2650 1280 2680 {lab=fp}
 C {devices/lab_pin.sym} 1280 2680 0 0 {name=l158 sig_type=std_logic lab=fp}
-T {246 fF lead into the folding node, so it survives in a gyrator} 1350 2640 0 0 0.2 0.2 {}
+T {347 fF lead into the folding node, so it survives in a gyrator; sized on the drawn OTA} 1350 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2620 0 0 {name=CFN
 model=cap_cmim
-w=12.8e-6
-l=12.8e-6
+w=15.2e-6
+l=15.2e-6
 m=1
 spiceprefix=X
 }
@@ -917,7 +917,7 @@ N 1600 2590 1600 2560 {lab=inn}
 C {devices/lab_pin.sym} 1600 2560 0 0 {name=l159 sig_type=std_logic lab=inn}
 N 1600 2650 1600 2680 {lab=fn}
 C {devices/lab_pin.sym} 1600 2680 0 0 {name=l160 sig_type=std_logic lab=fn}
-T {246 fF lead into the folding node, so it survives in a gyrator} 1670 2640 0 0 0.2 0.2 {}
+T {347 fF lead into the folding node, so it survives in a gyrator; sized on the drawn OTA} 1670 2640 0 0 0.2 0.2 {}
 T {Power-down} -60 2780 0 0 0.4 0.4 {}
 T {en low grounds ibias, the NMOS cascode gates and the sink mirror, lifts the PMOS bias and cascode gates to vdd,
 and opens the cmo, cmi and sense paths, so a stopped OTA leaves its node loop and adds no conductance to its outputs.} -60 2820 0 0 0.25 0.25 {}
