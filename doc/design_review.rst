@@ -242,3 +242,81 @@ the schematic benches. Five faults were reported. None fails a locked row.
      - The fixed capacitors were cut so that the untrimmed window sits around 10 MHz, which moves
        ss_1v08_m40C to code 0100. The ripple is 0.94 dB there with the drawn OTA.
      - rows ripple and ripple_mismatch.
+
+Review of the signed-off filter
+-------------------------------
+
+The signed-off filter was then read as netlists, layout and waveforms by two readers who had no
+part in the work, one on the circuits and layout and one on the benches and the model, with runs
+of single benches. The rows below are the findings that this revision answers. Findings 28, 29,
+31, 33, 34 and 36 to 38, 40 and 41 belong to the deep notch, the model's linearity, the
+fifth-order mode and the variable-gain stage, and are listed on the pending list until those are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - With the kit's mismatch models at ss_1v08_m40C the thd bench read -36.1, -37.0 and
+       -41.4 dBc for samples 1 to 3, and CI ran the mismatch rows only at tt_1v20_27C.
+     - serious
+     - The mismatch rows run at ss_1v08_m40C as well. The HD2 came from the controlled sinks
+       MMP and MMN: the OTAs put common-mode current at twice the tone on every node, the node
+       loops hold only about 2 of loop gain at 4 MHz, and the sinks' gm mismatch turned the
+       correction into a differential current. The sinks are four times the area now (32 um by
+       1 um), and MD follows them.
+     - rows thd_mismatch, edge_trimmed_mismatch, ripple_mismatch and attenuation_mismatch at
+       tt_1v20_27C and ss_1v08_m40C; the failure note on the controlled sinks.
+   * - 26
+     - The drawn OTA's halves were not mirror images: ea coupled 12.5 fF to inn and 0.07 fF to
+       inp, and the filter read HD2 of -52.5 dBc at ss_1v08_m40C without mismatch.
+     - serious
+     - The OTA is drawn as two mirrored halves with mirrored spines, and vss shields and the bias
+       nets keep the inputs and cascode gates apart from the error amplifier's nets.
+     - own row thd_hd2 (HD2 at most -65 dBc at every corner); `make balance`, which fails when
+       any p and n signal net differ by 5 % or more in the merged extraction.
+   * - 27
+     - The quad was not common-centroid, the sense resistors were two adjacent snakes, and CFP
+       and CFN sat 78 um apart.
+     - minor
+     - Each quad device is two units on a diagonal of a two-row arrangement, with dummies at the
+       row ends and its degeneration resistor above it, and CFP and CFN sit side by side on the
+       axis. The sense resistors are mirrored snakes but not interleaved, which stays on the
+       pending list (sense_interleave).
+     - signoff/ota.toml drc and lvs; the fault layout_floating_dummy; thd_mismatch.
+   * - 30
+     - The datasheet quoted the bias-ratio fault's best characterised Gm, not its worst.
+     - minor
+     - The datasheet gives the worst corner that the model bench could characterise with the
+       fault in place.
+     - datasheet, model section.
+   * - 32
+     - The trimmed response rose 0.45 to 0.73 dB above its 100 kHz gain, because the net phase
+       error of the integrators was +0.21 to +0.44 degrees.
+     - minor
+     - The phase-lead capacitors feed the folding nodes (347 fF from each input to its same-sign
+       folding node), so the lead survives in a gyrator.
+     - own rows ripple_08 and ripple_08_mismatch (ripple at most 0.8 dB).
+   * - 35
+     - In a gyrator the phase-lead capacitors of the two OTAs cancel, so the ladder saw about
+       3 degrees of bare excess phase, which the OTA block bench did not show.
+     - serious
+     - The net phase error is judged in a gyrator of two drawn OTAs (benches/gyrator.sp), and
+       the capacitors were sized there on the drawn OTA.
+     - own row ota_gyrator_phase in signoff/ota.toml (within 0.2 degrees either side at every
+       corner).
+   * - 39
+     - An OTA turned off by its ibias alone is not off: its sinks and cmo diode stay on the live
+       node's nets and its cascode gates float.
+     - minor
+     - lpf_ota has a power-down input en. Low, it grounds ibias and the NMOS cascode gates, lifts
+       the PMOS gates, opens the cmo, cmi and sense paths, and leaves the mirrors' sources on
+       open footers. Every OTA of the third-order ladder ties it high.
+     - own rows ota_off_idd (at most 1 uA) and ota_off_gout (under 1 % of a running OTA's output
+       conductance) in signoff/ota.toml, from benches/ota_off.sp.

@@ -42,6 +42,14 @@ xb3n outn outp cap_cmim w=7u l=7u m=1
 xc2p n1p outp t3 t2 t1 t0 vdd vss lpf_cbank_c2
 xc2n n1n outn t3 t2 t1 t0 vdd vss lpf_cbank_c2
 
+* Common-mode load on n1 and n3, 1 pF per wire
+* The node loops on n1 and n3 run fastest at code 0000, where the banks add no common-mode
+* capacitance, and kept under 45 degrees of margin with the drawn OTA without it.
+xgn1p n1p vss cap_cmim w=25.8u l=25.8u m=1
+xgn1n n1n vss cap_cmim w=25.8u l=25.8u m=1
+xgoutp outp vss cap_cmim w=25.8u l=25.8u m=1
+xgoutn outn vss cap_cmim w=25.8u l=25.8u m=1
+
 * Estimated wire loads of the long nets
 cw1p n1p vss 20f
 cw1n n1n vss 20f
