@@ -152,8 +152,12 @@ ff_1v32_105C   1100       10.093 MHz      10.062 MHz           0.31 %
 The model edge must lie within 4 % of the transistors' (met, 0.31 % at worst). The
 characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of the bias
 resistor and the 4 % tracking budget allow, and reads 179.5 uS (ss_1v08_m40C) to 218.5 uS
-(ff_1v32_105C). With lpf_bias's output mirrors drawn at half width it falls to 147.2 uS, so the
-row catches that slip. The ideal ladder (eight model OTAs of exactly 200 uS and ideal capacitors)
+(ff_1v32_105C). With lpf_bias's output mirrors drawn at half width (the bias-ratio fault) it
+falls to 136.0 uS at ss_1v08_105C, its worst characterised corner, and to 145.5 uS at
+tt_1v20_27C and 146.1 uS at ff_1v32_105C, so the row catches that slip (`signoff sim
+signoff/lpf.toml model` on a copy of revision 1933090 with tests/faults/bias_ratio.patch
+applied, extracted OTA). At ss_1v08_m40C the fault leaves the block bench without an operating
+point, so no card is written there; the review had read 126.6 uS there on the earlier OTA. The ideal ladder (eight model OTAs of exactly 200 uS and ideal capacitors)
 matches the passive RLC prototype within 4.0e-10 dB up to 50 MHz (`signoff sim signoff/lpf.toml
 ideal` on revision ddf8d6f, model).
 

@@ -195,6 +195,17 @@ Loop gain of -41 on nL at ff_1v32_105C
    and MXB, which give 7 times the diode-load gain at DC and the same gain above 2 MHz. Every node
    now reads a positive loop gain, from 72 (n3) to 1188 (nL), with at least 59.0 degrees of margin.
 
+Node loop margin of 42.8 degrees with the mirrored OTA
+   With the mirrored layout, the larger controlled sinks and the power-down switches, the cmfb
+   bench read 42.8 degrees at ss_1v08_m40C and 44.4 degrees at tt_1v20_27C, on n1 at code 0000
+   (the schematic read 65.6 degrees). At code 0000 the banks add no common-mode capacitance, so
+   the loop of the four OTAs on n1 crosses over fastest, and the drawn wiring adds lag inside the
+   OTA. Wider switches in the cmo and cmi paths gave 44.4 degrees, and 0.5 pF per wire on n1 with
+   0.25 pF on nL gave 45.9 degrees. 1 pF of cap_cmim from each wire of n1 and n3 to vss gives
+   48.5 degrees at ss_1v08_m40C and 50.3 degrees at ff_1v32_105C (cmfb bench, drawn OTA). The
+   capacitors add the same differential load to both end nodes, so C1 and C3 stay equal, and
+   the trim takes the 3 % lower mid-code edge.
+
 Error amplifier unbalanced hot
    The controlled sinks need 1.1 to 1.4 times the tail current, while a balanced pair gave 1.0, so
    ME1 ran at 21 uA against 12 uA in ME2 at ff_1v32_105C. The output common mode sat 52 mV to
