@@ -61,9 +61,13 @@ the edge. The code must be chosen for each part and each operating point:
 3. Measure the edge at the code found and at the next code up, and keep whichever is nearer to
    10 MHz.
 
-This is the search that every trimmed testbench runs. It found 1000 at tt_1v20_27C, 0100 at
-ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C, and the untrimmed edge at
-mid-code 1000 lies between 8.29 MHz and 11.68 MHz over the corners.
+This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0010 at
+ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C (run A), and the untrimmed edge at
+mid-code 1000 lies between 7.50 MHz and 10.53 MHz over the corners.
+
+Each lpf_ota also has a power-down input, en, which the filter ties high. With en low the OTA
+takes its bias current to vss, opens its common-mode and sense paths and leaves its output
+nets with at most 1 % of a running OTA's conductance, so a stopped OTA can stay on a live node.
 
 Characteristics
 ---------------
@@ -71,12 +75,11 @@ Characteristics
 Each figure is the worst over the four corners tt_1v20_27C (typical, 1.2 V, 27 C),
 ss_1v08_m40C (slow, 1.08 V, -40 C, high passives), ss_1v08_105C (slow, 1.08 V, 105 C, low
 passives) and ff_1v32_105C (fast, 1.32 V, 105 C, low passives), or over ten fixed-seed mismatch
-samples at tt_1v20_27C where the row says so. The source column says what was simulated:
+samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The source column says what was simulated:
 
 * transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
-  cell and banks are their schematics (run A, the clean-clone CI run of revision ed9e468,
-  `signoff run signoff/lpf.toml`, which the CI run of revision 60cffe3 repeated to the last
-  digit);
+  cell and banks are their schematics (run A, the clean-clone CI run of revision 24c98dc,
+  `signoff run signoff/lpf.toml`);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
 * model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
@@ -87,48 +90,55 @@ Noise figures are .noise estimates.
 Filter
 ~~~~~~
 
-========================================== ===================== ====================== ==================== ============== ====
-Figure                                     Limit                 Worst                  Where                Source         Run
-========================================== ===================== ====================== ==================== ============== ====
--3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.84 MHz to 10.20 MHz  ss_1v08_105C, tt     transistors    A
--3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.83 MHz to 10.19 MHz  10 samples           transistors    A
--3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       8.29 MHz to 11.68 MHz  ss_1v08_m40C, ff     transistors    A
-Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.95 dB                ss_1v08_m40C         transistors    A
-Passband ripple, mismatch                  at most 1 dB          0.87 dB                10 samples           transistors    A
-Attenuation, 25 MHz to 200 MHz             at least 30 dB        39.6 dB                tt_1v20_27C          transistors    A
-Attenuation, mismatch                      at least 30 dB        39.5 dB                10 samples           transistors    A
-Attenuation, stretch goal                  at least 40 dB        39.6 dB (missed)       tt_1v20_27C          transistors    A
-THD, 200 mVpp output at 2 MHz              at most -40 dBc       -46.2 dBc              ss_1v08_m40C         transistors    A
-THD, mismatch                              at most -40 dBc       -44.6 dBc              10 samples           transistors    A
-THD, stretch goal                          at most -46 dBc       -46.2 dBc              ss_1v08_m40C         transistors    A
-Output noise, 100 kHz to 10 MHz            at most 250 uVrms     217 uVrms              ss_1v08_105C         transistors    A
-Total power                                at most 5 mW          4.34 mW                tt_1v20_27C          transistors    A
-Common-mode loop phase margin              at least 45 deg       57.1 deg               ss_1v08_m40C         transistors    A
-Bias start-up, current after the ramp      0.95 to 1.05          1.000                  every corner         transistors    A
-Start-up leg current after start           at most 1 %           0.25 %                 ff_1v32_105C         transistors    A
-Common-mode settling after the ramp        at most 10 us         1.79 us                ss_1v08_m40C         transistors    A
-Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.42 dB               ss_1v08_105C         transistors    A
-Blocker rejection at 40 MHz                at least 30 dB        40.0 dB                ss_1v08_m40C         transistors    A
-C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us                ss_1v08_m40C         transistors    A
-========================================== ===================== ====================== ==================== ============== ====
+========================================== ===================== ======================== ======================== ============== ====
+Figure                                     Limit                 Worst                    Where                    Source         Run
+========================================== ===================== ======================== ======================== ============== ====
+-3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.81 MHz to 10.16 MHz    every corner             transistors    A
+-3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.75 MHz to 10.25 MHz    20 samples               transistors    A
+-3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.50 MHz to 10.53 MHz    ss_1v08_m40C, ff         transistors    A
+Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.45 dB                  ff_1v32_105C             transistors    A
+Passband ripple, mismatch                  at most 1 dB          0.48 dB                  ss_1v08_m40C, sample 9   transistors    A
+Passband ripple, own row                   at most 0.8 dB        0.45 dB                  ff_1v32_105C             transistors    A
+Attenuation, 25 MHz to 200 MHz             at least 30 dB        37.5 dB                  ff_1v32_105C             transistors    A
+Attenuation, mismatch                      at least 30 dB        37.2 dB                  ss_1v08_m40C, sample 6   transistors    A
+Attenuation, stretch goal                  at least 40 dB        37.5 dB (missed)         ff_1v32_105C             transistors    A
+THD, 200 mVpp output at 2 MHz              at most -40 dBc       -47.5 dBc                ss_1v08_m40C             transistors    A
+THD, mismatch                              at most -40 dBc       -44.2 dBc                ss_1v08_m40C, sample 10  transistors    A
+THD, stretch goal                          at most -46 dBc       -47.5 dBc                ss_1v08_m40C             transistors    A
+HD2, own row                               at most -65 dBc       -92.9 dBc                ss_1v08_m40C             transistors    A
+Output noise, 100 kHz to 10 MHz            at most 250 uVrms     207 uVrms                ss_1v08_105C             transistors    A
+Total power                                at most 5 mW          4.33 mW                  tt_1v20_27C              transistors    A
+Common-mode loop phase margin              at least 45 deg       48.5 deg                 ss_1v08_m40C             transistors    A
+Start-up leg current after start           at most 1 %           0.25 %                   ff_1v32_105C             transistors    A
+Common-mode settling after the ramp        at most 10 us         2.08 us                  ss_1v08_m40C             transistors    A
+Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.43 dB                 ss_1v08_105C             transistors    A
+Blocker rejection at 40 MHz                at least 30 dB        43.6 dB                  ss_1v08_m40C             transistors    A
+C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us                  ss_1v08_m40C             transistors    A
+Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
+========================================== ===================== ======================== ======================== ============== ====
 
 Transconductor
 ~~~~~~~~~~~~~~
 
-================================================ ================ ========== ============== ============== ====
-Figure                                           Limit            Worst      Where          Source         Run
-================================================ ================ ========== ============== ============== ====
-Common-mode loop phase margin, one OTA           at least 45 deg  66.5 deg   ff_1v32_105C   drawn OTA      B
-Input-to-output common-mode gain                 at most 0.2      0.016      ff_1v32_105C   drawn OTA      B
-Gm over output conductance at 10 MHz             at least 100     75.1       ss_1v08_105C   drawn OTA      B
-Gm drop, outputs 100 mV either side of vcm       at most 1 %      0.016 %    ss_1v08_105C   drawn OTA      B
-Output conductance rise, same swing              at most 1.25     1.36       ss_1v08_105C   drawn OTA      B
-================================================ ================ ========== ============== ============== ====
+======================================== ================ ==================== ============== ============== ====
+Figure                                   Limit            Worst                Where          Source         Run
+======================================== ================ ==================== ============== ============== ====
+Common-mode loop phase margin, one OTA   at least 45 deg  54.3 deg             ff_1v32_105C   drawn OTA      B
+Input-to-output common-mode gain         at most 0.2      0.013                ff_1v32_105C   drawn OTA      B
+Gm over output conductance at 10 MHz     at least 100     75.3 (missed)        ss_1v08_105C   drawn OTA      B
+Gm drop, outputs 100 mV either side      at most 1 %      0.016 %              ss_1v08_105C   drawn OTA      B
+Output conductance rise, same swing      at most 1.25     1.37 (missed)        ss_1v08_105C   drawn OTA      B
+Net phase error in a gyrator, 10 MHz     -0.2 to 0.2 deg  -0.16 to 0.12 deg    ss_1v08_105C   drawn OTA      B
+Supply current with en low               at most 1 uA     0.68 uA              ff_1v32_105C   drawn OTA      B
+Output conductance with en low           at most 1 %      0.41 %               ff_1v32_105C   drawn OTA      B
+======================================== ================ ==================== ============== ============== ====
 
-The OTA block bench of run B also reads, per OTA with its bias: Gm of 179 uS (ss_1v08_m40C) to
-218 uS (ff_1v32_105C), supply current of 253 uA to 765 uA, HD3 of -53.1 dBc to -71.4 dBc at
-200 mVpp and -42.1 dBc to -51.6 dBc at 400 mVpp of differential input at 2 MHz, and an output
-noise factor of 11.8 to 16.1.
+The OTA block bench of run B also reads, per OTA with its bias: Gm of 177 uS (ss_1v08_m40C) to
+218 uS (ff_1v32_105C), supply current of 253 uA to 760 uA, HD3 of -52.5 dBc to -76.8 dBc at
+200 mVpp and -42.3 dBc to -50.3 dBc at 400 mVpp of differential input at 2 MHz, and an output
+noise factor of 12.0 to 15.8. The output capacitance per wire, mostly the sense capacitors,
+is 882 fF at tt_1v20_27C, 933 fF at ss_1v08_m40C, 843 fF at ss_1v08_105C and 838 fF at
+ff_1v32_105C, against a goal of about 600 fF.
 
 Model
 ~~~~~
@@ -149,10 +159,11 @@ ss_1v08_105C   1001       9.880 MHz       9.853 MHz            0.27 %
 ff_1v32_105C   1100       10.093 MHz      10.062 MHz           0.31 %
 ============== ========== =============== ==================== ====================
 
-The model edge must lie within 4 % of the transistors' (met, 0.31 % at worst). The
+The model edge must lie within 4 % of the transistors' (met, 0.31 % at worst on revision
+5267c6a; run A reads 0.24 % at ss_1v08_m40C to 0.80 % at ff_1v32_105C on this revision). The
 characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of the bias
-resistor and the 4 % tracking budget allow, and reads 179.5 uS (ss_1v08_m40C) to 218.5 uS
-(ff_1v32_105C). With lpf_bias's output mirrors drawn at half width (the bias-ratio fault) it
+resistor and the 4 % tracking budget allow, and reads 177.4 uS (ss_1v08_m40C) to 218.3 uS
+(ff_1v32_105C) in run A. With lpf_bias's output mirrors drawn at half width (the bias-ratio fault) it
 falls to 136.0 uS at ss_1v08_105C, its worst characterised corner, and to 145.5 uS at
 tt_1v20_27C and 146.1 uS at ff_1v32_105C, so the row catches that slip (`signoff sim
 signoff/lpf.toml model` on a copy of revision 1933090 with tests/faults/bias_ratio.patch
@@ -171,17 +182,22 @@ Limitations
 These figures are not met, and each is kept open with its reason in the project's pending
 list:
 
-* Gm over output conductance of one OTA is 75 at ss_1v08_105C against its own limit of 100, and
-  its output conductance rises 1.36 times with 100 mV of swing there. At 1.08 V with vcm at
-  0.63 V the PMOS folding stage has little headroom, and the resistive sense network alone
-  caps the figure near 94. Ripple and the wanted-tone gain hold at that corner.
+* Gm over output conductance of one OTA is 75 at ss_1v08_105C and 98 at ff_1v32_105C against
+  its own limit of 100, and its output conductance rises 1.37 times with 100 mV of swing at
+  ss_1v08_105C. At 1.08 V with vcm at 0.63 V the PMOS folding stage has little headroom, and
+  the resistive sense network alone caps the figure near 94. Ripple and the wanted-tone gain
+  hold at that corner.
 * With 100 mV of swing on each input wire, the input stage's shunt devices leave saturation at
   ss_1v08_105C. THD holds its limit there.
 * Gm times R falls 14 % at ss_1v08_105C, against a tracking budget of 4 %. The mid-code edge
   stays inside its window and the trim corrects the rest.
-* The 40 dB attenuation goal is missed by 0.4 dB at tt_1v20_27C.
+* The 40 dB attenuation goal is missed at the hot corners, because the notch is shallow.
+* The sense resistors of the drawn OTA are mirrored but not interleaved.
 * The model ladder is about 5.6 dB more linear than the transistors at the THD point, because
   its cubic term comes from one level of the OTA block bench.
+* Two planted faults are no longer caught: the bank-weight slip moves the mid-code edge only to
+  about 12 MHz at ff_1v32_105C, inside its row, and the bias-ratio slip leaves the model bench
+  without an operating point at ss_1v08_m40C, so its Gm row reads no value there.
 
 Trim range
 ----------
@@ -200,7 +216,7 @@ Linearity on the model
 The long records run on the model ladder at tt_1v20_27C with the characterised card (`make
 sweeps` on revision d1e8aef, model, the model sweep record). Note that the model is about 5.6 dB
 more linear than the transistors at the specified point: at 200 mVpp and 2 MHz the model ladder
-reads -54.9 dBc of THD where the transistor thd bench reads -49.3 dBc (run A). Read the model
+reads -54.9 dBc of THD where the transistor thd bench read -49.3 dBc on revision d1e8aef. Read the model
 curves for their shape, and take the rows from the transistor figures above.
 
 .. image:: sweeps_thd.png
@@ -226,21 +242,22 @@ Model run time against the transistors         6.8 times faster on one two-tone 
 Area
 ----
 
-One lpf_ota is drawn, 49633 um2 by signoff's area figure (run B). The other blocks are not
+One lpf_ota is drawn, 77025 um2 by signoff's area figure (run B). The other blocks are not
 drawn, and their figures are device areas with no allowance for wiring (`make area`, which
-runs layout/area.tcl on the schematics). The drawn OTA takes 5.1 times its own device area,
-so expect the undrawn blocks to grow by a similar factor once drawn.
+runs layout/area.tcl on the schematics). The drawn OTA takes 7.6 times its own device area,
+because its two halves are mirrored with a spine pair for every net, so expect the undrawn
+blocks to grow by a smaller factor once drawn.
 
 ================ ===== =============== ===================
 Block            Count Area each (um2) Source
 ================ ===== =============== ===================
-lpf_ota          8     49633           drawn
+lpf_ota          8     77025           drawn
 lpf_cbank_c1     2     10802           device area
 lpf_cbank_cl     1     7772            device area
 lpf_cbank_c2     2     2175            device area
 lpf_bias         1     2632            device area
-lpf_core own     1     134             device area
-Total                  433557          estimate
+lpf_core own     1     3050            device area
+Total                  655609          estimate
 ================ ===== =============== ===================
 
 Noise density

@@ -17,43 +17,49 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml` and `signoff run signoff/ota.toml` in the clean-clone CI run of revision ed9e468. The CI run of revision 60cffe3 (13.7 minutes) gave every one of them again, to the last digit, and the model rows below. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at tt_1v20_27C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 24c98dc. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.84 MHz to 10.20 MHz | ss_1v08_105C, tt_1v20_27C | met |
-| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.83 MHz to 10.19 MHz | 10 samples | met |
-| edge_midcode | 7 MHz to 13 MHz | 8.29 MHz to 11.68 MHz | ss_1v08_m40C, ff_1v32_105C | met |
-| ripple | at most 1 dB | 0.95 dB | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 dB | 0.87 dB | 10 samples | met |
-| attenuation | at least 30 dB | 39.6 dB | tt_1v20_27C | met |
-| attenuation_mismatch | at least 30 dB | 39.5 dB | 10 samples | met |
-| attenuation_40db (stretch) | at least 40 dB | 39.6 dB | tt_1v20_27C | missed |
-| thd | at most -40 dBc | -46.2 dBc | ss_1v08_m40C | met |
-| thd_mismatch | at most -40 dBc | -44.6 dBc | 10 samples | met |
-| thd_46dbc (stretch) | at most -46 dBc | -46.2 dBc | ss_1v08_m40C | met |
-| noise | at most 250 uVrms | 217 uVrms | ss_1v08_105C | met |
-| power | at most 5 mW | 4.34 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 deg | 57.1 deg | ss_1v08_m40C | met |
-| bias_startup | 0.95 to 1.05 | 1.000 | every corner | met |
-| function_gain_typical | -1 dB to 1 dB | -0.28 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 40.5 dB | tt_1v20_27C | met |
-| function_gain | -1 dB to 1 dB | -0.42 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 40.0 dB | ss_1v08_m40C | met |
-| model_edge | at most 4 % | 0.31 % (model against transistors, `make sweep-codes` at 5267c6a) | ff_1v32_105C | met |
-| model_gm (own) | 176.3 uS to 227.5 uS | 179.5 uS to 218.5 uS (same runs) | ss_1v08_m40C, ff_1v32_105C | met |
-| model_ideal | at most 0.1 dB | 4.0e-10 dB (model, `signoff sim signoff/lpf.toml ideal` at ddf8d6f) | one run | met |
-| bias_leak (own) | at most 1 % | 0.25 % | ff_1v32_105C | met |
-| settle (own) | at most 10 us | 1.79 us | ss_1v08_m40C | met |
-| bank_recovery (own) | at most 1 us | 0.44 us | ss_1v08_m40C | met |
-| ota_cmfb_phase_margin (drawn OTA) | at least 45 deg | met at every corner | signoff/ota.toml | met |
-| ota_cm_gain (own, drawn OTA) | at most 0.2 | at most 0.016 | signoff/ota.toml | met |
-| ota_gm_rout (own, drawn OTA) | at least 100 | 75.1 | ss_1v08_105C | missed, pending |
-| ota_swing_gm (own, drawn OTA) | at most 1 % | under 0.02 % | signoff/ota.toml | met |
-| ota_swing_gout (own, drawn OTA) | at most 1.25 | 1.36 | ss_1v08_105C | missed, pending |
+| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.81 MHz to 10.16 MHz | ss_1v08_m40C | met |
+| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.75 MHz to 10.25 MHz | ss_1v08_m40C sample 9 | met |
+| edge_midcode | 7 MHz to 13 MHz | 7.5 MHz to 10.53 MHz | ss_1v08_m40C | met |
+| ripple | at most 1 dB | 0.445 dB | ff_1v32_105C | met |
+| ripple_mismatch | at most 1 dB | 0.479 dB | ss_1v08_m40C sample 9 | met |
+| attenuation | at least 30 dB | 37.45 dB | ff_1v32_105C | met |
+| attenuation_mismatch | at least 30 dB | 37.19 dB | ss_1v08_m40C sample 6 | met |
+| attenuation_40db (stretch) | at least 40 dB | 37.45 dB | ff_1v32_105C | missed |
+| thd | at most -40 dBc | -47.51 dBc | ss_1v08_m40C | met |
+| thd_mismatch | at most -40 dBc | -44.21 dBc | ss_1v08_m40C sample 10 | met |
+| thd_46dbc (stretch) | at most -46 dBc | -47.51 dBc | ss_1v08_m40C | met |
+| noise | at most 250 uVrms | 206.9 uVrms | ss_1v08_105C | met |
+| power | at most 5 mW | 4.33 mW | tt_1v20_27C | met |
+| cmfb_phase_margin | at least 45 deg | 48.47 deg | ss_1v08_m40C | met |
+| bias_startup | 0.95 to 1.05 | 1.000 | ss_1v08_m40C | met |
+| model_edge | at most 4 % | 0.796 % | ff_1v32_105C | met |
+| model_ideal | at most 0.1 dB | 4.0e-10 dB | tt_1v20_27C | met |
+| function_gain_typical | -1 dB to 1 dB | -0.290 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 dB | 43.64 dB | tt_1v20_27C | met |
+| function_gain | -1 dB to 1 dB | -0.431 dB to -0.284 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 dB | 43.56 dB | ss_1v08_m40C | met |
+| thd_hd2 (own) | at most -65 dBc | -92.85 dBc | ss_1v08_m40C | met |
+| bias_leak (own) | at most 1 % | 0.251 % | ff_1v32_105C | met |
+| settle (own) | at most 10 us | 2.08 us | ss_1v08_m40C | met |
+| bank_recovery (own) | at most 1 us | 0.444 us | ss_1v08_m40C | met |
+| ripple_08 (own) | at most 0.8 dB | 0.445 dB | ff_1v32_105C | met |
+| ripple_08_mismatch (own) | at most 0.8 dB | 0.479 dB | ss_1v08_m40C sample 9 | met |
+| model_gm (own) | 176.3 uS to 227.5 uS | 177.4 uS to 218.3 uS | ss_1v08_m40C | met |
+| ota_cmfb_phase_margin | at least 45 deg | 54.29 deg | ff_1v32_105C | met |
+| ota_cm_gain (own) | at most 0.2 | 0.013 | ff_1v32_105C | met |
+| ota_gm_rout (own) | at least 100 | 75.31 | ss_1v08_105C | missed, pending |
+| ota_swing_gm (own) | at most 1 % | 0.016 % | ss_1v08_105C | met |
+| ota_swing_gout (own) | at most 1.25 | 1.37 | ss_1v08_105C | missed, pending |
+| ota_off_idd (own) | at most 1 uA | 0.684 uA | ff_1v32_105C | met |
+| ota_off_gout (own) | at most 1 % | 0.414 % | ff_1v32_105C | met |
+| ota_gyrator_phase (own) | -0.2 deg to 0.2 deg | -0.162 deg to 0.121 deg | ss_1v08_105C | met |
 | crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
-
-The trim codes found were 1000 at tt_1v20_27C, 0100 at ss_1v08_m40C, 1001 at ss_1v08_105C and 1100 at ff_1v32_105C. The drawn OTA takes 74824 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+| crossing_leak (own) | at most 1 % | 0.014 % | ss_1v08_m40C_bcs | met |
+The trim codes found were 0110 at tt_1v20_27C, 0010 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ## Pins
 
@@ -176,6 +182,8 @@ Trimmed benches first search the code: a binary search over the four bits, then 
 | gyr_excess_deg, gyr_loss_deg | the two parts, averaged over both integrators |
 | gyr_f0_mhz, gyr_q, gyr_loop_err_deg | resonance of node a, its Q (negative where the resonator gains), and -28.65/Q degrees, the mean error at the resonance |
 
-The phase-lead capacitors of the OTA cancel in a gyrator if they are tied to the outputs, which is why the block bench's phase_err_deg alone does not judge the integrator.
+The phase-lead capacitors of the OTA cancel in a gyrator if they are tied to the outputs, which is why the block bench's phase_err_deg alone does not judge the integrator. At ss_1v08_m40C the gyrator bench's operating point is reached only by ngspice's transient fallback (signoff notes it); its node common modes read -2.7 mV from vcm there, in line with the other corners.
+
+`benches/ota_off.sp` runs one OTA with en low beside a running one, on the running one's common-mode nets as on a live node, and prints the stopped OTA's supply current (idd_off_ua) and its output conductance at 10 MHz over the running one's (off_gout_pct). `signoff/ota.toml` holds both to own rows, ota_off_idd and ota_off_gout.
 
 Note that the inputs, output holds and loads of the block bench sit on a copy of vcm (a unity-gain controlled source). The currents of the holds would otherwise move the bias cell's vcm output, which drives only gates in the filter. Each AC injection runs in its own analysis, because every copy couples into the shared vcm net through its error amplifier.
