@@ -301,7 +301,7 @@ built.
        error of the integrators was +0.21 to +0.44 degrees.
      - minor
      - The phase-lead capacitors feed the folding nodes (347 fF from each input to its same-sign
-       folding node), so the lead survives in a gyrator.
+       folding node), so the phase lead survives in a gyrator.
      - own rows ripple_08 and ripple_08_mismatch (ripple at most 0.8 dB).
    * - 35
      - In a gyrator the phase-lead capacitors of the two OTAs cancel, so the ladder saw about
