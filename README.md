@@ -131,11 +131,11 @@ One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf
 
 Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units, bottom to top. The two halves are mirror images about the vertical axis x = 0. Each device has a partner, the device whose terminals are its own with every p net swapped for its n net (inp and inn, outp and outn, fp and fn, dp and dn, gp and gn, xp and xn, sp and sn, sa and sb, sc and sd, ea and eb, ga and gb, rp and rn), and the script stops unless every row reads the same from both ends with each entry replaced by its partner. Shared devices sit on the axis or as mirrored pairs: a few power-down switches of equal size on neither half's nets are listed as partners by name. Units right of the axis are drawn turned sideways, with their straps and risers mirrored. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. To add or resize a device, you edit its table line and, for a new device or a new unit count, its placement row.
 
-The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of both rows. Each of XRQA to XRQD sits directly over the lower unit of its device. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
+The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of the four quad units in both rows (the shunts MSN and MSP sit beyond the dummies in the lower row). Each of XRQA to XRQD sits directly over the lower unit of its device. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
 
 Each row lifts its nets on Metal4 risers to a channel of Metal5 tracks above it. A net lifted left of the axis takes the track of its own name and one lifted right of it the track of its mirror, so the two halves of a channel are mirror images. Every net has a Metal4 spine on each side that it is lifted on, the left one for its name and the right one at the mirror place of its partner. Each spine takes the place nearest the axis that clears the rows it passes and the spines placed before it, in the order set in the script: the outputs, folding nodes and other signal nets nearest the rows, then vss and the bias nets, then the common-mode and error amplifier nets outermost. The track that joins a net's two spines runs in the channel of the net's top row, partners on neighbouring tracks and every pair between vss shields, so both partners see the same neighbours. A channel that holds input or cascode gate nets and common-mode or error amplifier nets also gets a vss track between them. The folding nodes and the outputs are kept a double pitch from their neighbours (the `quiet` list in the script).
 
-`make balance` reads the merged netlist and prints the wiring capacitance of each p net and its n net (inp/inn, outp/outn, fp/fn, dp/dn, gp/gn, xp/xn, sp/sn), and fails when a pair differs by 5 % or more or a net is missing. The drawn OTA balances within 0.6 %, and `make test` runs the check.
+`make balance` reads the merged netlist and prints the wiring capacitance of each p net and its n net (inp/inn, outp/outn, fp/fn, dp/dn, gp/gn, xp/xn, sp/sn), and fails when a pair differs by 5 % or more or a net is missing. The drawn OTA balances within 0.51 % (sp against sn, `make balance` on the extracted layout of revision 24c98dc), and `make test` runs the check.
 
 A resistor is always one rppd device. It appears in a row once for each straight finger, its entries must be adjacent, and the kit's snake geometry folds it. Never split a resistor into segments in series. With the common-mode loop of this revision, even two segments of a sense resistor make the filter's operating point fail gmin stepping, and the fallback to source stepping made the ac bench several times slower. The sense resistors XRSP and XRSN (14 fingers) and the cross-gate resistors XRXA and XRXB (6 fingers) are folded side by side in the top row, with both ends of each at the top. Magic measures each bend of a snake about 0.5 to 0.6 um long, so the script draws the fingers 0.58 um shorter per bend, and XRSP and XRSN extract 0.09 % short and XRXA and XRXB 0.03 % short, inside the 1 % that LVS allows. The generator leaves 0.13 um of poly out at a snake's second contact, so the script flattens each snake into the top cell and fills the gap. Magic also gives every rppd device a body node that only capacitors touch (signoff ties it to ground through 1e15 Ohm). The schematic's estimated wire loads are not drawn, so the OTA schematic has none.
 
