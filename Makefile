@@ -120,48 +120,56 @@ MODEL_SOURCES := model/card.tcl model/characterise.tcl model/ota_card.sp benches
 	benches/measure.tcl benches/trim.inc benches/ac.sp benches/fixture.inc benches/filter.inc \
 	netlist/lpf_core.spice netlist/lpf_top.spice
 
+# The card's revision and bench run are written beside it, for the sweep records
 build/model/cards/%.spice: $(NETLISTS) build/merged/lpf_ota.spice build/model/lpf_ota.osdi $(MODEL_SOURCES)
-	signoff sim signoff/lpf.toml model --corner $* --out build/model/runs/$* || { rm -f $@; exit 1; }
-	@test -s $@ || { echo "the model bench wrote no $@"; exit 1; }
+	@rm -f build/model/cards/$*.run
+	@revision=$$(git rev-parse --short HEAD)$$(test -z "$$(git status --porcelain --untracked-files=no -- . ':(exclude)doc')" || echo -dirty); \
+	    echo "signoff sim signoff/lpf.toml model --corner $* --samples 0 --out build/model/runs/$*"; \
+	    signoff sim signoff/lpf.toml model --corner $* --samples 0 --out build/model/runs/$* || { rm -f $@; exit 1; }; \
+	    test -s $@ || { echo "the model bench wrote no $@"; exit 1; }; \
+	    printf 'revision %s\ncorner %s\ncommand make model-card CORNER=%s\nrun build/model/runs/%s\n' $$revision $* $* $* > build/model/cards/$*.run
 
 model-card:
 	@rm -f build/model/cards/$(CORNER).spice
 	$(MAKE) build/model/cards/$(CORNER).spice
 
-sweep-codes: $(CORNERS:%=build/model/cards/%.spice) model/sweep_codes.tcl model/sweep.toml
+CARDS := $(CORNERS:%=build/model/cards/%.spice)
+
+sweep-codes: $(CARDS) sweeps/sweep_codes.tcl sweeps/sweep.toml
 	@for corner in $(CORNERS); do \
-	    rm -f build/model/sweep/$$corner.txt; \
-	    signoff sim model/sweep.toml sweep_codes --corner $$corner --out build/model/sweep/runs/$$corner || exit 1; \
+	    rm -f build/sweeps/codes/$$corner.txt; \
+	    signoff sim sweeps/sweep.toml sweep_codes --corner $$corner --samples 0 --out build/sweeps/codes/runs/$$corner || exit 1; \
 	done
-	tclsh model/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $(CORNERS)
+	tclsh sweeps/sweep_codes.tcl report doc/sweep_codes.rst doc/sweep_codes.png $(CORNERS)
 
-# Long sweeps on the model ladder at one corner, outside CI. Each records its result in
-# doc/sweeps.rst, a failure too, and then fails.
-CARD ?= build/model/cards/$(CORNER).spice
-SWEEP_RUN = SWEEP_CARD=$(CARD) signoff sim model/sweeps.toml sweep_$(1) --corner $(CORNER) --samples 0 \
-	--out build/sweeps/$(CORNER)/$(1) > build/sweeps/$(CORNER)/$(1).log 2>&1
+# Long sweeps on the model ladder at the four corners, two corners at a time, outside CI.
+# Each corner takes its card from build/model/cards. Every run is recorded in doc/sweeps.rst,
+# a failed one too, and a target with a failed corner fails after the record is written.
+# Run these without -j, because each already runs two simulations at once.
+SWEEP_JOBS := 2
+SWEEP_RUN = printf '%s\n' $(CORNERS) | xargs -P $(SWEEP_JOBS) -I @ sh -c \
+	'signoff sim sweeps/sweeps.toml sweep_$(1) --corner @ --samples 0 --out build/sweeps/$(1)/@ \
+	    > build/sweeps/$(1)/@.log 2>&1 && echo "sweep $(1) at @: done" \
+	    || { echo "sweep $(1) at @: failed, see build/sweeps/$(1)/@.log"; exit 1; }'
 
-.PHONY: sweeps sweep-thd sweep-im3 sweep-blockers sweep-speed sweep-card
+.PHONY: sweeps sweep-thd sweep-im3 sweep-blockers sweep-speed
 sweeps: sweep-thd sweep-im3 sweep-blockers sweep-speed
 
-sweep-card:
-	@test -s $(CARD) || { echo "no model card $(CARD); pass CARD=FILE"; exit 1; }
+sweep-thd sweep-im3 sweep-blockers: sweep-%: netlist model $(CARDS)
+	@rm -rf build/sweeps/$*
+	@mkdir -p build/sweeps/$*
+	@echo "sweep $* at $(CORNERS)"
+	@status=0; $(call SWEEP_RUN,$*) || status=1; \
+	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst && exit $$status
 
-sweep-thd sweep-im3 sweep-blockers: sweep-%: netlist model sweep-card
-	@mkdir -p build/sweeps/$(CORNER)
-	@rm -rf build/sweeps/$(CORNER)/$*
-	@echo "sweep $* at $(CORNER) with $(CARD)"
-	@$(call SWEEP_RUN,$*); status=$$?; cat build/sweeps/$(CORNER)/$*.log; \
-	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
-
-sweep-speed: netlist model layout extract sweep-card
-	@mkdir -p build/sweeps/$(CORNER)
-	@rm -rf build/sweeps/$(CORNER)/speed_model build/sweeps/$(CORNER)/speed_transistor
-	@echo "two-tone record at $(CORNER) on the model ladder with $(CARD), then on the transistor ladder"
+sweep-speed: netlist model layout extract $(CARDS)
+	@rm -rf build/sweeps/speed_model build/sweeps/speed_transistor
+	@mkdir -p build/sweeps/speed_model build/sweeps/speed_transistor
+	@echo "two-tone record at $(CORNERS) on the model ladder, then on the transistor ladder"
 	@status=0; \
-	    $(call SWEEP_RUN,speed_model) || status=1; cat build/sweeps/$(CORNER)/speed_model.log; \
-	    $(call SWEEP_RUN,speed_transistor) || status=1; cat build/sweeps/$(CORNER)/speed_transistor.log; \
-	    tclsh model/sweeps.tcl record doc/sweeps.rst && exit $$status
+	    $(call SWEEP_RUN,speed_model) || status=1; \
+	    $(call SWEEP_RUN,speed_transistor) || status=1; \
+	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst && exit $$status
 
 script-test:
 	tclsh tests/all.tcl

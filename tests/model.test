@@ -9,7 +9,7 @@ configure -tmpdir $scratch
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. model card.tcl]
-source [file join $here .. model sweep_codes.tcl]
+source [file join $here .. sweeps sweep_codes.tcl]
 source [file join $here .. model ladder.tcl]
 
 proc near {value expected tolerance} {

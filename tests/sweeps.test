@@ -8,7 +8,7 @@ file mkdir $scratch
 configure -tmpdir $scratch
 
 set here [file dirname [file normalize [info script]]]
-source [file join $here .. model sweeps.tcl]
+source [file join $here .. sweeps sweeps.tcl]
 set pi [expr {acos(-1.0)}]
 
 # Sample tones on the sweeps' grid: 4001 points at 0.5 ns, as linearize writes 2 us.
@@ -271,13 +271,13 @@ test sweep-blockers-gain {a gain file without 10 MHz fails} -setup {
 
 # Deck composition
 test flatten-cells {the flattened THD deck holds the ladder but no cell netlist} -body {
-    set text [sweeps::flatten [file join $here .. model sweep_thd.sp]]
+    set text [sweeps::flatten [file join $here .. sweeps sweep_thd.sp]]
     list [sweeps::subckts $text lpf_core] [sweeps::subckts $text lpf_top] [sweeps::subckts $text lpf_ota] \
         [sweeps::subckts $text lpf_bias] [regexp {\.include} $text]
 } -result {1 1 0 0 0}
 
 test levels-deck {the levels come from the deck's foreach line} -body {
-    sweeps::levels [file join $here .. model sweep_thd.sp]
+    sweeps::levels [file join $here .. sweeps sweep_thd.sp]
 } -result {50 71 100 141 200 283 400 566 800}
 
 test levels-none {a deck without a level loop fails} -body {
