@@ -160,7 +160,7 @@ sweep-thd sweep-im3 sweep-blockers: sweep-%: netlist model $(CARDS)
 	@mkdir -p build/sweeps/$*
 	@echo "sweep $* at $(CORNERS)"
 	@status=0; $(call SWEEP_RUN,$*) || status=1; \
-	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst && exit $$status
+	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst $(CORNERS) && exit $$status
 
 sweep-speed: netlist model layout extract $(CARDS)
 	@rm -rf build/sweeps/speed_model build/sweeps/speed_transistor
@@ -169,7 +169,7 @@ sweep-speed: netlist model layout extract $(CARDS)
 	@status=0; \
 	    $(call SWEEP_RUN,speed_model) || status=1; \
 	    $(call SWEEP_RUN,speed_transistor) || status=1; \
-	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst && exit $$status
+	    tclsh sweeps/sweeps.tcl record doc/sweeps.rst $(CORNERS) && exit $$status
 
 script-test:
 	tclsh tests/all.tcl

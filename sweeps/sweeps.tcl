@@ -10,6 +10,9 @@ namespace eval sweeps {
     # Every record is 2 us at 0.5 ns, so bins are 0.5 MHz wide and every tone falls on one
     variable bin_hz 0.5e6
     variable points 4000
+
+    # Sweeps in the order of the record, each run in a folder of its own under build/sweeps
+    variable names {thd im3 blockers speed_model speed_transistor}
 }
 
 # File and plot helpers shared with the model bench and the datasheet plots
@@ -51,8 +54,66 @@ proc sweeps::levels {deck} {
     return $levels
 }
 
-# Write the run's deck: the kit header, the cells and, on the model ladder, the card
-proc sweeps::compose {kind ladder folder} {
+# Card of a corner, as make model-card left it: the card itself and, beside it, the revision
+# and bench run that wrote it. SWEEP_CARDS can name another folder of cards.
+proc sweeps::card_for {corner} {
+    global root
+    global env
+    set folder [file join $root build model cards]
+    if {[info exists env(SWEEP_CARDS)] && $env(SWEEP_CARDS) ne ""} {
+        set folder [file normalize $env(SWEEP_CARDS)]
+    }
+    set path [file join $folder $corner.spice]
+    if {![file exists $path]} {
+        error "sweeps: no model card [relative $path]; run make model-card CORNER=$corner"
+    }
+    set written [card::corner_of $path]
+    if {$written ne $corner} {
+        error "sweeps: [relative $path] was written at $written, not $corner"
+    }
+    set stamp [file rootname $path].run
+    if {![file exists $stamp]} {
+        error "sweeps: [relative $path] has no [file tail $stamp] beside it; run make model-card CORNER=$corner"
+    }
+    if {[file mtime $stamp] < [file mtime $path]} {
+        error "sweeps: [relative $path] was rewritten after make model-card; run it again"
+    }
+    set source [card_source $stamp]
+    if {[dict get $source corner] ne $corner} {
+        error "sweeps: [relative $stamp] names corner [dict get $source corner], not $corner"
+    }
+    dict create path $path title [string trimleft [lindex [split [slurp $path] "\n"] 0] {* }] source $source
+}
+
+# Lines of a name and a value, as make model-card writes them beside a card
+proc sweeps::card_source {path} {
+    set source {}
+    foreach line [split [slurp $path] "\n"] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^([a-z]+) (\S.*)$} $line -> name value]} {
+            error "sweeps: [relative $path]: garbled line '$line'"
+        }
+        dict set source $name $value
+    }
+    foreach name {revision corner command run} {
+        if {![dict exists $source $name]} {
+            error "sweeps: [relative $path] gives no $name"
+        }
+    }
+    return $source
+}
+
+# Path inside the tree without the tree's own part
+proc sweeps::relative {path} {
+    global root
+    if {[string match $root/* $path]} {
+        return [string range $path [string length $root/] end]
+    }
+    return $path
+}
+
+# Write the run's deck: the kit header, the cells and, on the model ladder, the card file
+proc sweeps::compose {kind ladder folder card} {
     global root
     global env
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_CORNER} {
@@ -67,16 +128,10 @@ proc sweeps::compose {kind ladder folder} {
     set text "[lindex $lines 0], $ladder ladder at $env(SIGNOFF_CORNER)\n"
     append text ".include $env(SIGNOFF_HEADER)\n"
     append text ".include $env(SIGNOFF_NETLIST)\n"
-    set card {}
     switch -- $ladder {
         model {
-            if {![info exists env(SWEEP_CARD)] || $env(SWEEP_CARD) eq ""} {
-                error "sweeps: SWEEP_CARD names no model card"
-            }
-            set card [file normalize $env(SWEEP_CARD)]
-            set card_text [slurp $card]
-            if {[subckts $card_text lpf_ota] != 1 || ![regexp {lpf_ota_va} $card_text]} {
-                error "sweeps: $card is not an lpf_ota model card"
+            if {$card eq ""} {
+                error "sweeps: the model ladder needs a card"
             }
             if {[subckts $netlist lpf_ota] != 0} {
                 error "sweeps: the run's netlist holds lpf_ota beside the card"
@@ -98,7 +153,7 @@ proc sweeps::compose {kind ladder folder} {
     append text $body
     set run [file join $folder run.sp]
     spit $run $text
-    list $run $card
+    return $run
 }
 
 # Run ngspice on a deck as the model bench does, and time it
@@ -229,36 +284,43 @@ proc sweeps::measure_speed {folder levels log} {
         rows $table extra {}
 }
 
-# Run one sweep in the folder that signoff gives, and keep its result beside the records
+# Run one sweep in the folder that signoff gives, and keep its result beside the records. A
+# sweep that fails leaves a result that says why, for the record.
 proc sweeps::run {kind ladder} {
     global root
     variable points
     global env
-    if {![info exists env(SIGNOFF_DIR)]} {
-        error "sweeps: SIGNOFF_DIR is not set; run the sweep through signoff sim sweeps/sweeps.toml"
+    foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
+        if {![info exists env($name)] || $env($name) eq ""} {
+            error "sweeps: $name is not set; run the sweep through signoff sim sweeps/sweeps.toml"
+        }
     }
     set folder $env(SIGNOFF_DIR)
-    set levels [levels [file join $root sweeps sweep_$kind.sp]]
-    lassign [compose $kind $ladder $folder] deck card
-    puts "sweeps: $kind on the $ladder ladder at $env(SIGNOFF_CORNER), levels $levels"
-    lassign [simulate $deck] wall log
-    puts "sweeps: ngspice took [format %.1f $wall] s"
-    set result [measure_$kind $folder $levels $log]
+    set corner $env(SIGNOFF_CORNER)
+    set result [dict create kind $kind ladder $ladder corner $corner revision [card::revision] card {}]
 
-    set revision [card::revision]
-    set card_model {}
-    if {$card ne {}} {
-        regexp -line {^\.model\s.*$} [slurp $card] card_model
+    set status [catch {
+        set card {}
+        if {$ladder eq "model"} {
+            set card [card_for $corner]
+            dict set result card [dict create path [relative [dict get $card path]] \
+                title [dict get $card title] source [dict get $card source]]
+            set card [dict get $card path]
+        }
+        set levels [levels [file join $root sweeps sweep_$kind.sp]]
+        set deck [compose $kind $ladder $folder $card]
+        puts "sweeps: $kind on the $ladder ladder at $corner, levels $levels"
+        lassign [simulate $deck] wall log
+        puts "sweeps: ngspice took [format %.1f $wall] s"
+        set result [dict merge $result [measure_$kind $folder $levels $log]]
+        dict set result wall_s $wall
+        dict set result points $points
+    } message]
+    if {$status} {
+        dict set result failed $message
+        spit [file join $folder result.tcl] $result
+        error $message
     }
-    dict set result kind $kind
-    dict set result ladder $ladder
-    dict set result corner $env(SIGNOFF_CORNER)
-    dict set result revision $revision
-    dict set result card [expr {$card eq {} ? {} : [string map [list $root/ {}] $card]}]
-    dict set result card_title [expr {$card eq {} ? {} : [lindex [split [slurp $card] "\n"] 0]}]
-    dict set result card_model $card_model
-    dict set result wall_s $wall
-    dict set result points $points
     spit [file join $folder result.tcl] $result
 
     # Print each row's figures, then the extra ones
@@ -271,32 +333,99 @@ proc sweeps::run {kind ladder} {
     foreach {name value} [dict get $result extra] {
         measure::say $name $value
     }
-    measure::say wall_s $wall
+    measure::say wall_s [dict get $result wall_s]
 }
 
-# Results of every sweep run found under build/sweeps, by sweep and corner. A run that
-# left no result is read from its log as a failure.
-proc sweeps::collect {folder} {
+# Check a result read back from its file. A failed run needs only its reason.
+proc sweeps::checked {path name corner} {
+    set result [slurp $path]
+    if {[catch {dict size $result}]} {
+        error "sweeps: [relative $path] is not a sweep result"
+    }
+    foreach key {kind ladder corner revision} {
+        if {![dict exists $result $key]} {
+            error "sweeps: [relative $path] gives no $key"
+        }
+    }
+    if {[dict get $result corner] ne $corner} {
+        error "sweeps: [relative $path] was run at [dict get $result corner], not $corner"
+    }
+    if {$name ni [list [dict get $result kind] "[dict get $result kind]_[dict get $result ladder]"]} {
+        error "sweeps: [relative $path] holds sweep [dict get $result kind], not $name"
+    }
+    if {[dict exists $result failed]} {
+        return $result
+    }
+    foreach key {columns rows extra wall_s points card} {
+        if {![dict exists $result $key]} {
+            error "sweeps: [relative $path] gives no $key"
+        }
+    }
+    set width [llength [dict get $result columns]]
+    if {[llength [dict get $result rows]] == 0} {
+        error "sweeps: [relative $path] holds no rows"
+    }
+    foreach row [dict get $result rows] {
+        if {[llength $row] != $width} {
+            error "sweeps: [relative $path]: a row of [llength $row] values, not $width"
+        }
+        foreach value $row {
+            finite $path $value
+        }
+    }
+    foreach value [list [dict get $result wall_s] {*}[dict values [dict get $result extra]]] {
+        finite $path $value
+    }
+    if {[dict get $result ladder] eq "model"} {
+        foreach key {path title source} {
+            if {![dict exists $result card $key]} {
+                error "sweeps: [relative $path] gives no card $key"
+            }
+        }
+    }
+    return $result
+}
+
+# Tcl reads nan and inf as doubles, so they are refused by name
+proc sweeps::finite {path value} {
+    if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        error "sweeps: [relative $path]: '$value' is not a number"
+    }
+}
+
+# Reason for a failed run, from the first error line of its log
+proc sweeps::reason {log} {
+    set lines [split [slurp $log] "\n"]
+    foreach pattern {{Error: (.*)$} {(exited with .*|timed out.*|failed.*)$}} {
+        foreach line $lines {
+            if {[regexp $pattern [string trim $line] -> reason]} {
+                return $reason
+            }
+        }
+    }
+    return "no result and no error in [relative $log]"
+}
+
+# Results of every sweep run found in a folder, by sweep and corner. A corner of a sweep runs
+# in NAME/CORNER with its log in NAME/CORNER.log; a run that left no result is read from its
+# log as a failure, and a corner without a log was not run.
+proc sweeps::collect {folder corners} {
+    variable names
     set found {}
-    foreach log [lsort [glob -nocomplain -directory $folder */*.log]] {
-        set corner [file tail [file dirname $log]]
-        set name [file rootname [file tail $log]]
-        set results [glob -nocomplain [file join $folder $corner $name spec * * result.tcl]]
-        if {[llength $results] == 1} {
-            set result [slurp [lindex $results 0]]
-            if {[catch {dict size $result}] || ![dict exists $result rows] || ![dict exists $result wall_s]} {
-                error "sweeps: [lindex $results 0] is not a sweep result"
+    foreach name $names {
+        foreach corner $corners {
+            set log [file join $folder $name $corner.log]
+            if {![file exists $log]} continue
+            set results [glob -nocomplain [file join $folder $name $corner spec * * result.tcl]]
+            if {[llength $results] > 1} {
+                error "sweeps: [llength $results] results for $name at $corner"
             }
-            dict set found $name $corner $result
-            continue
-        }
-        set reason "no result and no error in its log"
-        foreach line [split [slurp $log] "\n"] {
-            if {[regexp {(exited with .*|Error: .*|failed.*)$} $line -> reason]} {
-                break
+            if {[llength $results] == 1} {
+                dict set found $name $corner [checked [lindex $results 0] $name $corner]
+                continue
             }
+            dict set found $name $corner [dict create failed [reason $log]]
         }
-        dict set found $name $corner [dict create failed $reason]
     }
     return $found
 }
@@ -331,211 +460,262 @@ proc sweeps::fixed {value {places 1}} {
     format %.${places}f $value
 }
 
-# One line a run: the command, corner, revision, card and time
-proc sweeps::runs_table {found} {
+# Where a run's card came from
+proc sweeps::card_origin {card} {
+    set source [dict get $card source]
+    return "``[dict get $source command]`` on revision [dict get $source revision] (bench run [dict get $source run])"
+}
+
+# One sentence on a run: its revision, card and ngspice time
+proc sweeps::provenance {result} {
+    set text "Run on revision [dict get $result revision]"
+    if {[dict get $result card] ne {}} {
+        set card [dict get $result card]
+        append text " with the card [dict get $card path], written by [card_origin $card]"
+    } else {
+        append text " with the extracted lpf_ota"
+    }
+    return "$text. ngspice took [fixed [dict get $result wall_s]] s.\n\n"
+}
+
+# Make target of a sweep
+proc sweeps::target {name} {
+    return "``make sweep-[string map {_model {} _transistor {}} $name]``"
+}
+
+# One line a run: the sweep, corner, revision, card and time, or the reason it failed
+proc sweeps::runs_table {found corners} {
+    variable names
     set rows {}
-    foreach name [lsort [dict keys $found]] {
-        dict for {corner result} [dict get $found $name] {
-            set target [string map {_model {} _transistor {}} $name]
-            set command "``make sweep-$target CORNER=$corner``"
-            if {[dict exists $result failed]} {
-                lappend rows [list $command $corner - - "failed: [dict get $result failed]"]
+    foreach name $names {
+        foreach corner $corners {
+            if {![dict exists $found $name $corner]} {
                 continue
             }
-            lappend rows [list $command $corner [dict get $result revision] \
-                "[dict get $result ladder] ladder" "[fixed [dict get $result wall_s]] s"]
+            set result [dict get $found $name $corner]
+            set sweep "[target $name] ([expr {[string match *_transistor $name] ? "transistor" : "model"}] ladder)"
+            if {[dict exists $result failed]} {
+                set revision [expr {[dict exists $result revision] ? [dict get $result revision] : "-"}]
+                lappend rows [list $sweep $corner $revision - "failed: [dict get $result failed]"]
+                continue
+            }
+            set card [expr {[dict get $result card] eq {} ? "extracted lpf_ota" : [dict get $result card path]}]
+            lappend rows [list $sweep $corner [dict get $result revision] $card "[fixed [dict get $result wall_s]] s"]
         }
     }
-    table {Target Corner Revision Netlist {ngspice wall time}} $rows
+    if {$rows eq {}} {
+        return "No sweep has been run.\n\n"
+    }
+    table {Sweep Corner Revision Card {ngspice wall time}} $rows
 }
 
-proc sweeps::cards_table {found} {
-    set cards {}
-    foreach name [dict keys $found] {
-        dict for {corner result} [dict get $found $name] {
-            if {[dict exists $result card] && [dict get $result card] ne {}} {
-                dict set cards $corner [list [dict get $result card] [dict get $result card_title] [dict get $result card_model]]
+# One line a card: the corner, the card and the model bench run that wrote it
+proc sweeps::cards_table {found corners} {
+    set rows {}
+    foreach corner $corners {
+        dict for {name results} $found {
+            if {![dict exists $results $corner card]} {
+                continue
+            }
+            set card [dict get $results $corner card]
+            if {$card eq {}} {
+                continue
+            }
+            set source [dict get $card source]
+            set row [list $corner [dict get $card path] "``[dict get $card title]``" \
+                "``[dict get $source command]`` (bench run [dict get $source run])" [dict get $source revision]]
+            if {$row ni $rows} {
+                lappend rows $row
             }
         }
     }
-    set rows {}
-    dict for {corner card} $cards {
-        lassign $card path title model
-        set kind [expr {[string match *characterise.tcl* $title] ? "characterised" : "written by hand, first cut"}]
-        if {[string match /* $path]} {
-            set path "outside the tree"
-        }
-        lappend rows [list $corner $path $kind "``[string trimleft $title {* }]``" "``$model``"]
+    if {$rows eq {}} {
+        return {}
     }
-    table {Corner Card Origin {Title line} {Parameters}} $rows
+    table {Corner Card {Title line} {Model bench} Revision} $rows
 }
 
-# Write the document and its plots
-proc sweeps::record {output} {
-    set found [collect [file join build sweeps]]
-    set picture [file rootname $output]
-    set text [heading "Model sweeps" =]
-    append text ".. Generated by sweeps/sweeps.tcl (make sweep-thd, sweep-im3, sweep-blockers, sweep-speed) from the\n"
-    append text "   runs under build/sweeps; do not edit.\n\n"
-    append text "These sweeps run on the model ladder: lpf_top with a model card's lpf_ota in all eight places, and\n"
-    append text "lpf_bias and the capacitor banks from their schematics at the same corner. The filter sits in the ac\n"
-    append text "bench's fixture (1 kOhm rppd sources per wire, 0.5 pF cap_cmim loads) and is trimmed by the same\n"
-    append text "search. Every figure here comes from the model ladder, except the transistor record of the run-time\n"
-    append text "comparison, which uses the extracted lpf_ota.\n\n"
-    append text "Each record is 2 us long after 2 us of settling, linearised at 0.5 ns to 4000 points, so the FFT\n"
-    append text "bins are 0.5 MHz wide with no window. Every tone and product falls exactly on a bin: 2 MHz on bin 4\n"
-    append text "with harmonics 2 to 10 on bins 8 to 40, the tones 8 MHz and 9 MHz on bins 16 and 18 with their\n"
-    append text "products 7 MHz and 10 MHz on bins 14 and 20, and the blockers 25 MHz and 40 MHz on bins 50 and 80\n"
-    append text "with their product on bin 20. Levels are differential, in mVpp. A level in dBV is the differential\n"
-    append text "peak amplitude in dB of 1 V.\n\n"
+# A figure of a result by its level, or what stands in its place
+proc sweeps::at_level {found name corner level column} {
+    if {![dict exists $found $name $corner]} {
+        return "not run"
+    }
+    set result [dict get $found $name $corner]
+    if {[dict exists $result failed]} {
+        return "failed"
+    }
+    set index [lsearch -exact [dict get $result columns] $column]
+    foreach row [dict get $result rows] {
+        if {[lindex $row 0] == $level} {
+            return [fixed [lindex $row $index]]
+        }
+    }
+    return "-"
+}
 
-    append text [heading "Runs" -]
-    append text "Each target runs ``signoff sim sweeps/sweeps.toml`` on its command bench at one corner. Pass the\n"
-    append text "card with ``CARD=``, which defaults to build/model/cards/CORNER.spice.\n\n"
-    append text [runs_table $found]
-    append text "The model cards used are listed below. A card that model/characterise.tcl did not write is a first\n"
-    append text "cut, and its figures stand only until the sweeps are rerun with the characterised card.\n\n"
-    append text [cards_table $found]
+proc sweeps::extra_of {found name corner key} {
+    if {![dict exists $found $name $corner]} {
+        return "not run"
+    }
+    set result [dict get $found $name $corner]
+    if {[dict exists $result failed]} {
+        return "failed"
+    }
+    fixed [dict get $result extra $key]
+}
 
-    # THD
-    append text [heading "THD against output level" -]
+proc sweeps::summary_table {found corners} {
+    set rows {}
+    foreach corner $corners {
+        set ratio -
+        if {[dict exists $found speed_model $corner wall_s] && [dict exists $found speed_transistor $corner wall_s]} {
+            set ratio [fixed [expr {[dict get $found speed_transistor $corner wall_s] / [dict get $found speed_model $corner wall_s]}]]
+        }
+        lappend rows [list $corner \
+            [at_level $found thd $corner 200 thd_dbc] \
+            [at_level $found im3 $corner 100 im3_dbc] \
+            [extra_of $found im3 $corner iip3_dbv] \
+            [at_level $found blockers $corner 100 product_dbc] \
+            [extra_of $found blockers $corner iip3_dbv] \
+            $ratio]
+    }
+    table {Corner {THD at 200 mVpp (dBc)} {IM3 at 100 mVpp a tone (dBc)} {Two-tone IIP3 (dBV)} {Blocker product at 100 mVpp (dBc)} {Blocker IIP3 (dBV)} {Transistor over model run time}} $rows
+}
+
+# Heading of a corner, and the sentence that stands for a run that failed or was not run.
+# Returns the text and whether the corner has figures.
+proc sweeps::corner_head {found name corner} {
+    set text [heading $corner ~]
+    if {![dict exists $found $name $corner]} {
+        return [list "${text}Not run at this corner.\n\n" 0]
+    }
+    set result [dict get $found $name $corner]
+    if {[dict exists $result failed]} {
+        return [list "${text}The sweep failed: [dict get $result failed]\n\n" 0]
+    }
+    list "$text[provenance $result]" 1
+}
+
+proc sweeps::thd_section {found corners picture} {
+    set text [heading "THD against output level" -]
     append text "A 2 MHz tone is set from the 2 MHz gain of the trimmed filter for each differential output level, as\n"
     append text "in the thd bench. THD counts harmonics 2 to 10. The specification asks for at most -40 dBc at\n"
-    append text "200 mVpp (stretch -46 dBc). The model OTA is odd-symmetric, so HD2 on the model ladder comes only\n"
-    append text "from the banks and the bias cell, and from numerical error.\n\n"
+    append text "200 mVpp (stretch -46 dBc). HD2 on the model ladder comes from the card's even-order terms, if it\n"
+    append text "has any, from the banks and the bias cell, and from numerical error.\n\n"
     set curves {}
-    if {[dict exists $found thd]} {
-        dict for {corner result} [dict get $found thd] {
-            append text [heading $corner ~]
-            if {[dict exists $result failed]} {
-                append text "The sweep failed: [dict get $result failed]\n\n"
-                continue
+    foreach corner $corners {
+        lassign [corner_head $found thd $corner] head ran
+        append text $head
+        if {!$ran} continue
+        set result [dict get $found thd $corner]
+        set rows {}
+        set points {}
+        foreach row [dict get $result rows] {
+            lassign $row level vout vin thd hd2 hd3
+            lappend rows [list $level [fixed $vout] [fixed $vin] [fixed $thd] [fixed $hd2] [fixed $hd3]]
+            lappend points [list $vout $thd]
+            if {$level == 200} {
+                set verdict [expr {$thd <= -46.0 ? "meets the limit and the stretch" : ($thd <= -40.0 ? "meets the limit, not the stretch" : "misses the limit")}]
+                append text "At 200 mVpp the THD is [fixed $thd] dBc, which $verdict."
+                append text " The trim code is [code [dict get $result extra trim_code]] and the 2 MHz gain [fixed [dict get $result extra gain_2m] 3].\n\n"
             }
-            set rows {}
-            set points {}
-            foreach row [dict get $result rows] {
-                lassign $row level vout vin thd hd2 hd3
-                lappend rows [list $level [fixed $vout] [fixed $vin] [fixed $thd] [fixed $hd2] [fixed $hd3]]
-                lappend points [list $vout $thd]
-                if {$level == 200} {
-                    set verdict [expr {$thd <= -46.0 ? "meets the limit and the stretch" : ($thd <= -40.0 ? "meets the limit, not the stretch" : "misses the limit")}]
-                    append text "At 200 mVpp the THD is [fixed $thd] dBc, which $verdict."
-                    append text " The trim code is [code [dict get $result extra trim_code]] and the 2 MHz gain [fixed [dict get $result extra gain_2m] 3].\n\n"
-                }
-            }
-            append text [table {{Level (mVpp)} {Output (mVpp)} {Input (mVpp)} {THD (dBc)} {HD2 (dBc)} {HD3 (dBc)}} $rows]
-            lappend curves $corner $points linespoints
         }
-        if {$curves ne {}} {
-            plot $picture\_thd.png "THD at 2 MHz, model ladder" "differential output (mVpp)" "THD (dBc)" $curves \
-                "set arrow from graph 0, first -40 to graph 1, first -40 nohead dt 2\nset arrow from graph 0, first -46 to graph 1, first -46 nohead dt 3\nset arrow from 200, graph 0 to 200, graph 1 nohead dt 2\nset label 'limit -40 dBc' at graph 0.02, first -39\nset label 'stretch -46 dBc' at graph 0.02, first -45\nset label 'specification point 200 mVpp' at 210, graph 0.95\nset xrange \[40:1000\]\nset xtics (50, 100, 200, 400, 800)\n" 1
-            append text ".. image:: [file tail $picture]_thd.png\n\n"
-        }
-    } else {
-        append text "Not run.\n\n"
+        append text [table {{Level (mVpp)} {Output (mVpp)} {Input (mVpp)} {THD (dBc)} {HD2 (dBc)} {HD3 (dBc)}} $rows]
+        lappend curves $corner $points linespoints
     }
+    if {$curves ne {}} {
+        plot $picture\_thd.png "THD at 2 MHz, model ladder" "differential output (mVpp)" "THD (dBc)" $curves \
+            [join [list \
+                "set arrow from graph 0, first -40 to graph 1, first -40 nohead dt 2" \
+                "set arrow from graph 0, first -46 to graph 1, first -46 nohead dt 3" \
+                "set arrow from 200, graph 0 to 200, graph 1 nohead dt 2" \
+                "set label 'limit -40 dBc' at graph 0.02, first -39" \
+                "set label 'stretch -46 dBc' at graph 0.02, first -45" \
+                "set label 'specification point 200 mVpp' at 210, graph 0.95" \
+                "set xrange \[40:1000\]" \
+                "set xtics (50, 100, 200, 400, 800)"] "\n"] 1
+        append text ".. image:: [file tail $picture]_thd.png\n\n"
+    }
+    return $text
+}
 
-    # IM3
-    append text [heading "Two-tone IM3" -]
+proc sweeps::im3_section {found corners picture} {
+    set text [heading "Two-tone IM3" -]
     append text "Two tones of equal level at 8 MHz and 9 MHz put their third-order products at 7 MHz and 10 MHz.\n"
     append text "Each product is taken in dBc against the tone next to it, and the worse one is listed as IM3. The\n"
     append text "intercepts are extrapolated from the three lowest levels, with the mean output tone and the worse\n"
     append text "product. The level is each tone's at the source, the input and output columns each tone's mean\n"
-    append text "level at the filter's pins.\n\n"
+    append text "level at the filter's pins. The plot gives the worse product at the output against each tone's\n"
+    append text "level at the input pins, one curve a corner.\n\n"
     set curves {}
-    if {[dict exists $found im3]} {
-        dict for {corner result} [dict get $found im3] {
-            append text [heading $corner ~]
-            if {[dict exists $result failed]} {
-                append text "The sweep failed: [dict get $result failed]\n\n"
-                continue
-            }
-            set extra [dict get $result extra]
-            append text "The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV and the output intercept is [fixed [dict get $extra oip3_dbv]] dBV."
-            append text " The product rises [number [dict get $extra im3_slope]] dB per dB over the three lowest levels, at trim code [code [dict get $extra trim_code]].\n\n"
-            set rows {}
-            set tone {}
-            set product {}
-            foreach row [dict get $result rows] {
-                lassign $row level vin vout below above im3 iip3 oip3
-                lappend rows [list $level [fixed $vin] [fixed $vout] [fixed $below] [fixed $above] [fixed $im3] [fixed $iip3] [fixed $oip3]]
-                set x [spectrum::db [expr {$vin / 2000.0}]]
-                lappend tone [list $x [spectrum::db [expr {$vout / 2000.0}]]]
-                lappend product [list $x [expr {[spectrum::db [expr {$vout / 2000.0}]] + $im3}]]
-            }
-            append text [table {{Level (mVpp)} {Input (mVpp)} {Output (mVpp)} {7 MHz (dBc)} {10 MHz (dBc)} {IM3 (dBc)} {IIP3 (dBV)} {OIP3 (dBV)}} $rows]
-            lappend curves "$corner tone" $tone linespoints "$corner product" $product linespoints
-            set iip3 [dict get $extra iip3_dbv]
-            set oip3 [dict get $extra oip3_dbv]
-            lappend curves "$corner slope 1" [list [list -40 [expr {$oip3 - $iip3 - 40}]] [list $iip3 $oip3]] "lines dt 2"
-            lappend curves "$corner slope 3" [list [list -40 [expr {$oip3 - 3.0 * ($iip3 + 40)}]] [list $iip3 $oip3]] "lines dt 2"
+    foreach corner $corners {
+        lassign [corner_head $found im3 $corner] head ran
+        append text $head
+        if {!$ran} continue
+        set result [dict get $found im3 $corner]
+        set extra [dict get $result extra]
+        append text "The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV and the output intercept is [fixed [dict get $extra oip3_dbv]] dBV."
+        append text " The product rises [number [dict get $extra im3_slope]] dB per dB over the three lowest levels, at trim code [code [dict get $extra trim_code]].\n\n"
+        set rows {}
+        set product {}
+        foreach row [dict get $result rows] {
+            lassign $row level vin vout below above im3 iip3 oip3
+            lappend rows [list $level [fixed $vin] [fixed $vout] [fixed $below] [fixed $above] [fixed $im3] [fixed $iip3] [fixed $oip3]]
+            set tone_db [spectrum::db [expr {$vout / 2000.0}]]
+            lappend product [list [spectrum::db [expr {$vin / 2000.0}]] [expr {$tone_db + $im3}]]
         }
-        if {$curves ne {}} {
-            plot $picture\_im3.png "Two-tone IM3 at 8 MHz and 9 MHz, model ladder" "input per tone (dBV)" "output (dBV)" $curves "set key top left\n"
-            append text ".. image:: [file tail $picture]_im3.png\n\n"
-        }
-    } else {
-        append text "Not run.\n\n"
+        append text [table {{Level (mVpp)} {Input (mVpp)} {Output (mVpp)} {7 MHz (dBc)} {10 MHz (dBc)} {IM3 (dBc)} {IIP3 (dBV)} {OIP3 (dBV)}} $rows]
+        lappend curves "$corner, IIP3 [fixed [dict get $extra iip3_dbv]] dBV" $product linespoints
     }
+    if {$curves ne {}} {
+        plot $picture\_im3.png "Two-tone IM3 at 8 MHz and 9 MHz, model ladder" "input per tone (dBV)" \
+            "worse product at the output (dBV)" $curves "set key top left\n"
+        append text ".. image:: [file tail $picture]_im3.png\n\n"
+    }
+    return $text
+}
 
-    # Blockers
-    append text [heading "Out-of-band blockers" -]
+proc sweeps::blockers_section {found corners picture} {
+    set text [heading "Out-of-band blockers" -]
     append text "Two blockers of equal level at 25 MHz and 40 MHz put their product 2 x 25 MHz - 40 MHz at 10 MHz,\n"
     append text "in band. The product at the output is referred to the input through the filter's small-signal gain\n"
     append text "at 10 MHz, as a wanted signal there would be, and taken in dBc against the blockers' geometric\n"
     append text "mean level at the input pins. The input intercept is extrapolated from the three lowest levels.\n"
-    append text "The level is each blocker's at the source.\n\n"
+    append text "The level is each blocker's at the source. The plot gives the product at the input against the\n"
+    append text "blockers' level at the input pins, one curve a corner.\n\n"
     set curves {}
-    if {[dict exists $found blockers]} {
-        dict for {corner result} [dict get $found blockers] {
-            append text [heading $corner ~]
-            if {[dict exists $result failed]} {
-                append text "The sweep failed: [dict get $result failed]\n\n"
-                continue
-            }
-            set extra [dict get $result extra]
-            append text "The gain at 10 MHz is [fixed [dict get $extra gain_10m_db] 2] dB at trim code [code [dict get $extra trim_code]]."
-            append text " The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV, and the product rises [number [dict get $extra product_slope]] dB per dB over the three lowest levels.\n\n"
-            set rows {}
-            set points {}
-            foreach row [dict get $result rows] {
-                lassign $row level low high out referred dbc iip3
-                lappend rows [list $level [fixed $low] [fixed $high] [fixed $out 2] [fixed $referred 2] [fixed $dbc] [fixed $iip3]]
-                lappend points [list [spectrum::db [expr {sqrt($low * $high) / 2000.0}]] [spectrum::db [expr {$referred / 1e6}]]]
-            }
-            append text [table {{Level (mVpp)} {25 MHz in (mVpp)} {40 MHz in (mVpp)} {Product out (uV)} {Product at input (uV)} {Product (dBc)} {IIP3 (dBV)}} $rows]
-            lappend curves "$corner product" $points linespoints
-            set iip3 [dict get $extra iip3_dbv]
-            lappend curves "$corner slope 3" [list [list -30 [expr {$iip3 - 3.0 * ($iip3 + 30)}]] [list $iip3 $iip3]] "lines dt 2"
-            lappend curves "$corner blocker" [list [list -30 -30] [list $iip3 $iip3]] "lines dt 3"
+    foreach corner $corners {
+        lassign [corner_head $found blockers $corner] head ran
+        append text $head
+        if {!$ran} continue
+        set result [dict get $found blockers $corner]
+        set extra [dict get $result extra]
+        append text "The gain at 10 MHz is [fixed [dict get $extra gain_10m_db] 2] dB at trim code [code [dict get $extra trim_code]]."
+        append text " The extrapolated input intercept is [fixed [dict get $extra iip3_dbv]] dBV, and the product rises [number [dict get $extra product_slope]] dB per dB over the three lowest levels.\n\n"
+        set rows {}
+        set points {}
+        foreach row [dict get $result rows] {
+            lassign $row level low high out referred dbc iip3
+            lappend rows [list $level [fixed $low] [fixed $high] [fixed $out 2] [fixed $referred 2] [fixed $dbc] [fixed $iip3]]
+            lappend points [list [spectrum::db [expr {sqrt($low * $high) / 2000.0}]] [spectrum::db [expr {$referred / 1e6}]]]
         }
-        if {$curves ne {}} {
-            plot $picture\_blockers.png "10 MHz product of 25 MHz and 40 MHz blockers, model ladder" "blocker level per tone (dBV)" "product at the input (dBV)" $curves "set key top left\n"
-            append text ".. image:: [file tail $picture]_blockers.png\n\n"
-        }
-    } else {
-        append text "Not run.\n\n"
+        append text [table {{Level (mVpp)} {25 MHz in (mVpp)} {40 MHz in (mVpp)} {Product out (uV)} {Product at input (uV)} {Product (dBc)} {IIP3 (dBV)}} $rows]
+        lappend curves "$corner, IIP3 [fixed [dict get $extra iip3_dbv]] dBV" $points linespoints
     }
+    if {$curves ne {}} {
+        plot $picture\_blockers.png "10 MHz product of 25 MHz and 40 MHz blockers, model ladder" \
+            "blocker level per tone (dBV)" "product at the input (dBV)" $curves "set key top left\n"
+        append text ".. image:: [file tail $picture]_blockers.png\n\n"
+    }
+    return $text
+}
 
-    # Run time
-    append text [heading "Run time" -]
+proc sweeps::speed_section {found corners} {
+    set text [heading "Run time" -]
     append text "One two-tone record (8 MHz and 9 MHz, 100 mVpp per tone, the record length and step above) runs at\n"
     append text "mid-code 1000, without the trim search, once on the model ladder and once on the transistor ladder\n"
     append text "with the extracted lpf_ota. The wall time is that of the whole ngspice run, one thread each, taken\n"
-    append text "from one run of each on a shared machine, so it is a rough ratio.\n\n"
-    set corners {}
-    foreach name {speed_model speed_transistor} {
-        if {[dict exists $found $name]} {
-            foreach corner [dict keys [dict get $found $name]] {
-                if {$corner ni $corners} {
-                    lappend corners $corner
-                }
-            }
-        }
-    }
-    if {$corners eq {}} {
-        append text "Not run.\n\n"
-    }
+    append text "from one run of each on a shared machine with two runs at once, so it is a rough ratio.\n\n"
     foreach corner $corners {
         append text [heading $corner ~]
         set rows {}
@@ -543,23 +723,69 @@ proc sweeps::record {output} {
         foreach name {speed_model speed_transistor} {
             set ladder [string range $name 6 end]
             if {![dict exists $found $name $corner]} {
-                lappend rows [list $ladder "not run" - - -]
+                lappend rows [list $ladder - "not run" - - -]
                 continue
             }
             set result [dict get $found $name $corner]
             if {[dict exists $result failed]} {
-                lappend rows [list $ladder "failed: [dict get $result failed]" - - -]
+                lappend rows [list $ladder - "failed: [dict get $result failed]" - - -]
                 continue
             }
             lassign [lindex [dict get $result rows] 0] level vin vout below above im3
-            lappend rows [list $ladder [fixed [dict get $result wall_s]] [fixed $vout] [fixed $im3] [dict get $result points]]
+            lappend rows [list $ladder [dict get $result revision] [fixed [dict get $result wall_s]] [fixed $vout] [fixed $im3] [dict get $result points]]
             dict set walls $ladder [dict get $result wall_s]
+            if {$ladder eq "model"} {
+                append text "The model ladder ran with the card [dict get $result card path], written by [card_origin [dict get $result card]].\n\n"
+            }
         }
-        append text [table {Ladder {Wall time (s)} {Output per tone (mVpp)} {IM3 (dBc)} {Points}} $rows]
+        append text [table {Ladder Revision {Wall time (s)} {Output per tone (mVpp)} {IM3 (dBc)} {Points}} $rows]
         if {[dict size $walls] == 2} {
             append text "The transistor ladder takes [fixed [expr {[dict get $walls transistor] / [dict get $walls model]}]] times as long as the model ladder.\n\n"
         }
     }
+    return $text
+}
+
+# Write the document and its plots from the runs in a folder, corner by corner
+proc sweeps::record {output folder corners} {
+    if {$corners eq {}} {
+        error "sweeps: the record needs its corners"
+    }
+    set found [collect $folder $corners]
+    file mkdir [file dirname $output]
+    set picture [file rootname $output]
+    set text [heading "Model sweeps" =]
+    append text ".. Generated by sweeps/sweeps.tcl (make sweeps, or make sweep-thd, sweep-im3, sweep-blockers and\n"
+    append text "   sweep-speed) from the runs under build/sweeps; do not edit.\n\n"
+    append text "These sweeps run on the model ladder: lpf_top with a model card's lpf_ota in all eight places, and\n"
+    append text "lpf_bias and the capacitor banks from their schematics at the same corner. The filter sits in the ac\n"
+    append text "bench's fixture (1 kOhm rppd sources per wire, 0.5 pF cap_cmim loads) and is trimmed by the same\n"
+    append text "search. Every figure here comes from the model ladder, except the transistor record of the run-time\n"
+    append text "comparison, which uses the extracted lpf_ota. Each sweep runs at the corners\n"
+    append text "[join $corners {, }].\n\n"
+    append text "Each record is 2 us long after 2 us of settling, linearised at 0.5 ns to 4000 points, so the FFT\n"
+    append text "bins are 0.5 MHz wide with no window. Every tone and product falls exactly on a bin: 2 MHz on bin 4\n"
+    append text "with harmonics 2 to 10 on bins 8 to 40, the tones 8 MHz and 9 MHz on bins 16 and 18 with their\n"
+    append text "products 7 MHz and 10 MHz on bins 14 and 20, and the blockers 25 MHz and 40 MHz on bins 50 and 80\n"
+    append text "with their product on bin 20. Levels are differential, in mVpp. A level in dBV is the differential\n"
+    append text "peak amplitude in dB of 1 V.\n\n"
+
+    append text [heading "Summary" -]
+    append text [summary_table $found $corners]
+
+    append text [heading "Runs" -]
+    append text "Each target runs ``signoff sim sweeps/sweeps.toml`` on its command bench at every corner, two\n"
+    append text "corners at a time. A corner's model ladder takes the card that ``make model-card CORNER=...``\n"
+    append text "wrote for it (build/model/cards/CORNER.spice), with the revision and the model bench run that\n"
+    append text "the target wrote beside it (CORNER.run). A run that fails is listed with its reason, and its\n"
+    append text "target then fails.\n\n"
+    append text [runs_table $found $corners]
+    append text [cards_table $found $corners]
+
+    append text [thd_section $found $corners $picture]
+    append text [im3_section $found $corners $picture]
+    append text [blockers_section $found $corners $picture]
+    append text [speed_section $found $corners]
 
     spit $output $text
     puts "sweeps: wrote $output"
@@ -569,11 +795,11 @@ if {[info exists argv0] && [file tail $argv0] eq "sweeps.tcl"} {
     set command [lindex $argv 0]
     if {$command eq "run" && [llength $argv] == 3} {
         set status [catch {sweeps::run [lindex $argv 1] [lindex $argv 2]} message]
-    } elseif {$command eq "record" && [llength $argv] == 2} {
-        set status [catch {sweeps::record [lindex $argv 1]} message]
+    } elseif {$command eq "record" && [llength $argv] >= 3} {
+        set status [catch {sweeps::record [lindex $argv 1] [file join $root build sweeps] [lrange $argv 2 end]} message]
     } else {
         puts stderr "usage: tclsh sweeps/sweeps.tcl run thd|im3|blockers|speed model|transistor"
-        puts stderr "       tclsh sweeps/sweeps.tcl record OUTPUT"
+        puts stderr "       tclsh sweeps/sweeps.tcl record OUTPUT CORNER..."
         exit 2
     }
     if {$status} {

@@ -289,16 +289,250 @@ test compose-no-card {the model ladder without a card fails} -setup {
     set env(SIGNOFF_HEADER) [file join $here cases short_record.txt]
     set env(SIGNOFF_NETLIST) [file join $here cases short_record.txt]
     set env(SIGNOFF_CORNER) tt_1v20_27C
-    set env(SWEEP_CARD) ""
     file mkdir [file join [temporaryDirectory] compose]
 } -body {
-    sweeps::compose thd model [file join [temporaryDirectory] compose]
+    sweeps::compose thd model [file join [temporaryDirectory] compose] ""
 } -cleanup {
     array unset env SIGNOFF_*
-    array unset env SWEEP_CARD
     array set env $saved
     file delete -force [file join [temporaryDirectory] compose]
-} -returnCodes error -match glob -result {*names no model card}
+} -returnCodes error -match glob -result {*needs a card}
+
+# Cards as make model-card leaves them, in a folder named by SWEEP_CARDS
+proc card_folder {name {card sweep_card.spice} {stamp sweep_card.run}} {
+    set folder [file join [temporaryDirectory] $name]
+    file mkdir $folder
+    if {$card ne ""} {
+        file copy -force [file join $::here cases $card] [file join $folder tt_1v20_27C.spice]
+    }
+    if {$stamp ne ""} {
+        file copy -force [file join $::here cases $stamp] [file join $folder tt_1v20_27C.run]
+    }
+    set ::env(SWEEP_CARDS) $folder
+    return $folder
+}
+
+proc card_cleanup {folder} {
+    unset -nocomplain ::env(SWEEP_CARDS)
+    file delete -force $folder
+}
+
+test card-found {a card with its model bench run} -setup {
+    set folder [card_folder cards]
+} -body {
+    set card [sweeps::card_for tt_1v20_27C]
+    list [file tail [dict get $card path]] [dict get $card title] [dict get $card source revision] \
+        [dict get $card source command] [dict get $card source run]
+} -cleanup {
+    card_cleanup $folder
+} -result {tt_1v20_27C.spice {lpf_ota model card at tt_1v20_27C, written by model/characterise.tcl} 1a2b3c4 {make model-card CORNER=tt_1v20_27C} build/model/runs/tt_1v20_27C}
+
+test card-missing {a corner without a card fails} -setup {
+    set folder [card_folder nocard ""]
+} -body {
+    sweeps::card_for tt_1v20_27C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*no model card*run make model-card CORNER=tt_1v20_27C}
+
+test card-corner {a card written at another corner fails} -setup {
+    set folder [card_folder othercorner]
+    file copy [file join $folder tt_1v20_27C.spice] [file join $folder ff_1v32_105C.spice]
+    file copy [file join $folder tt_1v20_27C.run] [file join $folder ff_1v32_105C.run]
+} -body {
+    sweeps::card_for ff_1v32_105C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*written at tt_1v20_27C, not ff_1v32_105C}
+
+test card-no-run {a card without its model bench run fails} -setup {
+    set folder [card_folder norun sweep_card.spice ""]
+} -body {
+    sweeps::card_for tt_1v20_27C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*has no tt_1v20_27C.run beside it*}
+
+test card-rewritten {a card newer than its model bench run fails} -setup {
+    set folder [card_folder rewritten]
+    file mtime [file join $folder tt_1v20_27C.run] [expr {[file mtime [file join $folder tt_1v20_27C.spice]] - 60}]
+} -body {
+    sweeps::card_for tt_1v20_27C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*rewritten after make model-card*}
+
+test card-run-garbled {a garbled line beside the card fails} -setup {
+    set folder [card_folder garbledrun sweep_card.spice sweep_card_garbled.run]
+} -body {
+    sweeps::card_for tt_1v20_27C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*garbled line 'command: make*}
+
+test card-run-short {a model bench run without its revision fails} -setup {
+    set folder [card_folder shortrun sweep_card.spice sweep_card_short.run]
+} -body {
+    sweeps::card_for tt_1v20_27C
+} -cleanup {
+    card_cleanup $folder
+} -returnCodes error -match glob -result {*gives no revision}
+
+test run-failed {a sweep that fails leaves a result with its reason} -setup {
+    set folder [card_folder runfailed ""]
+    set saved [array get env]
+    set env(SIGNOFF_DIR) [file join $folder run]
+    set env(SIGNOFF_CORNER) tt_1v20_27C
+    file mkdir $env(SIGNOFF_DIR)
+} -body {
+    set status [catch {sweeps::run thd model} message]
+    set result [sweeps::slurp [file join $folder run result.tcl]]
+    list $status [dict get $result kind] [dict get $result corner] \
+        [string match "*no model card*" [dict get $result failed]] [expr {[dict get $result failed] eq $message}]
+} -cleanup {
+    array unset env SIGNOFF_*
+    array set env $saved
+    card_cleanup $folder
+} -result {1 thd tt_1v20_27C 1 1}
+
+# Records of runs laid out as the sweep targets leave them: NAME/CORNER.log beside the
+# signoff folder NAME/CORNER, whose command bench keeps result.tcl
+set corners {tt_1v20_27C ss_1v08_m40C ss_1v08_105C ff_1v32_105C}
+
+proc sweep_run {folder name corner result {log {}}} {
+    file mkdir [file join $folder $name]
+    set channel [open [file join $folder $name $corner.log] w]
+    puts -nonewline $channel [expr {$log eq {} ? "sweep_$name $corner: done\n" : $log}]
+    close $channel
+    if {$result ne {}} {
+        set bench [file join $folder $name $corner spec sweep_$name $corner]
+        file mkdir $bench
+        set channel [open [file join $bench result.tcl] w]
+        puts -nonewline $channel $result
+        close $channel
+    }
+}
+
+proc thd_result {corner thd} {
+    string map [list @CORNER@ $corner @THD@ $thd] [sweeps::slurp [file join $::here cases sweep_thd_result.tcl]]
+}
+
+# Rows of a list table that start with a name, as lists of cells
+proc table_row {text name} {
+    set cells {}
+    set inside 0
+    foreach line [split $text "\n"] {
+        if {[regexp {^   \* - (.*)$} $line -> cell]} {
+            if {$inside} break
+            set inside [expr {$cell eq $name}]
+            if {$inside} {
+                lappend cells $cell
+            }
+        } elseif {$inside && [regexp {^     - (.*)$} $line -> cell]} {
+            lappend cells $cell
+        }
+    }
+    return $cells
+}
+
+# Text of one subsection of a section
+proc subsection {text section corner} {
+    set start [string first "$section\n" $text]
+    set start [string first "\n$corner\n~" $text $start]
+    set end [string first "\n~" $text [expr {$start + [string length $corner] + 3}]]
+    set end [expr {$end < 0 ? [string length $text] : [string last "\n\n" $text $end]}]
+    string range $text $start $end
+}
+
+test record-four-corners {one THD record a corner, in the order given, with its plot} -setup {
+    set folder [file join [temporaryDirectory] four]
+    foreach corner $corners thd {-50.0 -38.0 -52.0 -44.0} {
+        sweep_run $folder thd $corner [thd_result $corner $thd]
+    }
+} -body {
+    sweeps::record [file join $folder doc sweeps.rst] $folder $corners
+    set text [sweeps::slurp [file join $folder doc sweeps.rst]]
+    set order [lmap corner $corners {string first "\n$corner\n~" $text [string first "THD against output level" $text]}]
+    list [expr {$order eq [lsort -integer $order]}] \
+        [lmap corner $corners {lindex [table_row $text $corner] 1}] \
+        [string match "*At 200 mVpp the THD is -44.0 dBc, which meets the limit, not the stretch*" [subsection $text "THD against output level" ff_1v32_105C]] \
+        [string match "*At 200 mVpp the THD is -38.0 dBc, which misses the limit*" [subsection $text "THD against output level" ss_1v08_m40C]] \
+        [string match "*Run on revision 1a2b3c4 with the card build/model/cards/ss_1v08_105C.spice, written by ``make model-card CORNER=ss_1v08_105C`` on revision 5d6e7f8*" [subsection $text "THD against output level" ss_1v08_105C]] \
+        [regexp -all {Not run at this corner} $text] \
+        [expr {[file size [file join $folder doc sweeps_thd.png]] > 0}] [file exists [file join $folder doc sweeps_im3.png]]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {-50.0 -38.0 -52.0 -44.0} 1 1 1 8 1 0}
+
+test record-failed-corner {a corner that failed is recorded with its reason, from its result or its log} -setup {
+    set folder [file join [temporaryDirectory] failed]
+    sweep_run $folder thd tt_1v20_27C [thd_result tt_1v20_27C -50.0]
+    sweep_run $folder thd ss_1v08_m40C "kind thd ladder model corner ss_1v08_m40C revision 1a2b3c4 card {} failed {sweeps: no model card build/model/cards/ss_1v08_m40C.spice}"
+    sweep_run $folder thd ss_1v08_105C {} [sweeps::slurp [file join $here cases sweep_failed.log]]
+    sweep_run $folder thd ff_1v32_105C [thd_result ff_1v32_105C -44.0]
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+    set text [sweeps::slurp [file join $folder sweeps.rst]]
+    list [lmap corner $corners {lindex [table_row $text $corner] 1}] \
+        [string match "*The sweep failed: sweeps: no model card build/model/cards/ss_1v08_m40C.spice*" [subsection $text "THD against output level" ss_1v08_m40C]] \
+        [string match "*The sweep failed: card: run.sp: doAnalyses: TRAN:  Timestep too small;*" [subsection $text "THD against output level" ss_1v08_105C]] \
+        [regexp -all -line {^     - failed: } $text]
+} -cleanup {
+    file delete -force $folder
+} -result {{-50.0 failed failed -44.0} 1 1 2}
+
+test record-speed {the run time ratio of the transistor ladder over the model ladder} -setup {
+    set folder [file join [temporaryDirectory] speed]
+    foreach name {speed_model speed_transistor} ladder {model transistor} wall {10.0 70.0} {
+        set card [expr {$ladder eq "model" ? [dict get [thd_result tt_1v20_27C -50.0] card] : {}}]
+        sweep_run $folder $name tt_1v20_27C [dict create kind speed ladder $ladder corner tt_1v20_27C revision 1a2b3c4 \
+            card $card columns {level_mvpp vin_mvpp vout_mvpp below_dbc above_dbc im3_dbc iip3_dbv oip3_dbv} \
+            rows {{100 99.8 80.2 -46.3 -44.4 -44.4 -3.8 -5.7}} extra {} wall_s $wall points 4000]
+    }
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+    set text [sweeps::slurp [file join $folder sweeps.rst]]
+    list [lindex [table_row $text tt_1v20_27C] end] [lindex [table_row $text ss_1v08_m40C] end] \
+        [string match "*The transistor ladder takes 7.0 times as long as the model ladder.*" $text]
+} -cleanup {
+    file delete -force $folder
+} -result {7.0 - 1}
+
+test record-garbled {a garbled result fails the record} -setup {
+    set folder [file join [temporaryDirectory] garbled]
+    sweep_run $folder thd tt_1v20_27C [sweeps::slurp [file join $here cases sweep_garbled_result.tcl]]
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*'nan' is not a number}
+
+test record-not-a-result {a result that is not a dictionary fails the record} -setup {
+    set folder [file join [temporaryDirectory] notdict]
+    sweep_run $folder thd tt_1v20_27C "kind thd ladder"
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*is not a sweep result}
+
+test record-wrong-corner {a result filed under another corner fails the record} -setup {
+    set folder [file join [temporaryDirectory] wrongcorner]
+    sweep_run $folder thd tt_1v20_27C [thd_result ss_1v08_m40C -47.0]
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*was run at ss_1v08_m40C, not tt_1v20_27C}
+
+test record-wrong-sweep {an IM3 result filed as THD fails the record} -setup {
+    set folder [file join [temporaryDirectory] wrongsweep]
+    sweep_run $folder thd tt_1v20_27C [string map {{kind thd} {kind im3}} [thd_result tt_1v20_27C -50.0]]
+} -body {
+    sweeps::record [file join $folder sweeps.rst] $folder $corners
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds sweep im3, not thd}
 
 cleanupTests
 file delete -force $scratch
