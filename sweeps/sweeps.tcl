@@ -771,6 +771,8 @@ proc sweeps::record {output folder corners} {
     append text "peak amplitude in dB of 1 V.\n\n"
 
     append text [heading "Summary" -]
+    append text "The table gives the main figure of each sweep on the model ladder at each corner, taken from the\n"
+    append text "sections below, and the ratio of the two ladders' run times.\n\n"
     append text [summary_table $found $corners]
 
     append text [heading "Runs" -]
@@ -780,7 +782,11 @@ proc sweeps::record {output folder corners} {
     append text "the target wrote beside it (CORNER.run). A run that fails is listed with its reason, and its\n"
     append text "target then fails.\n\n"
     append text [runs_table $found $corners]
-    append text [cards_table $found $corners]
+    set cards [cards_table $found $corners]
+    if {$cards ne {}} {
+        append text "The cards were written by the model bench from the extracted lpf_ota at each corner.\n\n"
+        append text $cards
+    }
 
     append text [thd_section $found $corners $picture]
     append text [im3_section $found $corners $picture]
