@@ -193,8 +193,9 @@ list:
   stays inside its window and the trim corrects the rest.
 * The 40 dB attenuation goal is missed at the hot corners, because the notch is shallow.
 * The sense resistors of the drawn OTA are mirrored but not interleaved.
-* The model ladder is about 5.6 dB more linear than the transistors at the THD point, because
-  its cubic term comes from one level of the OTA block bench.
+* The model ladder's THD at the specified point lies 26.0 dB below the transistors' at
+  ss_1v08_m40C and 2.4 dB above it at ff_1v32_105C, because its cubic term comes from one level
+  of the OTA block bench.
 * Two planted faults are no longer caught: the bank-weight slip moves the mid-code edge only to
   about 12 MHz at ff_1v32_105C, inside its row, and the bias-ratio slip leaves the model bench
   without an operating point at ss_1v08_m40C, so its Gm row reads no value there.
@@ -205,39 +206,46 @@ Trim range
 .. image:: sweep_codes.png
    :alt: Model edge against trim code at the four corners
 
-The edge of the model ladder at every code (`make sweep-codes` on revision 5267c6a, model,
+The edge of the model ladder at every code (`make sweep-codes` on revision 98eea9e, model,
 with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
-12.6 MHz to 17.4 MHz and code 1111 gives 6.4 MHz to 9.2 MHz over the corners, so 10 MHz lies
+11.0 MHz to 15.1 MHz and code 1111 gives 5.9 MHz to 8.5 MHz over the corners, so 10 MHz lies
 inside the range at every corner.
 
 Linearity on the model
 ----------------------
 
-The long records run on the model ladder at tt_1v20_27C with the characterised card (`make
-sweeps` on revision d1e8aef, model, the model sweep record). Note that the model is about 5.6 dB
-more linear than the transistors at the specified point: at 200 mVpp and 2 MHz the model ladder
-reads -54.9 dBc of THD where the transistor thd bench read -49.3 dBc on revision d1e8aef. Read the model
-curves for their shape, and take the rows from the transistor figures above.
+The long records run on the model ladder at the four corners, each with the card that the model
+bench characterised from the extracted OTA at that corner (`make sweeps` on revision 98eea9e, model,
+the model sweep record). The model does not follow the transistors' linearity closely: at 200 mVpp
+and 2 MHz its THD lies from 26.0 dB below the transistors' (ss_1v08_m40C) to 2.4 dB above it
+(ff_1v32_105C). The transistor figures below come from `signoff sim signoff/lpf.toml thd --corner
+CORNER --samples 0` on revision 98eea9e, extracted OTA. Read the model curves for their shape, and
+take the rows from the transistor figures above.
 
 .. image:: sweeps_thd.png
-   :alt: THD against output level at 2 MHz, model
+   :alt: THD against output level at 2 MHz at the four corners, model
 
 .. image:: sweeps_im3.png
-   :alt: Two-tone IM3 at 8 MHz and 9 MHz against level, model
+   :alt: Two-tone IM3 at 8 MHz and 9 MHz against level at the four corners, model
 
 .. image:: sweeps_blockers.png
-   :alt: In-band product of blockers at 25 MHz and 40 MHz, model
+   :alt: In-band product of blockers at 25 MHz and 40 MHz at the four corners, model
 
-============================================== ==================================
-Figure (model, tt_1v20_27C)                    Result
-============================================== ==================================
-THD at 200 mVpp output, 2 MHz                  -54.9 dBc
-Output level for -40 dBc THD                   about 460 mVpp
-Two-tone IM3, 8 MHz and 9 MHz, 100 mVpp a tone -42.1 dBc (product at 10 MHz)
-Two-tone input intercept                       -4.9 dBV
-Blocker product at 10 MHz, 25 and 40 MHz       input intercept 4.8 dBV
-Model run time against the transistors         6.8 times faster on one two-tone record
-============================================== ==================================
+=========================================== =============== =============== =============== ===============
+Figure                                      tt_1v20_27C     ss_1v08_m40C    ss_1v08_105C    ff_1v32_105C
+=========================================== =============== =============== =============== ===============
+THD at 200 mVpp output, 2 MHz, model        -55.5 dBc       -73.5 dBc       -57.5 dBc       -48.9 dBc
+THD at 200 mVpp output, 2 MHz, transistors  -49.8 dBc       -47.5 dBc       -54.6 dBc       -51.3 dBc
+Output level for -40 dBc THD, model         about 470 mVpp  above 800 mVpp  about 530 mVpp  about 325 mVpp
+Two-tone IM3, 100 mVpp a tone, model        -44.1 dBc       -62.6 dBc       -47.0 dBc       -37.8 dBc
+Two-tone input intercept, model             -4.0 dBV        5.3 dBV         -2.5 dBV        -7.1 dBV
+Blocker input intercept, model              4.9 dBV         15.0 dBV        6.1 dBV         1.5 dBV
+Transistor run time over the model's        8.9             9.5             9.7             9.3
+=========================================== =============== =============== =============== ===============
+
+At ss_1v08_m40C the blocker product at the lowest level lies near the simulation's numerical floor,
+so it rises only 2.67 dB per dB over the three lowest levels there and the blocker intercept reads
+high.
 
 Area
 ----

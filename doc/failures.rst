@@ -348,15 +348,20 @@ Model
 The model notes come from the model bench (``make model-card``, extracted OTA) and the sweeps on the
 model ladder (``make sweeps``), each at the corner named.
 
-Model THD 5.6 dB better than the transistors
-   With the card characterised at tt_1v20_27C, the model ladder reads -54.9 dBc of THD at 200 mVpp
-   and 2 MHz, where the thd bench on the transistors reads -49.3 dBc. The card's cubic term comes
-   from one point, the block bench's HD3 of -59.0 dBc at 200 mVpp of input, but that HD3 rises only
-   7.4 dB to 400 mVpp where a pure cubic rises 12 dB, so no one cubic fits both levels. Distortion
-   that the block bench does not see (the ladder's inner nodes swing more than its output, and the
-   terminating OTAs see their own outputs on their inputs) is not in the model either. Not fixed.
-   The model's linearity sweeps are shapes, and the linearity rows stand on the transistor benches.
-   The item is on the pending list (model_linearity).
+Model THD 26 dB below to 2.4 dB above the transistors'
+   With the cards of revision 98eea9e, the model ladder reads -55.5, -73.5, -57.5 and -48.9 dBc of
+   THD at 200 mVpp and 2 MHz at tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (``make
+   sweep-thd``). The thd bench on the extracted OTA reads -49.8, -47.5, -54.6 and -51.3 dBc there
+   (``signoff sim signoff/lpf.toml thd --samples 0``, same revision). The card's cubic term comes
+   from one point, the block bench's HD3 at 200 mVpp of input. At ss_1v08_m40C that point sits in
+   a null of the third-order product, -76.8 dBc at 200 mVpp against -42.3 dBc at 400 mVpp, so the
+   card's c3 is 0.057 per V2 (0.46 at tt_1v20_27C) and the model is 26.0 dB too linear there. At
+   tt_1v20_27C the HD3 rises only 8.5 dB from 200 mVpp to 400 mVpp where a pure cubic rises 12 dB,
+   so no one cubic fits both levels either. Distortion that the block bench does not see (the
+   ladder's inner nodes swing more than its output, and the terminating OTAs see their own outputs
+   on their inputs) is not in the model. Not fixed. A card fitted to both HD3 levels, with a
+   fifth-order term, is the fix to try. The model's linearity sweeps are shapes, and the linearity
+   rows stand on the transistor benches. The item is on the pending list (model_linearity).
 
 ngspice exits with 0 after an error in a control block
    An index into a one-point AC vector, a singular matrix, a failed meas or a missing vector all
