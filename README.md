@@ -104,7 +104,7 @@ These targets run outside CI and rewrite the records and plots in doc/:
 |---|---|
 | `make model-card CORNER=...` | build/model/cards/CORNER.spice, the model card from the model bench, and CORNER.run beside it with the revision and the bench run that wrote it |
 | `make sweep-codes` | doc/sweep_codes.rst and .png, the model ladder's edge at every code at the four corners |
-| `make sweeps` | doc/sweeps.rst and its plots, the model ladder at the four corners: THD against level (`make sweep-thd`), two-tone IM3 (`make sweep-im3`), blockers at 25 MHz and 40 MHz (`make sweep-blockers`), and the model's run time against the transistors' (`make sweep-speed`) |
+| `make sweeps` | doc/sweeps.rst and its plots, the model ladder at the four corners: THD against level (`make sweep-thd`), two-tone IM3 (`make sweep-im3`), blockers at 25 MHz and 40 MHz (`make sweep-blockers`), and the model's run time against the transistors' (`make sweep-speed`). Each corner takes its card from build/model/cards, and a missing or stale card is made first |
 | `make plots` | doc/ac_response.png and doc/noise_density.png at the four corners (transistors) |
 | `make crossings` | doc/crossings.rst, the shortest benches at the crossings of the corner ranges |
 | `make area` | the area estimate printed (drawn OTA from OTA_AREA, the rest from device sizes) |
