@@ -14,6 +14,11 @@ ac dec 50 100k 210meg
 let vout = v(outp) - v(outn)
 wrdata ac_trim.txt vout
 
+* Resolve the notch on a fine linear sweep, 0.12 MHz steps where it can lie
+ac lin 101 22meg 34meg
+let vout = v(outp) - v(outn)
+wrdata ac_notch.txt vout
+
 * Sweep at mid-code 1000
 alter vt3 dc = $vhigh
 alter vt2 dc = 0
@@ -22,5 +27,19 @@ alter vt0 dc = 0
 ac dec 50 100k 210meg
 let vout = v(outp) - v(outn)
 wrdata ac_mid.txt vout
+
+* Ends of the trim range on the search's coarse sweep, codes 0000 and 1111
+alter vt3 dc = 0
+ac lin 60 100k 20meg
+let vout = v(outp) - v(outn)
+wrdata ac_code0.txt vout
+
+alter vt3 dc = $vhigh
+alter vt2 dc = $vhigh
+alter vt1 dc = $vhigh
+alter vt0 dc = $vhigh
+ac lin 60 100k 20meg
+let vout = v(outp) - v(outn)
+wrdata ac_code15.txt vout
 .endc
 .end

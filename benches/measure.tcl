@@ -105,6 +105,38 @@ proc measure::ac_figures {rows} {
         atten_db [expr {$reference - $stop_top}]
 }
 
+# Join sweeps into one curve of rising frequency, a repeated frequency kept once
+proc measure::merge {args} {
+    set curve {}
+    set last {}
+    foreach point [lsort -real -index 0 [concat {*}$args]] {
+        if {$last ne {} && [lindex $point 0] == $last} continue
+        lappend curve $point
+        set last [lindex $point 0]
+    }
+    return $curve
+}
+
+# Notch place and depth. The notch is the lowest sampled gain from 1.5 times the edge to
+# 200 MHz, and its depth is the highest gain from the notch to 200 MHz less that gain.
+proc measure::notch_figures {curve edge} {
+    set high 200e6
+    set notch {}
+    foreach point $curve {
+        lassign $point f g
+        if {$f < 1.5 * $edge || $f > $high} continue
+        if {$notch eq {} || $g < [lindex $notch 1]} {
+            set notch $point
+        }
+    }
+    if {$notch eq {}} {
+        error "measure: no stopband points from 1.5 times the edge to 200 MHz"
+    }
+    lassign $notch frequency floor
+    lassign [span $curve $frequency $high] rebound
+    dict create notch_ratio [expr {$frequency / $edge}] notch_db [expr {$rebound - $floor}]
+}
+
 # Amplitude of one tone over a whole number of its periods ending at the last sample
 proc measure::tone {samples frequency periods} {
     variable pi
@@ -390,14 +422,27 @@ proc measure::say {name value} {
 proc measure::bench {name folder} {
     switch -- $name {
         ac {
-            set trimmed [ac_figures [read_table [file join $folder ac_trim.txt] 3]]
+            set sweep [read_table [file join $folder ac_trim.txt] 3]
+            set trimmed [ac_figures $sweep]
             set middle [ac_figures [read_table [file join $folder ac_mid.txt] 3]]
+            set lowest [gain_db [read_table [file join $folder ac_code0.txt] 3]]
+            set highest [gain_db [read_table [file join $folder ac_code15.txt] 3]]
             dict for {key value} $trimmed {
                 say $key $value
             }
             say f3db_mid_mhz [dict get $middle f3db_mhz]
             say ripple_mid_db [dict get $middle ripple_db]
             say atten_mid_db [dict get $middle atten_db]
+
+            # Notch on the trimmed sweep with its fine stopband points
+            set curve [merge [gain_db $sweep] [gain_db [read_table [file join $folder ac_notch.txt] 3]]]
+            set notch [notch_figures $curve [expr {[dict get $trimmed f3db_mhz] * 1e6}]]
+            say notch_db [dict get $notch notch_db]
+            say notch_ratio [dict get $notch notch_ratio]
+
+            # Ends of the trim range
+            say f3db_code0_mhz [expr {[edge_hz $lowest 100e3] / 1e6}]
+            say f3db_code15_mhz [expr {[edge_hz $highest 100e3] / 1e6}]
         }
         thd {
             set rows [read_table [file join $folder thd_out.txt] 2]

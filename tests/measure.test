@@ -123,6 +123,113 @@ test ac-rising {a rising response has no edge and fails} -body {
     measure::ac_figures $rows
 } -returnCodes error -match glob -result {*never falls 3 dB*}
 
+# Sweep the prototype on a linear grid, as the fine notch sweep and the trim-range sweeps do
+proc linear_rows {edge low high points} {
+    lassign [ladder::prototype] c1 l2 c2
+    set rows {}
+    for {set i 0} {$i < $points} {incr i} {
+        set f [expr {$low + ($high - $low) * $i / ($points - 1.0)}]
+        set g [ladder::rlc_gain $c1 $l2 $c2 $c1 [expr {$f / $edge}]]
+        lappend rows [list $f $g 0.0]
+    }
+    return $rows
+}
+
+# A stopband as frequency and gain in dB, with two dips and two peaks
+proc stopband_curve {first_dip second_dip first_peak second_peak} {
+    list {1e5 0.0} {10e6 -3.0} {20e6 -30.0} [list 27e6 $first_dip] {40e6 -48.0} \
+        [list 50e6 $first_peak] [list 70e6 $second_dip] [list 100e6 $second_peak] {210e6 -60.0}
+}
+
+test notch-prototype {the prototype notch lies at 2.69 times its edge on the fine sweep} -body {
+    set curve [measure::merge [measure::gain_db [prototype_rows 10e6]] \
+        [measure::gain_db [linear_rows 10e6 22e6 34e6 101]]]
+    format %.2f [dict get [measure::notch_figures $curve 10e6] notch_ratio]
+} -result 2.69
+
+test notch-edge {the ratio is taken to the edge given, not to 10 MHz} -body {
+    set curve [measure::merge [measure::gain_db [prototype_rows 11e6]] \
+        [measure::gain_db [linear_rows 11e6 22e6 34e6 101]]]
+    format %.2f [dict get [measure::notch_figures $curve 11e6] notch_ratio]
+} -result 2.69
+
+test notch-known {depth is the highest gain above the notch less the notch} -body {
+    set figures [measure::notch_figures [stopband_curve -70.0 -60.0 -42.0 -48.0] 10e6]
+    list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
+} -result {2.70 28.0}
+
+test notch-second-dip {the deeper of two dips is the notch, in either place} -body {
+    set figures [measure::notch_figures [stopband_curve -60.0 -70.0 -42.0 -48.0] 10e6]
+    list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
+} -result {7.00 22.0}
+
+test notch-rebound-order {the higher rebound counts, in either order} -body {
+    set figures [measure::notch_figures [stopband_curve -70.0 -60.0 -48.0 -42.0] 10e6]
+    format %.1f [dict get $figures notch_db]
+} -result 28.0
+
+test notch-merge {merged sweeps keep rising frequency and each frequency once} -body {
+    measure::merge {{3 -1} {1 -3}} {{2 -2} {3 -1}}
+} -result {{1 -3} {2 -2} {3 -1}}
+
+test notch-no-stopband {a sweep that stops short of 1.5 times the edge fails} -body {
+    measure::notch_figures {{1e5 0.0} {10e6 -3.0} {12e6 -8.0}} 10e6
+} -returnCodes error -match glob -result {*no stopband points*}
+
+# Write the five sweeps of the ac bench into a folder, the trim-range ends at their own edges
+proc ac_folder {name low_edge high_edge} {
+    set folder [file join [temporaryDirectory] $name]
+    file delete -force $folder
+    file mkdir $folder
+    scratch $name/ac_trim.txt [prototype_rows 10e6]
+    scratch $name/ac_notch.txt [linear_rows 10e6 22e6 34e6 101]
+    scratch $name/ac_mid.txt [prototype_rows 9.5e6]
+    scratch $name/ac_code0.txt [linear_rows $low_edge 100e3 20e6 60]
+    scratch $name/ac_code15.txt [linear_rows $high_edge 100e3 20e6 60]
+    return $folder
+}
+
+# Figures that the ac entry point prints, as a dict
+proc ac_bench {folder} {
+    set figures {}
+    foreach line [split [exec tclsh [file join $::here .. benches measure.tcl] ac $folder] "\n"] {
+        if {[regexp {^(\S+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+test ac-bench-range {the bench prints both ends of the trim range, each from its own sweep} -body {
+    set figures [ac_bench [ac_folder range 12e6 8e6]]
+    lmap key {f3db_code0_mhz f3db_code15_mhz f3db_mid_mhz notch_ratio} {format %.1f [dict get $figures $key]}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] range]
+} -result {12.0 8.0 9.5 2.7}
+
+test ac-bench-range-swapped {swapped ends read swapped} -body {
+    set figures [ac_bench [ac_folder swapped 8e6 12e6]]
+    lmap key {f3db_code0_mhz f3db_code15_mhz} {format %.1f [dict get $figures $key]}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] swapped]
+} -result {8.0 12.0}
+
+test ac-bench-no-notch {the bench fails without its fine notch sweep} -body {
+    set folder [ac_folder no_notch 12e6 8e6]
+    file delete [file join $folder ac_notch.txt]
+    exec tclsh [file join $::here .. benches measure.tcl] ac $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] no_notch]
+} -returnCodes error -match glob -result {*no data file*ac_notch.txt*}
+
+test ac-bench-garbled-range {the bench fails on a garbled trim-range sweep} -body {
+    set folder [ac_folder garbled_range 12e6 8e6]
+    file copy -force [file join $here cases garbled_ac.txt] [file join $folder ac_code15.txt]
+    exec tclsh [file join $::here .. benches measure.tcl] ac $folder
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] garbled_range]
+} -returnCodes error -match glob -result {*not a number*}
+
 test thd-known {1 % of third harmonic is -40 dBc} -body {
     lassign [measure::thd [sine_rows 2e6 {0.1 0.0 0.001}] 2e6 4] value amplitude
     list [format %.2f $value] [format %.4f $amplitude]
