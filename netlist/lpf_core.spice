@@ -34,9 +34,10 @@ xc1 n1p n1n t3 t2 t1 t0 vdd vss lpf_cbank_c1
 xcl nlp nln t3 t2 t1 t0 vdd vss lpf_cbank_cl
 xc3 outp outn t3 t2 t1 t0 vdd vss lpf_cbank_c1
 
-* Balance n3 against n1, which carries two more OTA outputs than n3 and its 0.5 pF load
-xb3p outp outn cap_cmim w=7u l=7u m=1
-xb3n outn outp cap_cmim w=7u l=7u m=1
+* Balance n3 against n1, which carries the two input OTAs (1.76 pF differential) where n3
+* carries the 0.5 pF load per wire, so C3 equals C1 at every code
+xb3p outp outn cap_cmim w=22.4u l=22.4u m=1
+xb3n outn outp cap_cmim w=22.4u l=22.4u m=1
 
 * Floating capacitors of the notch, one per wire
 xc2p n1p outp t3 t2 t1 t0 vdd vss lpf_cbank_c2
