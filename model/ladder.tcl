@@ -12,6 +12,24 @@ namespace eval ladder {
     variable gm 200e-6
     variable edge_hz 10e6
     variable midcode_hz 9.5e6
+
+    # Notch window and the widest trimmed edge that the stopband row sees from 25 MHz
+    variable notch_low 2.61
+    variable notch_high 2.77
+    variable trimmed_high_hz 10.3e6
+
+    # Drawn OTA at tt_1v20_27C, differential, from the block bench (cout_ff, cin_ff)
+    variable ota_cout 0.882e-12
+    variable ota_cin 0.336e-12
+
+    # Banks at tt_1v20_27C from the bank bench, at code 0000 (fixed part and switch drains)
+    # and at code 1111, across p and n of one cell
+    variable bank_c1 {0.0229e-12 3.510e-12}
+    variable bank_cl {0.204e-12 2.532e-12}
+    variable bank_c2 {0.684e-12 1.129e-12}
+
+    # Code that the trim finds at tt_1v20_27C
+    variable tt_code 6
 }
 
 # Complex helpers on {re im} pairs
@@ -107,6 +125,18 @@ proc ladder::prototype {} {
         set values [lmap v $values s $step {expr {$v - $s}}]
     }
     error "ladder prototype did not converge"
+}
+
+# Prototype for another stopband floor, the ripple and edge unchanged
+proc ladder::prototype_for {floor_db} {
+    variable stop_db
+    set kept $stop_db
+    set stop_db $floor_db
+    try {
+        return [prototype]
+    } finally {
+        set stop_db $kept
+    }
 }
 
 proc ladder::transpose {m} {
@@ -266,6 +296,67 @@ proc ladder::budget_cases {proto} {
     return $rows
 }
 
+# Ladder with C2 scaled alone so that the notch sits at a ratio to the -3 dB edge.
+# Returns the scale, the ripple, the loss at 25 MHz for the widest trimmed edge, the
+# rebound floor above the notch and the attenuation from 25 MHz (the lesser of the two).
+proc ladder::placement {proto ratio} {
+    variable edge_db
+    variable trimmed_high_hz
+    lassign $proto c1 l2 c2
+    set scale 1.0
+    for {set i 0} {$i < 60} {incr i} {
+        set values [list $c1 $l2 [expr {$c2 * $scale}]]
+        set edge [crossing $values $edge_db 0.5 1.5]
+        set notch [expr {1.0 / sqrt($l2 * $c2 * $scale)}]
+        set scale [expr {$scale * pow($notch / $edge / $ratio, 2)}]
+    }
+    set values [list $c1 $l2 [expr {$c2 * $scale}]]
+    set edge [crossing $values $edge_db 0.5 1.5]
+    lassign [figures $values] ripple floor
+    set loss [loss_db $values [expr {$edge * 25e6 / $trimmed_high_hz}]]
+    list $scale $ripple $loss $floor [expr {min($loss, $floor)}]
+}
+
+# Kit MIM capacitor of a square side in um, typical: 1.5 fF/um2 and 0.04 fF/um of edge
+proc ladder::mim {side} {
+    expr {(1.5 * $side * $side + 0.16 * $side) * 1e-15}
+}
+
+# Differential capacitance of each node as built, by part, at code 0000, and the bank step.
+# A capacitor from each wire to vss counts half, one across the node counts whole, and
+# C2 counts half of the capacitance of each wire's bank.
+proc ladder::nodes {} {
+    variable ota_cout
+    variable ota_cin
+    variable bank_c1
+    variable bank_cl
+    variable bank_c2
+    set common [expr {[mim 25.8] / 2.0}]
+    set balance [expr {2.0 * [mim 22.4]}]
+    set load [expr {[mim 18.2] / 2.0}]
+    lassign $bank_c1 c1_zero c1_full
+    lassign $bank_cl cl_zero cl_full
+    lassign $bank_c2 c2_zero c2_full
+    dict create \
+        C1 [dict create outputs [expr {4 * $ota_cout}] inputs [expr {2 * $ota_cin}] common $common \
+            balance 0.0 load 0.0 bank $c1_zero wires 10e-15 step [expr {($c1_full - $c1_zero) / 15.0}]] \
+        CL [dict create outputs [expr {2 * $ota_cout}] inputs [expr {2 * $ota_cin}] common 0.0 \
+            balance 0.0 load 0.0 bank $cl_zero wires 7.5e-15 step [expr {($cl_full - $cl_zero) / 15.0}]] \
+        C3 [dict create outputs [expr {2 * $ota_cout}] inputs [expr {2 * $ota_cin}] common $common \
+            balance $balance load $load bank $c1_zero wires 10e-15 step [expr {($c1_full - $c1_zero) / 15.0}]] \
+        C2 [dict create outputs 0.0 inputs 0.0 common 0.0 balance 0.0 load 0.0 \
+            bank [expr {$c2_zero / 2.0}] wires 0.0 step [expr {($c2_full - $c2_zero) / 30.0}]]
+}
+
+# Node capacitance at a code, with C1 and C3 less the C2 that the node also carries
+proc ladder::node_total {parts code} {
+    set total [expr {$code * [dict get $parts step]}]
+    foreach part {outputs inputs common balance load bank wires} {
+        set total [expr {$total + [dict get $parts $part]}]
+    }
+    return $total
+}
+
 # Write the reStructuredText report
 proc ladder::report {channel} {
     variable gm
@@ -317,6 +408,8 @@ proc ladder::report {channel} {
     }
     puts $channel "====== ============== =============== ================= ======================="
     puts $channel ""
+    report_nodes $channel $proto
+    report_placement $channel $proto
     puts $channel "Error budget"
     puts $channel "------------"
     puts $channel ""
@@ -335,6 +428,110 @@ proc ladder::report {channel} {
         puts $channel [format "%-40s %+-9.2f %-11.3f %-13.2f %.2f" $label [expr {($edge - 1.0) * 100.0}] $ripple $stop [expr {$notch * $edge_hz / 1e6}]]
     }
     puts $channel "======================================== ========= =========== ============= ==========="
+}
+
+# Node capacitance as built against the prototype's ratios
+proc ladder::report_nodes {channel proto} {
+    variable midcode_hz
+    variable tt_code
+    lassign $proto c1 l2 c2
+    set nodes [nodes]
+    set plan [dict create C1 $c1 CL $l2 C3 $c1 C2 $c2]
+    set cl_now [node_total [dict get $nodes CL] $tt_code]
+    set code [format %04b $tt_code]
+    puts $channel "Node capacitance as built"
+    puts $channel "-------------------------"
+    puts $channel ""
+    puts $channel "Each node carries the drawn OTAs' output and input capacitance, the common-mode capacitors of"
+    puts $channel "n1 and n3 (1 pF per wire), on n3 the balance pair and the 0.5 pF load per wire, and its bank,"
+    puts $channel "whose value at code 0000 holds the fixed part and the drains of the off switches. The OTA"
+    puts $channel "figures come from the block bench and the banks from the bank bench, both at tt_1v20_27C on"
+    puts $channel "the drawn OTA and the bank schematics, and the other capacitors from the kit's typical MIM."
+    puts $channel "Values are differential in pF. C1 and C3 leave out C2, which the table counts on its own."
+    puts $channel ""
+    puts $channel "====== ======= ====== =========== ======== ====== ========== ====== ====== ========= ============="
+    puts $channel "Node   Outputs Inputs Common mode Balance, Bank   Total 0000 Plan   Step   At [format %-6s $code] Against CL"
+    puts $channel "                                 load     0000              C(0)                    and prototype"
+    puts $channel "====== ======= ====== =========== ======== ====== ========== ====== ====== ========= ============="
+    foreach name {C1 CL C3 C2} {
+        set parts [dict get $nodes $name]
+        set zero [node_total $parts 0]
+        set now [node_total $parts $tt_code]
+        set planned [expr {0.68 * [farads [dict get $plan $name] $midcode_hz]}]
+        set error [expr {100.0 * (($now / $cl_now) / ([dict get $plan $name] / $l2) - 1.0)}]
+        puts $channel [format "%-6s %-7.3f %-6.3f %-11.3f %-8.3f %-6.3f %-10.3f %-6.3f %-6.4f %-9.3f %+.1f %%" $name \
+            [expr {[dict get $parts outputs] * 1e12}] [expr {[dict get $parts inputs] * 1e12}] \
+            [expr {[dict get $parts common] * 1e12}] \
+            [expr {([dict get $parts balance] + [dict get $parts load]) * 1e12}] \
+            [expr {[dict get $parts bank] * 1e12}] [expr {$zero * 1e12}] [expr {$planned * 1e12}] \
+            [expr {[dict get $parts step] * 1e12}] [expr {$now * 1e12}] $error]
+    }
+    puts $channel "====== ======= ====== =========== ======== ====== ========== ====== ====== ========= ============="
+    puts $channel ""
+    set over [expr {100.0 * ([node_total [dict get $nodes C1] 0] / (0.68 * [farads $c1 $midcode_hz]) - 1.0)}]
+    puts $channel [format "At code 0000 the OTAs and common-mode capacitors alone take C1 and C3 %.0f %% over C(0) of the plan," $over]
+    puts $channel "so the ratios cannot hold at every code, and the fixed parts set them at the code that the trim"
+    puts $channel "finds at tt_1v20_27C. C1 has no fixed part, and the n3 balance pair brings C3 to C1 against the"
+    puts $channel "two input OTAs on n1. CL's fixed part is as small as the trim range allows: a larger CL would"
+    puts $channel "bring C1 and C3 nearer their ratio to it, but it lowers the edge at code 0000, which must stay"
+    puts $channel "above 10.5 MHz at ss_1v08_m40C. C2 holds no OTA capacitance, so its fixed part carries its whole"
+    puts $channel "floor, and it is sized against CL for the notch's place, which the OTAs' excess phase also"
+    puts $channel "moves. The transistor ladder places the notch at 2.64 to 2.76 times the trimmed edge over the"
+    puts $channel "four corners (ac bench on the drawn OTA, revision 6201e4f)."
+    puts $channel ""
+}
+
+# Attenuation from 25 MHz against the notch's place, in the ideal ladder
+proc ladder::report_placement {channel proto} {
+    variable notch_low
+    variable notch_high
+    variable trimmed_high_hz
+    variable stop_db
+    puts $channel "Notch placement"
+    puts $channel "---------------"
+    puts $channel ""
+    puts $channel [format "C2 alone is scaled to put the notch at each ratio to the -3 dB edge. The loss at 25 MHz is taken for"]
+    puts $channel [format "a trimmed edge of %.1f MHz, the widest that the trim leaves, and the attenuation from 25 MHz is the" [expr {$trimmed_high_hz / 1e6}]]
+    puts $channel "lesser of that loss and the rebound floor above the notch."
+    puts $channel ""
+    puts $channel "============ ======== =========== ================ ============= ================="
+    puts $channel "Notch / edge C2 (%)   Ripple (dB) 25 MHz loss (dB) Rebound (dB)  From 25 MHz (dB)"
+    puts $channel "============ ======== =========== ================ ============= ================="
+    set ratios {}
+    for {set ratio $notch_low} {$ratio < $notch_high + 1e-9} {set ratio [expr {$ratio + 0.04}]} {
+        lappend ratios $ratio
+    }
+
+    # Find where the loss at 25 MHz meets the rebound by bisection
+    set low $notch_high
+    set high 3.2
+    for {set i 0} {$i < 40} {incr i} {
+        set middle [expr {($low + $high) / 2.0}]
+        lassign [placement $proto $middle] scale ripple loss floor
+        if {$loss > $floor} { set low $middle } else { set high $middle }
+    }
+    set best [expr {($low + $high) / 2.0}]
+    lappend ratios $best
+    foreach ratio $ratios {
+        lassign [placement $proto $ratio] scale ripple loss floor attenuation
+        puts $channel [format "%-12.3f %+-8.1f %-11.3f %-16.2f %-13.2f %.2f" $ratio [expr {100.0 * ($scale - 1.0)}] $ripple $loss $floor $attenuation]
+    }
+    puts $channel "============ ======== =========== ================ ============= ================="
+    puts $channel ""
+    set top [lindex [placement $proto $notch_high] 4]
+    set best_attenuation [lindex [placement $proto $best] 4]
+    set goal [expr {$stop_db + 2.0}]
+    set wide [prototype_for $goal]
+    lassign $wide w1 w2 w3
+    set wide_edge [crossing $wide $ladder::edge_db 0.5 1.5]
+    set wide_notch [expr {1.0 / sqrt($w2 * $w3) / $wide_edge}]
+    set wide_loss [loss_db $wide [expr {$wide_edge * 25e6 / $trimmed_high_hz}]]
+    puts $channel [format "Inside the window the rebound sets the attenuation from 25 MHz, and it rises with the notch's place"]
+    puts $channel [format "to %.2f dB at %.2f. The loss at 25 MHz meets the rebound at %.3f, just outside, with %.2f dB." $top $notch_high $best $best_attenuation]
+    puts $channel [format "A prototype with a %.0f dB floor places its notch at %.3f times the edge, where 25 MHz is only" $goal $wide_notch]
+    puts $channel [format "%.2f dB down. %.0f dB from 25 MHz is therefore out of reach in the window, by %.2f dB at its top in" $wide_loss $goal [expr {$goal - $top}]]
+    puts $channel "the ideal ladder, and the notch is placed as high in the window as the spread over the corners allows."
+    puts $channel ""
 }
 
 # Element values at the design edge, unrounded: prototype in ohms, farads and henries,

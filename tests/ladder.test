@@ -48,6 +48,46 @@ test farads {C1 at a 9.5 MHz edge with 200 uS} -body {
     format %.3f [expr {[ladder::farads 1.747 9.5e6] * 1e12}]
 } -result 5.854
 
+test placement-prototype {the prototype's own notch place keeps C2 and gives its 40 dB floor} -body {
+    lassign [ladder::placement [ladder::prototype] 2.6922] scale ripple loss floor attenuation
+    list [format %.3f $scale] [format %.2f $ripple] [format %.1f $floor] [format %.1f $attenuation] [expr {$loss > $floor}]
+} -result {1.000 0.50 40.0 40.0 1}
+
+test placement-low {a lower notch needs more C2, gains at 25 MHz and loses rebound} -body {
+    set proto [ladder::prototype]
+    lassign [ladder::placement $proto 2.61] low_scale - low_loss low_floor
+    lassign [ladder::placement $proto 2.77] high_scale - high_loss high_floor
+    list [expr {$low_scale > 1.0 && $high_scale < 1.0}] [expr {$low_loss > $high_loss}] [expr {$low_floor < $high_floor}]
+} -result {1 1 1}
+
+test prototype-floor {a prototype with a 42 dB floor puts its notch further out} -body {
+    set wide [ladder::prototype_for 42.0]
+    lassign $wide c1 l2 c2
+    list [format %.1f [lindex [ladder::figures $wide] 1]] [format %.2f [expr {1.0 / sqrt($l2 * $c2)}]] \
+        [format %.1f $ladder::stop_db]
+} -result {42.0 2.89 40.0}
+
+test mim-known {a 10 um kit MIM square is 151.6 fF} -body {
+    format %.1f [expr {[ladder::mim 10.0] * 1e15}]
+} -result 151.6
+
+test node-total {a node sums its parts and one bank step a code} -body {
+    set parts [dict create outputs 1.0 inputs 2.0 common 3.0 balance 4.0 load 5.0 bank 6.0 wires 7.0 step 0.5]
+    list [ladder::node_total $parts 0] [ladder::node_total $parts 4]
+} -result {28.0 30.0}
+
+test node-missing {a node without its bank fails} -body {
+    ladder::node_total [dict create outputs 1.0 inputs 2.0 common 3.0 balance 4.0 load 5.0 wires 7.0 step 0.5] 0
+} -returnCodes error -match glob -result {*bank*}
+
+test nodes-balance {C3 comes to C1 at every code, and C2 counts half of each wire's bank} -body {
+    set nodes [ladder::nodes]
+    set c1 [ladder::node_total [dict get $nodes C1] 6]
+    set c3 [ladder::node_total [dict get $nodes C3] 6]
+    list [expr {abs($c3 / $c1 - 1.0) < 0.01}] \
+        [format %.3f [expr {[dict get $nodes C2 bank] / [lindex $ladder::bank_c2 0]}]]
+} -result {1 0.500}
+
 # Element values of a written netlist, by instance name, and its model line
 proc written {what} {
     set path [file join [temporaryDirectory] $what.spice]
