@@ -117,20 +117,32 @@ proc measure::merge {args} {
     return $curve
 }
 
-# Notch place and depth. The notch is the lowest sampled gain from 1.5 times the edge to
-# 200 MHz, and its depth is the highest gain from the notch to 200 MHz less that gain.
+# Notch place and depth. The notch is the first local minimum of the sampled gain above 1.5
+# times the edge, or the lowest point up to 200 MHz where the gain has none; its depth is the
+# highest gain from the notch to 200 MHz less the notch gain. The gain far above the rebound can
+# fall below a sampled notch, so the lowest point of the band is not taken.
 proc measure::notch_figures {curve edge} {
     set high 200e6
-    set notch {}
+    set band {}
     foreach point $curve {
         lassign $point f g
-        if {$f < 1.5 * $edge || $f > $high} continue
-        if {$notch eq {} || $g < [lindex $notch 1]} {
-            set notch $point
+        if {$f >= 1.5 * $edge && $f <= $high} {
+            lappend band $point
+        }
+    }
+    if {[llength $band] < 3} {
+        error "measure: no stopband points from 1.5 times the edge to 200 MHz"
+    }
+    set notch {}
+    for {set i 1} {$i < [llength $band] - 1} {incr i} {
+        set g [lindex $band $i 1]
+        if {$g <= [lindex $band [expr {$i - 1}] 1] && $g < [lindex $band [expr {$i + 1}] 1]} {
+            set notch [lindex $band $i]
+            break
         }
     }
     if {$notch eq {}} {
-        error "measure: no stopband points from 1.5 times the edge to 200 MHz"
+        set notch [lindex [lsort -real -index 1 $band] 0]
     }
     lassign $notch frequency floor
     lassign [span $curve $frequency $high] rebound

@@ -336,11 +336,75 @@ Ripple near 1 dB with the drawn OTA
    of the first merge script, whose junction areas were wrong (see the layout notes), and were
    not repeated.
 
+Notch 10 % high with the drawn OTA
+   With the drawn OTA in all eight places (revision df771ba), the ac bench placed the notch at
+   3.006 times the trimmed edge at tt_1v20_27C (9.953 MHz, code 0110), 3.014 at ss_1v08_m40C, 3.076
+   at ss_1v08_105C and 3.050 at ff_1v32_105C, against 2.692 in the prototype. The notch lay 17.7 dB
+   to 18.7 dB under the rebound, and the 25 MHz point set the attenuation, 37.45 dB at
+   ff_1v32_105C, so attenuation_40db missed at tt_1v20_27C (39.44 dB) and ff_1v32_105C.
+
+   A copy of lpf_core with an AC current source on each node gave the node admittance matrix at
+   10 MHz, at code 0110 at tt_1v20_27C: C1 6.245 pF, CL 3.928 pF, C2 0.296 pF and C3 4.882 pF
+   differential, so C2 stood 25 % short of its prototype ratio to CL, C1 6 % over it and C3 17 %
+   under it, and each integrator read 0.6 degrees of lag. Taking one part out of a copy at a time
+   gave 1.762 pF on n1 from the two input OTAs (their output capacitance, 0.88 pF each), 0.50 pF
+   on each of n1 and n3 from the common-mode capacitors, and 0.25 pF (load) and 0.149 pF (balance
+   pair) on n3. C1 and C3 were 1.36 pF apart because n1 carries the input OTAs' outputs, which the
+   7 um balance pair and the load did not make up. The common-mode capacitors load n1 and n3
+   alike and only raise the floors. C2 carries no OTA capacitance, yet its fixed part (11.72 um
+   squares, 0.208 pF) had been cut with the others when the drawn OTA came in, and its series bank
+   gives a step of 14.8 fF against the plan's 15.9 fF, so C2 was short at every code.
+
+   C1 has no fixed part now, the n3 balance pair is 22.4 um (1.51 pF across n3) so C3 equals C1,
+   CL's fixed part is 7.8 um (0.19 pF) and C2's 14.7 um (0.65 pF per wire). doc/budget.rst
+   recounts every node. CL stays small for the trim range, so C1 and C3 stand 14 % over their
+   ratio to CL at code 0110 at tt_1v20_27C. The ac bench on the drawn OTA, revision 6201e4f:
+
+   ============== ==== ========= =========== ========= ================ =========== ========= =========
+   Corner         Code Edge      Notch/edge  Depth     From 25 MHz      Ripple      Code 0000 Code 1111
+   ============== ==== ========= =========== ========= ================ =========== ========= =========
+   tt_1v20_27C    0110 9.841 MHz 2.687       19.21 dB  40.82 dB         0.647 dB    13.06 MHz 7.20 MHz
+   ss_1v08_m40C   0001 10.22 MHz 2.635       19.26 dB  40.59 dB         0.712 dB    10.80 MHz 5.85 MHz
+   ss_1v08_105C   0110 9.813 MHz 2.756       20.66 dB  41.01 dB         0.632 dB    12.86 MHz 7.26 MHz
+   ff_1v32_105C   1001 10.07 MHz 2.757       19.25 dB  41.16 dB         0.620 dB    14.70 MHz 8.33 MHz
+   ============== ==== ========= =========== ========= ================ =========== ========= =========
+
+   The ripple rose from 0.44 dB to between 0.62 dB and 0.71 dB with C3 brought up to C1. The notch
+   spreads over 4.6 % of the window's 6.1 % across the corners, mostly with the MIM corner: C2 is
+   all MIM and about 70 % of CL is OTA capacitance, so wcs lowers the ratio at ss_1v08_m40C and
+   bcs raises it at both 105 C corners. A 14.73 um C2 part read 2.624 at ss_1v08_m40C and 2.746 at
+   ff_1v32_105C, a 14.39 um part 2.787 at ff_1v32_105C.
+
+Notch read at 190 MHz under mismatch
+   The first notch measurement took the lowest gain from 1.5 times the edge to 200 MHz. In two of
+   three mismatch samples at ss_1v08_m40C (ac bench, drawn OTA, revision 6201e4f) the gain at
+   190 MHz fell to -60.4 dB, below the sampled notch at -60.1 dB, and the bench read a ratio of 19.0
+   with no depth. The notch is now the first local minimum above 1.5 times the edge, which reads
+   2.624 to 2.635 in the same runs and leaves every nominal figure unchanged.
+
+Attenuation short of the 42 dB aim
+   The rebound sets the attenuation from 25 MHz once the notch is in its window, 40.59 dB at
+   ss_1v08_m40C to 41.16 dB at ff_1v32_105C (table above), against the 42 dB that leaves room for
+   the fifth-order mode's clamps. The ideal ladder (doc/budget.rst) reaches 40.81 dB with the notch
+   at the top of the window, 2.77 times the edge, and a prototype with a 42 dB floor puts its
+   notch at 2.89, where 25 MHz is only 39.07 dB down for a 10.3 MHz edge, so 42 dB is out of reach
+   inside the window by 1.2 dB. With the spread over the corners, the notch cannot sit higher
+   than it does at ss_1v08_105C and ff_1v32_105C.
+
 Bank-weight slip absorbed by the trim
    With the C1 and C3 MSB drawn at LSB size, the search at ff_1v32_105C still reached 10.08 MHz at
    code 1111, through CL, C2 and the other C1 bits, so edge_trimmed did not move out of its window.
-   The mid-code edge at that corner rose from 11.67 MHz to 13.35 MHz, so edge_midcode catches the
-   slip. Both fault entries stay in signoff/lpf.toml, the edge_trimmed one as a listed miss.
+   The mid-code edge at that corner rose from 11.67 MHz to 13.35 MHz, so edge_midcode caught the
+   slip then.
+
+   After the notch fix (revision 6201e4f, ac bench on a patched copy, drawn OTA) the slip reads
+   10.00 MHz at code 1100 at ff_1v32_105C, a mid-code edge of 8.33 MHz to 11.60 MHz and an edge at
+   code 1111 of 6.38 MHz (ss_1v08_m40C) to 9.07 MHz (ff_1v32_105C), so edge_trimmed, edge_midcode
+   and trim_range_low all stay met. The notch moves instead, because C1 and C3 lose their MSB
+   against CL and C2 at the codes from 1000 up: 2.413 times the edge at tt_1v20_27C, 2.469 at
+   ss_1v08_105C and 2.512 at ff_1v32_105C, under notch_place's 2.61 (2.635 at ss_1v08_m40C, where
+   the trim sits at code 0001). The fault bank_weight_notch holds the patch to notch_place, and
+   the entries on edge_trimmed, edge_midcode and trim_range_low stay as listed misses.
 
 Model
 -----

@@ -158,10 +158,23 @@ test notch-known {depth is the highest gain above the notch less the notch} -bod
     list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
 } -result {2.70 28.0}
 
-test notch-second-dip {the deeper of two dips is the notch, in either place} -body {
+test notch-first-dip {the first dip is the notch, though the second is deeper} -body {
     set figures [measure::notch_figures [stopband_curve -60.0 -70.0 -42.0 -48.0] 10e6]
     list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
-} -result {7.00 22.0}
+} -result {2.70 18.0}
+
+test notch-tail {a tail that falls below the notch is not the notch} -body {
+    set curve [list {1e5 0.0} {10e6 -3.0} {20e6 -30.0} {27e6 -60.0} {30e6 -50.0} {50e6 -41.0} \
+        {100e6 -52.0} {190e6 -62.0} {200e6 -63.0} {210e6 -64.0}]
+    set figures [measure::notch_figures $curve 10e6]
+    list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
+} -result {2.70 19.0}
+
+test notch-none {a gain that falls all the way has its notch at 200 MHz, no depth} -body {
+    set curve [list {1e5 0.0} {10e6 -3.0} {20e6 -30.0} {50e6 -45.0} {100e6 -52.0} {200e6 -60.0} {210e6 -61.0}]
+    set figures [measure::notch_figures $curve 10e6]
+    list [format %.1f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]
+} -result {20.0 0.0}
 
 test notch-rebound-order {the higher rebound counts, in either order} -body {
     set figures [measure::notch_figures [stopband_curve -70.0 -60.0 -48.0 -42.0] 10e6]
