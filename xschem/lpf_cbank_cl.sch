@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} -530 20 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -570 50 0 0 {name=l89 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} -530 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
 T {Fixed part, 0.19 pF across the node} -200 -700 0 0 0.4 0.4 {}
-T {The two OTAs on nL bring 2.4 pF of the 2.63 pF at code 0000.} -200 -660 0 0 0.25 0.25 {}
+T {Two OTA outputs and two OTA inputs on nL bring 2.44 pF of the 2.65 pF at code 0000.} -200 -660 0 0 0.25 0.25 {}
 T {Two halves with swapped plates keep p and n symmetric.} -200 -635 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=7.8e-6 l=7.8e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -550 0 1 {name=l95 sig_type=std_logic lab=p}
