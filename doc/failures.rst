@@ -373,7 +373,9 @@ Notch 10 % high with the drawn OTA
    spreads over 4.6 % of the window's 6.1 % across the corners, mostly with the MIM corner: C2 is
    all MIM and about 70 % of CL is OTA capacitance, so wcs lowers the ratio at ss_1v08_m40C and
    bcs raises it at both 105 C corners. A 14.73 um C2 part read 2.624 at ss_1v08_m40C and 2.746 at
-   ff_1v32_105C, a 14.39 um part 2.787 at ff_1v32_105C.
+   ff_1v32_105C, a 14.39 um part 2.787 at ff_1v32_105C. The ten mismatch samples at ss_1v08_m40C
+   read 2.614 to 2.642, so the margin to the window is thin at both ends. The common-mode margin
+   stays at 48.64 degrees or more (cmfb bench, ss_1v08_m40C, nL at code 0000).
 
 Notch read at 190 MHz under mismatch
    The first notch measurement took the lowest gain from 1.5 times the edge to 200 MHz. In two of
