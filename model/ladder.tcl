@@ -451,7 +451,7 @@ proc ladder::report_nodes {channel proto} {
     puts $channel ""
     puts $channel "====== ======= ====== =========== ======== ====== ========== ====== ====== ========= ============="
     puts $channel "Node   Outputs Inputs Common mode Balance, Bank   Total 0000 Plan   Step   At [format %-6s $code] Against CL"
-    puts $channel "                                 load     0000              C(0)                    and prototype"
+    puts $channel "                                  load     0000              C(0)                    and prototype"
     puts $channel "====== ======= ====== =========== ======== ====== ========== ====== ====== ========= ============="
     foreach name {C1 CL C3 C2} {
         set parts [dict get $nodes $name]
