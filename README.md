@@ -17,7 +17,7 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 24c98dc. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate. The notch fix of revision 6201e4f resized the banks' fixed parts and the n3 balance pair, and the rows it moves were run again on that revision with single benches (`signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` at the four corners for ac and cmfb, at tt_1v20_27C and ss_1v08_m40C for thd and at ss_1v08_105C for noise, and ac with its ten samples at ss_1v08_m40C only). Those rows are marked (6201e4f), and the mismatch rows among them hold the ss_1v08_m40C samples alone.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 24c98dc. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate. The notch fix of revision 6201e4f resized the banks' fixed parts and the n3 balance pair, and the rows it moves were run again on that revision with single benches (`signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` at the four corners for ac and cmfb, at tt_1v20_27C and ss_1v08_m40C for thd and tran, at ss_1v08_m40C and ff_1v32_105C for model, at ss_1v08_105C for noise, and ac with its ten samples at ss_1v08_m40C only). Those rows are marked (6201e4f), and the mismatch rows among them hold the ss_1v08_m40C samples alone.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
@@ -36,15 +36,15 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | power | at most 5 mW | 4.33 mW | tt_1v20_27C | met |
 | cmfb_phase_margin | at least 45 deg | 48.64 deg (6201e4f) | ss_1v08_m40C | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | ss_1v08_m40C | met |
-| model_edge | at most 4 % | 0.796 % | ff_1v32_105C | met |
+| model_edge | at most 4 % | 0.780 % (6201e4f, ss_1v08_m40C and ff_1v32_105C run) | ff_1v32_105C | met |
 | model_ideal | at most 0.1 dB | 4.0e-10 dB | tt_1v20_27C | met |
-| function_gain_typical | -1 dB to 1 dB | -0.290 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 43.64 dB | tt_1v20_27C | met |
+| function_gain_typical | -1 dB to 1 dB | -0.313 dB (6201e4f) | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 dB | 40.81 dB (6201e4f) | tt_1v20_27C | met |
 | function_gain | -1 dB to 1 dB | -0.431 dB to -0.284 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 43.56 dB | ss_1v08_m40C | met |
+| function_rejection | at least 30 dB | 40.56 dB (6201e4f, tt_1v20_27C and ss_1v08_m40C run) | ss_1v08_m40C | met |
 | thd_hd2 (own) | at most -65 dBc | -93.14 dBc (6201e4f) | ss_1v08_m40C | met |
 | bias_leak (own) | at most 1 % | 0.251 % | ff_1v32_105C | met |
-| settle (own) | at most 10 us | 2.08 us | ss_1v08_m40C | met |
+| settle (own) | at most 10 us | 2.05 us (6201e4f, tt_1v20_27C and ss_1v08_m40C run) | ss_1v08_m40C | met |
 | bank_recovery (own) | at most 1 us | 0.444 us | ss_1v08_m40C | met |
 | ripple_08 (own) | at most 0.8 dB | 0.712 dB (6201e4f) | ss_1v08_m40C | met |
 | ripple_08_mismatch (own) | at most 0.8 dB | 0.750 dB (6201e4f) | ss_1v08_m40C sample 9 | met |
