@@ -105,6 +105,50 @@ proc measure::ac_figures {rows} {
         atten_db [expr {$reference - $stop_top}]
 }
 
+# Join sweeps into one curve of rising frequency, a repeated frequency kept once
+proc measure::merge {args} {
+    set curve {}
+    set last {}
+    foreach point [lsort -real -index 0 [concat {*}$args]] {
+        if {$last ne {} && [lindex $point 0] == $last} continue
+        lappend curve $point
+        set last [lindex $point 0]
+    }
+    return $curve
+}
+
+# Notch place and depth. The notch is the first local minimum of the sampled gain above 1.5
+# times the edge, or the lowest point up to 200 MHz where the gain has none; its depth is the
+# highest gain from the notch to 200 MHz less the notch gain. The gain far above the rebound can
+# fall below a sampled notch, so the lowest point of the band is not taken.
+proc measure::notch_figures {curve edge} {
+    set high 200e6
+    set band {}
+    foreach point $curve {
+        lassign $point f g
+        if {$f >= 1.5 * $edge && $f <= $high} {
+            lappend band $point
+        }
+    }
+    if {[llength $band] < 3} {
+        error "measure: no stopband points from 1.5 times the edge to 200 MHz"
+    }
+    set notch {}
+    for {set i 1} {$i < [llength $band] - 1} {incr i} {
+        set g [lindex $band $i 1]
+        if {$g <= [lindex $band [expr {$i - 1}] 1] && $g < [lindex $band [expr {$i + 1}] 1]} {
+            set notch [lindex $band $i]
+            break
+        }
+    }
+    if {$notch eq {}} {
+        set notch [lindex [lsort -real -index 1 $band] 0]
+    }
+    lassign $notch frequency floor
+    lassign [span $curve $frequency $high] rebound
+    dict create notch_ratio [expr {$frequency / $edge}] notch_db [expr {$rebound - $floor}]
+}
+
 # Amplitude of one tone over a whole number of its periods ending at the last sample
 proc measure::tone {samples frequency periods} {
     variable pi
@@ -390,14 +434,27 @@ proc measure::say {name value} {
 proc measure::bench {name folder} {
     switch -- $name {
         ac {
-            set trimmed [ac_figures [read_table [file join $folder ac_trim.txt] 3]]
+            set sweep [read_table [file join $folder ac_trim.txt] 3]
+            set trimmed [ac_figures $sweep]
             set middle [ac_figures [read_table [file join $folder ac_mid.txt] 3]]
+            set lowest [gain_db [read_table [file join $folder ac_code0.txt] 3]]
+            set highest [gain_db [read_table [file join $folder ac_code15.txt] 3]]
             dict for {key value} $trimmed {
                 say $key $value
             }
             say f3db_mid_mhz [dict get $middle f3db_mhz]
             say ripple_mid_db [dict get $middle ripple_db]
             say atten_mid_db [dict get $middle atten_db]
+
+            # Notch on the trimmed sweep with its fine stopband points
+            set curve [merge [gain_db $sweep] [gain_db [read_table [file join $folder ac_notch.txt] 3]]]
+            set notch [notch_figures $curve [expr {[dict get $trimmed f3db_mhz] * 1e6}]]
+            say notch_db [dict get $notch notch_db]
+            say notch_ratio [dict get $notch notch_ratio]
+
+            # Ends of the trim range
+            say f3db_code0_mhz [expr {[edge_hz $lowest 100e3] / 1e6}]
+            say f3db_code15_mhz [expr {[edge_hz $highest 100e3] / 1e6}]
         }
         thd {
             set rows [read_table [file join $folder thd_out.txt] 2]
