@@ -10,8 +10,14 @@ namespace eval card {
     # Frequency at which the block bench reads its admittances
     variable probe_hz 1e7
 
-    # Differential input peak of the block bench's 200 mVpp HD3 case
-    variable hd3_peak 0.1
+    # HD3 figures of the block bench and their differential input peaks
+    variable hd3_levels {hd3_200_dbc 0.1 hd3_400_dbc 0.2}
+
+    # Differential input peak of the even-order current figure of ota_card.sp
+    variable icm2_peak 0.1
+
+    # Input common-mode step of the Gm figures of ota_card.sp
+    variable cm_step 0.025
 
     # Noise densities of ota_card.sp, flicker and white
     variable flicker_hz 1e4
@@ -130,16 +136,129 @@ proc card::need {figures names} {
     return $values
 }
 
+# Cubic and fifth-order terms of i = gm (v - c3 v^3 - c5 v^5) from HD3 at two or more
+# input peaks, each a pair of peak in V and HD3 in dBc. With p = c3/4 and q = 5 c5/16,
+# HD3 = (p A^2 + q A^4) / (1 - 3 p A^2 - 2 q A^4), which is linear in p and q once
+# multiplied out, so more than two levels are fitted by least squares.
+proc card::odd_terms {levels} {
+    set saa 0.0
+    set sab 0.0
+    set sbb 0.0
+    set sah 0.0
+    set sbh 0.0
+    set peaks {}
+    foreach {peak hd3_dbc} $levels {
+        if {![string is double -strict $peak] || $peak <= 0.0} {
+            error "card: input peak '$peak' is not a positive voltage"
+        }
+        if {![string is double -strict $hd3_dbc]} {
+            error "card: HD3 '$hd3_dbc' is not a number"
+        }
+        set h [expr {pow(10.0, $hd3_dbc / 20.0)}]
+        set a [expr {$peak * $peak * (1.0 + 3.0 * $h)}]
+        set b [expr {pow($peak, 4) * (1.0 + 2.0 * $h)}]
+        set saa [expr {$saa + $a * $a}]
+        set sab [expr {$sab + $a * $b}]
+        set sbb [expr {$sbb + $b * $b}]
+        set sah [expr {$sah + $a * $h}]
+        set sbh [expr {$sbh + $b * $h}]
+        lappend peaks $peak
+    }
+    if {[llength [lsort -unique -real $peaks]] < 2} {
+        error "card: HD3 at [llength [lsort -unique -real $peaks]] input level(s) cannot give a cubic and a fifth-order term"
+    }
+    set det [expr {$saa * $sbb - $sab * $sab}]
+    set p [expr {($sah * $sbb - $sbh * $sab) / $det}]
+    set q [expr {($saa * $sbh - $sab * $sah) / $det}]
+    set c3 [expr {4.0 * $p}]
+    if {$c3 <= 0.0} {
+        error "card: the fitted cubic term [format %.4g $c3] does not compress"
+    }
+    list $c3 [expr {16.0 * $q / 5.0}]
+}
+
+# Differential input at which the model holds its current flat: the first peak of
+# v - c3 v^3 - c5 v^5, or where a negative c5 brings its slope back to one, beyond
+# which the fifth-order term would expand it past a linear OTA
+proc card::flat_input {c3 c5} {
+    if {$c5 == 0.0} {
+        return [expr {1.0 / sqrt(3.0 * $c3)}]
+    }
+
+    # Roots in u = v^2 of the slope 1 - 3 c3 u - 5 c5 u^2
+    set roots {}
+    set discriminant [expr {9.0 * $c3 * $c3 + 20.0 * $c5}]
+    if {$discriminant >= 0.0} {
+        foreach sign {-1.0 1.0} {
+            set u [expr {(-3.0 * $c3 + $sign * sqrt($discriminant)) / (10.0 * $c5)}]
+            if {$u > 0.0} {
+                lappend roots $u
+            }
+        }
+    }
+    if {$c5 < 0.0} {
+        lappend roots [expr {-3.0 * $c3 / (5.0 * $c5)}]
+    }
+    expr {sqrt([tcl::mathfunc::min {*}$roots])}
+}
+
+# Even-order and common-mode parameters from the figures of ota_card.sp and the block
+# bench's common-mode loop. The loop is set so that, on the probe's load, it reads the
+# bench's DC gain and unity-gain frequency as one pole: gcm (1 + s tlead) / (1 + s tcm)
+# against go + s (cload + ccm + cf) per wire.
+proc card::common_mode {block extra go co cf} {
+    variable pi
+    variable icm2_peak
+    variable cm_step
+
+    lassign [need $block {cm_dc_db cm_ugf_mhz}] loop_db ugf_mhz
+    lassign [need $extra {icm2_ua gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cload_ff}] \
+        icm2 gm_low gm_mid gm_high ccm_total cload
+
+    # Current drawn per square volt; its AC part is the figure over A^2/2
+    set k2 [expr {-2.0 * $icm2 * 1e-6 / ($icm2_peak * $icm2_peak)}]
+
+    # Relative slope of Gm against input common mode
+    if {$gm_mid <= 0.0} {
+        error "card: Gm of $gm_mid uS at vcm is not positive"
+    }
+    set kc [expr {($gm_high - $gm_low) / (2.0 * $cm_step * $gm_mid)}]
+
+    # Common-mode capacitance, less the feed-through that the model adds to it
+    set ccm [expr {$ccm_total * 1e-15 - $cf}]
+    if {$ccm < 0.0 || $ccm > $co} {
+        error "card: common-mode output capacitance [format %.4g $ccm] F lies outside 0 to co"
+    }
+
+    # Loop of gain a0 with one pole, unity gain at ugf
+    set a0 [expr {pow(10.0, $loop_db / 20.0)}]
+    if {$a0 <= 1.0 || $ugf_mhz <= 0.0} {
+        error "card: the common-mode loop gain of $loop_db dB and [format %g $ugf_mhz] MHz gives no loop"
+    }
+    if {$go <= 0.0} {
+        error "card: no output conductance to set the common-mode loop's DC gain"
+    }
+    set w [expr {2.0 * $pi * $ugf_mhz * 1e6}]
+    set tcm [expr {sqrt($a0 * $a0 - 1.0) / $w}]
+    set tlead [expr {($cload + $ccm_total) * 1e-15 / $go}]
+
+    dict create kc $kc k2 $k2 ccm $ccm gcm [expr {$a0 * $go}] tcm $tcm tlead $tlead
+}
+
 # Model parameters from the block bench's figures and those of ota_card.sp
 proc card::parameters {block extra} {
     variable pi
     variable probe_hz
-    variable hd3_peak
+    variable hd3_levels
     variable flicker_hz
     variable white_hz
 
-    lassign [need $block {gm_lf gm_10m ph_10m g_10m cout_10m cin_10m noise_f hd3_200_dbc}] \
-        gm gm_probe phase_deg g_probe cout cin noise_f hd3_dbc
+    lassign [need $block {gm_lf gm_10m ph_10m g_10m cout_10m cin_10m noise_f}] \
+        gm gm_probe phase_deg g_probe cout cin noise_f
+    set levels {}
+    foreach {name peak} $hd3_levels {
+        lappend levels $peak [need $block $name]
+    }
     lassign [need $extra {crev_ff sn_10k sn_20m}] crev_ff flicker_density white_density
     set w [expr {2.0 * $pi * $probe_hz}]
 
@@ -168,9 +287,9 @@ proc card::parameters {block extra} {
     set tp [expr {$excess < 0.0 ? tan(-$excess) / $w : 0.0}]
     set tz [expr {$excess > 0.0 ? tan($excess) / $w : 0.0}]
 
-    # Cubic term from HD3 = (c3 A^2 / 4) / (1 - 3 c3 A^2 / 4)
-    set h3 [expr {pow(10.0, $hd3_dbc / 20.0)}]
-    set c3 [expr {4.0 * $h3 / ($hd3_peak * $hd3_peak * (1.0 + 3.0 * $h3))}]
+    # Odd terms and the input at which the current is held flat
+    lassign [odd_terms $levels] c3 c5
+    set vmax [flat_input $c3 $c5]
 
     # Flicker density at 1 Hz from S(f) = white + kf / f at two frequencies
     if {$noise_f <= 0.0} {
@@ -181,14 +300,16 @@ proc card::parameters {block extra} {
     }
     set kf [expr {($flicker_density - $white_density) / (1.0 / $flicker_hz - 1.0 / $white_hz)}]
 
-    dict create gm $gm c3 $c3 go $go co $co ci $ci cf $cf tp $tp tz $tz nf $noise_f kf $kf
+    set result [dict create gm $gm c3 $c3 c5 $c5 vmax $vmax go $go co $co ci $ci cf $cf \
+        tp $tp tz $tz nf $noise_f kf $kf]
+    dict merge $result [common_mode $block $extra $go $co $cf]
 }
 
 # Card text: a subcircuit lpf_ota around one behavioural OTA. The model has no
 # power-down and leaves en open, because every OTA of the ladder ties it on.
 proc card::text {corner parameters} {
     set values {}
-    foreach name {gm c3 go co ci cf tp tz nf kf} {
+    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cf tp tz nf kf gcm tcm tlead} {
         if {![dict exists $parameters $name]} {
             error "card: parameter $name is missing"
         }
@@ -244,9 +365,30 @@ proc card::bits {code} {
     format %d%d%d%d [expr {($code >> 3) & 1}] [expr {($code >> 2) & 1}] [expr {($code >> 1) & 1}] [expr {$code & 1}]
 }
 
-# Ladder deck in the ac bench's fixture. The cells file holds the bias and banks, and
-# lpf_ota unless a card is given. Control is the deck's .control text.
-proc card::ladder_deck {title header cells card control} {
+# Control block of a deck, from .control to .endc, without those lines
+proc card::control {path} {
+    set kept {}
+    set inside 0
+    foreach line [split [slurp $path] "\n"] {
+        set word [string tolower [string trim $line]]
+        if {$word eq ".control"} {
+            set inside 1
+            continue
+        }
+        if {$word eq ".endc" && $inside} {
+            return [join $kept "\n"]
+        }
+        if {$inside} {
+            lappend kept $line
+        }
+    }
+    error "card: $path has no complete .control block"
+}
+
+# Ladder deck in the fixture of a filter bench, the ac bench unless named. The cells file
+# holds the bias and banks, and lpf_ota unless a card is given. Control is the deck's
+# .control text.
+proc card::ladder_deck {title header cells card control {bench ac.sp}} {
     variable root
     set parts [list $title ".include $header" ".include $cells"]
     if {$card ne ""} {
@@ -257,7 +399,7 @@ proc card::ladder_deck {title header cells card control} {
         [body [file join $root netlist lpf_top.spice] 1] \
         [body [file join $root benches fixture.inc] 1] \
         [body [file join $root benches filter.inc] 1] \
-        [elements [file join $root benches ac.sp]] \
+        [elements [file join $root benches $bench]] \
         $control ".end" ""
     join $parts "\n"
 }

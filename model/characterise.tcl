@@ -62,11 +62,36 @@ proc characterise {} {
     card::spice $deck
     set transistor_hz [card::edge_hz [file join $folder ladder_ota.txt]]
 
+    # THD of both ladders at the same code, in the thd bench's fixture and transient
+    set thd {}
+    foreach {kind cells card} [list model $cells $card ota $netlist ""] {
+        puts "characterise: THD of the $kind ladder at $corner, code [card::bits $code]"
+        set control [join [list ".control" [card::pins $code $vdd] \
+            [string map [list thd_out.txt thd_$kind.txt] [card::control [file join $root benches thd.sp]]] \
+            ".endc"] "\n"]
+        set deck [file join $folder thd_$kind.sp]
+        card::spill $deck [card::ladder_deck "* $kind ladder THD at $corner" $header $cells $card $control thd.sp]
+        card::spice $deck
+        set rows [measure::read_table [file join $folder thd_$kind.txt] 2]
+        dict set thd $kind [lindex [measure::thd $rows 2e6 4] 0]
+    }
+
     # Figures
     measure::say trim_code $code
+    foreach name {hd3_200_dbc hd3_400_dbc cm_dc_db cm_ugf_mhz} {
+        measure::say $name [lindex [card::need $block $name] 0]
+    }
+    foreach name {icm2_ua gm_cmlow_us gm_cmhigh_us ccm_ff} {
+        measure::say $name [lindex [card::need $extra $name] 0]
+    }
     measure::say edge_model_mhz [expr {$model_hz / 1e6}]
     measure::say edge_ota_mhz [expr {$transistor_hz / 1e6}]
     measure::say edge_error_pct [card::edge_error_pct $model_hz $transistor_hz]
+    set thd_error [expr {[dict get $thd model] - [dict get $thd ota]}]
+    measure::say model_thd_dbc [dict get $thd model]
+    measure::say ota_thd_dbc [dict get $thd ota]
+    measure::say thd_error_db $thd_error
+    measure::say thd_error_abs_db [expr {abs($thd_error)}]
     dict with parameters {
         measure::say model_gm_us [expr {$gm * 1e6}]
         measure::say model_go_us [expr {$go * 1e6}]
@@ -76,6 +101,14 @@ proc characterise {} {
         measure::say model_tp_ps [expr {$tp * 1e12}]
         measure::say model_tz_ps [expr {$tz * 1e12}]
         measure::say model_c3 $c3
+        measure::say model_c5 $c5
+        measure::say model_vmax_mv [expr {$vmax * 1e3}]
+        measure::say model_kc $kc
+        measure::say model_k2 $k2
+        measure::say model_ccm_ff [expr {$ccm * 1e15}]
+        measure::say model_gcm_us [expr {$gcm * 1e6}]
+        measure::say model_tcm_ns [expr {$tcm * 1e9}]
+        measure::say model_tlead_ns [expr {$tlead * 1e9}]
         measure::say model_nf $nf
         measure::say model_kf_na2 [expr {$kf * 1e18}]
     }

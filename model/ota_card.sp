@@ -1,4 +1,4 @@
-lpf_ota reverse admittance and flicker noise
+lpf_ota card figures beyond the block bench
 .include build/netlist/lpf_ota.spice
 .include build/netlist/lpf_bias.spice
 
@@ -24,11 +24,39 @@ xr rip rin yop yon vcm ib1 cmr cmr vdd vdd vss lpf_ota
 hn1 no1 0 vyp 0.5
 hn2 no2 no1 vyn -0.5
 
+* Even-order output current: 200 mVpp differential at 2 MHz through 1 kOhm per wire,
+* outputs held at vcm through ammeters
+vep sep vcmo dc 0 sin(0 50m 2meg)
+ven sen vcmo dc 0 sin(0 -50m 2meg)
+xrep sep iep vss rppd w=1e-6 l=3.6e-6 b=0 m=1
+xren2 sen ien vss rppd w=1e-6 l=3.6e-6 b=0 m=1
+xe iep ien oep oen vcm ib2 cme cme vdd vdd vss lpf_ota
+vhp oep vcmo 0
+vhn oen vcmo 0
+
+* Gm against input common mode, own loop closed, 1 pF per output as on n1 and n3, the
+* outputs held together by an ammeter so that only their difference is pinned
+vkp kp vcmo dc 0 ac 0.5
+vkn kn vcmo dc 0 ac -0.5
+xk kp kn okp okn vcm ib3 cmk cmk vdd vdd vss lpf_ota
+vkd okp okn 0
+xckp okp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xckn okn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* Common-mode output admittance, inputs at vcm. The loop is opened for AC only, by an
+* inductor from cmo to cmi and a capacitor that grounds cmi.
+vap ap vcmo dc 0 ac 0
+van an vcmo dc 0 ac 0
+xa vcmo vcmo ap an vcm ib4 cao cai vdd vdd vss lpf_ota
+lbreak cao cai 1e6
+cbreak cai vss 1
+
+* Load of the block bench's loop probe, alone
+vlr lr vss dc 0 ac 0
+xcl lr vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
 * Park the other bias outputs on a common sink
 vpark ibx vss 0
-rp2 ib2 ibx 1k
-rp3 ib3 ibx 1k
-rp4 ib4 ibx 1k
 rp5 ib5 ibx 1k
 rp6 ib6 ibx 1k
 rp7 ib7 ibx 1k
@@ -40,10 +68,55 @@ let tkel = v(tk) + 273.15
 set tkel = "$&tkel"
 
 * reverse admittance at 10 MHz: input current over the differential output voltage
+alter vkp ac = 0
+alter vkn ac = 0
 ac lin 1 1e7 1e7
 let yrev = (i(vrp) - i(vrn))/2/(v(yop) - v(yon))
 let crev_ff = 1e15*imag(yrev)/(2*pi*1e7)
 print crev_ff
+
+* common-mode output capacitance per wire at 4 MHz, and the probe's load alone
+alter vyp ac = 0
+alter vyn ac = 0
+alter vap ac = 1
+alter van ac = 1
+alter vlr ac = 1
+ac lin 1 4e6 4e6
+let ycm = -(i(vap) + i(van))/2
+let ccm_ff = 1e15*imag(ycm)/(2*pi*4e6)
+let gocm_us = 1e6*real(ycm)
+let cload_ff = 1e15*imag(-i(vlr))/(2*pi*4e6)
+print ccm_ff gocm_us cload_ff
+
+* Gm at 100 kHz with the input common mode 25 mV below, at and above vcm
+alter vap ac = 0
+alter van ac = 0
+alter vlr ac = 0
+alter vkp ac = 0.5
+alter vkn ac = -0.5
+alter vkp dc = -0.025
+alter vkn dc = -0.025
+ac lin 1 1e5 1e5
+let gm_cmlow_us = 1e6*real(i(vkd)/(v(kp) - v(kn)))
+set gmlow = "$&gm_cmlow_us"
+alter vkp dc = 0
+alter vkn dc = 0
+ac lin 1 1e5 1e5
+let gm_cmmid_us = 1e6*real(i(vkd)/(v(kp) - v(kn)))
+set gmmid = "$&gm_cmmid_us"
+alter vkp dc = 0.025
+alter vkn dc = 0.025
+ac lin 1 1e5 1e5
+let gm_cmhigh_us = 1e6*real(i(vkd)/(v(kp) - v(kn)))
+alter vkp dc = 0
+alter vkn dc = 0
+alter vkp ac = 0
+alter vkn ac = 0
+let gm_cmlow_us = $gmlow
+let gm_cmmid_us = $gmmid
+print gm_cmlow_us gm_cmmid_us gm_cmhigh_us
+alter vyp ac = 0.5
+alter vyn ac = -0.5
 
 * output noise current density at 10 kHz and 20 MHz
 noise v(no2) vyp lin 2 1e4 2e7
@@ -51,5 +124,18 @@ setplot previous
 let sn_10k = onoise_spectrum[0]^2
 let sn_20m = onoise_spectrum[1]^2
 print sn_10k sn_20m
+
+* Common-mode current per wire at 4 MHz, sourced by the outputs, signed against the AC part
+* of vid^2, which is in phase with -cos(2 w t) for a sine input; one settling period first
+tran 2n 1.5u 0.5u
+linearize
+let npts = length(time)
+let wt = unitvec(npts)
+let wt[0] = 0.5
+let wt[npts-1] = 0.5
+let icm = (i(vhp) + i(vhn))/2
+let icm2_ua = -2e6*mean(icm*cos(2*pi*4e6*time)*wt)
+let icm2q_ua = 2e6*mean(icm*sin(2*pi*4e6*time)*wt)
+print icm2_ua icm2q_ua
 .endc
 .end

@@ -16,17 +16,25 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
+# HD3 of i = v - c3 v^3 - c5 v^5 at a peak, in dBc
+proc hd3_dbc {c3 c5 peak} {
+    set p [expr {$c3 / 4.0}]
+    set q [expr {5.0 * $c5 / 16.0}]
+    set a2 [expr {$peak * $peak}]
+    expr {20.0 * log10(($p * $a2 + $q * $a2 * $a2) / (1.0 - 3.0 * $p * $a2 - 2.0 * $q * $a2 * $a2))}
+}
+
 # Bench figures that an OTA with these card parameters would print
 proc bench_figures {parameters} {
     set w [expr {2.0 * $card::pi * $card::probe_hz}]
     set k [expr {4.0 * $card::boltzmann * 300.0}]
+    set cload 1.0e-12
     dict with parameters {
-        set a $card::hd3_peak
-        set cubic [expr {$c3 * $a * $a / 4.0}]
         set den [list 1.0 [expr {$w * $tp}]]
         set y [ladder::cdiv [list $gm [expr {$gm * $w * $tz}]] $den]
         set y [ladder::cadd $y [list 0.0 [expr {$w * $cf / 2.0}]]]
         set white [expr {$k * $nf * $gm}]
+        set a0 [expr {$gcm / $go}]
         set block [dict create \
             gm_lf $gm \
             gm_10m [ladder::cabs $y] \
@@ -35,22 +43,41 @@ proc bench_figures {parameters} {
             cout_10m [expr {($co + $cf) / 2.0}] \
             cin_10m [expr {($ci + $cf) / 2.0}] \
             noise_f $nf \
-            hd3_200_dbc [expr {20.0 * log10($cubic / (1.0 - 3.0 * $cubic))}]]
+            hd3_200_dbc [hd3_dbc $c3 $c5 0.1] \
+            hd3_400_dbc [hd3_dbc $c3 $c5 0.2] \
+            cm_dc_db [expr {20.0 * log10($a0)}] \
+            cm_ugf_mhz [expr {sqrt($a0 * $a0 - 1.0) / (2.0 * $card::pi * $tcm) / 1e6}]]
         set extra [dict create \
             crev_ff [expr {$cf / 2.0 * 1e15}] \
             sn_10k [expr {$white + $kf / $card::flicker_hz}] \
-            sn_20m [expr {$white + $kf / $card::white_hz}]]
+            sn_20m [expr {$white + $kf / $card::white_hz}] \
+            icm2_ua [expr {-$k2 * 0.005 * 1e6}] \
+            gm_cmlow_us [expr {$gm * (1.0 - 0.025 * $kc) * 1e6}] \
+            gm_cmmid_us [expr {$gm * 1e6}] \
+            gm_cmhigh_us [expr {$gm * (1.0 + 0.025 * $kc) * 1e6}] \
+            ccm_ff [expr {($ccm + $cf) * 1e15}] \
+            cload_ff [expr {$cload * 1e15}]]
     }
     list $block $extra
 }
 
-set lagging {gm 200e-6 c3 0.5 go 4e-6 co 1.5e-12 ci 0.3e-12 cf 0.2e-12 tp 0.8e-9 tz 0.0 nf 10.0 kf 9e-18}
-set leading {gm 180e-6 c3 0.1 go 3e-6 co 1.7e-12 ci 0.28e-12 cf 0.24e-12 tp 0.0 tz 0.5e-9 nf 12.0 kf 4e-18}
+# Card parameters, with the loop's lead that the probe's 1 pF load sets
+proc card_set {values} {
+    dict with values {
+        dict set values tlead [expr {(1.0e-12 + $ccm + $cf) / $go}]
+    }
+    return $values
+}
+
+set lagging [card_set {gm 200e-6 c3 0.5 c5 -4.0 vmax 0.2738612788 kc 0.08 k2 4.8e-4 go 4e-6 co 1.5e-12 ccm 0.6e-12
+    ci 0.3e-12 cf 0.2e-12 tp 0.8e-9 tz 0.0 nf 10.0 kf 9e-18 gcm 4e-3 tcm 15e-6}]
+set leading [card_set {gm 180e-6 c3 0.1 c5 2.0 vmax 0.5491660244 kc -0.05 k2 -2e-4 go 3e-6 co 1.7e-12 ccm 0.5e-12
+    ci 0.28e-12 cf 0.24e-12 tp 0.0 tz 0.5e-9 nf 12.0 kf 4e-18 gcm 1.5e-3 tcm 40e-6}]
 
 # Compare every parameter within a relative tolerance, or absolutely for a zero
 proc same_parameters {found expected} {
     set wrong {}
-    foreach name {gm c3 go co ci cf tp tz nf kf} {
+    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cf tp tz nf kf gcm tcm tlead} {
         set value [dict get $found $name]
         set target [dict get $expected $name]
         if {$target == 0.0 ? abs($value) > 1e-15 : ![near $value $target 1e-6]} {
@@ -70,20 +97,107 @@ test params-lead {a leading OTA's figures give back its parameters, lead as a ze
 } -result {}
 
 test params-bench {figures of the extracted OTA at tt give the card written there} -body {
-    set block {gm_lf 2.047489e-04 gm_10m 2.045382e-04 ph_10m -9.288350e-01 g_10m 1.760770e-06
-        cout_10m 9.038790e-13 cin_10m 2.636290e-13 noise_f 1.3322747584e+01 hd3_200_dbc -5.896687126e+01}
-    set extra {crev_ff 1.0931246876e+02 sn_10k 9.4486144649e-22 sn_20m 4.5216672822e-23}
+    set block {gm_lf 2.025973e-04 gm_10m 2.025382e-04 ph_10m -5.666487e-01 g_10m 1.711555e-06
+        cout_10m 8.824076e-13 cin_10m 3.359510e-13 noise_f 1.3333410689e+01 hd3_200_dbc -5.872419987e+01
+        hd3_400_dbc -5.027399340e+01 cm_dc_db 6.0865900000e+01 cm_ugf_mhz 1.1177020000e+01}
+    set extra {crev_ff 1.6024147973e+00 sn_10k 7.5232259804e-22 sn_20m 4.4777172496e-23
+        icm2_ua -2.403610967e+00 gm_cmlow_us 2.0215700000e+02 gm_cmmid_us 2.0259800000e+02
+        gm_cmhigh_us 2.0296013348e+02 ccm_ff 6.0250352973e+02 cload_ff 1.0025880000e+03}
     set found [card::parameters $block $extra]
-    list [format %.4g [expr {[dict get $found go] * 1e6}]] [format %.4g [expr {[dict get $found co] * 1e15}]] \
-        [format %.4g [expr {[dict get $found ci] * 1e15}]] [format %.4g [expr {[dict get $found cf] * 1e15}]] \
-        [format %.4g [expr {[dict get $found tp] * 1e12}]] [dict get $found tz] [format %.4g [dict get $found c3]]
-} -result {3.522 1589 308.6 218.6 792.5 0.0 0.449}
+    lmap {name scale} {go 1e6 co 1e15 ccm 1e15 cf 1e15 tp 1e12 c3 1 c5 1 vmax 1e3 kc 1 k2 1e6 gcm 1e6 tcm 1e6 tlead 1e9} {
+        format %.4g [expr {[dict get $found $name] * $scale}]
+    }
+} -result {3.423 1762 599.3 3.205 165.3 0.5145 -4.231 270.1 0.07928 480.7 3782 15.73 468.9}
 
-test params-c3 {HD3 of -60 dBc at 0.1 V is a cubic term of about 4e-3 / 0.01} -body {
-    set block [lindex [bench_figures $lagging] 0]
-    dict set block hd3_200_dbc -60.0
-    format %.4f [dict get [card::parameters $block [lindex [bench_figures $lagging] 1]] c3]
-} -result 0.3988
+test odd-cubic {a pure cubic of 0.4 at two levels, computed by hand, gives c3 back and no c5} -body {
+    # p = c3/4 = 0.1: HD3 = 0.1 * 0.01 / 0.997 at 0.1 V and 0.1 * 0.04 / 0.988 at 0.2 V
+    lassign [card::odd_terms {0.1 -59.973903 0.2 -47.853939}] c3 c5
+    list [format %.4f $c3] [expr {abs($c5) < 1e-3}]
+} -result {0.4000 1}
+
+test odd-fifth {a cubic of 0.5 against a fifth-order term of -4, computed by hand} -body {
+    # p = 0.125, q = -1.25: (1.25e-3 - 1.25e-4) / 0.9965 at 0.1 V and (5e-3 - 2e-3) / 0.989 at 0.2 V
+    lassign [card::odd_terms {0.1 -58.946496 0.2 -50.361501}] c3 c5
+    list [format %.4f $c3] [format %.3f $c5]
+} -result {0.5000 -4.000}
+
+test odd-order {the levels give the same terms in either order} -body {
+    list [format %.4f [lindex [card::odd_terms {0.2 -50.361501 0.1 -58.946496}] 1]] \
+        [format %.4f [lindex [card::odd_terms {0.1 -58.946496 0.2 -50.361501}] 1]]
+} -result {-4.0000 -4.0000}
+
+test odd-three {three levels of one polynomial fit it exactly} -body {
+    set levels {}
+    foreach peak {0.1 0.15 0.2} {
+        lappend levels $peak [hd3_dbc 0.3 1.5 $peak]
+    }
+    lassign [card::odd_terms $levels] c3 c5
+    list [format %.4f $c3] [format %.4f $c5]
+} -result {0.3000 1.5000}
+
+test odd-one {HD3 at one level fails} -body {
+    card::odd_terms {0.1 -59.0 0.1 -59.0}
+} -returnCodes error -match glob -result {*cannot give a cubic and a fifth-order term*}
+
+test odd-garbled {a garbled HD3 fails} -body {
+    card::odd_terms {0.1 -59.0 0.2 -5x}
+} -returnCodes error -match glob -result {*is not a number*}
+
+test odd-expanding {HD3 that rises faster than a fifth-order term leaves no compressive cubic and fails} -body {
+    card::odd_terms {0.1 -70.0 0.2 -40.0}
+} -returnCodes error -match glob -result {*does not compress*}
+
+test flat-known {the flat input at the cubic's peak, the first peak, and where the slope is one again} -body {
+    # 1/sqrt(1.5); 1 - 1.5 u - 10 u^2 = 0 at u = 0.25; slope one at u = 1.5 / 20 and 1.5 / 2.5;
+    # 1 - 6 u + 5 u^2 = 0 at u = 0.2 before the slope is one again at u = 1.2
+    list [format %.4f [card::flat_input 0.5 0.0]] [format %.4f [card::flat_input 0.5 2.0]] \
+        [format %.4f [card::flat_input 0.5 -4.0]] [format %.4f [card::flat_input 0.5 -0.5]] \
+        [format %.4f [card::flat_input 2.0 -1.0]]
+} -result {0.8165 0.5000 0.2739 0.7746 0.4472}
+
+test cm-sign {a current sourced at the peaks of vid^2 is a negative draw, and the reverse} -body {
+    lassign [bench_figures $lagging] block extra
+    set drawn [dict get [card::common_mode $block [dict replace $extra icm2_ua -2.4] 4e-6 1.5e-12 0.2e-12] k2]
+    set sourced [dict get [card::common_mode $block [dict replace $extra icm2_ua 2.4] 4e-6 1.5e-12 0.2e-12] k2]
+    list [format %.3g $drawn] [format %.3g $sourced]
+} -result {0.00048 -0.00048}
+
+test cm-slope {Gm rising and falling with input common mode, in both orders} -body {
+    lassign [bench_figures $lagging] block extra
+    set rising [dict replace $extra gm_cmlow_us 198.0 gm_cmmid_us 200.0 gm_cmhigh_us 202.0]
+    set falling [dict replace $extra gm_cmlow_us 202.0 gm_cmmid_us 200.0 gm_cmhigh_us 198.0]
+    list [format %.3f [dict get [card::common_mode $block $rising 4e-6 1.5e-12 0.2e-12] kc]] \
+        [format %.3f [dict get [card::common_mode $block $falling 4e-6 1.5e-12 0.2e-12] kc]]
+} -result {0.400 -0.400}
+
+test cm-loop {60 dB and 10 MHz give a pole of 15.92 us, 1000 go at DC and a lead of C over go} -body {
+    lassign [bench_figures $lagging] block extra
+    set block [dict replace $block cm_dc_db 60.0 cm_ugf_mhz 10.0]
+    set extra [dict replace $extra ccm_ff 800.0 cload_ff 1000.0]
+    set loop [card::common_mode $block $extra 4e-6 1.5e-12 0.2e-12]
+    list [format %.4g [expr {[dict get $loop tcm] * 1e6}]] [format %.4g [expr {[dict get $loop gcm] * 1e6}]] \
+        [format %.4g [expr {[dict get $loop tlead] * 1e9}]] [format %.4g [expr {[dict get $loop ccm] * 1e15}]]
+} -result {15.92 4000 450 600}
+
+test cm-missing {a missing even-order figure fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters $block [dict remove $extra icm2_ua]
+} -returnCodes error -match glob -result {*figure icm2_ua is missing*}
+
+test cm-garbled {a garbled loop figure fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters [dict replace $block cm_ugf_mhz 11.2.3] $extra
+} -returnCodes error -match glob -result {*cm_ugf_mhz is not a number*}
+
+test cm-noloop {a loop without gain at DC fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters [dict replace $block cm_dc_db -3.0] $extra
+} -returnCodes error -match glob -result {*gives no loop*}
+
+test cm-capacitance {a common-mode capacitance above the differential one fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters $block [dict replace $extra ccm_ff 2500.0]
+} -returnCodes error -match glob -result {*lies outside 0 to co*}
 
 test params-missing {a missing bench figure fails} -body {
     lassign [bench_figures $lagging] block extra
@@ -126,7 +240,7 @@ test card-text {the card wraps one behavioural OTA in lpf_ota and names its corn
     card::spill $path [card::text ss_1v08_105C $lagging]
     set lines [split [card::slurp $path] "\n"]
     list [card::corner_of $path] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
-} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 go=4e-06 co=1.5e-12 ci=3e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18} {.ends lpf_ota}}
+} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 c5=-4 vmax=0.273861 kc=0.08 k2=0.00048 go=4e-06 co=1.5e-12 ccm=6e-13 ci=3e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18 gcm=0.004 tcm=1.5e-05 tlead=4.5e-07} {.ends lpf_ota}}
 
 test card-incomplete {a card with a parameter missing is not written} -body {
     card::text tt_1v20_27C [dict remove $lagging kf]
