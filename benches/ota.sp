@@ -224,10 +224,22 @@ let i4 = (i(vl4p) - i(vl4n))/2
 let h1 = sqrt(mean(i2*c1)^2 + mean(i2*s1)^2)
 let h3 = sqrt(mean(i2*c3)^2 + mean(i2*s3)^2)
 let hd3_200_dbc = 20*log10(h3/h1)
+let cosp = mean(i2*s1)/h1
+let sinp = mean(i2*c1)/h1
+let b3 = mean(i2*s3)*(4*cosp^3 - 3*cosp) + mean(i2*c3)*(3*sinp - 4*sinp^3)
+let hd3_200_sign = b3/abs(b3)
 let h1 = sqrt(mean(i4*c1)^2 + mean(i4*s1)^2)
 let h3 = sqrt(mean(i4*c3)^2 + mean(i4*s3)^2)
 let hd3_400_dbc = 20*log10(h3/h1)
+let cosp = mean(i4*s1)/h1
+let sinp = mean(i4*c1)/h1
+let b3 = mean(i4*s3)*(4*cosp^3 - 3*cosp) + mean(i4*c3)*(3*sinp - 4*sinp^3)
+let hd3_400_sign = b3/abs(b3)
 let vout_mvpp = 2e3*maximum(v(o2p) - v(o2n))
 print hd3_200_dbc hd3_400_dbc vout_mvpp
+
+* sign of each HD3: +1 where the third harmonic, taken at three times the fundamental's
+* phase, opposes the fundamental's peaks (compression), -1 where it adds to them
+print hd3_200_sign hd3_400_sign
 .endc
 .end

@@ -10,14 +10,17 @@ namespace eval card {
     # Frequency at which the block bench reads its admittances
     variable probe_hz 1e7
 
-    # HD3 figures of the block bench and their differential input peaks
-    variable hd3_levels {hd3_200_dbc 0.1 hd3_400_dbc 0.2}
+    # HD3 figures of the block bench, their signs and differential input peaks
+    variable hd3_levels {hd3_200_dbc hd3_200_sign 0.1 hd3_400_dbc hd3_400_sign 0.2}
 
     # Differential input peak of the even-order current figure of ota_card.sp
     variable icm2_peak 0.1
 
     # Input common-mode step of the Gm figures of ota_card.sp
     variable cm_step 0.025
+
+    # Tone of the HD3 and even-order figures
+    variable tone_hz 2e6
 
     # Noise densities of ota_card.sp, flicker and white
     variable flicker_hz 1e4
@@ -137,8 +140,9 @@ proc card::need {figures names} {
 }
 
 # Cubic and fifth-order terms of i = gm (v - c3 v^3 - c5 v^5) from HD3 at two or more
-# input peaks, each a pair of peak in V and HD3 in dBc. With p = c3/4 and q = 5 c5/16,
-# HD3 = (p A^2 + q A^4) / (1 - 3 p A^2 - 2 q A^4), which is linear in p and q once
+# input peaks, each given as peak in V, HD3 in dBc and its sign (+1 where the third
+# harmonic compresses, -1 where it expands). With p = c3/4, q = 5 c5/16 and h the signed
+# ratio, h = (p A^2 + q A^4) / (1 - 3 p A^2 - 2 q A^4), which is linear in p and q once
 # multiplied out, so more than two levels are fitted by least squares.
 proc card::odd_terms {levels} {
     set saa 0.0
@@ -147,14 +151,17 @@ proc card::odd_terms {levels} {
     set sah 0.0
     set sbh 0.0
     set peaks {}
-    foreach {peak hd3_dbc} $levels {
+    foreach {peak hd3_dbc sign} $levels {
         if {![string is double -strict $peak] || $peak <= 0.0} {
             error "card: input peak '$peak' is not a positive voltage"
         }
         if {![string is double -strict $hd3_dbc]} {
             error "card: HD3 '$hd3_dbc' is not a number"
         }
-        set h [expr {pow(10.0, $hd3_dbc / 20.0)}]
+        if {$sign ni {1 -1 1.0 -1.0}} {
+            error "card: HD3 sign '$sign' is not +1 or -1"
+        }
+        set h [expr {$sign * pow(10.0, $hd3_dbc / 20.0)}]
         set a [expr {$peak * $peak * (1.0 + 3.0 * $h)}]
         set b [expr {pow($peak, 4) * (1.0 + 2.0 * $h)}]
         set saa [expr {$saa + $a * $a}]
@@ -164,56 +171,79 @@ proc card::odd_terms {levels} {
         set sbh [expr {$sbh + $b * $h}]
         lappend peaks $peak
     }
-    if {[llength [lsort -unique -real $peaks]] < 2} {
-        error "card: HD3 at [llength [lsort -unique -real $peaks]] input level(s) cannot give a cubic and a fifth-order term"
+    set count [llength [lsort -unique -real $peaks]]
+    if {$count < 2} {
+        error "card: HD3 at $count input level(s) cannot give a cubic and a fifth-order term"
     }
     set det [expr {$saa * $sbb - $sab * $sab}]
     set p [expr {($sah * $sbb - $sbh * $sab) / $det}]
     set q [expr {($saa * $sbh - $sab * $sah) / $det}]
-    set c3 [expr {4.0 * $p}]
-    if {$c3 <= 0.0} {
-        error "card: the fitted cubic term [format %.4g $c3] does not compress"
-    }
-    list $c3 [expr {16.0 * $q / 5.0}]
+    list [expr {4.0 * $p}] [expr {16.0 * $q / 5.0}]
 }
 
 # Differential input at which the model holds its current flat: the first peak of
 # v - c3 v^3 - c5 v^5, or where a negative c5 brings its slope back to one, beyond
-# which the fifth-order term would expand it past a linear OTA
-proc card::flat_input {c3 c5} {
-    if {$c5 == 0.0} {
-        return [expr {1.0 / sqrt(3.0 * $c3)}]
+# which the fifth-order term would expand it past a linear OTA, but never under the
+# largest characterised peak
+proc card::flat_input {c3 c5 largest} {
+    set limits {}
+    if {$c5 == 0.0 && $c3 > 0.0} {
+        lappend limits [expr {1.0 / sqrt(3.0 * $c3)}]
     }
 
     # Roots in u = v^2 of the slope 1 - 3 c3 u - 5 c5 u^2
-    set roots {}
-    set discriminant [expr {9.0 * $c3 * $c3 + 20.0 * $c5}]
-    if {$discriminant >= 0.0} {
-        foreach sign {-1.0 1.0} {
-            set u [expr {(-3.0 * $c3 + $sign * sqrt($discriminant)) / (10.0 * $c5)}]
-            if {$u > 0.0} {
-                lappend roots $u
+    if {$c5 != 0.0} {
+        set discriminant [expr {9.0 * $c3 * $c3 + 20.0 * $c5}]
+        if {$discriminant >= 0.0} {
+            foreach sign {-1.0 1.0} {
+                set u [expr {(-3.0 * $c3 + $sign * sqrt($discriminant)) / (10.0 * $c5)}]
+                if {$u > 0.0} {
+                    lappend limits [expr {sqrt($u)}]
+                }
             }
         }
+        if {$c5 < 0.0 && $c3 > 0.0} {
+            lappend limits [expr {sqrt(-3.0 * $c3 / (5.0 * $c5))}]
+        }
     }
-    if {$c5 < 0.0} {
-        lappend roots [expr {-3.0 * $c3 / (5.0 * $c5)}]
+    if {$limits eq {}} {
+        return $largest
     }
-    expr {sqrt([tcl::mathfunc::min {*}$roots])}
+    expr {max($largest, [tcl::mathfunc::min {*}$limits])}
+}
+
+# Common-mode admittance per wire of a model OTA at angular frequency w, its outputs on
+# cload each, as magnitude in S
+proc card::loop_admittance {loop w} {
+    dict with loop {
+        set re 1.0
+        set im [expr {$w * $tlead}]
+        foreach time [list $tcm $tlag] {
+            set d [expr {1.0 + $w * $w * $time * $time}]
+            set next_re [expr {($re + $im * $w * $time) / $d}]
+            set im [expr {($im - $re * $w * $time) / $d}]
+            set re $next_re
+        }
+        set re [expr {$go + $gcm * $re}]
+        set im [expr {$w * $cb + $gcm * $im}]
+    }
+    expr {hypot($re, $im)}
 }
 
 # Even-order and common-mode parameters from the figures of ota_card.sp and the block
-# bench's common-mode loop. The loop is set so that, on the probe's load, it reads the
-# bench's DC gain and unity-gain frequency as one pole: gcm (1 + s tlead) / (1 + s tcm)
-# against go + s (cload + ccm + cf) per wire.
-proc card::common_mode {block extra go co cf} {
+# bench's common-mode loop. On the probe's load cb per wire (1 pF and the OTA's own), the
+# loop gcm (1 + s tlead) / ((1 + s tcm)(1 + s tlag)) against go + s cb reads the bench's
+# DC gain and, as one pole, its unity-gain frequency. Its lag tlag then sets the admittance
+# at twice the tone to the even-order current over the free OTA's output common mode.
+proc card::common_mode {block extra go co ci cf} {
     variable pi
     variable icm2_peak
     variable cm_step
+    variable tone_hz
 
     lassign [need $block {cm_dc_db cm_ugf_mhz}] loop_db ugf_mhz
-    lassign [need $extra {icm2_ua gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cload_ff}] \
-        icm2 gm_low gm_mid gm_high ccm_total cload
+    lassign [need $extra {icm2_ua vcm2_mv gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cload_ff
+        cicm_ff gcc_us ccc_ff}] icm2 vcm2 gm_low gm_mid gm_high ccm_total cload cicm_total gcc ccc_total
 
     # Current drawn per square volt; its AC part is the figure over A^2/2
     set k2 [expr {-2.0 * $icm2 * 1e-6 / ($icm2_peak * $icm2_peak)}]
@@ -224,10 +254,14 @@ proc card::common_mode {block extra go co cf} {
     }
     set kc [expr {($gm_high - $gm_low) / (2.0 * $cm_step * $gm_mid)}]
 
-    # Common-mode capacitance, less the feed-through that the model adds to it
+    # Common-mode capacitances, less the feed-through cf that the model adds to each
     set ccm [expr {$ccm_total * 1e-15 - $cf}]
     if {$ccm < 0.0 || $ccm > $co} {
         error "card: common-mode output capacitance [format %.4g $ccm] F lies outside 0 to co"
+    }
+    set cicm [expr {$cicm_total * 1e-15 - $cf}]
+    if {$cicm < 0.0 || $cicm > $ci} {
+        error "card: common-mode input capacitance [format %.4g $cicm] F lies outside 0 to ci"
     }
 
     # Loop of gain a0 with one pole, unity gain at ugf
@@ -239,10 +273,36 @@ proc card::common_mode {block extra go co cf} {
         error "card: no output conductance to set the common-mode loop's DC gain"
     }
     set w [expr {2.0 * $pi * $ugf_mhz * 1e6}]
-    set tcm [expr {sqrt($a0 * $a0 - 1.0) / $w}]
-    set tlead [expr {($cload + $ccm_total) * 1e-15 / $go}]
+    set cb [expr {($cload + $ccm_total) * 1e-15}]
+    set loop [dict create go $go gcm [expr {$a0 * $go}] cb $cb \
+        tcm [expr {sqrt($a0 * $a0 - 1.0) / $w}] tlead [expr {$cb / $go}] tlag 0.0]
 
-    dict create kc $kc k2 $k2 ccm $ccm gcm [expr {$a0 * $go}] tcm $tcm tlead $tlead
+    # Lag by bisection, none where the loop alone is already weak enough
+    if {$vcm2 <= 0.0} {
+        error "card: free output common mode of $vcm2 mV is not positive"
+    }
+    set target [expr {abs($icm2) * 1e-3 / $vcm2}]
+    set w2 [expr {4.0 * $pi * $tone_hz}]
+    if {[loop_admittance $loop $w2] > $target} {
+        set low 0.0
+        set high [expr {10.0 / $w2}]
+        dict set loop tlag $high
+        if {[loop_admittance $loop $w2] > $target} {
+            error "card: no lag of the common-mode loop gives [format %.4g $target] S at twice the tone"
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            dict set loop tlag [expr {0.5 * ($low + $high)}]
+            if {[loop_admittance $loop $w2] > $target} {
+                set low [dict get $loop tlag]
+            } else {
+                set high [dict get $loop tlag]
+            }
+        }
+    }
+
+    dict create kc $kc k2 $k2 ccm $ccm cicm $cicm gcc [expr {$gcc * 1e-6}] \
+        ccc [expr {$ccc_total * 1e-15 - $cf}] \
+        gcm [dict get $loop gcm] tcm [dict get $loop tcm] tlead [dict get $loop tlead] tlag [dict get $loop tlag]
 }
 
 # Model parameters from the block bench's figures and those of ota_card.sp
@@ -256,8 +316,8 @@ proc card::parameters {block extra} {
     lassign [need $block {gm_lf gm_10m ph_10m g_10m cout_10m cin_10m noise_f}] \
         gm gm_probe phase_deg g_probe cout cin noise_f
     set levels {}
-    foreach {name peak} $hd3_levels {
-        lappend levels $peak [need $block $name]
+    foreach {name sign peak} $hd3_levels {
+        lappend levels $peak {*}[need $block [list $name $sign]]
     }
     lassign [need $extra {crev_ff sn_10k sn_20m}] crev_ff flicker_density white_density
     set w [expr {2.0 * $pi * $probe_hz}]
@@ -289,7 +349,7 @@ proc card::parameters {block extra} {
 
     # Odd terms and the input at which the current is held flat
     lassign [odd_terms $levels] c3 c5
-    set vmax [flat_input $c3 $c5]
+    set vmax [flat_input $c3 $c5 [tcl::mathfunc::max {*}[lmap {peak dbc sign} $levels {set peak}]]]
 
     # Flicker density at 1 Hz from S(f) = white + kf / f at two frequencies
     if {$noise_f <= 0.0} {
@@ -302,14 +362,14 @@ proc card::parameters {block extra} {
 
     set result [dict create gm $gm c3 $c3 c5 $c5 vmax $vmax go $go co $co ci $ci cf $cf \
         tp $tp tz $tz nf $noise_f kf $kf]
-    dict merge $result [common_mode $block $extra $go $co $cf]
+    dict merge $result [common_mode $block $extra $go $co $ci $cf]
 }
 
 # Card text: a subcircuit lpf_ota around one behavioural OTA. The model has no
 # power-down and leaves en open, because every OTA of the ladder ties it on.
 proc card::text {corner parameters} {
     set values {}
-    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cf tp tz nf kf gcm tcm tlead} {
+    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
         if {![dict exists $parameters $name]} {
             error "card: parameter $name is missing"
         }

@@ -78,10 +78,10 @@ proc characterise {} {
 
     # Figures
     measure::say trim_code $code
-    foreach name {hd3_200_dbc hd3_400_dbc cm_dc_db cm_ugf_mhz} {
+    foreach name {hd3_200_dbc hd3_200_sign hd3_400_dbc hd3_400_sign cm_dc_db cm_ugf_mhz} {
         measure::say $name [lindex [card::need $block $name] 0]
     }
-    foreach name {icm2_ua gm_cmlow_us gm_cmhigh_us ccm_ff} {
+    foreach name {icm2_ua vcm2_mv gm_cmlow_us gm_cmhigh_us ccm_ff cicm_ff gcc_us ccc_ff} {
         measure::say $name [lindex [card::need $extra $name] 0]
     }
     measure::say edge_model_mhz [expr {$model_hz / 1e6}]
@@ -109,6 +109,10 @@ proc characterise {} {
         measure::say model_gcm_us [expr {$gcm * 1e6}]
         measure::say model_tcm_ns [expr {$tcm * 1e9}]
         measure::say model_tlead_ns [expr {$tlead * 1e9}]
+        measure::say model_tlag_ns [expr {$tlag * 1e9}]
+        measure::say model_cicm_ff [expr {$cicm * 1e15}]
+        measure::say model_gcc_us [expr {$gcc * 1e6}]
+        measure::say model_ccc_ff [expr {$ccc * 1e15}]
         measure::say model_nf $nf
         measure::say model_kf_na2 [expr {$kf * 1e18}]
     }

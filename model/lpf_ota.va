@@ -6,12 +6,12 @@
 module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
     inout inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss;
     electrical inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss;
-    electrical drive, loop;
+    electrical drive, loop, lag;
 
     // transconductance, per wire current over differential input voltage
     parameter real gm = 200e-6 from (0:inf);
     // odd compression: i = gm (v - c3 v^3 - c5 v^5), in 1/V^2 and 1/V^4
-    parameter real c3 = 0 from [0:inf);
+    parameter real c3 = 0;
     parameter real c5 = 0;
     // differential input beyond which the current is held flat, V
     parameter real vmax = 1 from (0:inf);
@@ -24,8 +24,10 @@ module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
     // output capacitance of each wire, differential and common-mode, F
     parameter real co = 0 from [0:inf);
     parameter real ccm = 0 from [0:inf);
-    // input capacitance of each wire, and the capacitance from each input to its own output, F
+    // input capacitance of each wire, differential and common-mode, and the capacitance from
+    // each input to its own output, F
     parameter real ci = 0 from [0:inf);
+    parameter real cicm = 0 from [0:inf);
     parameter real cf = 0 from [0:inf);
     // excess phase as a pole, and a lead as a zero, s
     parameter real tp = 0 from [0:inf);
@@ -33,10 +35,15 @@ module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
     // output noise current: white with factor nf, flicker as its density at 1 Hz in A^2/Hz
     parameter real nf = 1 from [0:inf);
     parameter real kf = 0 from [0:inf);
-    // common-mode loop: correction per wire at DC (S), error amplifier pole and lead (s)
+    // common-mode loop: correction per wire at DC (S), error amplifier pole, lead and
+    // excess lag as a second pole (s)
     parameter real gcm = 1e-3 from (0:inf);
     parameter real tcm = 0 from [0:inf);
     parameter real tlead = 0 from [0:inf);
+    parameter real tlag = 0 from [0:inf);
+    // common-mode current sourced into each output per volt of input common mode, S and F
+    parameter real gcc = 0;
+    parameter real ccc = 0;
     // the load on ibias, the cmo output
     parameter real rb = 10e3 from (0:inf);
     parameter real rcmo = 10e3 from (0:inf);
@@ -68,14 +75,20 @@ module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
         I(outp, vcm) <+ go * V(outp, vcm);
         I(outn, vcm) <+ go * V(outn, vcm);
 
-        // common-mode loop: error through the amplifier's pole, correction with its lead
+        // common-mode loop: error through the amplifier's pole and lag, correction with its lead
         I(loop) <+ V(loop) - ((V(outp, vss) + V(outn, vss)) / 2 - V(vcm, vss)) + tcm * ddt(V(loop));
-        I(outp, vss) <+ gcm * (V(loop) + tlead * ddt(V(loop)));
-        I(outn, vss) <+ gcm * (V(loop) + tlead * ddt(V(loop)));
+        I(lag) <+ V(lag) - V(loop) + tlag * ddt(V(lag));
+        I(outp, vss) <+ gcm * (V(lag) + tlead * ddt(V(lag)));
+        I(outn, vss) <+ gcm * (V(lag) + tlead * ddt(V(lag)));
+
+        // input common mode through to the outputs
+        I(outp, vss) <+ -gcc * vic - ccc * ddt(vic);
+        I(outn, vss) <+ -gcc * vic - ccc * ddt(vic);
 
         // capacitances, the differential part of the output's between the wires
-        I(inp, vss) <+ ci * ddt(V(inp, vss));
-        I(inn, vss) <+ ci * ddt(V(inn, vss));
+        I(inp, vss) <+ cicm * ddt(V(inp, vss));
+        I(inn, vss) <+ cicm * ddt(V(inn, vss));
+        I(inp, inn) <+ (ci - cicm) / 2 * ddt(V(inp, inn));
         I(outp, vss) <+ ccm * ddt(V(outp, vss));
         I(outn, vss) <+ ccm * ddt(V(outn, vss));
         I(outp, outn) <+ (co - ccm) / 2 * ddt(V(outp, outn));

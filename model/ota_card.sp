@@ -51,14 +51,30 @@ xa vcmo vcmo ap an vcm ib4 cao cai vdd vdd vss lpf_ota
 lbreak cao cai 1e6
 cbreak cai vss 1
 
+* Output common mode of a free OTA: 200 mVpp differential at 2 MHz through 1 kOhm per wire,
+* 1 pF per output, own loop closed, the outputs held together by an ammeter
+vfp sfp vcmo dc 0 sin(0 50m 2meg)
+vfn sfn vcmo dc 0 sin(0 -50m 2meg)
+xrfp sfp ifp vss rppd w=1e-6 l=3.6e-6 b=0 m=1
+xrfn sfn ifn vss rppd w=1e-6 l=3.6e-6 b=0 m=1
+xf ifp ifn ofp ofn vcm ib5 cmf cmf vdd vdd vss lpf_ota
+vfd ofp ofn 0
+xcfp ofp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcfn ofn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
+* Input common mode into the inputs and through to the held outputs
+vcc cc vcmo dc 0 ac 0
+vci cc ci 0
+xc ci ci ocp ocn vcm ib6 cmc cmc vdd vdd vss lpf_ota
+vcp ocp vcmo 0
+vcn ocn vcmo 0
+
 * Load of the block bench's loop probe, alone
 vlr lr vss dc 0 ac 0
 xcl lr vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * Park the other bias outputs on a common sink
 vpark ibx vss 0
-rp5 ib5 ibx 1k
-rp6 ib6 ibx 1k
 rp7 ib7 ibx 1k
 rp8 ib8 ibx 1k
 
@@ -87,6 +103,18 @@ let ccm_ff = 1e15*imag(ycm)/(2*pi*4e6)
 let gocm_us = 1e6*real(ycm)
 let cload_ff = 1e15*imag(-i(vlr))/(2*pi*4e6)
 print ccm_ff gocm_us cload_ff
+
+* input common-mode capacitance per wire, and the current sourced into each output per volt
+alter vap ac = 0
+alter van ac = 0
+alter vlr ac = 0
+alter vcc ac = 1
+ac lin 1 4e6 4e6
+let cicm_ff = 1e15*imag(i(vci)/2)/(2*pi*4e6)
+let gcc_us = 1e6*real((i(vcp) + i(vcn))/2)
+let ccc_ff = 1e15*imag((i(vcp) + i(vcn))/2)/(2*pi*4e6)
+print cicm_ff gcc_us ccc_ff
+alter vcc ac = 0
 
 * Gm at 100 kHz with the input common mode 25 mV below, at and above vcm
 alter vap ac = 0
@@ -136,6 +164,10 @@ let wt[npts-1] = 0.5
 let icm = (i(vhp) + i(vhn))/2
 let icm2_ua = -2e6*mean(icm*cos(2*pi*4e6*time)*wt)
 let icm2q_ua = 2e6*mean(icm*sin(2*pi*4e6*time)*wt)
-print icm2_ua icm2q_ua
+let vfree = (v(ofp) + v(ofn))/2 - v(vcm)
+let vfc = 2e3*mean(vfree*cos(2*pi*4e6*time)*wt)
+let vfs = 2e3*mean(vfree*sin(2*pi*4e6*time)*wt)
+let vcm2_mv = sqrt(vfc^2 + vfs^2)
+print icm2_ua icm2q_ua vcm2_mv
 .endc
 .end

@@ -16,12 +16,13 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
 }
 
-# HD3 of i = v - c3 v^3 - c5 v^5 at a peak, in dBc
+# HD3 of i = v - c3 v^3 - c5 v^5 at a peak, in dBc, and its sign
 proc hd3_dbc {c3 c5 peak} {
     set p [expr {$c3 / 4.0}]
     set q [expr {5.0 * $c5 / 16.0}]
     set a2 [expr {$peak * $peak}]
-    expr {20.0 * log10(($p * $a2 + $q * $a2 * $a2) / (1.0 - 3.0 * $p * $a2 - 2.0 * $q * $a2 * $a2))}
+    set h [expr {($p * $a2 + $q * $a2 * $a2) / (1.0 - 3.0 * $p * $a2 - 2.0 * $q * $a2 * $a2)}]
+    list [expr {20.0 * log10(abs($h))}] [expr {$h < 0.0 ? -1.0 : 1.0}]
 }
 
 # Bench figures that an OTA with these card parameters would print
@@ -43,8 +44,10 @@ proc bench_figures {parameters} {
             cout_10m [expr {($co + $cf) / 2.0}] \
             cin_10m [expr {($ci + $cf) / 2.0}] \
             noise_f $nf \
-            hd3_200_dbc [hd3_dbc $c3 $c5 0.1] \
-            hd3_400_dbc [hd3_dbc $c3 $c5 0.2] \
+            hd3_200_dbc [lindex [hd3_dbc $c3 $c5 0.1] 0] \
+            hd3_200_sign [lindex [hd3_dbc $c3 $c5 0.1] 1] \
+            hd3_400_dbc [lindex [hd3_dbc $c3 $c5 0.2] 0] \
+            hd3_400_sign [lindex [hd3_dbc $c3 $c5 0.2] 1] \
             cm_dc_db [expr {20.0 * log10($a0)}] \
             cm_ugf_mhz [expr {sqrt($a0 * $a0 - 1.0) / (2.0 * $card::pi * $tcm) / 1e6}]]
         set extra [dict create \
@@ -56,7 +59,17 @@ proc bench_figures {parameters} {
             gm_cmmid_us [expr {$gm * 1e6}] \
             gm_cmhigh_us [expr {$gm * (1.0 + 0.025 * $kc) * 1e6}] \
             ccm_ff [expr {($ccm + $cf) * 1e15}] \
-            cload_ff [expr {$cload * 1e15}]]
+            cload_ff [expr {$cload * 1e15}] \
+            cicm_ff [expr {($cicm + $cf) * 1e15}] \
+            gcc_us [expr {$gcc * 1e6}] \
+            ccc_ff [expr {($ccc + $cf) * 1e15}]]
+
+        # Free output common mode from the loop's admittance at twice the tone, or a
+        # little under it where the loop has no lag
+        set loop [dict create go $go gcm $gcm cb [expr {$cload + $ccm + $cf}] tcm $tcm tlead $tlead tlag $tlag]
+        set admittance [card::loop_admittance $loop [expr {4.0 * $card::pi * 2e6}]]
+        set scale [expr {$tlag > 0.0 ? 1.0 : 0.9}]
+        dict set extra vcm2_mv [expr {$scale * abs($k2) * 0.005 / $admittance * 1e3}]
     }
     list $block $extra
 }
@@ -70,14 +83,16 @@ proc card_set {values} {
 }
 
 set lagging [card_set {gm 200e-6 c3 0.5 c5 -4.0 vmax 0.2738612788 kc 0.08 k2 4.8e-4 go 4e-6 co 1.5e-12 ccm 0.6e-12
-    ci 0.3e-12 cf 0.2e-12 tp 0.8e-9 tz 0.0 nf 10.0 kf 9e-18 gcm 4e-3 tcm 15e-6}]
-set leading [card_set {gm 180e-6 c3 0.1 c5 2.0 vmax 0.5491660244 kc -0.05 k2 -2e-4 go 3e-6 co 1.7e-12 ccm 0.5e-12
-    ci 0.28e-12 cf 0.24e-12 tp 0.0 tz 0.5e-9 nf 12.0 kf 4e-18 gcm 1.5e-3 tcm 40e-6}]
+    ci 0.3e-12 cicm 0.25e-12 cf 0.2e-12 tp 0.8e-9 tz 0.0 nf 10.0 kf 9e-18 gcm 4e-3 tcm 15e-6 tlag 8e-9
+    gcc -3.6e-6 ccc 0.34e-12}]
+set leading [card_set {gm 180e-6 c3 -0.1 c5 2.0 vmax 0.5758327208 kc -0.05 k2 -2e-4 go 3e-6 co 1.7e-12 ccm 0.5e-12
+    ci 0.28e-12 cicm 0.2e-12 cf 0.24e-12 tp 0.0 tz 0.5e-9 nf 12.0 kf 4e-18 gcm 1.5e-3 tcm 40e-6 tlag 0.0
+    gcc 2e-6 ccc 0.3e-12}]
 
 # Compare every parameter within a relative tolerance, or absolutely for a zero
 proc same_parameters {found expected} {
     set wrong {}
-    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cf tp tz nf kf gcm tcm tlead} {
+    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
         set value [dict get $found $name]
         set target [dict get $expected $name]
         if {$target == 0.0 ? abs($value) > 1e-15 : ![near $value $target 1e-6]} {
@@ -99,66 +114,91 @@ test params-lead {a leading OTA's figures give back its parameters, lead as a ze
 test params-bench {figures of the extracted OTA at tt give the card written there} -body {
     set block {gm_lf 2.025973e-04 gm_10m 2.025382e-04 ph_10m -5.666487e-01 g_10m 1.711555e-06
         cout_10m 8.824076e-13 cin_10m 3.359510e-13 noise_f 1.3333410689e+01 hd3_200_dbc -5.872419987e+01
-        hd3_400_dbc -5.027399340e+01 cm_dc_db 6.0865900000e+01 cm_ugf_mhz 1.1177020000e+01}
+        hd3_400_dbc -5.027399340e+01 hd3_200_sign 1.0 hd3_400_sign 1.0 cm_dc_db 6.0865900000e+01 cm_ugf_mhz 1.1177020000e+01}
     set extra {crev_ff 1.6024147973e+00 sn_10k 7.5232259804e-22 sn_20m 4.4777172496e-23
-        icm2_ua -2.403610967e+00 gm_cmlow_us 2.0215700000e+02 gm_cmmid_us 2.0259800000e+02
-        gm_cmhigh_us 2.0296013348e+02 ccm_ff 6.0250352973e+02 cload_ff 1.0025880000e+03}
+        icm2_ua -2.404547695e+00 gm_cmlow_us 2.0215700000e+02 gm_cmmid_us 2.0259800000e+02
+        gm_cmhigh_us 2.0296000684e+02 ccm_ff 6.0258422873e+02 cload_ff 1.0025880000e+03
+        cicm_ff 4.8839012076e+02 gcc_us -3.641898485e+00 ccc_ff 3.4192684849e+02 vcm2_mv 2.1980264190e+01}
     set found [card::parameters $block $extra]
-    lmap {name scale} {go 1e6 co 1e15 ccm 1e15 cf 1e15 tp 1e12 c3 1 c5 1 vmax 1e3 kc 1 k2 1e6 gcm 1e6 tcm 1e6 tlead 1e9} {
+    lmap {name scale} {go 1e6 co 1e15 ccm 1e15 cicm 1e15 cf 1e15 tp 1e12 c3 1 c5 1 vmax 1e3 kc 1 k2 1e6
+        gcm 1e6 tcm 1e6 tlead 1e9 tlag 1e9 gcc 1e6 ccc 1e15} {
         format %.4g [expr {[dict get $found $name] * $scale}]
     }
-} -result {3.423 1762 599.3 3.205 165.3 0.5145 -4.231 270.1 0.07928 480.7 3782 15.73 468.9}
+} -result {3.423 1762 599.4 485.2 3.205 165.3 0.5145 -4.231 270.1 0.07927 480.9 3782 15.73 468.9 8.691 -3.642 338.7}
 
 test odd-cubic {a pure cubic of 0.4 at two levels, computed by hand, gives c3 back and no c5} -body {
     # p = c3/4 = 0.1: HD3 = 0.1 * 0.01 / 0.997 at 0.1 V and 0.1 * 0.04 / 0.988 at 0.2 V
-    lassign [card::odd_terms {0.1 -59.973903 0.2 -47.853939}] c3 c5
+    lassign [card::odd_terms {0.1 -59.973903 1 0.2 -47.853939 1}] c3 c5
     list [format %.4f $c3] [expr {abs($c5) < 1e-3}]
 } -result {0.4000 1}
 
 test odd-fifth {a cubic of 0.5 against a fifth-order term of -4, computed by hand} -body {
     # p = 0.125, q = -1.25: (1.25e-3 - 1.25e-4) / 0.9965 at 0.1 V and (5e-3 - 2e-3) / 0.989 at 0.2 V
-    lassign [card::odd_terms {0.1 -58.946496 0.2 -50.361501}] c3 c5
+    lassign [card::odd_terms {0.1 -58.946496 1 0.2 -50.361501 1}] c3 c5
     list [format %.4f $c3] [format %.3f $c5]
 } -result {0.5000 -4.000}
 
 test odd-order {the levels give the same terms in either order} -body {
-    list [format %.4f [lindex [card::odd_terms {0.2 -50.361501 0.1 -58.946496}] 1]] \
-        [format %.4f [lindex [card::odd_terms {0.1 -58.946496 0.2 -50.361501}] 1]]
+    list [format %.4f [lindex [card::odd_terms {0.2 -50.361501 1 0.1 -58.946496 1}] 1]] \
+        [format %.4f [lindex [card::odd_terms {0.1 -58.946496 1 0.2 -50.361501 1}] 1]]
 } -result {-4.0000 -4.0000}
 
 test odd-three {three levels of one polynomial fit it exactly} -body {
     set levels {}
     foreach peak {0.1 0.15 0.2} {
-        lappend levels $peak [hd3_dbc 0.3 1.5 $peak]
+        lappend levels $peak {*}[hd3_dbc 0.3 1.5 $peak]
     }
     lassign [card::odd_terms $levels] c3 c5
     list [format %.4f $c3] [format %.4f $c5]
 } -result {0.3000 1.5000}
 
 test odd-one {HD3 at one level fails} -body {
-    card::odd_terms {0.1 -59.0 0.1 -59.0}
+    card::odd_terms {0.1 -59.0 1 0.1 -59.0 1}
 } -returnCodes error -match glob -result {*cannot give a cubic and a fifth-order term*}
 
 test odd-garbled {a garbled HD3 fails} -body {
-    card::odd_terms {0.1 -59.0 0.2 -5x}
+    card::odd_terms {0.1 -59.0 1 0.2 -5x 1}
 } -returnCodes error -match glob -result {*is not a number*}
 
-test odd-expanding {HD3 that rises faster than a fifth-order term leaves no compressive cubic and fails} -body {
-    card::odd_terms {0.1 -70.0 0.2 -40.0}
-} -returnCodes error -match glob -result {*does not compress*}
+test odd-sign {an HD3 that changes sign between the levels, computed by hand, is fitted with it} -body {
+    # c3 = 0.2, c5 = -10: p = 0.05, q = -3.125
+    # 0.1 V: (5e-4 - 3.125e-4) / (1 - 1.5e-3 + 6.25e-4) = 1.87664e-4, compressing
+    # 0.2 V: (2e-3 - 5e-3) / (1 - 6e-3 + 0.01) = -2.98805e-3, expanding
+    lassign [card::odd_terms {0.1 -74.532371 1 0.2 -50.492249 -1}] c3 c5
+    list [format %.4f $c3] [format %.3f $c5]
+} -result {0.2000 -10.000}
+
+test odd-flipped {the same levels with both signs flipped give the opposite terms} -body {
+    lassign [card::odd_terms {0.1 -74.532371 -1 0.2 -50.492249 1}] c3 c5
+    list [expr {$c3 < -0.19}] [expr {$c5 > 9.0}]
+} -result {1 1}
+
+test odd-nosign {an HD3 sign that is not +1 or -1 fails} -body {
+    card::odd_terms {0.1 -59.0 1 0.2 -50.0 nan}
+} -returnCodes error -match glob -result {*is not +1 or -1*}
 
 test flat-known {the flat input at the cubic's peak, the first peak, and where the slope is one again} -body {
     # 1/sqrt(1.5); 1 - 1.5 u - 10 u^2 = 0 at u = 0.25; slope one at u = 1.5 / 20 and 1.5 / 2.5;
     # 1 - 6 u + 5 u^2 = 0 at u = 0.2 before the slope is one again at u = 1.2
-    list [format %.4f [card::flat_input 0.5 0.0]] [format %.4f [card::flat_input 0.5 2.0]] \
-        [format %.4f [card::flat_input 0.5 -4.0]] [format %.4f [card::flat_input 0.5 -0.5]] \
-        [format %.4f [card::flat_input 2.0 -1.0]]
+    list [format %.4f [card::flat_input 0.5 0.0 0.2]] [format %.4f [card::flat_input 0.5 2.0 0.2]] \
+        [format %.4f [card::flat_input 0.5 -4.0 0.2]] [format %.4f [card::flat_input 0.5 -0.5 0.2]] \
+        [format %.4f [card::flat_input 2.0 -1.0 0.2]]
 } -result {0.8165 0.5000 0.2739 0.7746 0.4472}
+
+test flat-floor {a limit under the largest characterised peak, or none, gives that peak} -body {
+    # slope one again at u = 0.9 / 50 = 0.018, under 0.2 V; no limit at all for an expanding pair
+    list [format %.4f [card::flat_input 0.3 -10.0 0.2]] [format %.4f [card::flat_input -0.3 -1.0 0.2]]
+} -result {0.2000 0.2000}
+
+test flat-expanding {an expanding cubic held by a compressing fifth-order term peaks there} -body {
+    # 1 + 0.3 u - 5 u^2 = 0 at u = (0.3 + sqrt(20.09)) / 10 = 0.47822
+    format %.4f [card::flat_input -0.1 1.0 0.2]
+} -result 0.6915
 
 test cm-sign {a current sourced at the peaks of vid^2 is a negative draw, and the reverse} -body {
     lassign [bench_figures $lagging] block extra
-    set drawn [dict get [card::common_mode $block [dict replace $extra icm2_ua -2.4] 4e-6 1.5e-12 0.2e-12] k2]
-    set sourced [dict get [card::common_mode $block [dict replace $extra icm2_ua 2.4] 4e-6 1.5e-12 0.2e-12] k2]
+    set drawn [dict get [card::common_mode $block [dict replace $extra icm2_ua -2.4] 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
+    set sourced [dict get [card::common_mode $block [dict replace $extra icm2_ua 2.4] 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
     list [format %.3g $drawn] [format %.3g $sourced]
 } -result {0.00048 -0.00048}
 
@@ -166,18 +206,75 @@ test cm-slope {Gm rising and falling with input common mode, in both orders} -bo
     lassign [bench_figures $lagging] block extra
     set rising [dict replace $extra gm_cmlow_us 198.0 gm_cmmid_us 200.0 gm_cmhigh_us 202.0]
     set falling [dict replace $extra gm_cmlow_us 202.0 gm_cmmid_us 200.0 gm_cmhigh_us 198.0]
-    list [format %.3f [dict get [card::common_mode $block $rising 4e-6 1.5e-12 0.2e-12] kc]] \
-        [format %.3f [dict get [card::common_mode $block $falling 4e-6 1.5e-12 0.2e-12] kc]]
+    list [format %.3f [dict get [card::common_mode $block $rising 4e-6 1.5e-12 0.3e-12 0.2e-12] kc]] \
+        [format %.3f [dict get [card::common_mode $block $falling 4e-6 1.5e-12 0.3e-12 0.2e-12] kc]]
 } -result {0.400 -0.400}
 
 test cm-loop {60 dB and 10 MHz give a pole of 15.92 us, 1000 go at DC and a lead of C over go} -body {
     lassign [bench_figures $lagging] block extra
     set block [dict replace $block cm_dc_db 60.0 cm_ugf_mhz 10.0]
     set extra [dict replace $extra ccm_ff 800.0 cload_ff 1000.0]
-    set loop [card::common_mode $block $extra 4e-6 1.5e-12 0.2e-12]
+    set loop [card::common_mode $block $extra 4e-6 1.5e-12 0.3e-12 0.2e-12]
     list [format %.4g [expr {[dict get $loop tcm] * 1e6}]] [format %.4g [expr {[dict get $loop gcm] * 1e6}]] \
         [format %.4g [expr {[dict get $loop tlead] * 1e9}]] [format %.4g [expr {[dict get $loop ccm] * 1e15}]]
 } -result {15.92 4000 450 600}
+
+test cm-admittance {admittance of a loop without poles, and of one with a lag pole at w} -body {
+    # go + gcm + j w cb: hypot(105, 100) uS; then gcm / (1 + j) = 50 - 50j uS: hypot(55, 50) uS
+    set w 1e7
+    set loop [dict create go 5e-6 gcm 100e-6 cb 10e-12 tcm 0.0 tlead 0.0 tlag 0.0]
+    set plain [card::loop_admittance $loop $w]
+    dict set loop tlag 1e-7
+    list [format %.4g $plain] [format %.4g [card::loop_admittance $loop $w]]
+} -result {0.000145 7.433e-05}
+
+test cm-lag {the lag found gives the free output common mode back} -body {
+    lassign [bench_figures $lagging] block extra
+    dict set extra vcm2_mv [expr {1.2 * [dict get $extra vcm2_mv]}]
+    set loop [card::common_mode $block $extra 4e-6 1.5e-12 0.3e-12 0.2e-12]
+    dict set loop go 4e-6
+    dict set loop cb [expr {1e-12 + 0.6e-12 + 0.2e-12}]
+    set admittance [card::loop_admittance $loop [expr {4.0 * $card::pi * 2e6}]]
+    list [expr {[dict get $loop tlag] > 8e-9}] \
+        [format %.4f [expr {[dict get $extra icm2_ua] * -1e-3 / [dict get $extra vcm2_mv] / $admittance}]]
+} -result {1 1.0000}
+
+test cm-nolag {a free output common mode under the loop's own gives no lag} -body {
+    lassign [bench_figures $leading] block extra
+    dict get [card::common_mode $block $extra 3e-6 1.7e-12 0.28e-12 0.24e-12] tlag
+} -result 0.0
+
+test cm-vcm2 {a missing or garbled free output common mode fails} -body {
+    lassign [bench_figures $lagging] block extra
+    list [catch {card::parameters $block [dict remove $extra vcm2_mv]} one] $one \
+        [catch {card::parameters $block [dict replace $extra vcm2_mv 2x]} two] $two
+} -result {1 {card: figure vcm2_mv is missing} 1 {card: figure vcm2_mv is not a number: '2x'}}
+
+test cm-input {an input common-mode capacitance under the feed-through fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters $block [dict replace $extra cicm_ff 100.0]
+} -returnCodes error -match glob -result {*common-mode input capacitance*lies outside 0 to ci*}
+
+# The model compiled for ngspice, built by make model
+set osdi [file join $here .. build model lpf_ota.osdi]
+testConstraint osdi [file exists $osdi]
+
+test cm-model {the card's draw of -2.4 uA, run in the model as ota_card.sp measures it, gives -2.4 uA} -constraints osdi -body {
+    lassign [bench_figures $lagging] block extra
+    set k2 [dict get [card::common_mode $block [dict replace $extra icm2_ua -2.4] 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
+    set deck [file join [temporaryDirectory] even.sp]
+    card::spill $deck [join [list "* even-order current of the model" \
+        ".control" "pre_osdi [file normalize $osdi]" ".endc" \
+        "vcm vcm 0 0.6" "vss vss 0 0" \
+        "vp sp vcm dc 0 sin(0 50m 2meg)" "vn sn vcm dc 0 sin(0 -50m 2meg)" \
+        "nota sp sn op on vcm ib cmo cmi vss vss test_ota" \
+        ".model test_ota lpf_ota_va gm=200e-6 go=4e-6 k2=$k2" \
+        "vhp op vcm 0" "vhn on vcm 0" "rb ib 0 1k" \
+        ".control" "tran 2n 1.5u 0.5u" "linearize" "let npts = length(time)" "let wt = unitvec(npts)" \
+        "let wt\[0\] = 0.5" "let wt\[npts-1\] = 0.5" "let icm = (i(vhp) + i(vhn))/2" \
+        "let icm2_ua = -2e6*mean(icm*cos(2*pi*4e6*time)*wt)" "print icm2_ua" ".endc" ".end" ""] "\n"]
+    format %.2f [dict get [card::figures [card::spice $deck]] icm2_ua]
+} -result -2.39
 
 test cm-missing {a missing even-order figure fails} -body {
     lassign [bench_figures $lagging] block extra
@@ -240,7 +337,7 @@ test card-text {the card wraps one behavioural OTA in lpf_ota and names its corn
     card::spill $path [card::text ss_1v08_105C $lagging]
     set lines [split [card::slurp $path] "\n"]
     list [card::corner_of $path] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
-} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 c5=-4 vmax=0.273861 kc=0.08 k2=0.00048 go=4e-06 co=1.5e-12 ccm=6e-13 ci=3e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18 gcm=0.004 tcm=1.5e-05 tlead=4.5e-07} {.ends lpf_ota}}
+} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 c5=-4 vmax=0.273861 kc=0.08 k2=0.00048 go=4e-06 co=1.5e-12 ccm=6e-13 ci=3e-13 cicm=2.5e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18 gcm=0.004 tcm=1.5e-05 tlead=4.5e-07 tlag=8e-09 gcc=-3.6e-06 ccc=3.4e-13} {.ends lpf_ota}}
 
 test card-incomplete {a card with a parameter missing is not written} -body {
     card::text tt_1v20_27C [dict remove $lagging kf]
