@@ -22,6 +22,9 @@ namespace eval card {
     # Tone of the HD3 and even-order figures
     variable tone_hz 2e6
 
+    # Input common mode at twice the tone in the Gm figures of ota_card.sp
+    variable mix_cm 0.02
+
     # Noise densities of ota_card.sp, flicker and white
     variable flicker_hz 1e4
     variable white_hz 2e7
@@ -213,8 +216,8 @@ proc card::flat_input {c3 c5 largest} {
 }
 
 # Common-mode admittance per wire of a model OTA at angular frequency w, its outputs on
-# cload each, as magnitude in S
-proc card::loop_admittance {loop w} {
+# cb each, as real and imaginary parts in S
+proc card::loop_phasor {loop w} {
     dict with loop {
         set re 1.0
         set im [expr {$w * $tlead}]
@@ -227,32 +230,65 @@ proc card::loop_admittance {loop w} {
         set re [expr {$go + $gcm * $re}]
         set im [expr {$w * $cb + $gcm * $im}]
     }
-    expr {hypot($re, $im)}
+    list $re $im
+}
+
+# The same as a magnitude
+proc card::loop_admittance {loop w} {
+    tcl::mathfunc::hypot {*}[loop_phasor $loop $w]
+}
+
+# Quotient of two complex numbers, each a list of real and imaginary parts
+proc card::cdiv {a b} {
+    lassign $a ar ai
+    lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0.0} {
+        error "card: division by a zero phasor"
+    }
+    list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]
 }
 
 # Even-order and common-mode parameters from the figures of ota_card.sp and the block
 # bench's common-mode loop. On the probe's load cb per wire (1 pF and the OTA's own), the
 # loop gcm (1 + s tlead) / ((1 + s tcm)(1 + s tlag)) against go + s cb reads the bench's
-# DC gain and, as one pole, its unity-gain frequency. Its lag tlag then sets the admittance
-# at twice the tone to the even-order current over the free OTA's output common mode.
+# DC gain and, as one pole, its unity-gain frequency. Its lag tlag then turns the
+# admittance at twice the tone to the phase of the even-order current over the free OTA's
+# output common mode. Gm's change with input common mode at twice the tone, with its phase,
+# becomes kc through a lead tkz or a lag tkp.
 proc card::common_mode {block extra go co ci cf} {
     variable pi
     variable icm2_peak
     variable cm_step
     variable tone_hz
+    variable mix_cm
 
     lassign [need $block {cm_dc_db cm_ugf_mhz}] loop_db ugf_mhz
-    lassign [need $extra {icm2_ua vcm2_mv gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cload_ff
-        cicm_ff gcc_us ccc_ff}] icm2 vcm2 gm_low gm_mid gm_high ccm_total cload cicm_total gcc ccc_total
+    lassign [need $extra {icm2_ua icm2q_ua vcm2_mv vcm2q_mv ccm_ff cload_ff cicm_ff gcc_us ccc_ff
+        mix1s_na mix1c_na mix3s_na mix3c_na}] \
+        icm2 icm2q vcm2 vcm2q ccm_total cload cicm_total gcc ccc_total mix1s mix1c mix3s mix3c
+    set w2 [expr {4.0 * $pi * $tone_hz}]
 
     # Current drawn per square volt; its AC part is the figure over A^2/2
     set k2 [expr {-2.0 * $icm2 * 1e-6 / ($icm2_peak * $icm2_peak)}]
 
-    # Relative slope of Gm against input common mode
-    if {$gm_mid <= 0.0} {
-        error "card: Gm of $gm_mid uS at vcm is not positive"
+    # Gm's change per volt of input common mode as a phasor, 2 (third / first) / Vc
+    lassign [cdiv [list $mix3s $mix3c] [list $mix1s $mix1c]] ratio_re ratio_im
+    set k_re [expr {2.0 * $ratio_re / $mix_cm}]
+    set k_im [expr {2.0 * $ratio_im / $mix_cm}]
+    if {$k_re == 0.0} {
+        error "card: Gm does not move with input common mode in phase at all"
     }
-    set kc [expr {($gm_high - $gm_low) / (2.0 * $cm_step * $gm_mid)}]
+    set slope [expr {$k_im / $k_re}]
+    if {$slope >= 0.0} {
+        set kc $k_re
+        set tkz [expr {$slope / $w2}]
+        set tkp 0.0
+    } else {
+        set kc [expr {($k_re * $k_re + $k_im * $k_im) / $k_re}]
+        set tkz 0.0
+        set tkp [expr {-$slope / $w2}]
+    }
 
     # Common-mode capacitances, less the feed-through cf that the model adds to each
     set ccm [expr {$ccm_total * 1e-15 - $cf}]
@@ -277,22 +313,34 @@ proc card::common_mode {block extra go co ci cf} {
     set loop [dict create go $go gcm [expr {$a0 * $go}] cb $cb \
         tcm [expr {sqrt($a0 * $a0 - 1.0) / $w}] tlead [expr {$cb / $go}] tlag 0.0]
 
-    # Lag by bisection, none where the loop alone is already weak enough
-    if {$vcm2 <= 0.0} {
-        error "card: free output common mode of $vcm2 mV is not positive"
+    # Lag by bisection on the phase, none where the loop alone already lags enough. The
+    # phase falls with the lag only until the load's capacitance takes over, so the search
+    # stops at the lag of least phase, which is kept where the target lies beyond it.
+    if {hypot($vcm2, $vcm2q) == 0.0} {
+        error "card: the free OTA shows no output common mode"
     }
-    set target [expr {abs($icm2) * 1e-3 / $vcm2}]
-    set w2 [expr {4.0 * $pi * $tone_hz}]
-    if {[loop_admittance $loop $w2] > $target} {
-        set low 0.0
-        set high [expr {10.0 / $w2}]
-        dict set loop tlag $high
-        if {[loop_admittance $loop $w2] > $target} {
-            error "card: no lag of the common-mode loop gives [format %.4g $target] S at twice the tone"
+    lassign [cdiv [list [expr {$icm2 * 1e-6}] [expr {$icm2q * 1e-6}]] \
+        [list [expr {$vcm2 * 1e-3}] [expr {$vcm2q * 1e-3}]]] target_re target_im
+    set target [expr {atan2($target_im, $target_re)}]
+    if {abs($target) >= $pi / 2.0} {
+        error "card: the free OTA's common mode turns [format %.1f [expr {$target * 180.0 / $pi}]] degrees from its current"
+    }
+    set high 0.0
+    set least [phase_of [loop_phasor $loop $w2]]
+    for {set step 1} {$step <= 100} {incr step} {
+        dict set loop tlag [expr {$step * 0.02 / $w2}]
+        set phase [phase_of [loop_phasor $loop $w2]]
+        if {$phase < $least} {
+            set least $phase
+            set high [dict get $loop tlag]
         }
+    }
+    dict set loop tlag $high
+    if {$least < $target} {
+        set low 0.0
         for {set step 0} {$step < 60} {incr step} {
             dict set loop tlag [expr {0.5 * ($low + $high)}]
-            if {[loop_admittance $loop $w2] > $target} {
+            if {[phase_of [loop_phasor $loop $w2]] > $target} {
                 set low [dict get $loop tlag]
             } else {
                 set high [dict get $loop tlag]
@@ -300,9 +348,15 @@ proc card::common_mode {block extra go co ci cf} {
         }
     }
 
-    dict create kc $kc k2 $k2 ccm $ccm cicm $cicm gcc [expr {$gcc * 1e-6}] \
+    dict create kc $kc tkz $tkz tkp $tkp k2 $k2 ccm $ccm cicm $cicm gcc [expr {$gcc * 1e-6}] \
         ccc [expr {$ccc_total * 1e-15 - $cf}] \
         gcm [dict get $loop gcm] tcm [dict get $loop tcm] tlead [dict get $loop tlead] tlag [dict get $loop tlag]
+}
+
+# Angle of a complex number given as real and imaginary parts
+proc card::phase_of {value} {
+    lassign $value re im
+    expr {atan2($im, $re)}
 }
 
 # Model parameters from the block bench's figures and those of ota_card.sp
@@ -369,7 +423,7 @@ proc card::parameters {block extra} {
 # power-down and leaves en open, because every OTA of the ladder ties it on.
 proc card::text {corner parameters} {
     set values {}
-    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
+    foreach name {gm c3 c5 vmax kc tkz tkp k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
         if {![dict exists $parameters $name]} {
             error "card: parameter $name is missing"
         }

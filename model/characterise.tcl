@@ -81,7 +81,7 @@ proc characterise {} {
     foreach name {hd3_200_dbc hd3_200_sign hd3_400_dbc hd3_400_sign cm_dc_db cm_ugf_mhz} {
         measure::say $name [lindex [card::need $block $name] 0]
     }
-    foreach name {icm2_ua vcm2_mv gm_cmlow_us gm_cmhigh_us ccm_ff cicm_ff gcc_us ccc_ff} {
+    foreach name {icm2_ua icm2q_ua vcm2_mv vcm2q_mv gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cicm_ff gcc_us ccc_ff} {
         measure::say $name [lindex [card::need $extra $name] 0]
     }
     measure::say edge_model_mhz [expr {$model_hz / 1e6}]
@@ -104,6 +104,8 @@ proc characterise {} {
         measure::say model_c5 $c5
         measure::say model_vmax_mv [expr {$vmax * 1e3}]
         measure::say model_kc $kc
+        measure::say model_tkz_ns [expr {$tkz * 1e9}]
+        measure::say model_tkp_ns [expr {$tkp * 1e9}]
         measure::say model_k2 $k2
         measure::say model_ccm_ff [expr {$ccm * 1e15}]
         measure::say model_gcm_us [expr {$gcm * 1e6}]

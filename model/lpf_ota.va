@@ -6,7 +6,7 @@
 module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
     inout inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss;
     electrical inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss;
-    electrical drive, loop, lag;
+    electrical drive, loop, lag, shift;
 
     // transconductance, per wire current over differential input voltage
     parameter real gm = 200e-6 from (0:inf);
@@ -15,8 +15,10 @@ module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
     parameter real c5 = 0;
     // differential input beyond which the current is held flat, V
     parameter real vmax = 1 from (0:inf);
-    // relative change of Gm per volt of input common mode, 1/V
+    // relative change of Gm per volt of input common mode (1/V), through a lead and a lag (s)
     parameter real kc = 0;
+    parameter real tkz = 0 from [0:inf);
+    parameter real tkp = 0 from [0:inf);
     // even-order current drawn from each output per square volt of differential input, A/V^2
     parameter real k2 = 0;
     // output conductance of each wire, S
@@ -58,7 +60,8 @@ module lpf_ota_va(inp, inn, outp, outn, vcm, ibias, cmo, cmi, vdd, vss);
 
         // Gm against input common mode, limited to half and twice its value
         vic = (V(inp, vss) + V(inn, vss)) / 2 - V(vcm, vss);
-        gain = gm * min(max(1 + kc * vic, 0.5), 2.0);
+        I(shift) <+ V(shift) - vic - tkz * ddt(vic) + tkp * ddt(V(shift));
+        gain = gm * min(max(1 + kc * V(shift), 0.5), 2.0);
 
         // excess phase on an internal node of unit conductance
         I(drive) <+ V(drive) - shaped - tz * ddt(shaped) + tp * ddt(V(drive));

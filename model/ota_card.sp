@@ -69,13 +69,22 @@ xc ci ci ocp ocn vcm ib6 cmc cmc vdd vdd vss lpf_ota
 vcp ocp vcmo 0
 vcn ocn vcmo 0
 
+* Gm moved by an input common mode at twice the tone: 20 mV at 4 MHz on both inputs under
+* 20 mVpp differential at 2 MHz, own loop closed, 1 pF per output, outputs held together
+vmc mc vcmo dc 0 sin(0 20m 4meg 0 0 90)
+vmp mp mc dc 0 sin(0 10m 2meg)
+vmn mn mc dc 0 sin(0 -10m 2meg)
+xm mp mn omp omn vcm ib7 cmm cmm vdd vdd vss lpf_ota
+vmd omp omn 0
+xcmp omp vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+xcmn omn vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
+
 * Load of the block bench's loop probe, alone
 vlr lr vss dc 0 ac 0
 xcl lr vss cap_cmim w=25.8e-6 l=25.8e-6 m=1
 
 * Park the other bias outputs on a common sink
 vpark ibx vss 0
-rp7 ib7 ibx 1k
 rp8 ib8 ibx 1k
 
 .control
@@ -153,8 +162,9 @@ let sn_10k = onoise_spectrum[0]^2
 let sn_20m = onoise_spectrum[1]^2
 print sn_10k sn_20m
 
-* Common-mode current per wire at 4 MHz, sourced by the outputs, signed against the AC part
-* of vid^2, which is in phase with -cos(2 w t) for a sine input; one settling period first
+* Common-mode current per wire at 4 MHz, sourced by the outputs, and the free OTA's output
+* common mode, each as its part in phase with the AC part of vid^2, which is -cos(2 w t) for a
+* sine input, and its part in phase with sin(2 w t); one settling period first
 tran 2n 1.5u 0.5u
 linearize
 let npts = length(time)
@@ -165,9 +175,16 @@ let icm = (i(vhp) + i(vhn))/2
 let icm2_ua = -2e6*mean(icm*cos(2*pi*4e6*time)*wt)
 let icm2q_ua = 2e6*mean(icm*sin(2*pi*4e6*time)*wt)
 let vfree = (v(ofp) + v(ofn))/2 - v(vcm)
-let vfc = 2e3*mean(vfree*cos(2*pi*4e6*time)*wt)
-let vfs = 2e3*mean(vfree*sin(2*pi*4e6*time)*wt)
-let vcm2_mv = sqrt(vfc^2 + vfs^2)
-print icm2_ua icm2q_ua vcm2_mv
+let vcm2_mv = -2e3*mean(vfree*cos(2*pi*4e6*time)*wt)
+let vcm2q_mv = 2e3*mean(vfree*sin(2*pi*4e6*time)*wt)
+print icm2_ua icm2q_ua vcm2_mv vcm2q_mv
+
+* Differential current at the tone and at three times it, sine and cosine parts
+let imix = i(vmd)
+let mix1s_na = 2e9*mean(imix*sin(2*pi*2e6*time)*wt)
+let mix1c_na = 2e9*mean(imix*cos(2*pi*2e6*time)*wt)
+let mix3s_na = 2e9*mean(imix*sin(2*pi*6e6*time)*wt)
+let mix3c_na = 2e9*mean(imix*cos(2*pi*6e6*time)*wt)
+print mix1s_na mix1c_na mix3s_na mix3c_na
 .endc
 .end

@@ -55,21 +55,31 @@ proc bench_figures {parameters} {
             sn_10k [expr {$white + $kf / $card::flicker_hz}] \
             sn_20m [expr {$white + $kf / $card::white_hz}] \
             icm2_ua [expr {-$k2 * 0.005 * 1e6}] \
-            gm_cmlow_us [expr {$gm * (1.0 - 0.025 * $kc) * 1e6}] \
-            gm_cmmid_us [expr {$gm * 1e6}] \
-            gm_cmhigh_us [expr {$gm * (1.0 + 0.025 * $kc) * 1e6}] \
             ccm_ff [expr {($ccm + $cf) * 1e15}] \
             cload_ff [expr {$cload * 1e15}] \
             cicm_ff [expr {($cicm + $cf) * 1e15}] \
             gcc_us [expr {$gcc * 1e6}] \
-            ccc_ff [expr {($ccc + $cf) * 1e15}]]
+            ccc_ff [expr {($ccc + $cf) * 1e15}] \
+            icm2q_ua 0.0]
 
-        # Free output common mode from the loop's admittance at twice the tone, or a
-        # little under it where the loop has no lag
+        # Gm's change at twice the tone, through the lead or the lag, under 20 mV
+        set w2 [expr {4.0 * $card::pi * 2e6}]
+        set k [expr {$tkp > 0.0 ? [ladder::cdiv [list $kc 0.0] [list 1.0 [expr {$w2 * $tkp}]]] : [list $kc [expr {$kc * $w2 * $tkz}]]}]
+        dict set extra mix1s_na 1000.0
+        dict set extra mix1c_na 0.0
+        dict set extra mix3s_na [expr {1000.0 * [lindex $k 0] * 0.01}]
+        dict set extra mix3c_na [expr {1000.0 * [lindex $k 1] * 0.01}]
+
+        # Free output common mode from the loop's admittance at twice the tone, turned a
+        # little ahead where the loop has no lag
         set loop [dict create go $go gcm $gcm cb [expr {$cload + $ccm + $cf}] tcm $tcm tlead $tlead tlag $tlag]
-        set admittance [card::loop_admittance $loop [expr {4.0 * $card::pi * 2e6}]]
-        set scale [expr {$tlag > 0.0 ? 1.0 : 0.9}]
-        dict set extra vcm2_mv [expr {$scale * abs($k2) * 0.005 / $admittance * 1e3}]
+        set admittance [card::loop_phasor $loop $w2]
+        if {$tlag == 0.0} {
+            set admittance [ladder::cmul $admittance [list [expr {cos(0.1)}] [expr {sin(0.1)}]]]
+        }
+        set voltage [ladder::cdiv [list [expr {-$k2 * 0.005}] 0.0] $admittance]
+        dict set extra vcm2_mv [expr {[lindex $voltage 0] * 1e3}]
+        dict set extra vcm2q_mv [expr {[lindex $voltage 1] * 1e3}]
     }
     list $block $extra
 }
@@ -82,17 +92,17 @@ proc card_set {values} {
     return $values
 }
 
-set lagging [card_set {gm 200e-6 c3 0.5 c5 -4.0 vmax 0.2738612788 kc 0.08 k2 4.8e-4 go 4e-6 co 1.5e-12 ccm 0.6e-12
+set lagging [card_set {gm 200e-6 c3 0.5 c5 -4.0 vmax 0.2738612788 kc 0.08 tkz 12e-9 tkp 0.0 k2 4.8e-4 go 4e-6 co 1.5e-12 ccm 0.6e-12
     ci 0.3e-12 cicm 0.25e-12 cf 0.2e-12 tp 0.8e-9 tz 0.0 nf 10.0 kf 9e-18 gcm 4e-3 tcm 15e-6 tlag 8e-9
     gcc -3.6e-6 ccc 0.34e-12}]
-set leading [card_set {gm 180e-6 c3 -0.1 c5 2.0 vmax 0.5758327208 kc -0.05 k2 -2e-4 go 3e-6 co 1.7e-12 ccm 0.5e-12
+set leading [card_set {gm 180e-6 c3 -0.1 c5 2.0 vmax 0.5758327208 kc -0.05 tkz 0.0 tkp 5e-9 k2 -2e-4 go 3e-6 co 1.7e-12 ccm 0.5e-12
     ci 0.28e-12 cicm 0.2e-12 cf 0.24e-12 tp 0.0 tz 0.5e-9 nf 12.0 kf 4e-18 gcm 1.5e-3 tcm 40e-6 tlag 0.0
     gcc 2e-6 ccc 0.3e-12}]
 
 # Compare every parameter within a relative tolerance, or absolutely for a zero
 proc same_parameters {found expected} {
     set wrong {}
-    foreach name {gm c3 c5 vmax kc k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
+    foreach name {gm c3 c5 vmax kc tkz tkp k2 go co ccm ci cicm cf tp tz nf kf gcm tcm tlead tlag gcc ccc} {
         set value [dict get $found $name]
         set target [dict get $expected $name]
         if {$target == 0.0 ? abs($value) > 1e-15 : ![near $value $target 1e-6]} {
@@ -115,16 +125,17 @@ test params-bench {figures of the extracted OTA at tt give the card written ther
     set block {gm_lf 2.025973e-04 gm_10m 2.025382e-04 ph_10m -5.666487e-01 g_10m 1.711555e-06
         cout_10m 8.824076e-13 cin_10m 3.359510e-13 noise_f 1.3333410689e+01 hd3_200_dbc -5.872419987e+01
         hd3_400_dbc -5.027399340e+01 hd3_200_sign 1.0 hd3_400_sign 1.0 cm_dc_db 6.0865900000e+01 cm_ugf_mhz 1.1177020000e+01}
-    set extra {crev_ff 1.6024147973e+00 sn_10k 7.5232259804e-22 sn_20m 4.4777172496e-23
-        icm2_ua -2.404547695e+00 gm_cmlow_us 2.0215700000e+02 gm_cmmid_us 2.0259800000e+02
-        gm_cmhigh_us 2.0296000684e+02 ccm_ff 6.0258422873e+02 cload_ff 1.0025880000e+03
-        cicm_ff 4.8839012076e+02 gcc_us -3.641898485e+00 ccc_ff 3.4192684849e+02 vcm2_mv 2.1980264190e+01}
+    set extra {crev_ff 1.6024123154e+00 sn_10k 7.5232259804e-22 sn_20m 4.4777172496e-23
+        icm2_ua -2.404509058e+00 icm2q_ua 1.1574172497e-01 vcm2_mv -2.186949039e+01 vcm2q_mv -2.204749754e+00
+        mix1s_na 4.0393673999e+03 mix1c_na -8.945450539e+00 mix3s_na 3.6538919122e+00 mix3c_na 1.3132015153e+00
+        ccm_ff 6.0262270508e+02 cload_ff 1.0025880000e+03 cicm_ff 4.8839011191e+02 gcc_us -3.641897718e+00
+        ccc_ff 3.4192685479e+02}
     set found [card::parameters $block $extra]
-    lmap {name scale} {go 1e6 co 1e15 ccm 1e15 cicm 1e15 cf 1e15 tp 1e12 c3 1 c5 1 vmax 1e3 kc 1 k2 1e6
+    lmap {name scale} {go 1e6 co 1e15 ccm 1e15 cicm 1e15 cf 1e15 tp 1e12 c3 1 c5 1 vmax 1e3 kc 1 tkz 1e9 k2 1e6
         gcm 1e6 tcm 1e6 tlead 1e9 tlag 1e9 gcc 1e6 ccc 1e15} {
         format %.4g [expr {[dict get $found $name] * $scale}]
     }
-} -result {3.423 1762 599.4 485.2 3.205 165.3 0.5145 -4.231 270.1 0.07927 480.9 3782 15.73 468.9 8.691 -3.642 338.7}
+} -result {3.423 1762 599.4 485.2 3.205 165.3 0.5145 -4.231 270.1 0.09038 14.4 480.9 3782 15.73 468.9 20.77 -3.642 338.7}
 
 test odd-cubic {a pure cubic of 0.4 at two levels, computed by hand, gives c3 back and no c5} -body {
     # p = c3/4 = 0.1: HD3 = 0.1 * 0.01 / 0.997 at 0.1 V and 0.1 * 0.04 / 0.988 at 0.2 V
@@ -198,17 +209,31 @@ test flat-expanding {an expanding cubic held by a compressing fifth-order term p
 test cm-sign {a current sourced at the peaks of vid^2 is a negative draw, and the reverse} -body {
     lassign [bench_figures $lagging] block extra
     set drawn [dict get [card::common_mode $block [dict replace $extra icm2_ua -2.4] 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
-    set sourced [dict get [card::common_mode $block [dict replace $extra icm2_ua 2.4] 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
+    set flipped [dict replace $extra icm2_ua 2.4 vcm2_mv [expr {-[dict get $extra vcm2_mv]}] \
+        vcm2q_mv [expr {-[dict get $extra vcm2q_mv]}]]
+    set sourced [dict get [card::common_mode $block $flipped 4e-6 1.5e-12 0.3e-12 0.2e-12] k2]
     list [format %.3g $drawn] [format %.3g $sourced]
 } -result {0.00048 -0.00048}
 
 test cm-slope {Gm rising and falling with input common mode, in both orders} -body {
+    # 2 (4 / 1000) / 0.02 per volt
     lassign [bench_figures $lagging] block extra
-    set rising [dict replace $extra gm_cmlow_us 198.0 gm_cmmid_us 200.0 gm_cmhigh_us 202.0]
-    set falling [dict replace $extra gm_cmlow_us 202.0 gm_cmmid_us 200.0 gm_cmhigh_us 198.0]
+    set rising [dict replace $extra mix1s_na 1000.0 mix1c_na 0.0 mix3s_na 4.0 mix3c_na 0.0]
+    set falling [dict replace $extra mix1s_na 1000.0 mix1c_na 0.0 mix3s_na -4.0 mix3c_na 0.0]
     list [format %.3f [dict get [card::common_mode $block $rising 4e-6 1.5e-12 0.3e-12 0.2e-12] kc]] \
         [format %.3f [dict get [card::common_mode $block $falling 4e-6 1.5e-12 0.3e-12 0.2e-12] kc]]
 } -result {0.400 -0.400}
+
+test cm-phase {a change 45 degrees ahead is a lead, one 45 degrees behind a lag of twice the gain} -body {
+    # 1 / (2 pi 4 MHz) = 39.79 ns; 0.8 / |1 + j| = 0.4 |1 + j|
+    lassign [bench_figures $lagging] block extra
+    set ahead [card::common_mode $block [dict replace $extra mix1s_na 1000.0 mix1c_na 0.0 mix3s_na 4.0 mix3c_na 4.0] \
+        4e-6 1.5e-12 0.3e-12 0.2e-12]
+    set behind [card::common_mode $block [dict replace $extra mix1s_na 1000.0 mix1c_na 0.0 mix3s_na 4.0 mix3c_na -4.0] \
+        4e-6 1.5e-12 0.3e-12 0.2e-12]
+    list [format %.3f [dict get $ahead kc]] [format %.2f [expr {[dict get $ahead tkz] * 1e9}]] [dict get $ahead tkp] \
+        [format %.3f [dict get $behind kc]] [dict get $behind tkz] [format %.2f [expr {[dict get $behind tkp] * 1e9}]]
+} -result {0.400 39.79 0.0 0.800 0.0 39.79}
 
 test cm-loop {60 dB and 10 MHz give a pole of 15.92 us, 1000 go at DC and a lead of C over go} -body {
     lassign [bench_figures $lagging] block extra
@@ -228,27 +253,38 @@ test cm-admittance {admittance of a loop without poles, and of one with a lag po
     list [format %.4g $plain] [format %.4g [card::loop_admittance $loop $w]]
 } -result {0.000145 7.433e-05}
 
-test cm-lag {the lag found gives the free output common mode back} -body {
+test cm-lag {a free common mode turned further behind its current gives more lag} -body {
     lassign [bench_figures $lagging] block extra
-    dict set extra vcm2_mv [expr {1.2 * [dict get $extra vcm2_mv]}]
-    set loop [card::common_mode $block $extra 4e-6 1.5e-12 0.3e-12 0.2e-12]
-    dict set loop go 4e-6
-    dict set loop cb [expr {1e-12 + 0.6e-12 + 0.2e-12}]
-    set admittance [card::loop_admittance $loop [expr {4.0 * $card::pi * 2e6}]]
-    list [expr {[dict get $loop tlag] > 8e-9}] \
-        [format %.4f [expr {[dict get $extra icm2_ua] * -1e-3 / [dict get $extra vcm2_mv] / $admittance}]]
-} -result {1 1.0000}
+    set voltage [list [dict get $extra vcm2_mv] [dict get $extra vcm2q_mv]]
+    set turned [ladder::cmul $voltage [list [expr {cos(0.1)}] [expr {sin(0.1)}]]]
+    set more [card::common_mode $block [dict replace $extra vcm2_mv [lindex $turned 0] vcm2q_mv [lindex $turned 1]] \
+        4e-6 1.5e-12 0.3e-12 0.2e-12]
+    set less [card::common_mode $block $extra 4e-6 1.5e-12 0.3e-12 0.2e-12]
+    list [format %.2f [expr {[dict get $less tlag] * 1e9}]] [expr {[dict get $more tlag] > 1.2 * [dict get $less tlag]}]
+} -result {8.00 1}
 
-test cm-nolag {a free output common mode under the loop's own gives no lag} -body {
+test cm-nolag {a free common mode ahead of the loop's own phase gives no lag} -body {
     lassign [bench_figures $leading] block extra
-    dict get [card::common_mode $block $extra 3e-6 1.7e-12 0.28e-12 0.24e-12] tlag
-} -result 0.0
+    expr {[dict get [card::common_mode $block $extra 3e-6 1.7e-12 0.28e-12 0.24e-12] tlag] < 1e-15}
+} -result 1
 
 test cm-vcm2 {a missing or garbled free output common mode fails} -body {
     lassign [bench_figures $lagging] block extra
     list [catch {card::parameters $block [dict remove $extra vcm2_mv]} one] $one \
         [catch {card::parameters $block [dict replace $extra vcm2_mv 2x]} two] $two
 } -result {1 {card: figure vcm2_mv is missing} 1 {card: figure vcm2_mv is not a number: '2x'}}
+
+test cm-mix {a missing or garbled Gm figure at twice the tone fails} -body {
+    lassign [bench_figures $lagging] block extra
+    list [catch {card::parameters $block [dict remove $extra mix3c_na]} one] $one \
+        [catch {card::parameters $block [dict replace $extra mix1s_na 1e3x]} two] $two
+} -result {1 {card: figure mix3c_na is missing} 1 {card: figure mix1s_na is not a number: '1e3x'}}
+
+test cm-opposed {a free common mode opposing its current, a swapped sign, fails} -body {
+    lassign [bench_figures $lagging] block extra
+    card::parameters $block [dict replace $extra vcm2_mv [expr {-[dict get $extra vcm2_mv]}] \
+        vcm2q_mv [expr {-[dict get $extra vcm2q_mv]}]]
+} -returnCodes error -match glob -result {*common mode turns*degrees from its current*}
 
 test cm-input {an input common-mode capacitance under the feed-through fails} -body {
     lassign [bench_figures $lagging] block extra
@@ -337,7 +373,7 @@ test card-text {the card wraps one behavioural OTA in lpf_ota and names its corn
     card::spill $path [card::text ss_1v08_105C $lagging]
     set lines [split [card::slurp $path] "\n"]
     list [card::corner_of $path] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex $lines 4]
-} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 c5=-4 vmax=0.273861 kc=0.08 k2=0.00048 go=4e-06 co=1.5e-12 ccm=6e-13 ci=3e-13 cicm=2.5e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18 gcm=0.004 tcm=1.5e-05 tlead=4.5e-07 tlag=8e-09 gcc=-3.6e-06 ccc=3.4e-13} {.ends lpf_ota}}
+} -result {ss_1v08_105C {.subckt lpf_ota inp inn outp outn vcm ibias cmo cmi en vdd vss} {nota inp inn outp outn vcm ibias cmo cmi vdd vss lpf_ota_card} {.model lpf_ota_card lpf_ota_va gm=0.0002 c3=0.5 c5=-4 vmax=0.273861 kc=0.08 tkz=1.2e-08 tkp=0 k2=0.00048 go=4e-06 co=1.5e-12 ccm=6e-13 ci=3e-13 cicm=2.5e-13 cf=2e-13 tp=8e-10 tz=0 nf=10 kf=9e-18 gcm=0.004 tcm=1.5e-05 tlead=4.5e-07 tlag=8e-09 gcc=-3.6e-06 ccc=3.4e-13} {.ends lpf_ota}}
 
 test card-incomplete {a card with a parameter missing is not written} -body {
     card::text tt_1v20_27C [dict remove $lagging kf]

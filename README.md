@@ -153,7 +153,7 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | cmfb | pm_deg | lpf_core with one node's common-mode loop broken by a double-injection probe, the others closed, at codes 0000 and 1111 and loads 0 and 0.5 pF |
 | startup | start_ratio, leak_pct | lpf_bias after 1 us and 1 ms supply ramps, en raised after the ramp, and en toggled, against a run started at its operating point |
 | bank | c1_code8_pf and others, c2_recover_us | the three banks at 10 MHz, and the C2 switch recovery after the wires step to 0.6 V |
-| model | edge_error_pct, model_gm_us and every card parameter | command bench (model/characterise.tcl): characterises the extracted OTA biased by lpf_bias at the corner, writes the model card, trims the model ladder, and compares its -3 dB edge with the transistor ladder's at the same code |
+| model | edge_error_pct, model_gm_us, model_thd_dbc, ota_thd_dbc, thd_error_db, thd_error_abs_db, the characterisation figures and every card parameter | command bench (model/characterise.tcl): characterises the extracted OTA biased by lpf_bias at the corner, writes the model card, trims the model ladder, and compares its -3 dB edge with the transistor ladder's at the same code. It then runs both ladders at that code in the thd bench's fixture and transient (2 MHz, level set for 200 mVpp differential output, harmonics 2 to 10) and prints the model's THD less the transistors' |
 | ideal | error_db, error_mhz, notch_mhz | command bench (model/ideal.tcl), run once: the ideal Gm-C ladder (eight model OTAs of exactly 200 uS and ideal capacitors) against the RLC prototype less its 6.02 dB, largest difference in dB from 5 kHz to 50 MHz |
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
@@ -170,8 +170,41 @@ Trimmed benches first search the code: a binary search over the four bits, then 
 | gm_swing_pct, gout_swing_ratio | worst drop of Gm (%) and worst rise of output conductance with the outputs 100 mV either side of vcm, both signs |
 | noise_f | output noise current over 4kT Gm at 20 MHz |
 | hd3_200_dbc, hd3_400_dbc | HD3 of the output current at 2 MHz for 200 mVpp and 400 mVpp differential input, outputs into 2.5 kOhm |
+| hd3_200_sign, hd3_400_sign | +1 where that third harmonic compresses the output current, -1 where it expands it |
 | idd_ua | supply current of one OTA with its ibias |
 | cm_offset_mv | output common mode of a free OTA less vcm |
+
+### Behavioural OTA
+
+The model bench writes a card for model/lpf_ota.va at each corner from the block bench and from `model/ota_card.sp`, which runs more copies of the extracted OTA on the same lpf_bias. The model's output current per wire is gm (1 + kc vic) (v - c3 v^3 - c5 v^5) through the excess-phase pole tp and zero tz, where v is the differential input held flat beyond vmax and vic is the input common mode less vcm. Each output also draws k2 v^2 and sources gcc vic + ccc dvic/dt in common, and each OTA closes its own common-mode loop on its outputs. The OTAs of one node add their loops on that node, as the shared cmo and cmi nets do in the ladder, so the card leaves those pins unused.
+
+| Parameter | Meaning | From |
+|---|---|---|
+| gm, go, co, ci, cf, tp, tz | Gm, output conductance, output and input capacitance per wire, input-to-output capacitance, excess phase | gm_lf, the 10 MHz figures and crev_ff |
+| nf, kf | white noise factor and flicker density at 1 Hz | noise_f, sn_10k and sn_20m |
+| c3, c5 | cubic and fifth-order terms, fitted to both HD3 levels with their signs | hd3_200_dbc, hd3_400_dbc and their signs |
+| vmax | differential input held flat: the first peak of the polynomial, or where a negative c5 returns its slope to one, and never under the largest characterised peak (0.2 V) | c3, c5 |
+| k2 | even-order current drawn from each output per square volt of differential input | icm2_ua |
+| kc | relative change of Gm per volt of input common mode | gm_cmlow_us, gm_cmmid_us, gm_cmhigh_us |
+| ccm, cicm | common-mode output and input capacitance per wire (the rest of co and ci sits between the wires) | ccm_ff, cicm_ff |
+| gcc, ccc | common-mode current sourced into each output per volt of input common mode | gcc_us, ccc_ff |
+| gcm, tcm, tlead | loop correction per wire at DC, the loop's pole, and a lead that cancels the output pole of the probe's load | cm_dc_db, cm_ugf_mhz, cload_ff, ccm_ff |
+| tlag | a second pole of the loop, set so that a model OTA with free outputs carries the transistors' common mode at twice the tone | vcm2_mv and icm2_ua |
+
+The figures of `model/ota_card.sp` are listed below. Every copy takes the tone or the AC drive through the same 1 kOhm rppd per wire and the same copy of vcm as the block bench.
+
+| Figure | Definition |
+|---|---|
+| crev_ff | reverse capacitance from the outputs to the inputs at 10 MHz |
+| sn_10k, sn_20m | output noise current density at 10 kHz and 20 MHz |
+| icm2_ua | common-mode current per wire at 4 MHz with the outputs held at vcm, 200 mVpp differential at 2 MHz in, sourced out of the outputs and signed against vid^2 (negative when the OTA draws current at the input peaks) |
+| vcm2_mv | output common mode at 4 MHz of a free OTA with the same input, 1 pF per output, own loop closed |
+| gm_cmlow_us, gm_cmmid_us, gm_cmhigh_us | Gm at 100 kHz with the input common mode 25 mV under, at and over vcm, own loop closed, 1 pF per output, outputs tied only by an ammeter |
+| ccm_ff, gocm_us | common-mode output capacitance and conductance per wire at 4 MHz, loop opened for AC, inputs at vcm |
+| cicm_ff, gcc_us, ccc_ff | input common-mode capacitance per wire, and the common-mode current into the held outputs per volt of input common mode, at 4 MHz |
+| cload_ff | the 1 pF cap_cmim of the loop probe alone |
+
+Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
 `benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
 
