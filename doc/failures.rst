@@ -349,14 +349,49 @@ The model notes come from the model bench (``make model-card``, extracted OTA) a
 model ladder (``make sweeps``), each at the corner named.
 
 Model THD 5.6 dB better than the transistors
-   With the card characterised at tt_1v20_27C, the model ladder reads -54.9 dBc of THD at 200 mVpp
-   and 2 MHz, where the thd bench on the transistors reads -49.3 dBc. The card's cubic term comes
-   from one point, the block bench's HD3 of -59.0 dBc at 200 mVpp of input, but that HD3 rises only
-   7.4 dB to 400 mVpp where a pure cubic rises 12 dB, so no one cubic fits both levels. Distortion
-   that the block bench does not see (the ladder's inner nodes swing more than its output, and the
-   terminating OTAs see their own outputs on their inputs) is not in the model either. Not fixed.
-   The model's linearity sweeps are shapes, and the linearity rows stand on the transistor benches.
-   The item is on the pending list (model_linearity).
+   With a card that carried one cubic term, fitted to the block bench's HD3 at 200 mVpp, the model
+   ladder read -54.9 dBc of THD at 200 mVpp and 2 MHz at tt_1v20_27C where the thd bench on the
+   transistors read -49.3 dBc (revision d1e8aef). The cubic could not fit both levels (HD3 rises 8.5 dB from 200 mVpp
+   to 400 mVpp at tt_1v20_27C, 34.6 dB at ss_1v08_m40C, where the quad nearly cancels its own
+   HD3 at 200 mVpp), and most of the ladder's HD3 comes through the common mode. Each quad draws
+   a current at twice the tone that is even in its input (2.4 uA per wire at tt_1v20_27C, 3.3 uA at
+   ss_1v08_m40C), the node loops leave 20 mV to 50 mV of common mode at 4 MHz on the nodes, and
+   the Gm of the OTAs that a node drives moves with it (+9 %/V at tt_1v20_27C, -34 %/V at
+   ff_1v32_105C). The model bench now compares the two ladders' THD at the trimmed code (row
+   model_thd, within 1.5 dB). Three attempts, each with `signoff sim signoff/lpf.toml model
+   --corner C --samples 0` on the extracted OTA, gave the model's THD less the transistors':
+
+   ===========  ===========  ============  ============  ============
+   Attempt      tt_1v20_27C  ss_1v08_m40C  ss_1v08_105C  ff_1v32_105C
+   ===========  ===========  ============  ============  ============
+   1 (6700a6e)  -1.64 dB     no card       not run       not run
+   2 (326ad70)  -1.25 dB     -5.03 dB      -0.24 dB      -10.96 dB
+   3 (7160c23)  +0.02 dB     -3.57 dB      +0.77 dB      -6.06 dB
+   ===========  ===========  ============  ============  ============
+
+   Attempt 1 fitted a cubic and a fifth-order term to the magnitudes of both HD3 levels and added
+   the even-order current, the Gm slope against input common mode at DC and a one-pole loop of
+   the block bench's DC gain and unity-gain frequency. At ss_1v08_m40C no compressive cubic fits
+   the magnitudes. Attempt 2 takes the sign of each HD3 from the block bench, splits the input and
+   output capacitance into common-mode and differential parts, adds the common-mode current that
+   the input common mode drives into the outputs, and gives the loop a lag that matches a free
+   OTA's common mode at 4 MHz in size (its tt_1v20_27C figure is from the tree just before
+   326ad70, whose card is the same there, both HD3 signs being +1). Attempt 3, the design now,
+   takes the Gm change from a 4 MHz input common mode under the tone, with its phase (about 20
+   degrees ahead at tt_1v20_27C and 5 degrees behind at ff_1v32_105C), and sets the loop's lag
+   to the phase of the free OTA's common mode against its current.
+
+   At tt_1v20_27C attempt 3 puts 24.9, 21.1 and 19.0 mV at 4 MHz on n1, nL and n3 where the
+   transistors carry 23.9, 20.0 and 21.2 mV. At ff_1v32_105C the model's intrinsic HD3 and its
+   common-mode HD3 are about equal and opposite (-49.4 dBc and -48.3 dBc alone, -58.0 dBc
+   together), and at ss_1v08_m40C the model's intrinsic HD3 is near its null, so both corners
+   turn on the small parts of the common-mode path. In both the model's common mode on nL and n3
+   leads the transistors' by 15 to 20 degrees and is 10 % to 20 % smaller on n3, and the
+   transistors show HD5 that the model lacks (-57.4 dBc against -69.7 dBc at ss_1v08_m40C).
+   Diagnostic runs found neither the Gm change with output common mode (-0.9 %/V at
+   ss_1v08_m40C) nor the output conductance's change with it (6 % over 80 mV) large enough, and
+   a Gm change taken at 200 mVpp (12 % larger at ff_1v32_105C) left the gap at 4.7 dB there. Not
+   fixed at ss_1v08_m40C and ff_1v32_105C, on the pending list (model_linearity).
 
 ngspice exits with 0 after an error in a control block
    An index into a one-point AC vector, a singular matrix, a failed meas or a missing vector all

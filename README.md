@@ -206,6 +206,15 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
+The model bench's figures on the extracted OTA, from `signoff sim signoff/lpf.toml model --corner C --samples 0` on revision 7160c23, are listed below. The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
+
+| Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt_1v20_27C | 0110 | -49.75 dBc | -49.76 dBc | +0.02 dB | 0.28 % | 202.6 uS | 0.515 | -4.23 | -2.40 | 0.090 /V |
+| ss_1v08_m40C | 0010 | -51.07 dBc | -47.51 dBc | -3.57 dB | 0.24 % | 177.4 uS | 0.336 | -22.3 | -3.25 | 0.070 /V |
+| ss_1v08_105C | 0110 | -53.88 dBc | -54.65 dBc | +0.77 dB | 0.56 % | 190.2 uS | 0.363 | -0.357 | -1.60 | 0.071 /V |
+| ff_1v32_105C | 1010 | -57.95 dBc | -51.89 dBc | -6.06 dB | 0.80 % | 218.4 uS | 1.098 | -12.2 | -1.81 | -0.344 /V |
+
 `benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
 
 | Figure | Definition |
