@@ -6,6 +6,8 @@ vens ens 0 dc {vdd}
 vip sip vcm dc 0 ac 0.5
 vin sin vcm dc 0 ac 0.5 180
 
+* Solve with KLU, which reads the same figures in about three quarters of the time
+.options klu
 .include $ROOT/benches/trim.inc
 
 .control

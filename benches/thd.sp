@@ -6,7 +6,7 @@ vens ens 0 dc {vdd}
 vip sip vcm dc 0 ac 0.5 sin(0 0 2meg)
 vin sin vcm dc 0 ac 0.5 180 sin(0 0 2meg 0 0 180)
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 klu
 .include $ROOT/benches/trim.inc
 
 .control
