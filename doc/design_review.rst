@@ -248,10 +248,10 @@ Review of the signed-off filter
 
 The signed-off filter was then read as netlists, layout and waveforms by two readers who had no
 part in the work, one on the circuits and layout and one on the benches and the model, with runs
-of single benches. The rows below are the findings that this revision answers. Findings 28, 29,
-31, 33, 34 and 36 to 38, 40 and 41 belong to the deep notch, the model's linearity, the
-fifth-order mode and the variable-gain stage, and are listed on the pending list until those are
-built.
+of single benches. The rows below are the findings that this revision answers. Findings 28, 29
+and 31 are answered with the notch and the model's linearity in the next section. Findings 33,
+34 and 36 to 38, 40 and 41 belong to the fifth-order mode and the variable-gain stage, and are
+listed on the pending list until those are built.
 
 .. list-table::
    :header-rows: 1
@@ -320,3 +320,60 @@ built.
        open footers. Every OTA of the third-order ladder ties it high.
      - own rows ota_off_idd (at most 1 uA) and ota_off_gout (under 1 % of a running OTA's output
        conductance) in signoff/ota.toml, from benches/ota_off.sp.
+
+Notch and model linearity
+-------------------------
+
+These findings came from the review of the signed-off filter (28, 29 and 31) and of the
+symmetric OTA (42). The figures come from the ac bench and the model bench on the drawn OTA,
+extracted into all eight places, and are listed per corner in the design failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - The model's one cubic, fitted to the block bench's HD3 at 200 mVpp, rose 12 dB per doubling
+       of level where the OTA rose 7.4 dB, and the card held the common mode through a typed-in
+       conductance. The model ladder read -54.9 dBc of THD where the transistors read -49.3 dBc at
+       tt_1v20_27C.
+     - serious
+     - The card takes a cubic and a fifth-order term from the signed HD3 at 200 mVpp and 400 mVpp,
+       the even-order common-mode current, the common-mode loop's gain, pole and lag, and Gm
+       against input common mode with the outputs free. The model bench runs both ladders' THD at
+       the trimmed code. The model reads within 0.02 dB at tt_1v20_27C and 0.77 dB at
+       ss_1v08_105C, but 3.57 dB and 6.06 dB too linear at ss_1v08_m40C and ff_1v32_105C after
+       three recorded attempts, where the OTA's own HD3 and its common-mode HD3 nearly cancel.
+     - own row model_thd (within 1.5 dB at every corner), pending at two corners with the
+       attempts in the failure notes (model_linearity).
+   * - 29
+     - The trim absorbed the bank-weight slip, and no row held the trim's reach.
+     - minor
+     - The ac bench prints the edge at codes 0000 and 1111.
+     - own rows trim_range_high (code 0000 at 10.5 MHz or above) and trim_range_low (code 1111 at
+       9.5 MHz or below) at every corner. The fault bank_weight_range, aimed at trim_range_low,
+       is a listed miss, because the code-1111 edge stays under 9.5 MHz with the slip. The slip
+       is caught by notch_place (fault bank_weight_notch).
+   * - 31
+     - The notch lay only 2.5 to 4.4 dB under the stopband rebound, and attenuation_40db missed by
+       0.4 dB at tt_1v20_27C.
+     - serious
+     - The common-mode capacitors on n1 and n3 had already deepened the notch to 17.7 to 18.7 dB.
+       Once the notch was placed (finding 42) it reads 19.2 to 20.7 dB under the rebound, and the
+       attenuation from 25 MHz is 40.6 to 41.2 dB. The 42 dB aimed at for the fifth-order clamps
+       is out of reach inside the notch window by about 1.2 dB (doc/budget.rst).
+     - own row notch_depth (at least 10 dB), attenuation_40db at every corner.
+   * - 42
+     - The notch lay at 3.01 to 3.08 times the trimmed edge against 2.69, because C2 had lost its
+       fixed part while C1 carried the two input OTAs' 1.76 pF that n3 lacked. The 25 MHz point
+       set the attenuation, 37.45 dB at ff_1v32_105C.
+     - serious
+     - The node capacitance is recounted as built in model/ladder.tcl. C1 has no fixed part, the
+       n3 balance pair makes C3 equal to C1, and C2 and CL have new fixed parts. The notch reads
+       2.635 to 2.757 times the edge over the corners, and the ripple rose to 0.62 to 0.71 dB.
+     - own row notch_place (2.61 to 2.77 at every corner), attenuation_40db, ripple_08.
