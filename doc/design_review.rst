@@ -346,9 +346,10 @@ extracted into all eight places, and are listed per corner in the design failure
      - The card takes a cubic and a fifth-order term from the signed HD3 at 200 mVpp and 400 mVpp,
        the even-order common-mode current, the common-mode loop's gain, pole and lag, and Gm
        against input common mode with the outputs free. The model bench runs both ladders' THD at
-       the trimmed code. The model reads within 0.02 dB at tt_1v20_27C and 0.77 dB at
-       ss_1v08_105C, but 3.57 dB and 6.06 dB too linear at ss_1v08_m40C and ff_1v32_105C after
-       three recorded attempts, where the OTA's own HD3 and its common-mode HD3 nearly cancel.
+       the trimmed code. The model reads within 0.05 dB at tt_1v20_27C and 0.64 dB at
+       ss_1v08_105C, but 4.12 dB and 5.09 dB too linear at ss_1v08_m40C and ff_1v32_105C after
+       three recorded attempts, where the OTA's own HD3 and its common-mode HD3 nearly cancel
+       (``make model-card``, revision 6da0e6e).
      - own row model_thd (within 1.5 dB at every corner), pending at two corners with the
        attempts in the failure notes (model_linearity).
    * - 29

@@ -459,6 +459,12 @@ Model THD 5.6 dB better than the transistors
    a Gm change taken at 200 mVpp (12 % larger at ff_1v32_105C) left the gap at 4.7 dB there. Not
    fixed at ss_1v08_m40C and ff_1v32_105C, on the pending list (model_linearity).
 
+   With the notch fix merged (revision 6da0e6e, ``make model-card`` at each corner, extracted
+   OTA), the same card reads the model's THD less the transistors' at +0.05 dB at tt_1v20_27C
+   (-50.10 against -50.16 dBc), -4.12 dB at ss_1v08_m40C (-52.21 against -48.09 dBc), +0.64 dB at
+   ss_1v08_105C (-54.13 against -54.77 dBc) and -5.09 dB at ff_1v32_105C (-56.83 against
+   -51.75 dBc).
+
 ngspice exits with 0 after an error in a control block
    An index into a one-point AC vector, a singular matrix, a failed meas or a missing vector all
    leave ngspice's exit status at 0. The model bench and the sweeps scan each log for those lines
