@@ -408,6 +408,19 @@ Bank-weight slip absorbed by the trim
    the trim sits at code 0001). The fault bank_weight_notch holds the patch to notch_place, and
    the entries on edge_trimmed, edge_midcode and trim_range_low stay as listed misses.
 
+
+Operating points found only by the transient fallback
+   With ngspice's default Sparse solver, the operating points of the cold mismatch samples 1 and
+   2 failed gmin and source stepping and were found by the transient fallback: 13 and 1 times in
+   the ac bench, 9 and 1 times in the thd bench (``signoff sim signoff/lpf.toml ac`` and ``thd
+   --corner ss_1v08_m40C --samples 2``, revision 6da0e6e, drawn OTA). With ``.options klu`` in
+   both benches every operating point of those runs converges by gmin stepping, and the runs take
+   about 60 % to 75 % of their time. The nominal run and sample 1 read the same figures to
+   0.01 dB and 0.01 MHz. Sample 2's THD reads -48.48 dBc against -48.26 dBc with the fallback
+   (HD3 -49.27 against -49.06 dBc), which is the difference between the stepped operating point
+   and the one the fallback left. The ac and thd benches solve with KLU now. The noise bench keeps
+   Sparse, because KLU breaks .noise.
+
 Model
 -----
 
