@@ -4,7 +4,7 @@ enngmc channel filter
 enngmc is a third-order elliptic low-pass filter for the zero-IF receive baseband of an IHP
 SG13G2 radio chip. It passes the wanted channel up to a -3 dB edge of 10 MHz, which a 4-bit
 code on pins trims to within 5 % at every process, supply and temperature corner, and it places
-a notch near 27 MHz that holds at least 30 dB of attenuation from 25 MHz to 200 MHz. The filter
+a notch at 2.69 times the edge (near 27 MHz) that holds at least 40 dB of attenuation from 25 MHz to 200 MHz. The filter
 is a fully differential Gm-C leap-frog simulation of a doubly terminated RLC ladder with 0.5 dB
 of ripple. Eight identical 200 uS transconductors (lpf_ota) make the two terminations, the
 input and the two gyrators of the series inductor, and floating capacitors between the first
@@ -144,37 +144,36 @@ Model
 ~~~~~
 
 The behavioural OTA (model/lpf_ota.va) is characterised at each corner from the extracted OTA,
-biased by lpf_bias, by the model bench (`signoff run signoff/lpf.toml`, bench model). The bench
-then trims the model ladder, runs it and the transistor ladder at the same code, and compares
-their -3 dB edges. The figures below come from `make sweep-codes` on revision 5267c6a, which
-runs that bench at each corner (model and transistors), and the CI run of revision 60cffe3
-read the same edge errors and Gm.
+biased by lpf_bias, by the model benches (model and model_thd of `signoff run signoff/lpf.toml`). Its card
+holds Gm with a cubic and a fifth-order term fitted to the signed HD3 at 200 mVpp and 400 mVpp
+of input, the even-order common-mode current of the quad, the common-mode loop's gain, pole and
+lag, Gm against input common mode, and the admittances and noise. Each bench then trims the
+model ladder and runs it and the transistor ladder at the same code, and compares their -3 dB
+edges (model) or their THD at 200 mVpp of output and 2 MHz (model_thd). The figures below come from `make
+model-card` at each corner on revision 6da0e6e (model and transistors, extracted OTA).
 
-============== ========== =============== ==================== ====================
-Corner         Code       Model edge      Transistor edge      Edge error
-============== ========== =============== ==================== ====================
-tt_1v20_27C    1001       9.805 MHz       9.795 MHz            0.10 %
-ss_1v08_m40C   0100       9.991 MHz       9.996 MHz            0.05 %
-ss_1v08_105C   1001       9.880 MHz       9.853 MHz            0.27 %
-ff_1v32_105C   1100       10.093 MHz      10.062 MHz           0.31 %
-============== ========== =============== ==================== ====================
+============== ====== ============ ============ ================ ================ ===========
+Corner         Code   Edge error   Gm           THD, model       THD, transistors THD error
+============== ====== ============ ============ ================ ================ ===========
+tt_1v20_27C    0110   0.24 %       202.6 uS     -50.10 dBc       -50.16 dBc       +0.05 dB
+ss_1v08_m40C   0001   0.21 %       177.4 uS     -52.21 dBc       -48.09 dBc       -4.12 dB
+ss_1v08_105C   0110   0.55 %       190.2 uS     -54.13 dBc       -54.77 dBc       +0.64 dB
+ff_1v32_105C   1001   0.78 %       218.4 uS     -56.83 dBc       -51.75 dBc       -5.09 dB
+============== ====== ============ ============ ================ ================ ===========
 
-The model edge must lie within 4 % of the transistors' (met, 0.31 % at worst on revision
-5267c6a; run A reads 0.24 % at ss_1v08_m40C to 0.80 % at ff_1v32_105C on this revision). The
-characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of the bias
-resistor and the 4 % tracking budget allow, and reads 177.4 uS (ss_1v08_m40C) to 218.3 uS
-(ff_1v32_105C) in run A. With lpf_bias's output mirrors drawn at half width (the bias-ratio fault) it
-falls to 136.0 uS at ss_1v08_105C, its worst characterised corner, and to 145.5 uS at
-tt_1v20_27C and 146.1 uS at ff_1v32_105C, so the row catches that slip (`signoff sim
-signoff/lpf.toml model` on a copy of revision 1933090 with tests/faults/bias_ratio.patch
-applied, extracted OTA). At ss_1v08_m40C the fault leaves the block bench without an operating
-point, so no card is written there; the review had read 126.6 uS there on the earlier OTA. The ideal ladder (eight model OTAs of exactly 200 uS and ideal capacitors)
-matches the passive RLC prototype within 4.0e-10 dB up to 50 MHz (`signoff sim signoff/lpf.toml
-ideal` on revision ddf8d6f, model).
-
-At tt_1v20_27C the card holds gm 204.7 uS, go 3.52 uS, co 1.59 pF, ci 0.31 pF, cf 0.22 pF
-(the phase-lead capacitor), an excess-phase pole of 0.79 ns, c3 0.449 per V2, a noise factor of
-13.3 and a flicker density of 9.0e-18 A2/Hz at 1 Hz.
+The model edge must lie within 4 % of the transistors' (model_edge, met). The model's THD must
+lie within 1.5 dB of the transistors' (own row model_thd), which holds at tt_1v20_27C and
+ss_1v08_105C. At ss_1v08_m40C and ff_1v32_105C the model is 4.1 dB and 5.1 dB too linear,
+because there the OTA's own third harmonic and the one it gets through the nodes' common mode
+nearly cancel, and the model's common mode on nL and n3 leads the transistors' by 15 to 20
+degrees. The characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of
+the bias resistor and the 4 % tracking budget allow. With lpf_bias's output mirrors drawn at half
+width (the bias-ratio fault) it falls to 136.0 uS at ss_1v08_105C, its worst characterised
+corner (`signoff sim signoff/lpf.toml model` on a patched copy, extracted OTA), and to 145.5 uS
+at tt_1v20_27C and 146.1 uS at ff_1v32_105C on an earlier revision. At ss_1v08_m40C the fault
+leaves the block bench without an operating point, so no card is written there. The ideal ladder
+(eight model OTAs of exactly 200 uS and ideal capacitors) matches the passive RLC prototype
+within 4.0e-10 dB up to 50 MHz (ideal bench, model).
 
 Limitations
 -----------
@@ -191,14 +190,16 @@ list:
   ss_1v08_105C. THD holds its limit there.
 * Gm times R falls 14 % at ss_1v08_105C, against a tracking budget of 4 %. The mid-code edge
   stays inside its window and the trim corrects the rest.
-* The 40 dB attenuation goal is missed at the hot corners, because the notch is shallow.
+* The attenuation from 25 MHz is 40.6 dB at its worst corner, short of the 42 dB that would
+  leave room for the fifth-order mode's clamps. With the notch inside 2.61 to 2.77 times the
+  edge, the rebound sets it, and the ideal ladder reaches only 40.8 dB there.
 * The sense resistors of the drawn OTA are mirrored but not interleaved.
-* The model ladder's THD at the specified point lies 26.0 dB below the transistors' at
-  ss_1v08_m40C and 2.4 dB above it at ff_1v32_105C, because its cubic term comes from one level
-  of the OTA block bench.
-* Two planted faults are no longer caught: the bank-weight slip moves the mid-code edge only to
-  about 12 MHz at ff_1v32_105C, inside its row, and the bias-ratio slip leaves the model bench
-  without an operating point at ss_1v08_m40C, so its Gm row reads no value there.
+* The model ladder's THD at the specified point lies 4.1 dB and 5.1 dB below the transistors'
+  at ss_1v08_m40C and ff_1v32_105C.
+* Three planted faults are not caught: the bank-weight slip stays inside edge_trimmed,
+  edge_midcode and trim_range_low (notch_place catches it at three corners), and the bias-ratio
+  slip leaves the model bench without an operating point at ss_1v08_m40C, so its Gm row reads
+  no value there.
 
 Trim range
 ----------
@@ -206,21 +207,21 @@ Trim range
 .. image:: sweep_codes.png
    :alt: Model edge against trim code at the four corners
 
-The edge of the model ladder at every code (`make sweep-codes` on revision 98eea9e, model,
+The edge of the model ladder at every code (`make sweep-codes` on revision 6da0e6e, model,
 with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
-11.0 MHz to 15.1 MHz and code 1111 gives 5.9 MHz to 8.5 MHz over the corners, so 10 MHz lies
-inside the range at every corner.
+10.8 MHz to 14.9 MHz and code 1111 gives 5.8 MHz to 8.4 MHz over the corners, so 10 MHz lies
+inside the range at every corner. The own rows trim_range_high and trim_range_low hold the same
+ends on the transistors at every corner (ac bench).
 
 Linearity on the model
 ----------------------
 
 The long records run on the model ladder at the four corners, each with the card that the model
-bench characterised from the extracted OTA at that corner (`make sweeps` on revision 98eea9e, model,
-the model sweep record). The model does not follow the transistors' linearity closely: at 200 mVpp
-and 2 MHz its THD lies from 26.0 dB below the transistors' (ss_1v08_m40C) to 2.4 dB above it
-(ff_1v32_105C). The transistor figures below come from `signoff sim signoff/lpf.toml thd --corner
-CORNER --samples 0` on revision 98eea9e, extracted OTA. Read the model curves for their shape, and
-take the rows from the transistor figures above.
+bench characterised from the extracted OTA at that corner (`make sweeps`, cards of revision
+6da0e6e, model, the model sweep record). At 200 mVpp and 2 MHz the model follows the
+transistors within 0.6 dB at tt_1v20_27C and ss_1v08_105C and reads 4.1 dB and 5.1 dB too
+linear at ss_1v08_m40C and ff_1v32_105C (model section above), so take the curves at those two
+corners as optimistic. The transistor figures come from the model bench at the same code.
 
 .. image:: sweeps_thd.png
    :alt: THD against output level at 2 MHz at the four corners, model
@@ -234,18 +235,13 @@ take the rows from the transistor figures above.
 =========================================== =============== =============== =============== ===============
 Figure                                      tt_1v20_27C     ss_1v08_m40C    ss_1v08_105C    ff_1v32_105C
 =========================================== =============== =============== =============== ===============
-THD at 200 mVpp output, 2 MHz, model        -55.5 dBc       -73.5 dBc       -57.5 dBc       -48.9 dBc
-THD at 200 mVpp output, 2 MHz, transistors  -49.8 dBc       -47.5 dBc       -54.6 dBc       -51.3 dBc
-Output level for -40 dBc THD, model         about 470 mVpp  above 800 mVpp  about 530 mVpp  about 325 mVpp
-Two-tone IM3, 100 mVpp a tone, model        -44.1 dBc       -62.6 dBc       -47.0 dBc       -37.8 dBc
-Two-tone input intercept, model             -4.0 dBV        5.3 dBV         -2.5 dBV        -7.1 dBV
-Blocker input intercept, model              4.9 dBV         15.0 dBV        6.1 dBV         1.5 dBV
-Transistor run time over the model's        8.9             9.5             9.7             9.3
+THD at 200 mVpp output, 2 MHz, model        -50.1 dBc       -52.2 dBc       -54.1 dBc       -56.8 dBc
+THD at 200 mVpp output, 2 MHz, transistors  -50.2 dBc       -48.1 dBc       -54.8 dBc       -51.7 dBc
+Two-tone IM3, 100 mVpp a tone, model        -40.6 dBc       -42.7 dBc       -43.3 dBc       -40.0 dBc
+Two-tone input intercept, model             -6.6 dBV        -4.7 dBV        -4.4 dBV        -7.8 dBV
+Blocker input intercept, model              4.9 dBV         6.5 dBV         5.4 dBV         1.1 dBV
+Transistor run time over the model's        6.3             6.9             6.5             9.6
 =========================================== =============== =============== =============== ===============
-
-At ss_1v08_m40C the blocker product at the lowest level lies near the simulation's numerical floor,
-so it rises only 2.67 dB per dB over the three lowest levels there and the blocker intercept reads
-high.
 
 Area
 ----

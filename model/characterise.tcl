@@ -11,7 +11,10 @@ proc corner_setting {name} {
     return $env($name)
 }
 
-proc characterise {} {
+proc characterise {comparison} {
+    if {$comparison ni {edge thd}} {
+        error "card: compare 'edge' or 'thd', not '$comparison'"
+    }
     set corner [corner_setting SIGNOFF_CORNER]
     set header [corner_setting SIGNOFF_HEADER]
     set netlist [corner_setting SIGNOFF_NETLIST]
@@ -37,9 +40,11 @@ proc characterise {} {
     set parameters [card::parameters $block $extra]
     set card [file join $folder card.spice]
     card::spill $card [card::text $corner $parameters]
-    file mkdir [file join build model cards]
-    file copy -force $card [file join build model cards $corner.spice]
-    puts "characterise: wrote build/model/cards/$corner.spice"
+    if {$comparison eq "edge"} {
+        file mkdir [file join build model cards]
+        file copy -force $card [file join build model cards $corner.spice]
+        puts "characterise: wrote build/model/cards/$corner.spice"
+    }
 
     # Model ladder: trim search as the ac bench, then the sweep at the code found
     puts "characterise: model ladder at $corner"
@@ -53,7 +58,25 @@ proc characterise {} {
     set code [expr {int($code)}]
     set model_hz [card::edge_hz [file join $folder ladder_model.txt]]
 
-    # Transistor ladder at the same code
+    # Figures of the characterisation
+    measure::say trim_code $code
+    foreach name {hd3_200_dbc hd3_200_sign hd3_400_dbc hd3_400_sign cm_dc_db cm_ugf_mhz} {
+        measure::say $name [lindex [card::need $block $name] 0]
+    }
+    foreach name {icm2_ua icm2q_ua vcm2_mv vcm2q_mv gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cicm_ff gcc_us ccc_ff} {
+        measure::say $name [lindex [card::need $extra $name] 0]
+    }
+    say_card $parameters
+
+    if {$comparison eq "edge"} {
+        compare_edge $corner $header $netlist $folder $vdd $code $model_hz
+    } else {
+        compare_thd $corner $header $netlist $folder $vdd $code $cells $card
+    }
+}
+
+# Transistor ladder's edge at the model's code
+proc compare_edge {corner header netlist folder vdd code model_hz} {
     puts "characterise: transistor ladder at $corner, code [card::bits $code]"
     set control [join [list ".control" [card::pins $code $vdd] $card::sweep \
         "let vout = v(outp) - v(outn)" "wrdata ladder_ota.txt vout" ".endc"] "\n"]
@@ -61,8 +84,14 @@ proc characterise {} {
     card::spill $deck [card::ladder_deck "* transistor ladder at $corner" $header $netlist "" $control]
     card::spice $deck
     set transistor_hz [card::edge_hz [file join $folder ladder_ota.txt]]
+    measure::say edge_model_mhz [expr {$model_hz / 1e6}]
+    measure::say edge_ota_mhz [expr {$transistor_hz / 1e6}]
+    measure::say edge_error_pct [card::edge_error_pct $model_hz $transistor_hz]
+}
 
-    # THD of both ladders at the same code, in the thd bench's fixture and transient
+# THD of both ladders at the model's code, in the thd bench's fixture and transient
+proc compare_thd {corner header netlist folder vdd code cells card} {
+    set root $card::root
     set thd {}
     foreach {kind cells card} [list model $cells $card ota $netlist ""] {
         puts "characterise: THD of the $kind ladder at $corner, code [card::bits $code]"
@@ -75,23 +104,15 @@ proc characterise {} {
         set rows [measure::read_table [file join $folder thd_$kind.txt] 2]
         dict set thd $kind [lindex [measure::thd $rows 2e6 4] 0]
     }
-
-    # Figures
-    measure::say trim_code $code
-    foreach name {hd3_200_dbc hd3_200_sign hd3_400_dbc hd3_400_sign cm_dc_db cm_ugf_mhz} {
-        measure::say $name [lindex [card::need $block $name] 0]
-    }
-    foreach name {icm2_ua icm2q_ua vcm2_mv vcm2q_mv gm_cmlow_us gm_cmmid_us gm_cmhigh_us ccm_ff cicm_ff gcc_us ccc_ff} {
-        measure::say $name [lindex [card::need $extra $name] 0]
-    }
-    measure::say edge_model_mhz [expr {$model_hz / 1e6}]
-    measure::say edge_ota_mhz [expr {$transistor_hz / 1e6}]
-    measure::say edge_error_pct [card::edge_error_pct $model_hz $transistor_hz]
     set thd_error [expr {[dict get $thd model] - [dict get $thd ota]}]
     measure::say model_thd_dbc [dict get $thd model]
     measure::say ota_thd_dbc [dict get $thd ota]
     measure::say thd_error_db $thd_error
     measure::say thd_error_abs_db [expr {abs($thd_error)}]
+}
+
+# Card parameters in display units
+proc say_card {parameters} {
     dict with parameters {
         measure::say model_gm_us [expr {$gm * 1e6}]
         measure::say model_go_us [expr {$go * 1e6}]
@@ -120,7 +141,7 @@ proc characterise {} {
     }
 }
 
-if {[catch characterise message]} {
+if {[catch {characterise [lindex $argv 0]} message]} {
     puts "Error: $message"
     exit 1
 }

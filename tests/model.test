@@ -484,8 +484,13 @@ test spice-clean {a clean run gives its figures} -body {
 } -result 1.000
 
 test bench-outside {the model bench fails outside signoff} -body {
-    exec env -u SIGNOFF_CORNER tclsh [file join $here .. model characterise.tcl]
+    exec env -u SIGNOFF_CORNER tclsh [file join $here .. model characterise.tcl] edge
 } -returnCodes error -match glob -result {*SIGNOFF_CORNER is not set*}
+
+test bench-comparison {the model bench fails on a missing or unknown comparison} -body {
+    list [catch {exec tclsh [file join $here .. model characterise.tcl]} missing] $missing \
+        [catch {exec tclsh [file join $here .. model characterise.tcl] noise} unknown] $unknown
+} -match glob -result {1 {*compare 'edge' or 'thd', not ''*} 1 {*compare 'edge' or 'thd', not 'noise'*}}
 
 # Sweep record
 proc edges_file {name pairs} {

@@ -158,10 +158,13 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | cmfb | pm_deg | lpf_core with one node's common-mode loop broken by a double-injection probe, the others closed, at codes 0000 and 1111 and loads 0 and 0.5 pF |
 | startup | start_ratio, leak_pct | lpf_bias after 1 us and 1 ms supply ramps, en raised after the ramp, and en toggled, against a run started at its operating point |
 | bank | c1_code8_pf and others, c2_recover_us | the three banks at 10 MHz, and the C2 switch recovery after the wires step to 0.6 V |
-| model | edge_error_pct, model_gm_us, model_thd_dbc, ota_thd_dbc, thd_error_db, thd_error_abs_db, the characterisation figures and every card parameter | command bench (model/characterise.tcl): characterises the extracted OTA biased by lpf_bias at the corner, writes the model card, trims the model ladder, and compares its -3 dB edge with the transistor ladder's at the same code. It then runs both ladders at that code in the thd bench's fixture and transient (2 MHz, level set for 200 mVpp differential output, harmonics 2 to 10) and prints the model's THD less the transistors' |
+| model | edge_error_pct, model_gm_us, the characterisation figures and every card parameter | command bench (`model/characterise.tcl edge`): characterises the extracted OTA biased by lpf_bias at the corner, writes the model card, trims the model ladder, and compares its -3 dB edge with the transistor ladder's at the same code |
+| model_thd | model_thd_dbc, ota_thd_dbc, thd_error_db, thd_error_abs_db, and the figures of model | command bench (`model/characterise.tcl thd`): the same characterisation and trim, then both ladders at the model's code in the thd bench's fixture and transient (2 MHz, level set for 200 mVpp differential output, harmonics 2 to 10), and the model's THD less the transistors'. It is a bench of its own so that the planted fault on model_gm runs only the shorter model bench |
 | ideal | error_db, error_mhz, notch_mhz | command bench (model/ideal.tcl), run once: the ideal Gm-C ladder (eight model OTAs of exactly 200 uS and ideal capacitors) against the RLC prototype less its 6.02 dB, largest difference in dB from 5 kHz to 50 MHz |
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
+
+The ac and thd benches solve with KLU (`.options klu`). With ngspice's default solver the operating points of some cold mismatch samples were found only by the transient fallback, and with KLU they converge by gmin stepping in about three quarters of the time (doc/failures.rst). The noise bench keeps the default solver, because KLU breaks .noise.
 
 `benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA with 100 mV of swing per wire, on the outputs (sat_margin_mv) and on the inputs (sat_in_margin_mv), and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
 
