@@ -61,9 +61,11 @@ the edge. The code must be chosen for each part and each operating point:
 3. Measure the edge at the code found and at the next code up, and keep whichever is nearer to
    10 MHz.
 
-This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0010 at
+This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0001 at
 ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C (run A), and the untrimmed edge at
-mid-code 1000 lies between 7.50 MHz and 10.53 MHz over the corners.
+mid-code 1000 lies between 7.42 MHz and 10.42 MHz over the corners. Code 0000 gives at least
+10.80 MHz and code 1111 at most 8.33 MHz at every corner, so the trim reaches both sides of the
+window.
 
 Each lpf_ota also has a power-down input, en, which the filter ties high. With en low the OTA
 takes its bias current to vss, opens its common-mode and sense paths and leaves its output
@@ -78,7 +80,7 @@ passives) and ff_1v32_105C (fast, 1.32 V, 105 C, low passives), or over ten fixe
 samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The source column says what was simulated:
 
 * transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
-  cell and banks are their schematics (run A, the clean-clone CI run of revision 24c98dc,
+  cell and banks are their schematics (run A, the clean-clone CI run of revision 0cb3513,
   `signoff run signoff/lpf.toml`);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
@@ -93,29 +95,37 @@ Filter
 ========================================== ===================== ======================== ======================== ============== ====
 Figure                                     Limit                 Worst                    Where                    Source         Run
 ========================================== ===================== ======================== ======================== ============== ====
--3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.81 MHz to 10.16 MHz    every corner             transistors    A
--3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.75 MHz to 10.25 MHz    20 samples               transistors    A
--3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.50 MHz to 10.53 MHz    ss_1v08_m40C, ff         transistors    A
-Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.45 dB                  ff_1v32_105C             transistors    A
-Passband ripple, mismatch                  at most 1 dB          0.48 dB                  ss_1v08_m40C, sample 9   transistors    A
-Passband ripple, own row                   at most 0.8 dB        0.45 dB                  ff_1v32_105C             transistors    A
-Attenuation, 25 MHz to 200 MHz             at least 30 dB        37.5 dB                  ff_1v32_105C             transistors    A
-Attenuation, mismatch                      at least 30 dB        37.2 dB                  ss_1v08_m40C, sample 6   transistors    A
-Attenuation, stretch goal                  at least 40 dB        37.5 dB (missed)         ff_1v32_105C             transistors    A
-THD, 200 mVpp output at 2 MHz              at most -40 dBc       -47.5 dBc                ss_1v08_m40C             transistors    A
-THD, mismatch                              at most -40 dBc       -44.2 dBc                ss_1v08_m40C, sample 10  transistors    A
-THD, stretch goal                          at most -46 dBc       -47.5 dBc                ss_1v08_m40C             transistors    A
-HD2, own row                               at most -65 dBc       -92.9 dBc                ss_1v08_m40C             transistors    A
-Output noise, 100 kHz to 10 MHz            at most 250 uVrms     207 uVrms                ss_1v08_105C             transistors    A
+-3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.81 MHz to 10.22 MHz    every corner             transistors    A
+-3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.76 MHz to 10.22 MHz    20 samples               transistors    A
+-3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.42 MHz to 10.42 MHz    ss_1v08_m40C, ff         transistors    A
+-3 dB edge at code 0000, own row           at least 10.5 MHz     10.80 MHz                ss_1v08_m40C             transistors    A
+-3 dB edge at code 1111, own row           at most 9.5 MHz       8.33 MHz                 ff_1v32_105C             transistors    A
+Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.71 dB                  ss_1v08_m40C             transistors    A
+Passband ripple, mismatch                  at most 1 dB          0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
+Passband ripple, own row                   at most 0.8 dB        0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
+Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
+Attenuation, mismatch                      at least 30 dB        40.4 dB                  ss_1v08_m40C, sample 3   transistors    A
+Attenuation, stretch goal                  at least 40 dB        40.6 dB                  ss_1v08_m40C             transistors    A
+Notch over the trimmed edge, own row       2.61 to 2.77          2.635 to 2.757           ss_1v08_m40C, ff         transistors    A
+Notch below the stopband rebound, own row  at least 10 dB        19.2 dB                  tt_1v20_27C              transistors    A
+THD, 200 mVpp output at 2 MHz              at most -40 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
+THD, mismatch                              at most -40 dBc       -44.4 dBc                ss_1v08_m40C, sample 10  transistors    A
+THD, stretch goal                          at most -46 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
+HD2, own row                               at most -65 dBc       -93.1 dBc                ss_1v08_m40C             transistors    A
+Output noise, 100 kHz to 10 MHz            at most 250 uVrms     204 uVrms                ss_1v08_105C             transistors    A
 Total power                                at most 5 mW          4.33 mW                  tt_1v20_27C              transistors    A
-Common-mode loop phase margin              at least 45 deg       48.5 deg                 ss_1v08_m40C             transistors    A
+Common-mode loop phase margin              at least 45 deg       48.6 deg                 ss_1v08_m40C             transistors    A
 Start-up leg current after start           at most 1 %           0.25 %                   ff_1v32_105C             transistors    A
-Common-mode settling after the ramp        at most 10 us         2.08 us                  ss_1v08_m40C             transistors    A
-Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.43 dB                 ss_1v08_105C             transistors    A
-Blocker rejection at 40 MHz                at least 30 dB        43.6 dB                  ss_1v08_m40C             transistors    A
+Common-mode settling after the ramp        at most 10 us         2.05 us                  ss_1v08_m40C             transistors    A
+Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.45 dB                 ss_1v08_105C             transistors    A
+Blocker rejection at 40 MHz                at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
 C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us                  ss_1v08_m40C             transistors    A
 Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
 ========================================== ===================== ======================== ======================== ============== ====
+
+The notch lies at 2.687, 2.635, 2.756 and 2.757 times the trimmed edge at tt_1v20_27C,
+ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.4 MHz to 27.8 MHz), 19.2 dB to 20.7 dB under
+the stopband rebound, and the rebound sets the attenuation from 25 MHz at every corner (run A).
 
 Transconductor
 ~~~~~~~~~~~~~~
@@ -150,7 +160,8 @@ of input, the even-order common-mode current of the quad, the common-mode loop's
 lag, Gm against input common mode, and the admittances and noise. Each bench then trims the
 model ladder and runs it and the transistor ladder at the same code, and compares their -3 dB
 edges (model) or their THD at 200 mVpp of output and 2 MHz (model_thd). The figures below come from `make
-model-card` at each corner on revision 6da0e6e (model and transistors, extracted OTA).
+model-card` at each corner on revision 6da0e6e (model and transistors, extracted OTA), and
+run A reads the same figures.
 
 ============== ====== ============ ============ ================ ================ ===========
 Corner         Code   Edge error   Gm           THD, model       THD, transistors THD error

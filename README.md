@@ -17,42 +17,43 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 24c98dc. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate. The notch fix of revision 6201e4f resized the banks' fixed parts and the n3 balance pair, and the rows it moves were run again on that revision with single benches (`signoff sim signoff/lpf.toml BENCH --corner CORNER --samples 0` at the four corners for ac and cmfb, at tt_1v20_27C and ss_1v08_m40C for thd and tran, at ss_1v08_m40C and ff_1v32_105C for model, at ss_1v08_105C for noise, and ac with its ten samples at ss_1v08_m40C only). Those rows are marked (6201e4f), and the mismatch rows among them hold the ss_1v08_m40C samples alone.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 0cb3513. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.81 MHz to 10.22 MHz (6201e4f) | ss_1v08_105C, ss_1v08_m40C | met |
-| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.76 MHz to 10.21 MHz (6201e4f) | ss_1v08_m40C samples 1 and 9 | met |
-| edge_midcode | 7 MHz to 13 MHz | 7.42 MHz to 10.42 MHz (6201e4f) | ss_1v08_m40C, ff_1v32_105C | met |
-| ripple | at most 1 dB | 0.712 dB (6201e4f) | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 dB | 0.750 dB (6201e4f) | ss_1v08_m40C sample 9 | met |
-| attenuation | at least 30 dB | 40.59 dB (6201e4f) | ss_1v08_m40C | met |
-| attenuation_mismatch | at least 30 dB | 40.44 dB (6201e4f) | ss_1v08_m40C sample 3 | met |
-| attenuation_40db (stretch) | at least 40 dB | 40.59 dB (6201e4f) | ss_1v08_m40C | met |
-| thd | at most -40 dBc | -48.09 dBc (6201e4f) | ss_1v08_m40C | met |
-| thd_mismatch | at most -40 dBc | -44.21 dBc | ss_1v08_m40C sample 10 | met |
-| thd_46dbc (stretch) | at most -46 dBc | -48.09 dBc (6201e4f) | ss_1v08_m40C | met |
-| noise | at most 250 uVrms | 203.9 uVrms (6201e4f) | ss_1v08_105C | met |
+| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.81 MHz to 10.22 MHz | ss_1v08_105C, ss_1v08_m40C | met |
+| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.76 MHz to 10.22 MHz | ss_1v08_m40C sample 1 | met |
+| edge_midcode | 7 MHz to 13 MHz | 7.42 MHz to 10.42 MHz | ss_1v08_m40C, ff_1v32_105C | met |
+| ripple | at most 1 dB | 0.712 dB | ss_1v08_m40C | met |
+| ripple_mismatch | at most 1 dB | 0.750 dB | ss_1v08_m40C sample 9 | met |
+| attenuation | at least 30 dB | 40.59 dB | ss_1v08_m40C | met |
+| attenuation_mismatch | at least 30 dB | 40.44 dB | ss_1v08_m40C sample 3 | met |
+| attenuation_40db (stretch) | at least 40 dB | 40.59 dB | ss_1v08_m40C | met |
+| thd | at most -40 dBc | -48.09 dBc | ss_1v08_m40C | met |
+| thd_mismatch | at most -40 dBc | -44.36 dBc | ss_1v08_m40C sample 10 | met |
+| thd_46dbc (stretch) | at most -46 dBc | -48.09 dBc | ss_1v08_m40C | met |
+| noise | at most 250 uVrms | 203.9 uVrms | ss_1v08_105C | met |
 | power | at most 5 mW | 4.33 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 deg | 48.64 deg (6201e4f) | ss_1v08_m40C | met |
+| cmfb_phase_margin | at least 45 deg | 48.64 deg | ss_1v08_m40C | met |
 | bias_startup | 0.95 to 1.05 | 1.000 | ss_1v08_m40C | met |
-| model_edge | at most 4 % | 0.780 % (6201e4f, ss_1v08_m40C and ff_1v32_105C run) | ff_1v32_105C | met |
+| model_edge | at most 4 % | 0.780 % | ff_1v32_105C | met |
 | model_ideal | at most 0.1 dB | 4.0e-10 dB | tt_1v20_27C | met |
-| function_gain_typical | -1 dB to 1 dB | -0.313 dB (6201e4f) | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 40.81 dB (6201e4f) | tt_1v20_27C | met |
-| function_gain | -1 dB to 1 dB | -0.431 dB to -0.284 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 40.56 dB (6201e4f, tt_1v20_27C and ss_1v08_m40C run) | ss_1v08_m40C | met |
-| thd_hd2 (own) | at most -65 dBc | -93.14 dBc (6201e4f) | ss_1v08_m40C | met |
+| function_gain_typical | -1 dB to 1 dB | -0.313 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 dB | 40.81 dB | tt_1v20_27C | met |
+| function_gain | -1 dB to 1 dB | -0.452 dB to -0.307 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 dB | 40.56 dB | ss_1v08_m40C | met |
+| thd_hd2 (own) | at most -65 dBc | -93.14 dBc | ss_1v08_m40C | met |
 | bias_leak (own) | at most 1 % | 0.251 % | ff_1v32_105C | met |
-| settle (own) | at most 10 us | 2.05 us (6201e4f, tt_1v20_27C and ss_1v08_m40C run) | ss_1v08_m40C | met |
+| settle (own) | at most 10 us | 2.05 us | ss_1v08_m40C | met |
 | bank_recovery (own) | at most 1 us | 0.444 us | ss_1v08_m40C | met |
-| ripple_08 (own) | at most 0.8 dB | 0.712 dB (6201e4f) | ss_1v08_m40C | met |
-| ripple_08_mismatch (own) | at most 0.8 dB | 0.750 dB (6201e4f) | ss_1v08_m40C sample 9 | met |
-| notch_depth (own) | at least 10 dB | 19.21 dB (6201e4f) | tt_1v20_27C | met |
-| notch_place (own) | 2.61 to 2.77 | 2.635 to 2.757 (6201e4f) | ss_1v08_m40C, ff_1v32_105C | met |
-| trim_range_high (own) | at least 10.5 MHz | 10.80 MHz (6201e4f) | ss_1v08_m40C | met |
-| trim_range_low (own) | at most 9.5 MHz | 8.33 MHz (6201e4f) | ff_1v32_105C | met |
-| model_gm (own) | 176.3 uS to 227.5 uS | 177.4 uS to 218.3 uS | ss_1v08_m40C | met |
+| ripple_08 (own) | at most 0.8 dB | 0.712 dB | ss_1v08_m40C | met |
+| ripple_08_mismatch (own) | at most 0.8 dB | 0.750 dB | ss_1v08_m40C sample 9 | met |
+| model_gm (own) | 176.3 uS to 227.5 uS | 177.4 uS to 218.4 uS | ss_1v08_m40C | met |
+| notch_depth (own) | at least 10 dB | 19.21 dB | tt_1v20_27C | met |
+| notch_place (own) | 2.61 to 2.77 | 2.635 to 2.757 | ss_1v08_m40C, ff_1v32_105C | met |
+| trim_range_high (own) | at least 10.5 MHz | 10.80 MHz | ss_1v08_m40C | met |
+| trim_range_low (own) | at most 9.5 MHz | 8.33 MHz | ff_1v32_105C | met |
+| model_thd (own) | at most 1.5 dB | 5.09 dB | ff_1v32_105C (4.12 dB at ss_1v08_m40C) | missed, pending |
 | ota_cmfb_phase_margin | at least 45 deg | 54.29 deg | ff_1v32_105C | met |
 | ota_cm_gain (own) | at most 0.2 | 0.013 | ff_1v32_105C | met |
 | ota_gm_rout (own) | at least 100 | 75.31 | ss_1v08_105C | missed, pending |
@@ -63,7 +64,25 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | ota_gyrator_phase (own) | -0.2 deg to 0.2 deg | -0.162 deg to 0.121 deg | ss_1v08_105C | met |
 | crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
 | crossing_leak (own) | at most 1 % | 0.014 % | ss_1v08_m40C_bcs | met |
-The trim codes found on revision 6201e4f are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The notch lies 19.2 dB to 20.7 dB below the rebound, at 2.687 times the trimmed edge at tt_1v20_27C, and the rebound sets the attenuation at every corner, short of the 42 dB aimed at for the fifth-order mode (doc/failures.rst). The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+
+The trim codes found are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The notch lies 19.2 dB to 20.7 dB below the rebound, at 2.635 to 2.757 times the trimmed edge, and the rebound sets the attenuation at every corner, short of the 42 dB aimed at for the fifth-order mode (doc/failures.rst). Of the six planted faults on the filter, bias_ratio (edge_midcode) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, and the bias-ratio slip leaves the model bench without an operating point at ss_1v08_m40C, so those four entries are listed misses. The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+
+### CI time
+
+The clean-clone run of revision 0cb3513 took 28.4 minutes of wall time on 8 cores: the build and script tests about 1.5 minutes, crossing 100 s, the lpf rows 880 s, the lpf faults 636 s and the drawn OTA 80 s. The faults are set by bias_ratio_model, whose faulted block bench takes about 400 s to give up its operating point at ss_1v08_m40C and 380 s to find it at ss_1v08_105C. The lpf rows spent about 111 CPU minutes, each run timed from its deck to its last output:
+
+| Bench | Runs | CPU minutes | Per run, median (longest) |
+|---|---|---|---|
+| thd | 24 | 47.1 | 112 s (223 s) |
+| ac | 24 | 20.9 | 46 s (158 s) |
+| model_thd | 4 | 11.8 | 177 s (213 s) |
+| tran | 4 | 11.5 | 173 s (184 s) |
+| startup | 4 | 6.4 | 95 s (106 s) |
+| model | 4 | 5.6 | 81 s (122 s) |
+| cmfb | 4 | 5.5 | 83 s (105 s) |
+| noise, power, bank, ideal | 10 | 2.5 | |
+
+The longest ac and thd runs are the cold mismatch samples 7 and 10, whose operating points are still found only by ngspice's transient fallback.
 
 ## Pins
 
@@ -151,8 +170,8 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | Bench | Prints | Definition |
 |---|---|---|
 | ac | f3db_mhz, f3db_mid_mhz, ripple_db, atten_db, notch_db, notch_ratio, f3db_code0_mhz, f3db_code15_mhz | edge 3 dB below the gain at 100 kHz, after trim and at code 1000. Ripple is the spread of the gain from 100 kHz to 8 MHz. Attenuation is the gain at 100 kHz less the highest gain from 25 MHz to 200 MHz. On the trimmed sweep, joined with a fine sweep of 0.12 MHz steps from 22 MHz to 34 MHz, the notch is the first local minimum of the sampled gain above 1.5 times the edge (the lowest point up to 200 MHz where there is none): notch_ratio is its frequency over the trimmed edge, and notch_db the highest gain from the notch to 200 MHz less the notch gain. The edges at codes 0000 and 1111 come from the trim search's sweep (60 linear points to 20 MHz). |
-| thd | at most -40 dBc | -48.09 dBc (6201e4f) | ss_1v08_m40C | met |
-| noise | at most 250 uVrms | 203.9 uVrms (6201e4f) | ss_1v08_105C | met |
+| thd | thd_dbc, hd2_dbc, hd3_dbc, vout_mvpp | 2 MHz tone set for 200 mVpp differential at the output, harmonics 2 to 10 over four periods |
+| noise | vn_uvrms | .noise of the differential output, integrated from 100 kHz to 10 MHz |
 | power | total_mw | supply power averaged over a settled transient at code 1000 |
 | tran | gain_db, rejection_db, settle_us, cm_dev_mv | supply ramp of 1 us with en high, then from 11 us a 1 MHz wanted tone and a 40 MHz blocker of 100 mVpp each |
 | cmfb | pm_deg | lpf_core with one node's common-mode loop broken by a double-injection probe, the others closed, at codes 0000 and 1111 and loads 0 and 0.5 pF |
@@ -214,14 +233,14 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
-The model bench's figures on the extracted OTA, from `signoff sim signoff/lpf.toml model --corner C --samples 0` on revision 7160c23, are listed below. The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
+The figures of the model_thd bench on the extracted OTA, from the clean-clone CI run of revision 0cb3513, are listed below (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
 
 | Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0110 | -49.75 dBc | -49.76 dBc | +0.02 dB | 0.28 % | 202.6 uS | 0.515 | -4.23 | -2.40 | 0.090 /V |
-| ss_1v08_m40C | 0010 | -51.07 dBc | -47.51 dBc | -3.57 dB | 0.24 % | 177.4 uS | 0.336 | -22.3 | -3.25 | 0.070 /V |
-| ss_1v08_105C | 0110 | -53.88 dBc | -54.65 dBc | +0.77 dB | 0.56 % | 190.2 uS | 0.363 | -0.357 | -1.60 | 0.071 /V |
-| ff_1v32_105C | 1010 | -57.95 dBc | -51.89 dBc | -6.06 dB | 0.80 % | 218.4 uS | 1.098 | -12.2 | -1.81 | -0.344 /V |
+| tt_1v20_27C | 0110 | -50.10 dBc | -50.16 dBc | +0.05 dB | 0.24 % | 202.6 uS | 0.515 | -4.23 | -2.40 | 0.090 /V |
+| ss_1v08_m40C | 0001 | -52.21 dBc | -48.09 dBc | -4.12 dB | 0.21 % | 177.4 uS | 0.336 | -22.3 | -3.25 | 0.070 /V |
+| ss_1v08_105C | 0110 | -54.13 dBc | -54.77 dBc | +0.64 dB | 0.55 % | 190.2 uS | 0.363 | -0.357 | -1.60 | 0.071 /V |
+| ff_1v32_105C | 1001 | -56.83 dBc | -51.75 dBc | -5.09 dB | 0.78 % | 218.4 uS | 1.098 | -12.2 | -1.81 | -0.344 /V |
 
 `benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
 
