@@ -261,7 +261,7 @@ Area
 ----
 
 One lpf_ota is drawn, 77025 um2 by signoff's area figure (run B). The other blocks are not
-drawn, and their figures are device areas with no allowance for wiring (`make area`, which
+drawn, and their figures are device areas with no allowance for wiring (`make area` on revision 92be731, which
 runs layout/area.tcl on the schematics). The drawn OTA takes 7.6 times its own device area,
 because its two halves are mirrored with a spine pair for every net, so expect the undrawn
 blocks to grow by a smaller factor once drawn.
@@ -270,12 +270,12 @@ blocks to grow by a smaller factor once drawn.
 Block            Count Area each (um2) Source
 ================ ===== =============== ===================
 lpf_ota          8     77025           drawn
-lpf_cbank_c1     2     10802           device area
-lpf_cbank_cl     1     7772            device area
-lpf_cbank_c2     2     2175            device area
+lpf_cbank_c1     2     10692           device area
+lpf_cbank_cl     1     7514            device area
+lpf_cbank_c2     2     2347            device area
 lpf_bias         1     2632            device area
-lpf_core own     1     3050            device area
-Total                  655609          estimate
+lpf_core own     1     4030            device area
+Total                  656454          estimate
 ================ ===== =============== ===================
 
 Noise density
