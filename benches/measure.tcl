@@ -138,15 +138,41 @@ proc measure::notch_figures {curve edge} {
         set g [lindex $band $i 1]
         if {$g <= [lindex $band [expr {$i - 1}] 1] && $g < [lindex $band [expr {$i + 1}] 1]} {
             set notch [lindex $band $i]
+            set frequency [vertex {*}[lrange $band [expr {$i - 1}] [expr {$i + 1}]]]
             break
         }
     }
     if {$notch eq {}} {
         set notch [lindex [lsort -real -index 1 $band] 0]
+        set frequency [lindex $notch 0]
     }
-    lassign $notch frequency floor
-    lassign [span $curve $frequency $high] rebound
+    set floor [lindex $notch 1]
+    lassign [span $curve [lindex $notch 0] $high] rebound
     dict create notch_ratio [expr {$frequency / $edge}] notch_db [expr {$rebound - $floor}]
+}
+
+# Frequency of a notch between three samples around the lowest. Near a zero the power gain
+# is a parabola in frequency, so the vertex of the parabola through the three powers places
+# the zero between the points of the fine sweep. Points more than 1 % apart are too far for
+# the parabola to hold, and the lowest sample stands. The depth stays on the sampled floor.
+proc measure::vertex {before lowest after} {
+    lassign $before f0 g0
+    lassign $lowest f1 g1
+    lassign $after f2 g2
+    if {$f1 - $f0 > 0.01 * $f1 || $f2 - $f1 > 0.01 * $f1} {
+        return $f1
+    }
+    set p0 [expr {pow(10.0, $g0 / 10.0)}]
+    set p1 [expr {pow(10.0, $g1 / 10.0)}]
+    set p2 [expr {pow(10.0, $g2 / 10.0)}]
+    set slope_low [expr {($p1 - $p0) / ($f1 - $f0)}]
+    set slope_high [expr {($p2 - $p1) / ($f2 - $f1)}]
+    set curvature [expr {($slope_high - $slope_low) / ($f2 - $f0)}]
+    if {$curvature <= 0.0} {
+        return $f1
+    }
+    set frequency [expr {($f0 + $f1) / 2.0 - $slope_low / (2.0 * $curvature)}]
+    expr {min(max($frequency, $f0), $f2)}
 }
 
 # Amplitude of one tone over a whole number of its periods ending at the last sample

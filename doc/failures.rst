@@ -384,6 +384,17 @@ Notch read at 190 MHz under mismatch
    with no depth. The notch is now the first local minimum above 1.5 times the edge, which reads
    2.624 to 2.635 in the same runs and leaves every nominal figure unchanged.
 
+Notch place read on the sweep's grid at a crossing
+   ``make crossings`` on revision 92be731 read notch_place at 2.7702 at ff_1v08_105C_bcs, over the
+   row's 2.77. The notch was taken at the lowest point of the fine sweep, whose 0.12 MHz steps are
+   0.43 % of the notch frequency, so the ratio moved in steps of about 0.012. A C2 fixed part of
+   14.71 um in place of 14.7 um read 2.7585 there, a step that 0.07 % of C2 cannot make. The notch
+   frequency is now the vertex of the parabola through the three power gains around the lowest
+   point. On the same circuit (ac bench, drawn OTA, revision 92be731 with the new measurement) it
+   reads 2.630 at ss_1v08_m40C, 2.689 at tt_1v20_27C, 2.753 at ss_1v08_105C and ff_1v32_105C,
+   2.618 to 2.639 over the ten samples at ss_1v08_m40C, and 2.6345, 2.6908 and 2.7656 at the
+   crossings ff_1v08_m40C_wcs, ss_1v08_m40C_bcs and ff_1v08_105C_bcs. C2 stays at 14.7 um.
+
 Attenuation short of the 42 dB aim
    The rebound sets the attenuation from 25 MHz once the notch is in its window, 40.59 dB at
    ss_1v08_m40C to 41.16 dB at ff_1v32_105C (table above), against the 42 dB that leaves room for

@@ -153,6 +153,28 @@ test notch-edge {the ratio is taken to the edge given, not to 10 MHz} -body {
     format %.2f [dict get [measure::notch_figures $curve 11e6] notch_ratio]
 } -result 2.69
 
+test notch-between-points {the notch between two points of the fine sweep is placed by the parabola} -body {
+    set curve [measure::merge [measure::gain_db [prototype_rows 10.03e6]] \
+        [measure::gain_db [linear_rows 10.03e6 22e6 34e6 101]]]
+    lassign [ladder::prototype] c1 l2 c2
+    set exact [expr {1.0 / sqrt($l2 * $c2)}]
+    set ratio [dict get [measure::notch_figures $curve 10.03e6] notch_ratio]
+    list [format %.4f $exact] [expr {abs($ratio - $exact) < 2e-4}]
+} -result {2.6922 1}
+
+test notch-vertex-known {a power parabola's vertex is found from three unequally spaced points} -body {
+    set points {}
+    foreach f {26.90e6 27.00e6 27.15e6} {
+        set power [expr {1e-4 * pow(($f - 26.97e6) / 1e6, 2) + 1e-8}]
+        lappend points [list $f [expr {10.0 * log10($power)}]]
+    }
+    format %.4f [expr {[measure::vertex {*}$points] / 1e6}]
+} -result 26.9700
+
+test notch-vertex-coarse {points more than 1 % apart leave the lowest sample} -body {
+    measure::vertex {20e6 -30.0} {27e6 -70.0} {40e6 -48.0}
+} -result 27e6
+
 test notch-known {depth is the highest gain above the notch less the notch} -body {
     set figures [measure::notch_figures [stopband_curve -70.0 -60.0 -42.0 -48.0] 10e6]
     list [format %.2f [dict get $figures notch_ratio]] [format %.1f [dict get $figures notch_db]]

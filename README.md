@@ -169,7 +169,7 @@ A resistor is always one rppd device. It appears in a row once for each straight
 
 | Bench | Prints | Definition |
 |---|---|---|
-| ac | f3db_mhz, f3db_mid_mhz, ripple_db, atten_db, notch_db, notch_ratio, f3db_code0_mhz, f3db_code15_mhz | edge 3 dB below the gain at 100 kHz, after trim and at code 1000. Ripple is the spread of the gain from 100 kHz to 8 MHz. Attenuation is the gain at 100 kHz less the highest gain from 25 MHz to 200 MHz. On the trimmed sweep, joined with a fine sweep of 0.12 MHz steps from 22 MHz to 34 MHz, the notch is the first local minimum of the sampled gain above 1.5 times the edge (the lowest point up to 200 MHz where there is none): notch_ratio is its frequency over the trimmed edge, and notch_db the highest gain from the notch to 200 MHz less the notch gain. The edges at codes 0000 and 1111 come from the trim search's sweep (60 linear points to 20 MHz). |
+| ac | f3db_mhz, f3db_mid_mhz, ripple_db, atten_db, notch_db, notch_ratio, f3db_code0_mhz, f3db_code15_mhz | edge 3 dB below the gain at 100 kHz, after trim and at code 1000. Ripple is the spread of the gain from 100 kHz to 8 MHz. Attenuation is the gain at 100 kHz less the highest gain from 25 MHz to 200 MHz. On the trimmed sweep, joined with a fine sweep of 0.12 MHz steps from 22 MHz to 34 MHz, the notch is the first local minimum of the sampled gain above 1.5 times the edge (the lowest point up to 200 MHz where there is none): notch_ratio is its frequency over the trimmed edge, with the frequency placed between the points of the fine sweep by the vertex of the parabola through the three power gains around the minimum, and notch_db the highest gain from the notch to 200 MHz less the notch gain. The edges at codes 0000 and 1111 come from the trim search's sweep (60 linear points to 20 MHz). |
 | thd | thd_dbc, hd2_dbc, hd3_dbc, vout_mvpp | 2 MHz tone set for 200 mVpp differential at the output, harmonics 2 to 10 over four periods |
 | noise | vn_uvrms | .noise of the differential output, integrated from 100 kHz to 10 MHz |
 | power | total_mw | supply power averaged over a settled transient at code 1000 |
