@@ -62,7 +62,7 @@ proc bench_figures {parameters} {
             ccc_ff [expr {($ccc + $cf) * 1e15}] \
             icm2q_ua 0.0]
 
-        # Gm's change at twice the tone, through the lead or the lag, under 20 mV
+        # Gm's change at twice the tone, through its phase lead or lag, under 20 mV
         set w2 [expr {4.0 * $card::pi * 2e6}]
         set k [expr {$tkp > 0.0 ? [ladder::cdiv [list $kc 0.0] [list 1.0 [expr {$w2 * $tkp}]]] : [list $kc [expr {$kc * $w2 * $tkz}]]}]
         dict set extra mix1s_na 1000.0
