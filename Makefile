@@ -177,8 +177,21 @@ script-test:
 	tclsh tests/all.tcl
 
 # Every configuration, then the open items
+# The filter's run leaves most cores idle while its faults run, so the other configurations
+# run beside it and their output follows the filter's.
+OTHER_CONFIGS := $(filter-out signoff/lpf.toml,$(CONFIGS))
 signoff: netlist model layout extract
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build/logs; status=0; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); rm -f build/logs/$$name.rc; \
+	    { signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc; } & \
+	done; \
+	signoff run signoff/lpf.toml || status=1; \
+	wait; \
+	for config in $(OTHER_CONFIGS); do \
+	    name=$$(basename $$config .toml); cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 || { echo "signoff run $$config failed"; status=1; }; \
+	done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 test: netlist model layout extract balance build/doc/budget.rst $(LADDERS) script-test signoff
