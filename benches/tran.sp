@@ -11,7 +11,7 @@ vbp sip swp dc 0 sin(0 25m 40meg 11u)
 vwn swn vcm dc 0 ac 0.5 180 sin(0 -25m 1meg 11u)
 vbn sin swn dc 0 sin(0 -25m 40meg 11u)
 
-.options method=gear reltol=1e-4 klu
+.options method=gear reltol=1e-4
 .include $ROOT/benches/trim.inc
 
 .control

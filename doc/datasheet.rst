@@ -109,7 +109,7 @@ Passband ripple, own row                   at most 0.8 dB        0.75 dB        
 Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
 Attenuation, mismatch                      at least 30 dB        40.4 dB                  ss_1v08_m40C, sample 3   transistors    A
 Attenuation, stretch goal                  at least 40 dB        40.6 dB                  ss_1v08_m40C             transistors    A
-Notch over the trimmed edge, own row       2.61 to 2.77          2.635 to 2.757           ss_1v08_m40C, ff         transistors    A
+Notch over the trimmed edge, own row       2.61 to 2.77          2.630 to 2.753           ss_1v08_m40C, ss         transistors    A
 Notch below the stopband rebound, own row  at least 10 dB        19.2 dB                  tt_1v20_27C              transistors    A
 THD, 200 mVpp output at 2 MHz              at most -40 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
 THD, mismatch                              at most -40 dBc       -44.4 dBc                ss_1v08_m40C, sample 10  transistors    A
@@ -126,8 +126,8 @@ C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us        
 Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
 ========================================== ===================== ======================== ======================== ============== ====
 
-The notch lies at 2.687, 2.635, 2.756 and 2.757 times the trimmed edge at tt_1v20_27C,
-ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.4 MHz to 27.8 MHz), 19.2 dB to 20.7 dB under
+The notch lies at 2.689, 2.630, 2.753 and 2.753 times the trimmed edge at tt_1v20_27C,
+ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.5 MHz to 27.7 MHz), 19.2 dB to 20.7 dB under
 the stopband rebound, and the rebound sets the attenuation from 25 MHz at every corner (run A).
 
 Transconductor

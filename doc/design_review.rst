@@ -376,5 +376,5 @@ extracted into all eight places, and are listed per corner in the design failure
      - serious
      - The node capacitance is recounted as built in model/ladder.tcl. C1 has no fixed part, the
        n3 balance pair makes C3 equal to C1, and C2 and CL have new fixed parts. The notch reads
-       2.635 to 2.757 times the edge over the corners, and the ripple rose to 0.62 to 0.71 dB.
+       2.630 to 2.753 times the edge over the corners, and the ripple rose to 0.62 to 0.71 dB.
      - own row notch_place (2.61 to 2.77 at every corner), attenuation_40db, ripple_08.

@@ -430,7 +430,10 @@ Operating points found only by the transient fallback
    0.01 dB and 0.01 MHz. Sample 2's THD reads -48.48 dBc against -48.26 dBc with the fallback
    (HD3 -49.27 against -49.06 dBc), which is the difference between the stepped operating point
    and the one the fallback left. The ac and thd benches solve with KLU now. The noise bench keeps
-   Sparse, because KLU breaks .noise.
+   Sparse, because KLU breaks .noise. The tran bench keeps Sparse too: with KLU its trim search
+   at ss_1v08_m40C found no edge in the clean-clone run of revision 2ff1857, so function_gain,
+   function_rejection and settle read no value there, where KLU had saved only 7 % at
+   tt_1v20_27C.
 
 Model
 -----

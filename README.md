@@ -50,7 +50,7 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | ripple_08_mismatch (own) | at most 0.8 dB | 0.750 dB | ss_1v08_m40C sample 9 | met |
 | model_gm (own) | 176.3 uS to 227.5 uS | 177.4 uS to 218.4 uS | ss_1v08_m40C | met |
 | notch_depth (own) | at least 10 dB | 19.21 dB | tt_1v20_27C | met |
-| notch_place (own) | 2.61 to 2.77 | 2.635 to 2.757 | ss_1v08_m40C, ff_1v32_105C | met |
+| notch_place (own) | 2.61 to 2.77 | 2.630 to 2.753 | ss_1v08_m40C, ss_1v08_105C | met |
 | trim_range_high (own) | at least 10.5 MHz | 10.80 MHz | ss_1v08_m40C | met |
 | trim_range_low (own) | at most 9.5 MHz | 8.33 MHz | ff_1v32_105C | met |
 | model_thd (own) | at most 1.5 dB | 5.09 dB | ff_1v32_105C (4.12 dB at ss_1v08_m40C) | missed, pending |
@@ -65,7 +65,7 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
 | crossing_leak (own) | at most 1 % | 0.014 % | ss_1v08_m40C_bcs | met |
 
-The trim codes found are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The notch lies 19.2 dB to 20.7 dB below the rebound, at 2.635 to 2.757 times the trimmed edge, and the rebound sets the attenuation at every corner, short of the 42 dB aimed at for the fifth-order mode (doc/failures.rst). Of the six planted faults on the filter, bias_ratio (edge_midcode) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, and the bias-ratio slip leaves the model bench without an operating point at ss_1v08_m40C, so those four entries are listed misses. The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The trim codes found are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The notch lies 19.2 dB to 20.7 dB below the rebound, at 2.630 to 2.753 times the trimmed edge, and the rebound sets the attenuation at every corner, short of the 42 dB aimed at for the fifth-order mode (doc/failures.rst). Of the six planted faults on the filter, bias_ratio (edge_midcode) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, and the bias-ratio slip leaves the model bench without an operating point at ss_1v08_m40C, so those four entries are listed misses. The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ### CI time
 
