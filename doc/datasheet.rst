@@ -83,7 +83,7 @@ passives) and ff_1v32_105C (fast, 1.32 V, 105 C, low passives), or over ten fixe
 samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The source column says what was simulated:
 
 * transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
-  cell and banks are their schematics (run A, the clean-clone CI run of revision 0cb3513,
+  cell and banks are their schematics (run A, the clean-clone CI run of revision 58a1caa,
   `signoff run signoff/lpf.toml`);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);

@@ -17,7 +17,7 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 0cb3513. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 58a1caa. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
@@ -69,20 +69,20 @@ The trim codes found are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1
 
 ### CI time
 
-The clean-clone run of revision 0cb3513 took 28.4 minutes of wall time on 8 cores: the build and script tests about 1.5 minutes, crossing 100 s, the lpf rows 880 s, the lpf faults 636 s and the drawn OTA 80 s. The faults are set by bias_ratio_model, whose faulted block bench takes about 400 s to give up its operating point at ss_1v08_m40C and 380 s to find it at ss_1v08_105C. The lpf rows spent about 111 CPU minutes, each run timed from its deck to its last output:
+`make test` runs signoff/lpf.toml with signoff/crossing.toml and signoff/ota.toml beside it, because the filter's fault runs leave most cores idle. The clean-clone run of revision 58a1caa took 32.6 minutes of wall time on 8 cores, over the 30 minutes aimed at: the lpf rows 1184 s, the lpf faults 758 s, and the other two configurations inside the first 4 minutes. The same work took 28.4 minutes in the run of revision 0cb3513 (rows 880 s, faults 636 s, configurations one after another), and every run of 58a1caa took about 1.3 times as long, so the host was slower. The faults are set by bias_ratio_model, whose faulted block bench takes about 400 s to give up its operating point at ss_1v08_m40C and 380 s to find it at ss_1v08_105C. The lpf rows of 58a1caa spent about 151 CPU minutes, each run timed from its deck to its last output:
 
 | Bench | Runs | CPU minutes | Per run, median (longest) |
 |---|---|---|---|
-| thd | 24 | 47.1 | 112 s (223 s) |
-| ac | 24 | 20.9 | 46 s (158 s) |
-| model_thd | 4 | 11.8 | 177 s (213 s) |
-| tran | 4 | 11.5 | 173 s (184 s) |
-| startup | 4 | 6.4 | 95 s (106 s) |
-| model | 4 | 5.6 | 81 s (122 s) |
-| cmfb | 4 | 5.5 | 83 s (105 s) |
-| noise, power, bank, ideal | 10 | 2.5 | |
+| thd | 24 | 59.9 | 140 s (286 s) |
+| ac | 24 | 35.7 | 69 s (230 s) |
+| model_thd | 4 | 15.0 | 225 s (264 s) |
+| tran | 4 | 14.4 | 217 s (227 s) |
+| startup | 4 | 8.6 | 127 s (144 s) |
+| cmfb | 4 | 7.5 | 116 s (145 s) |
+| model | 4 | 7.0 | 96 s (162 s) |
+| noise, power, bank, ideal | 10 | 3.2 | |
 
-The longest ac and thd runs are the cold mismatch samples 7 and 10, whose operating points are still found only by ngspice's transient fallback.
+The longest ac and thd runs are the cold mismatch samples 7 and 10, whose operating points are still found only by ngspice's transient fallback. The cost is not yet cut to the 30 minutes: the faulted model bench's operating point and the thd transient are the places to cut next.
 
 ## Pins
 
@@ -233,7 +233,7 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
-The figures of the model_thd bench on the extracted OTA, from the clean-clone CI run of revision 0cb3513, are listed below (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
+The figures of the model_thd bench on the extracted OTA, from the clean-clone CI run of revision 58a1caa, are listed below (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
 
 | Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
 |---|---|---|---|---|---|---|---|---|---|---|
