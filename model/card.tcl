@@ -31,6 +31,11 @@ namespace eval card {
 
     # Sweep of each ladder run, as the ac bench
     variable sweep "ac dec 50 100k 30meg"
+
+    # Transient of both ladders' THD: the thd bench's settling and window at a 2 ns step,
+    # which moves either ladder's THD and HD3 by at most 0.03 dB against 0.5 ns, at a third
+    # of the cost. A shorter settling time moved it by 0.6 dB.
+    variable thd_tran "tran 2n 4u 2u 2n"
 }
 
 # Read a whole file
@@ -499,6 +504,16 @@ proc card::control {path} {
     error "card: $path has no complete .control block"
 }
 
+# Control text with its one transient analysis replaced
+proc card::with_transient {control tran} {
+    set lines [split $control "\n"]
+    set found [lsearch -all -regexp $lines {^\s*tran\s}]
+    if {[llength $found] != 1} {
+        error "card: the control block holds [llength $found] transient analyses, not one"
+    }
+    join [lreplace $lines $found $found $tran] "\n"
+}
+
 # Ladder deck in the fixture of a filter bench, the ac bench unless named. The cells file
 # holds the bias and banks, and lpf_ota unless a card is given. Control is the deck's
 # .control text.
@@ -518,22 +533,61 @@ proc card::ladder_deck {title header cells card control {bench ac.sp}} {
     join $parts "\n"
 }
 
-# Run one deck in its folder; a non-zero exit or an error line fails
+# Run one deck in its folder; a non-zero exit or an error line fails. Standard output
+# goes to the log and standard error to its own file, because ngspice's notes on
+# standard error otherwise land inside the figure lines and garble them. Returns the log.
 proc card::spice {deck} {
     set folder [file dirname $deck]
     set log [file rootname $deck].log
+    set notes [file rootname $deck].err
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] > $log 2>@1} message]
+    set status [catch {exec ngspice -b [file tail $deck] > $log 2> $notes} message]
     cd $here
     set text [expr {[file exists $log] ? [slurp $log] : ""}]
+    set noted [expr {[file exists $notes] ? [slurp $notes] : ""}]
     if {$status} {
         error "card: ngspice failed on [file tail $deck]: $message"
     }
-    foreach line [split $text "\n"] {
+    foreach line [split "$text\n$noted" "\n"] {
         if {[regexp -nocase {^\s*(error|fatal)\y|aborted|timestep too small|no such vector|not available|failed!} $line]} {
             error "card: [file tail $deck]: [string trim $line]"
         }
     }
     return $text
+}
+
+# Nodesets from a table of 'name = value' lines, as ngspice's print all writes it at an
+# operating point. Branch currents and the devices' own internal nodes, whose names hold
+# a '#', take no nodeset and are left out.
+proc card::nodeset_lines {text} {
+    set lines {}
+    foreach line [split $text "\n"] {
+        if {[string trim $line] eq ""} continue
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            error "card: operating-point line '[string trim $line]' is not 'name = value'"
+        }
+        if {[string first # $name] >= 0} continue
+        if {![string is double -strict $value] || [string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "card: node $name has no voltage: '$value'"
+        }
+        lappend lines ".nodeset v($name)=$value"
+    }
+    if {$lines eq {}} {
+        error "card: the operating point gives no node voltage"
+    }
+    join $lines "\n"
+}
+
+# Operating point of a deck's elements as nodesets, found once by a transient from
+# power-up. Every later analysis of the deck then starts from it and converges in a few
+# Newton steps, where the gmin and source stepping that ngspice tries first can fail
+# on the whole bench, for example with the bias mirrors at half width, and spend minutes
+# before its own transient fallback finds the same point.
+proc card::operating_point {folder name header netlist elements} {
+    set deck [file join $folder $name.sp]
+    spill $deck [join [list "* operating point of $name" ".include $header" ".include $netlist" $elements \
+        ".control" "optran 0 0 0 100n 10u 0" "op" "print all > $name.txt" ".endc" ".end" ""] "\n"]
+    spice $deck
+    nodeset_lines [slurp [file join $folder $name.txt]]
 }

@@ -24,17 +24,13 @@ proc characterise {comparison} {
 
     # Block bench of the extracted OTA, biased by lpf_bias
     puts "characterise: block bench at $corner"
-    set deck [file join $folder block.sp]
-    card::spill $deck [join [list "* lpf_ota block bench at $corner" ".include $header" ".include $netlist" \
-        [card::body [file join $root benches ota.sp]] ".end" ""] "\n"]
-    set block [card::figures [card::spice $deck]]
+    set block [block_figures $folder block "* lpf_ota block bench at $corner" $header $netlist \
+        [file join $root benches ota.sp]]
 
     # Reverse admittance and flicker noise
     puts "characterise: reverse admittance and flicker at $corner"
-    set deck [file join $folder extra.sp]
-    card::spill $deck [join [list "* lpf_ota card figures at $corner" ".include $header" ".include $netlist" \
-        [card::body [file join $root model ota_card.sp]] ".end" ""] "\n"]
-    set extra [card::figures [card::spice $deck]]
+    set extra [block_figures $folder extra "* lpf_ota card figures at $corner" $header $netlist \
+        [file join $root model ota_card.sp]]
 
     # Card, kept in the run folder and under build
     set parameters [card::parameters $block $extra]
@@ -75,6 +71,15 @@ proc characterise {comparison} {
     }
 }
 
+# Figures of a block deck, run from its operating point
+proc block_figures {folder name title header netlist source} {
+    set nodesets [card::operating_point $folder ${name}_op $header $netlist [card::elements $source]]
+    set deck [file join $folder $name.sp]
+    card::spill $deck [join [list $title ".include $header" ".include $netlist" $nodesets \
+        [card::body $source] ".end" ""] "\n"]
+    card::figures [card::spice $deck]
+}
+
 # Transistor ladder's edge at the model's code
 proc compare_edge {corner header netlist folder vdd code model_hz} {
     puts "characterise: transistor ladder at $corner, code [card::bits $code]"
@@ -89,14 +94,16 @@ proc compare_edge {corner header netlist folder vdd code model_hz} {
     measure::say edge_error_pct [card::edge_error_pct $model_hz $transistor_hz]
 }
 
-# THD of both ladders at the model's code, in the thd bench's fixture and transient
+# THD of both ladders at the model's code, in the thd bench's fixture and transient, the
+# transient at the model's own step
 proc compare_thd {corner header netlist folder vdd code cells card} {
     set root $card::root
     set thd {}
     foreach {kind cells card} [list model $cells $card ota $netlist ""] {
         puts "characterise: THD of the $kind ladder at $corner, code [card::bits $code]"
         set control [join [list ".control" [card::pins $code $vdd] \
-            [string map [list thd_out.txt thd_$kind.txt] [card::control [file join $root benches thd.sp]]] \
+            [card::with_transient [string map [list thd_out.txt thd_$kind.txt] \
+                [card::control [file join $root benches thd.sp]]] $card::thd_tran] \
             ".endc"] "\n"]
         set deck [file join $folder thd_$kind.sp]
         card::spill $deck [card::ladder_deck "* $kind ladder THD at $corner" $header $cells $card $control thd.sp]

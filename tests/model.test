@@ -402,6 +402,18 @@ test figures-log {figures from print and meas lines, the last value of a name} -
     card::figures $log
 } -result {gm_lf 2.047489e-04 gm_us 2.0474890000e+02 trim_code 9}
 
+test transient-known {the one transient line of a control block is replaced} -body {
+    card::with_transient "ac lin 1 2meg 2meg\n  tran 0.5n 4u 2u 0.5n\nlinearize v(outp)" "tran 1n 4u 2u 1n"
+} -result "ac lin 1 2meg 2meg\ntran 1n 4u 2u 1n\nlinearize v(outp)"
+
+test transient-none {a control block without a transient fails} -body {
+    card::with_transient "ac lin 1 2meg 2meg\ntransfer x" "tran 1n 4u 2u 1n"
+} -returnCodes error -match glob -result {*holds 0 transient analyses*}
+
+test transient-two {a control block with two transients fails} -body {
+    card::with_transient "tran 1n 1u\ntran 1n 4u 2u 1n" "tran 1n 4u 2u 1n"
+} -returnCodes error -match glob -result {*holds 2 transient analyses*}
+
 test pins-code {code 1001 drives t3 and t0 from the supply} -body {
     card::pins 9 1.08
 } -result "alter vt3 dc = 1.08\nalter vt2 dc = 0\nalter vt1 dc = 0\nalter vt0 dc = 1.08"
@@ -482,6 +494,38 @@ test spice-clean {a clean run gives its figures} -body {
     card::spill $deck "* clean\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet current_ma = -i(v1)*1e3\nprint current_ma\n.endc\n.end\n"
     format %.3f [dict get [card::figures [card::spice $deck]] current_ma]
 } -result 1.000
+
+test spice-notes {notes on standard error go to their own file and leave the figure lines whole} -body {
+    set deck [file join [temporaryDirectory] notes.sp]
+    card::spill $deck "* notes\nv1 a 0 1\nr1 a 0 1k\n.nodeset v(nowhere)=1\n.control\nop\nlet current_ma = -i(v1)*1e3\nprint current_ma\n.endc\n.end\n"
+    set text [card::spice $deck]
+    list [format %.3f [dict get [card::figures $text] current_ma]] [string match *nowhere* $text] \
+        [string match *nowhere* [card::slurp [file join [temporaryDirectory] notes.err]]]
+} -result {1.000 0 1}
+
+# Operating points as nodesets
+test nodeset-known {node voltages become nodesets, branch currents and device nodes are left out} -body {
+    card::nodeset_lines "vdd#branch = -1.2e-03\nvdd = 1.2\nxg.pb = 6.2962674737e-01\n\nn.xg.x0.nsg13_lv_pmos#gp = 0.63\nxg.x22.dt = 0\n"
+} -result ".nodeset v(vdd)=1.2\n.nodeset v(xg.pb)=6.2962674737e-01\n.nodeset v(xg.x22.dt)=0"
+
+test nodeset-garbled {a node voltage that is not a number fails} -body {
+    card::nodeset_lines "vdd = 1.2\nxg.pb = nan\n"
+} -returnCodes error -match glob -result {*node xg.pb has no voltage*}
+
+test nodeset-line {a line that is not 'name = value' fails} -body {
+    card::nodeset_lines "vdd = 1.2\nxg.pb 0.63\n"
+} -returnCodes error -match glob -result {*is not 'name = value'*}
+
+test nodeset-empty {a table without node voltages fails} -body {
+    card::nodeset_lines "vdd#branch = -1.2e-03\n"
+} -returnCodes error -match glob -result {*gives no node voltage*}
+
+test operating-point {a divider's nodes come back at 1 V and 0.25 V} -body {
+    set folder [temporaryDirectory]
+    card::spill [file join $folder empty.spice] "* nothing\n"
+    set empty [file join $folder empty.spice]
+    card::operating_point $folder divider $empty $empty "v1 a 0 1\nr1 a b 3k\nr2 b 0 1k"
+} -match regexp -result {^\.nodeset v\(a\)=1\.0+e\+00\n\.nodeset v\(b\)=2\.50*e-01$}
 
 test bench-outside {the model bench fails outside signoff} -body {
     exec env -u SIGNOFF_CORNER tclsh [file join $here .. model characterise.tcl] edge
