@@ -657,3 +657,84 @@ Held outputs hide the fixed sink balance
    The held copies absorb the common-mode current that a wrong fixed sink leaves (14 uA at
    ff_1v32_105C), so only the whole filter showed it. The block bench prints cm_offset_mv from an
    OTA with its outputs free.
+
+Model bench run time
+--------------------
+
+The notes in this section come from ``signoff sim signoff/lpf.toml BENCH --corner C --samples 0``
+with the extracted OTA, on revision f50e59e before the change and on 47b8993 after it. The faulted
+runs are the same command in a copy of the tree with tests/faults/bias_ratio.patch applied and
+``make netlist`` run. Times are the wall time of one such call on the shared host, with at most
+one other run of this work beside it.
+
+Figure line garbled by ngspice's notes
+   With lpf_bias's output mirrors at half width (fault bias_ratio_model), the model bench stopped
+   at ss_1v08_m40C after 344 s with "figure ph_10m is missing", so the fault counted no catch
+   there. The block bench had in fact found its operating point. ngspice writes its solver notes
+   to standard error at once, while the figures on standard output are buffered, and the bench
+   sent both into one log, so a note landed inside the line ``ph_10m = -1.033e+00``. The model
+   bench now sends standard error to a file of its own beside each log (``block.err``), reads
+   figures from the log alone and scans both for errors.
+
+Operating point searched again at every analysis
+   ngspice solves the operating point again before every analysis, and the block bench and
+   ota_card.sp each run nine (an op, six AC sweeps, noise and a transient). With the mirrors at
+   half width, each of them failed dynamic gmin, true gmin and source stepping at ss_1v08_m40C
+   before ngspice's transient fallback found the point, about 20 s each, and the same happened
+   at ss_1v08_105C (217 s for the whole bench there). A deck of lpf_bias and one OTA fails the
+   same way, while lpf_bias alone converges at its first Newton iteration, so it is the OTA at
+   half current that defeats the stepping. The healthy OTA needed dynamic gmin stepping at
+   ss_1v08_m40C and fell back to source stepping four times at tt_1v20_27C.
+
+   The model bench now solves each block deck once in a deck of its elements alone
+   (``block_op.sp``, ``extra_op.sp``), by a 10 us transient from power-up with the stepping
+   skipped (ngspice's ``optran 0 0 0 100n 10u 0``, 5 s to 7 s), and writes every node voltage
+   into the block deck as a nodeset. Each analysis then converges in a few Newton steps with no
+   stepping, to an exact operating point. The bias is up in every run (idd_ua of the Gm copy
+   reads 252.8 uA healthy and 129.6 uA faulted at ss_1v08_m40C, half as the fault intends).
+   Every figure of the model bench and the card agree with the runs before the change within 0.07 %
+   (icm2q_ua at ss_1v08_m40C, a quadrature part of 0.19 uA), the card within its sixth digit,
+   and model_gm and model_edge are unchanged:
+
+   ============  ===========  ==========  ===========  ==========  ===============  ==============
+   Corner        model_gm     model_edge  Time before  Time after  Faulted model_gm  Faulted time
+   ============  ===========  ==========  ===========  ==========  ===============  ==============
+   ss_1v08_m40C  177.37 uS    0.209 %     110 s        45 s        125.00 uS         344 s, 46 s
+   tt_1v20_27C   202.60 uS    0.241 %     158 s        46 s        145.52 uS         51 s
+   ss_1v08_105C  190.21 uS    0.549 %     95 s         53 s        135.97 uS         217 s, 43 s
+   ff_1v32_105C  218.35 uS    0.780 %     72 s         44 s        146.06 uS         47 s
+   ============  ===========  ==========  ===========  ==========  ===============  ==============
+
+   The faulted time gives the run before the change where one was made (at ss_1v08_m40C it gave
+   no figure) and the run after it. The faulted model_gm misses the row's 176.3 uS at every
+   corner, so bias_ratio_model is caught at all four. At ss_1v08_105C it reads 135.969 uS both
+   before and after.
+
+Model THD transient
+   model_thd ran both ladders in the thd bench's transient (0.5 ns step, 2 us settling, four
+   periods of 2 MHz), and the transistor ladder took about 100 s of each run. The ladders now run
+   at a 2 ns step, which moves their THD by at most 0.03 dB. A settling time of 1 us moved the
+   transistor ladder's THD by 0.57 dB at ss_1v08_m40C (HD2 -72.2 dBc against -93.1 dBc), so the
+   settling stays at 2 us. THD in dBc and the bench's time, before and after:
+
+   ============  ==============  ==============  ===============  ===========
+   Corner        Model ladder    Transistors     thd_error_db     Time
+   ============  ==============  ==============  ===============  ===========
+   ss_1v08_m40C  -52.21/-52.20   -48.09/-48.10   -4.117/-4.098    246 s/75 s
+   tt_1v20_27C   -50.10/-50.09   -50.16/-50.15   +0.055/+0.060    226 s/70 s
+   ss_1v08_105C  -54.13/-54.12   -54.77/-54.77   +0.639/+0.647    158 s/68 s
+   ff_1v32_105C  -56.83/-56.86   -51.75/-51.76   -5.089/-5.093    148 s/68 s
+   ============  ==============  ==============  ===============  ===========
+
+   HD3 moves as THD does. HD2 of these runs without mismatch lies at -93 dBc to -139 dBc and
+   moves by up to 0.8 dB at those levels. The runs after the change came from the tree just
+   before 47b8993, whose model code differs from it only in comments. A rerun on 47b8993 at
+   ff_1v32_105C gave the same three figures in 64 s.
+
+OTA block bench
+   The ota bench (benches/ota.sp as a plain deck) cannot take nodesets from its own first
+   operating point, so it still solves it at every analysis. It took 55 s, 78 s, 43 s and 34 s in
+   signoff/lpf.toml and 45 s, 84 s, 39 s and 34 s in signoff/ota.toml at ss_1v08_m40C,
+   tt_1v20_27C, ss_1v08_105C and ff_1v32_105C (deck as in f50e59e). It needs dynamic
+   gmin stepping at ss_1v08_m40C and falls back to source stepping at four of its analyses at
+   tt_1v20_27C, which is why tt is its slowest corner.
