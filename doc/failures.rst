@@ -731,6 +731,12 @@ Model THD transient
    before 47b8993, whose model code differs from it only in comments. A rerun on 47b8993 at
    ff_1v32_105C gave the same three figures in 64 s.
 
+   The thd bench itself keeps its 0.5 ns step. Its deck from ``signoff sim signoff/lpf.toml thd
+   --corner ss_1v08_m40C --samples 2`` (revision c06d192), rerun by hand with the 2 ns step on
+   mismatch samples 1 and 2, moved THD by 0.008 dB and 0.012 dB (-48.03 and -48.48 dBc), HD2 by
+   at most 0.03 dB (-56.9 and -62.4 dBc) and HD3 by 0.001 dB, and took 84 s and 71 s with its
+   trim search against about 140 s.
+
 OTA block bench
    The ota bench (benches/ota.sp as a plain deck) cannot take nodesets from its own first
    operating point, so it still solves it at every analysis. It took 55 s, 78 s, 43 s and 34 s in
