@@ -13,7 +13,15 @@ rloadn outn loadn 1m
 xclp loadp 0 cap_cmim w=18.2u l=18.2u m=1
 xcln loadn 0 cap_cmim w=18.2u l=18.2u m=1
 
-xdut vdd 0 inp inn outp outn vcm en t3 t2 t1 t0 cmo1 cmi1 cmol cmil cmo3 cmi3 lpf_core
+* Core inside a wrapper, so that its nets carry the filter's names and take its operating point guess
+.subckt lpf_probe vdd vss inp inn outp outn vcm en t3 t2 t1 t0 cmo1 cmi1 cmol cmil cmo3 cmi3
+xcore vdd vss inp inn outp outn vcm en t3 t2 t1 t0 cmo1 cmi1 cmol cmil cmo3 cmi3 lpf_core
+.ends lpf_probe
+xdut vdd 0 inp inn outp outn vcm en t3 t2 t1 t0 cmo1 cmi1 cmol cmil cmo3 cmi3 lpf_probe
+.include $ROOT/benches/nodeset_core.inc
+.nodeset v(vcm)=0.5799 v(inp)=0.5799 v(inn)=0.5799 v(outp)=0.5772 v(outn)=0.5772
+.nodeset v(loadp)=0.5772 v(loadn)=0.5772 v(en)=1.08 v(t3)=1.08 v(t2)=0 v(t1)=0 v(t0)=0
+.nodeset v(cmo1)=0.3226 v(cmi1)=0.3226 v(cmol)=0.3226 v(cmil)=0.3226 v(cmo3)=0.3226 v(cmi3)=0.3226
 
 * Loop probes: a voltage source from cmo to cmi and a current into cmo on every node
 vz1 cmi1 cmo1 dc 0 ac 0

@@ -23,6 +23,8 @@ xcan an ap cap_cmim w=27.4e-6 l=27.4e-6 m=1
 xcbp bp bn cap_cmim w=27.4e-6 l=27.4e-6 m=1
 xcbn bn bp cap_cmim w=27.4e-6 l=27.4e-6 m=1
 
+.include $ROOT/benches/nodeset_gyrator.inc
+
 * differential test currents into each node
 iia an ap dc 0 ac 1u
 iib bn bp dc 0 ac 0

@@ -228,6 +228,22 @@ proc measure::harmonic_dbc {samples frequency periods order} {
     expr {20.0 * log10($harmonic / $fundamental)}
 }
 
+# Common mode of each ladder node at twice the tone, in mV of amplitude, and the largest.
+# The rows hold time and the common mode of n1, nL and n3 (the outputs).
+proc measure::cm2_figures {rows frequency periods} {
+    set figures {}
+    set largest {}
+    foreach name {n1 nl out} index {1 2 3} {
+        set amplitude [expr {1e3 * [tone [pick $rows $index] [expr {2.0 * $frequency}] [expr {2 * $periods}]]}]
+        dict set figures cm2_${name}_mv $amplitude
+        if {$largest eq {} || $amplitude > $largest} {
+            set largest $amplitude
+        }
+    }
+    dict set figures cm2_max_mv $largest
+    return $figures
+}
+
 # Loop gain by Middlebrook's double injection from the two probe runs
 proc measure::loop_gain {voltage_rows current_rows} {
     if {[llength $voltage_rows] != [llength $current_rows]} {
@@ -489,6 +505,10 @@ proc measure::bench {name folder} {
             say hd2_dbc [harmonic_dbc $rows 2e6 4 2]
             say hd3_dbc [harmonic_dbc $rows 2e6 4 3]
             say vout_mvpp [expr {2000.0 * $amplitude}]
+            set common [read_table [file join $folder thd_cm.txt] 4]
+            dict for {key value} [cm2_figures $common 2e6 4] {
+                say $key $value
+            }
         }
         tran {
             set output [read_table [file join $folder tran_out.txt] 3]

@@ -292,13 +292,74 @@ test harmonic-short {a record shorter than the window fails} -body {
     measure::harmonic_dbc [lrange [sine_rows 2e6 {0.1 0.001}] 0 300] 2e6 4 2
 } -returnCodes error -match glob -result {*shorter than*}
 
+# Sample the common mode of n1, nL and n3 at vcm with a tone and its second harmonic on each
+proc cm_rows {frequency amplitudes} {
+    set rows {}
+    set step [expr {1.0 / ($frequency * 200.0)}]
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * $step}]
+        set row [list $t]
+        foreach a $amplitudes {
+            set fundamental [expr {0.003 * sin(2.0 * $measure::pi * $frequency * $t)}]
+            set second [expr {$a * sin(2.0 * $measure::pi * 2.0 * $frequency * $t + 0.7)}]
+            lappend row [expr {0.6 + $fundamental + $second}]
+        }
+        lappend rows $row
+    }
+    return $rows
+}
+
+test cm2-known {each node reads its own common mode at twice the tone, in mV} -body {
+    set figures [measure::cm2_figures [cm_rows 2e6 {0.055 0.020 0.004}] 2e6 4]
+    lmap key {cm2_n1_mv cm2_nl_mv cm2_out_mv cm2_max_mv} {format %.3f [dict get $figures $key]}
+} -result {55.000 20.000 4.000 55.000}
+
+test cm2-worst-last {the largest is kept when it lies on the output} -body {
+    set figures [measure::cm2_figures [cm_rows 2e6 {0.004 0.020 0.055}] 2e6 4]
+    lmap key {cm2_n1_mv cm2_out_mv cm2_max_mv} {format %.3f [dict get $figures $key]}
+} -result {4.000 55.000 55.000}
+
+test cm2-short {a record shorter than the window fails} -body {
+    measure::cm2_figures [lrange [cm_rows 2e6 {0.01 0.01 0.01}] 0 300] 2e6 4
+} -returnCodes error -match glob -result {*shorter than*}
+
 test thd-bench-harmonics {the thd bench prints HD2 and HD3 beside THD} -body {
     set folder [file join [temporaryDirectory] thd-bench]
     file mkdir $folder
     file copy -force [scratch thd_out.txt [sine_rows 2e6 {0.1 0.002 0.0005}]] [file join $folder thd_out.txt]
+    file copy -force [scratch thd_cm.txt [cm_rows 2e6 {0.005 0.006 0.007}]] [file join $folder thd_cm.txt]
     set printed [exec tclsh [file join $::here .. benches measure.tcl] thd $folder]
     list [regexp {hd2_dbc = -33\.97} $printed] [regexp {hd3_dbc = -46\.02} $printed]
 } -result {1 1}
+
+test thd-bench-common-mode {the thd bench prints every node's common mode and the largest} -body {
+    set folder [file join [temporaryDirectory] thd-bench-cm]
+    file mkdir $folder
+    file copy -force [scratch thd_out.txt [sine_rows 2e6 {0.1 0.002 0.0005}]] [file join $folder thd_out.txt]
+    file copy -force [scratch thd_cm.txt [cm_rows 2e6 {0.012 0.031 0.008}]] [file join $folder thd_cm.txt]
+    set printed [exec tclsh [file join $::here .. benches measure.tcl] thd $folder]
+    lmap name {n1 nl out max} {
+        regexp "cm2_${name}_mv = (\\S+)" $printed -> value
+        format %.2f $value
+    }
+} -result {12.00 31.00 8.00 31.00}
+
+test thd-bench-no-common-mode {the thd bench fails without its common-mode record} -body {
+    set folder [file join [temporaryDirectory] thd-no-cm]
+    file mkdir $folder
+    file copy -force [scratch thd_out.txt [sine_rows 2e6 {0.1 0.002 0.0005}]] [file join $folder thd_out.txt]
+    catch {exec tclsh [file join $::here .. benches measure.tcl] thd $folder} out
+    set out
+} -match glob -result {*Error:*thd_cm.txt*}
+
+test thd-bench-garbled-common-mode {the thd bench fails on a garbled common-mode record} -body {
+    set folder [file join [temporaryDirectory] thd-garbled-cm]
+    file mkdir $folder
+    file copy -force [scratch thd_out.txt [sine_rows 2e6 {0.1 0.002 0.0005}]] [file join $folder thd_out.txt]
+    file copy -force [file join $::here cases garbled_cm.txt] [file join $folder thd_cm.txt]
+    catch {exec tclsh [file join $::here .. benches measure.tcl] thd $folder} out
+    set out
+} -match glob -result {*Error:*not a number*}
 
 test thd-bench-missing {the thd bench fails without its record} -body {
     set folder [file join [temporaryDirectory] thd-empty]

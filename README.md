@@ -170,7 +170,7 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | Bench | Prints | Definition |
 |---|---|---|
 | ac | f3db_mhz, f3db_mid_mhz, ripple_db, atten_db, notch_db, notch_ratio, f3db_code0_mhz, f3db_code15_mhz | edge 3 dB below the gain at 100 kHz, after trim and at code 1000. Ripple is the spread of the gain from 100 kHz to 8 MHz. Attenuation is the gain at 100 kHz less the highest gain from 25 MHz to 200 MHz. On the trimmed sweep, joined with a fine sweep of 0.12 MHz steps from 22 MHz to 34 MHz, the notch is the first local minimum of the sampled gain above 1.5 times the edge (the lowest point up to 200 MHz where there is none): notch_ratio is its frequency over the trimmed edge, with the frequency placed between the points of the fine sweep by the vertex of the parabola through the three power gains around the minimum, and notch_db the highest gain from the notch to 200 MHz less the notch gain. The edges at codes 0000 and 1111 come from the trim search's sweep (60 linear points to 20 MHz). |
-| thd | thd_dbc, hd2_dbc, hd3_dbc, vout_mvpp | 2 MHz tone set for 200 mVpp differential at the output, harmonics 2 to 10 over four periods |
+| thd | thd_dbc, hd2_dbc, hd3_dbc, vout_mvpp, cm2_n1_mv, cm2_nl_mv, cm2_out_mv, cm2_max_mv | 2 MHz tone set for 200 mVpp differential at the output, harmonics 2 to 10 over the four periods after 1.5 us of settling, at steps of 2.5 ns. cm2 is the amplitude at 4 MHz of the common mode of n1, nL and n3 (the outputs) over the same periods, and cm2_max_mv the largest of the three |
 | noise | vn_uvrms | .noise of the differential output, integrated from 100 kHz to 10 MHz |
 | power | total_mw | supply power averaged over a settled transient at code 1000 |
 | tran | gain_db, rejection_db, settle_us, cm_dev_mv | supply ramp of 1 us with en high, then from 11 us a 1 MHz wanted tone and a 40 MHz blocker of 100 mVpp each |
@@ -181,9 +181,9 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | model_thd | model_thd_dbc, ota_thd_dbc, thd_error_db, thd_error_abs_db, and the figures of model | command bench (`model/characterise.tcl thd`): the same characterisation and trim, then both ladders at the model's code in the thd bench's fixture and transient (2 MHz, level set for 200 mVpp differential output, harmonics 2 to 10), and the model's THD less the transistors'. It is a bench of its own so that the planted fault on model_gm runs only the shorter model bench |
 | ideal | error_db, error_mhz, notch_mhz | command bench (model/ideal.tcl), run once: the ideal Gm-C ladder (eight model OTAs of exactly 200 uS and ideal capacitors) against the RLC prototype less its 6.02 dB, largest difference in dB from 5 kHz to 50 MHz |
 
-Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
+Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. Those two codes were swept in the binary search unless the code is 0000, so their edges are reused. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
 
-The ac and thd benches solve with KLU (`.options klu`). With ngspice's default solver the operating points of some cold mismatch samples were found only by the transient fallback, and with KLU they converge by gmin stepping in about three quarters of the time (doc/failures.rst). The noise bench keeps the default solver, because KLU breaks .noise.
+The ac and thd benches solve with KLU (`.options klu`). The noise bench keeps the default solver, because KLU breaks .noise. Every filter bench starts its operating points from `benches/nodeset.inc`, each named net of the filter at its value in the nominal run at ss_1v08_m40C, and the gyrator bench from `benches/nodeset_gyrator.inc`. From there each operating point converges in 0.2 s to 0.6 s without gmin stepping at the four corners and in the mismatch samples, where stepping took 1.5 s to 4 s and in some cold samples failed to ngspice's transient fallback (doc/failures.rst). The tables hold the extracted OTA's net names, so they are rewritten when the OTA's nets change. A missing net is only warned about, but an operating point that falls back to gmin stepping shows in the run log again.
 
 `benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA with 100 mV of swing per wire, on the outputs (sat_margin_mv) and on the inputs (sat_in_margin_mv), and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
 
