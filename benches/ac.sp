@@ -1,5 +1,6 @@
 * Filter AC response
 .include $ROOT/benches/filter.inc
+.include $ROOT/benches/nodeset.inc
 
 vdd vdd 0 dc {vdd}
 vens ens 0 dc {vdd}

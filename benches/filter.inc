@@ -1,7 +1,6 @@
 * Filter in its test fixture
 .include $ROOT/netlist/lpf_top.spice
 .include $ROOT/benches/fixture.inc
-.include $ROOT/benches/nodeset.inc
 
 * Next-stage load, 0.5 pF per output
 xclp outp 0 cap_cmim w=18.2u l=18.2u m=1

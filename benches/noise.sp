@@ -1,5 +1,6 @@
 * Filter output noise
 .include $ROOT/benches/filter.inc
+.include $ROOT/benches/nodeset.inc
 
 vdd vdd 0 dc {vdd}
 vens ens 0 dc {vdd}

@@ -1,5 +1,6 @@
 * Filter supply power
 .include $ROOT/benches/filter.inc
+.include $ROOT/benches/nodeset.inc
 
 vdd vdd 0 dc {vdd}
 vens ens 0 dc {vdd}

@@ -57,6 +57,8 @@ set leak = $&value
 set ratio = 1
 
 * ramp the supply in 1 us with en high
+* Let the step grow to 50 ns here and in the two en cases. The ratio and the start-up leg read the
+* same as with steps of 10 ns.
 echo "case ramp_1us: supply ramp of 1 us, en high"
 alterparam v0=0
 alterparam ea=1
@@ -64,7 +66,7 @@ alterparam eb=1
 alterparam ec=1
 alterparam ed=1
 reset
-tran 10n 20u uic
+tran 10n 20u 0 50n uic
 let last = length(time) - 1
 let value = i(vref)[last] / $iop
 let leak = 100 * (abs(@n.xdut.xms.nsg13_lv_nmos[ids]) + abs(@n.xdut.xmsp.nsg13_lv_pmos[ids])) / $iop
@@ -102,7 +104,7 @@ alterparam t3=7u
 alterparam ea=0
 alterparam eb=0
 reset
-tran 10n 25u uic
+tran 10n 25u 0 50n uic
 let last = length(time) - 1
 let value = i(vref)[last] / $iop
 let early = 1e6 * vecmax(abs(i(vref)) * (time lt 5.9u))
@@ -124,7 +126,7 @@ alterparam ea=1
 alterparam eb=1
 alterparam ec=0
 reset
-tran 10n 30u
+tran 10n 30u 0 50n
 let last = length(time) - 1
 let value = i(vref)[last] / $iop
 let early = 1e6 * vecmax(abs(i(vref)) * (time gt 11u) * (time lt 11.9u))

@@ -657,3 +657,103 @@ Held outputs hide the fixed sink balance
    The held copies absorb the common-mode current that a wrong fixed sink leaves (14 uA at
    ff_1v32_105C), so only the whole filter showed it. The block bench prints cm_offset_mv from an
    OTA with its outputs free.
+
+Bench cost
+----------
+
+These notes come from the ac, thd, tran, startup, cmfb and gyrator benches on the drawn OTA at
+revision f50e59e and on the benches changed here. Times were taken with two other runs of these
+benches and the other work on the machine (load average 5 to 8 on 8 cores), so they lie between
+an idle core and CI's full load.
+
+Operating points by gmin stepping
+   Every operating point of the filter benches failed its first Newton iteration on a singular
+   matrix and was found by gmin stepping, in 1.5 s to 4.5 s with KLU and about 5 s with Sparse.
+   A thd run at tt_1v20_27C spent 33.5 s of its 126 s in the trim search (two operating points
+   and six sweeps, almost all of it their operating points, because 60 AC points cost under
+   0.1 s), 4.0 s in the gain point and 86.3 s in the transient. An ac run spent 22.5 s in the
+   search and 15.1 s in its own five sweeps. In the cold mismatch samples 7 and 10 every
+   operating point failed gmin and source stepping and came from the transient fallback (18 and
+   20 of them in a thd run, 283 s), and so did the gyrator bench's at ss_1v08_m40C. A nodeset on
+   the ladder's nodes alone still needed gmin stepping. A nodeset on every named net of the
+   filter at its value in the nominal run at ss_1v08_m40C (``benches/nodeset.inc``) converges at
+   once, in 0.2 s to 0.6 s, at the four corners and in all 20 CI samples of the ac and thd
+   benches (48 runs, no stepping and no fallback in any log). At that corner it lands within
+   6 uV of the stepped operating point on every net. Nodesets at the tt_1v20_27C values
+   converged at tt, ff and ss_1v08_105C but needed gmin stepping cold, where it then took
+   longer than without them. Under KLU a nodeset on a net that has no diagonal entry stops
+   ngspice with "out of memory": the nets driven by a source and lpf_bias's rq and rs are left
+   out. The gyrator bench has its own table (``benches/nodeset_gyrator.inc``), and its figures
+   read the same as before to 5e-5 degrees at the four corners.
+
+Bank plates left charged by the transient fallback
+   In the cold mismatch sample 10 the fallback left the floating plates of the open bank
+   switches (d0 to d2 of xc1, xcl and xc3) at about 0.57 V, where the settled operating point
+   holds them at 0 V. The thd transient started from there, and HD3 read -49.14 dBc against
+   -49.33 dBc from the settled point, THD -44.36 against -44.44 dBc.
+
+Tran bench started from the nodesets
+   ngspice seeds a uic transient with the nodesets, so with the filter's table the tran bench's
+   supply ramp no longer started from zero, and settle_us read 2.686 us against 2.048 us at
+   ss_1v08_m40C. The tran bench takes no nodesets, and its trim search keeps gmin stepping on
+   Sparse. KLU still breaks its search there: every operating point fell back to a transient and
+   the first sweep found no edge.
+
+THD transient settling and step
+   The thd transient ran 4 us at steps of 0.5 ns and kept the last four periods. On the worst
+   cold sample (10, code 0001, hand runs of the thd deck from the settled operating point):
+
+   ======= ======== ======== ======== ======== ============ ======
+   Step    Settling THD dBc  HD2 dBc  HD3 dBc  n1 cm2 (mV)  Time
+   ======= ======== ======== ======== ======== ============ ======
+   0.5 ns  2 us     -44.441  -46.435  -49.326  51.39        100 s
+   0.5 ns  1 us     -44.141  -46.338  -48.780  51.08        74 s
+   1 ns    2 us     -44.442  -46.436  -49.326  51.39        50 s
+   1 ns    1.5 us   -44.442  -46.436  -49.325  51.39        63 s
+   2 ns    2 us     -44.446  -46.438  -49.326  51.39        33 s
+   4 ns    2 us     -44.458  -46.442  -49.315  51.41        18 s
+   ======= ======== ======== ======== ======== ============ ======
+
+   A settling of 1 us moved HD3 by 0.55 dB, and 1.5 us by under 0.001 dB. In the nominal run at
+   ss_1v08_m40C, whose HD2 of -93 dBc is integration error, steps of 2 ns moved HD2 by 0.03 dB and
+   steps of 4 ns by 0.06 dB. The thd bench settles 1.5 us and steps at 2.5 ns, where a period
+   holds a whole number of steps, and a run takes 20 s to 32 s in place of 121 s to 283 s.
+
+Start-up bench steps
+   The start-up bench spent 114 s at ss_1v08_m40C, 40 s of it in the en toggle case and 45 s in
+   the 1 us ramp and en_late cases, all at steps of 10 ns. With steps of up to 50 ns in those
+   three cases start_ratio (0.999997) and leak_pct (0.0256 %) read the same and the run takes
+   59 s. idd_off_ua reads 0.961 against 0.963 uA. The 1 ms ramp keeps its 0.5 us step, which
+   the cold crossing with bcs passives needs.
+
+Trim search sweeps
+   The search swept the code it found and the code above it again after the binary search, but
+   both were swept in the binary search unless the code is 0000. It keeps their edges now, so it
+   runs four sweeps in place of six. The code and f3db_mhz read the same as before in every ac
+   and thd run at the four corners and in the 20 CI samples.
+
+Cheaper benches on the worst cold sample
+   The worst cold mismatch sample by THD and by HD2 is 10, before and after the change. Before:
+   the benches of revision f50e59e (``signoff sim signoff/lpf.toml thd --corner ss_1v08_m40C
+   --samples 10``, and its ac deck run by hand on the same sample). After: this revision
+   (``signoff sim signoff/lpf.toml ac thd``). Both extracted OTA.
+
+   ============== ========= ========= ========
+   Figure         Before    After     Change
+   ============== ========= ========= ========
+   trim code      0001      0001
+   f3db_mhz       10.2162   10.2134   -0.027 %
+   thd_dbc        -44.362   -44.450   -0.087
+   hd2_dbc        -46.434   -46.439   -0.006
+   hd3_dbc        -49.137   -49.325   -0.188
+   cm2_n1_mv      51.396    51.386    -0.010
+   cm2_nl_mv      37.805    37.784    -0.021
+   cm2_out_mv     42.796    42.764    -0.032
+   ============== ========= ========= ========
+
+   HD3 moves by more than 0.1 dB because the run before took every operating point from the
+   transient fallback, with the bank plates charged (see above). Against today's transient from
+   the settled operating point, the change moves THD by 0.009 dB, HD2 by 0.004 dB, HD3 by
+   0.0004 dB and each node's common mode by under 0.03 mV. In the nominal run and the other nine
+   cold samples (sample 7 came from the fallback too), THD, HD2 and HD3 moved by at most 0.04 dB
+   and each node's common mode by at most 0.033 mV.
