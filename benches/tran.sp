@@ -18,8 +18,8 @@ vbn sin swn dc 0 sin(0 -25m 40meg 11u)
 * Start from zero with the supply ramp
 * The deck takes none of the filter's nodesets, because ngspice would start a uic transient
 * from them.
-* Steps of up to 10 ns read gain and rejection within 0.02 dB, settle_us within 1 ns and
-* cm_dev_mv within 0.3 mV of steps of 1 ns at ss_1v08_m40C, in a quarter of the time.
+* Steps of up to 10 ns read gain and rejection within 0.06 dB, settle_us within 1 ns and
+* cm_dev_mv within 0.3 mV of steps of 1 ns at the four corners, in a third of the time.
 tran 1n 14u 0 10n uic
 linearize v(sip) v(sin) v(outp) v(outn) v(xdut.xcore.n1p) v(xdut.xcore.n1n) v(xdut.xcore.nlp) v(xdut.xcore.nln)
 set wr_singlescale

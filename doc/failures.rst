@@ -719,6 +719,25 @@ THD transient settling and step
    steps of 4 ns by 0.06 dB. The thd bench settles 1.5 us and steps at 2.5 ns, where a period
    holds a whole number of steps, and a run takes 20 s to 32 s in place of 121 s to 283 s.
 
+Tran bench steps
+   The tran bench stepped at 1 ns through all 14 us, though nothing but the common mode's
+   settling happens from the end of the ramp to 11 us. With steps of up to 10 ns (the blocker's
+   period holds at least 2.5 of them, and the step control takes smaller ones), the four corners
+   read:
+
+   ============ ================= =============== ============= =============
+   Corner       gain_db           rejection_db    settle_us     cm_dev_mv
+   ============ ================= =============== ============= =============
+   tt_1v20_27C  -0.3125 / -0.3182 40.814 / 40.822 1.532 / 1.531 8.59 / 8.42
+   ss_1v08_m40C -0.3066 / -0.2965 40.562 / 40.580 2.048 / 2.047 15.51 / 15.21
+   ss_1v08_105C -0.4520 / -0.4529 41.099 / 41.081 1.649 / 1.648 5.70 / 5.55
+   ff_1v32_105C -0.3357 / -0.3439 41.343 / 41.292 0.961 / 0.961 5.55 / 5.37
+   ============ ================= =============== ============= =============
+
+   Each cell holds the figure at steps of 1 ns (revision f50e59e) and at steps of up to 10 ns,
+   with the same trim code. A run takes 66 s to 98 s in place of 175 s to 303 s. Steps of up to
+   5 ns read within 0.001 dB and 0.05 mV of those of 10 ns at ss_1v08_m40C.
+
 Start-up bench steps
    The start-up bench spent 114 s at ss_1v08_m40C, 40 s of it in the en toggle case and 45 s in
    the 1 us ramp and en_late cases, all at steps of 10 ns. With steps of up to 50 ns in those
