@@ -1,7 +1,7 @@
 * Operating point guess inside the filter core
 * Each named net of lpf_core at its value in the nominal run at ss_1v08_m40C (extracted OTA,
-* revision f50e59e). The bias cell's rq and rs are left out, because KLU cannot add the diagonal
-* entry that a nodeset needs there, and so are nets that the layout names by position.
+* revision f50e59e), written by benches/nodeset.tcl. The bias cell's rq and rs are left out,
+* because KLU cannot add the diagonal entry that a nodeset needs there.
 .nodeset v(xdut.xcore.ib1)=0.3055
 .nodeset v(xdut.xcore.ib2)=0.3055
 .nodeset v(xdut.xcore.ib3)=0.3055

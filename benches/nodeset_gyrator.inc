@@ -1,7 +1,7 @@
 * Gyrator operating point guess
-* Each named net at its value in the run at ss_1v08_m40C (extracted OTA, revision f50e59e), where
-* every stepping method failed and the operating point came from the transient fallback. From
-* this guess it converges at once.
+* Each named net at its value in the run at ss_1v08_m40C (extracted OTA, revision f50e59e),
+* written by benches/nodeset.tcl. Every stepping method failed there and the operating point came
+* from the transient fallback. From this guess it converges at once at the four corners.
 .nodeset v(an)=0.5772
 .nodeset v(ap)=0.5772
 .nodeset v(bn)=0.5772

@@ -717,7 +717,9 @@ THD transient settling and step
    A settling of 1 us moved HD3 by 0.55 dB, and 1.5 us by under 0.001 dB. In the nominal run at
    ss_1v08_m40C, whose HD2 of -93 dBc is integration error, steps of 2 ns moved HD2 by 0.03 dB and
    steps of 4 ns by 0.06 dB. The thd bench settles 1.5 us and steps at 2.5 ns, where a period
-   holds a whole number of steps, and a run takes 20 s to 32 s in place of 121 s to 283 s.
+   holds a whole number of steps, and a run takes 20 s to 32 s in place of 121 s to 283 s. The
+   model_thd bench runs the same transient on both ladders: at ss_1v08_m40C thd_error_db reads
+   -4.099 dB against -4.117 dB, in 119 s in place of 214 s.
 
 Tran bench steps
    The tran bench stepped at 1 ns through all 14 us, though nothing but the common mode's
@@ -743,7 +745,8 @@ Start-up bench steps
    the 1 us ramp and en_late cases, all at steps of 10 ns. With steps of up to 50 ns in those
    three cases start_ratio (0.999997) and leak_pct (0.0256 %) read the same and the run takes
    59 s. idd_off_ua reads 0.961 against 0.963 uA. The 1 ms ramp keeps its 0.5 us step, which
-   the cold crossing with bcs passives needs.
+   the cold crossing with bcs passives needs. At the other three corners and that crossing the
+   two rows read the same as before too.
 
 Trim search sweeps
    The search swept the code it found and the code above it again after the binary search, but

@@ -183,7 +183,7 @@ A resistor is always one rppd device. It appears in a row once for each straight
 
 Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. Those two codes were swept in the binary search unless the code is 0000, so their edges are reused. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
 
-The ac and thd benches solve with KLU (`.options klu`). The noise bench keeps the default solver, because KLU breaks .noise. The ac, thd, noise and power benches start their operating points from `benches/nodeset.inc`, each named net of the filter at its value in the nominal run at ss_1v08_m40C. The cmfb bench takes the core's part of it (`benches/nodeset_core.inc`) and the gyrator bench its own table (`benches/nodeset_gyrator.inc`). The tran bench takes none, because ngspice would start its uic transient from them. From there each operating point converges in 0.2 s to 0.6 s without gmin stepping at the four corners and in the mismatch samples, where stepping took 1.5 s to 4 s and in some cold samples failed to ngspice's transient fallback (doc/failures.rst). The tables hold the extracted OTA's net names and values, so they are rewritten when the OTA changes. A net that no longer exists is skipped with a warning, and an operating point that needs gmin stepping again says so in the run log.
+The ac and thd benches solve with KLU (`.options klu`). The noise bench keeps the default solver, because KLU breaks .noise. The ac, thd, noise and power benches start their operating points from `benches/nodeset.inc`, each named net of the filter at its value in the nominal run at ss_1v08_m40C. The cmfb bench takes the core's part of it (`benches/nodeset_core.inc`) and the gyrator bench its own table (`benches/nodeset_gyrator.inc`). The tran bench takes none, because ngspice would start its uic transient from them. From there each operating point converges in 0.2 s to 0.6 s without gmin stepping at the four corners and in the mismatch samples, where stepping took 1.5 s to 4 s and in some cold samples failed to ngspice's transient fallback (doc/failures.rst). The tables hold the extracted OTA's net names and values, so they are rewritten when the OTA changes. A net that no longer exists is skipped with a warning, and an operating point that needs gmin stepping again says so in the run log. To rewrite one, replace the control block of a nominal run's deck at ss_1v08_m40C (thd for the filter, gyrator for the gyrator) with `op`, `set filetype=ascii` and `write op.raw all`, run it with `ngspice -b` in its folder, and print the lines with `tclsh benches/nodeset.tcl op.raw PREFIX LEAVE_OUT...`: prefix `xdut.xcore.` leaving out `xdut.xcore.xbias.rq` and `xdut.xcore.xbias.rs` for the core, and an empty prefix leaving out `vdd`, `vss` and `ens` for the gyrator. The script leaves out device nodes, self-heating nodes, numbered nodes in kit cells and the nets that the layout names by position.
 
 `benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA with 100 mV of swing per wire, on the outputs (sat_margin_mv) and on the inputs (sat_in_margin_mv), and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
 
