@@ -672,10 +672,10 @@ Operating points by gmin stepping
    A thd run at tt_1v20_27C spent 33.5 s of its 126 s in the trim search (two operating points
    and six sweeps, almost all of it their operating points, because 60 AC points cost under
    0.1 s), 4.0 s in the gain point and 86.3 s in the transient. An ac run spent 22.5 s in the
-   search and 15.1 s in its own five sweeps. In the cold mismatch samples 7 and 10 every
-   operating point failed gmin and source stepping and came from the transient fallback (18 and
-   20 of them in a thd run, 283 s), and so did the gyrator bench's at ss_1v08_m40C. A nodeset on
-   the ladder's nodes alone still needed gmin stepping. A nodeset on every named net of the
+   search and 15.1 s in its own five sweeps. In the cold mismatch samples 7 and 10 the
+   operating points failed gmin and source stepping and came from the transient fallback (9 and
+   all 10 of a thd run's, which took 278 s and 283 s), and so did the gyrator bench's at
+   ss_1v08_m40C. A nodeset on the ladder's nodes alone still needed gmin stepping. A nodeset on every named net of the
    filter at its value in the nominal run at ss_1v08_m40C (``benches/nodeset.inc``) converges at
    once, in 0.2 s to 0.6 s, at the four corners and in all 20 CI samples of the ac and thd
    benches (48 runs, no stepping and no fallback in any log). At that corner it lands within
