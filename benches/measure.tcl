@@ -228,6 +228,23 @@ proc measure::harmonic_dbc {samples frequency periods order} {
     expr {20.0 * log10($harmonic / $fundamental)}
 }
 
+# Common-mode current per wire at twice the tone and differential current at the tone,
+# from rows of time and the two output currents
+proc measure::common_mode_current {rows frequency periods} {
+    set common {}
+    set differential {}
+    foreach row $rows {
+        lassign $row t ip in
+        lappend common [list $t [expr {0.5 * ($ip + $in)}]]
+        lappend differential [list $t [expr {0.5 * ($ip - $in)}]]
+    }
+    set fundamental [tone $differential $frequency $periods]
+    if {$fundamental <= 0.0} {
+        error "measure: no differential current at $frequency Hz"
+    }
+    list [tone $common [expr {2.0 * $frequency}] [expr {2 * $periods}]] $fundamental
+}
+
 # Loop gain by Middlebrook's double injection from the two probe runs
 proc measure::loop_gain {voltage_rows current_rows} {
     if {[llength $voltage_rows] != [llength $current_rows]} {
@@ -551,6 +568,12 @@ proc measure::bench {name folder} {
             say gyr_err_ab_deg [dict get $figures forward_deg]
             say gyr_err_ba_deg [dict get $figures back_deg]
             say gyr_phase_err_deg [dict get $figures worst_deg]
+        }
+        ota_cm {
+            lassign [common_mode_current [read_table [file join $folder ota_cm_out.txt] 3] 2e6 2] \
+                common differential
+            say cm_2f_ua [expr {1e6 * $common}]
+            say diff_1f_ua [expr {1e6 * $differential}]
         }
         default {
             error "measure: unknown bench $name"

@@ -34,8 +34,16 @@ set devices {
     MSP   nmos  8     0.13  2   sp    xp    vss   vss
     MFN   pmos  48    1     6   xn    pb    vdd   vdd
     MFP   pmos  48    1     6   xp    pb    vdd   vdd
-    MSRP  pmos  360   1     45  fp    pb    vdd   vdd
-    MSRN  pmos  360   1     45  fn    pb    vdd   vdd
+    MSRP  pmos  306   1     45  fp    pb    vdd   vdd
+    MSRN  pmos  306   1     45  fn    pb    vdd   vdd
+    MQE   nmos  4.5   2     1   cx    inp   se    vss
+    MQF   nmos  4.5   2     1   cx    inn   sf    vss
+    XRQE  rppd  1     3     -   se    sn    -     -
+    XRQF  rppd  1     3     -   sf    sp    -     -
+    MPD   pmos  64    0.9   8   cd    cd    vdd   vdd
+    MPCP  pmos  68    0.9   8   fp    cd    vdd   vdd
+    MPCN  pmos  68    0.9   8   fn    cd    vdd   vdd
+    MTD   pmos  24    0.13  4   cx    enb   cd    cd
     MCP   pmos  240   0.45  24  outp  vbpc  fp    vdd
     MCN   pmos  240   0.45  24  outn  vbpc  fn    vdd
     MNCP  nmos  60    1     6   outp  gp    dp    vss
@@ -64,8 +72,8 @@ set devices {
     XRSN  rppd  0.5   973   -   rn    sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
-    XCFP  cmim  15.2  15.2  -   inp   fp    -     -
-    XCFN  cmim  15.2  15.2  -   inn   fn    -     -
+    XCFP  cmim  15.7  15.7  -   inp   fp    -     -
+    XCFN  cmim  15.7  15.7  -   inn   fn    -     -
     MPI   pmos  2.4   0.13  1   enb   en    vdd   vdd
     MNI   nmos  2.4   0.13  1   enb   en    vss   vss
     MZI   nmos  2.4   0.5   1   ibias enb   vss   vss
@@ -96,7 +104,7 @@ set devices {
 # device whose terminals are its own with every net below swapped, and the
 # pairs listed in partners are partners by name. Those of the power-down
 # switches pair two shared devices of one size on nets of neither half.
-set mirror_nets {inp inn outp outn fp fn dp dn gp gn xp xn sp sn sa sb sc sd ea eb ga gb rp rn}
+set mirror_nets {inp inn outp outn fp fn dp dn gp gn xp xn sp sn sa sb sc sd se sf ea eb ga gb rp rn}
 set partners {ME1 ME2 DQ1 DQ2 DQ3 DQ4 MZB MZC MTOP MTIP MZI MZM MTON MTIN}
 
 # Placement rows, bottom to top
@@ -119,14 +127,14 @@ lappend rows {MZEA MLA MXA MO MXB MLB MZEB}
 lappend rows {MZDP MTOP MZB MPB MP2 MP2C MPR2 MBGP MPR1 MBGN MPR2 MP2C MP2 MPB MZC MTIP MZDN}
 lappend rows {MKP MKN MKN MKP MNI MKN MKP MKP MKN}
 lappend rows {MZGP MGP MMP MMN MNCP MNCN MNCN MNCP MNCP MNCN MMP MMN MGN MZGN}
-lappend rows {MSRN MSRP MSRN MSRP}
+lappend rows {MSRN MSRP MPCN MPD MPCP MSRN MSRP}
 lappend rows {MSRP MSRN MSRP MSRN MSRP MSRN}
 lappend rows {MFP MFN MCP MCN MCN MCP MCN MCP MCP MCN MFP MFN}
-lappend rows {MSP MSN DQ3 MQD MQB MQA MQC DQ4 MSP MSN}
-lappend rows {XRQD XRQB XRQA XRQC}
+lappend rows {MSP MSN DQ3 MQE MQD MQB MQA MQC MQF DQ4 MSP MSN}
+lappend rows {XRQE XRQD XRQB XRQA XRQC XRQF}
 lappend rows {DQ1 MQC MQA MQB MQD DQ2}
 lappend rows {XCXA XCSP XCFP XCFN XCSN XCXB}
-lappend rows {MTSPN MTSNN}
+lappend rows {MTSPN MTD MTSNN}
 lappend rows {MTSPP MPI MTSNP}
 lappend rows {XRXA XRXA XRXA XRXA XRXA XRXA XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSP XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRSN XRXB XRXB XRXB XRXB XRXB XRXB}
 
@@ -153,7 +161,7 @@ set quiet {fn fp outp outn}
 # channel. The inputs and the regulated cascode gates are kept apart from the
 # error amplifier and the common-mode nets by vss and the bias nets, and a
 # channel that holds both gets a vss track between them as a shield.
-set order {outp outn fp fn xp xn sp sn sa sb sc sd dp dn gp gn inp inn
+set order {outp outn fp fn xp xn sp sn sa sb sc sd se sf cx cd dp dn gp gn inp inn
     vss pb vbpc nk nkc pbc ibias vr et vcm vdd en enb bsrc bsrc0 ksrc rp rn
     sense ea eb ga gb cmo cmi cmx cmy}
 set sensitive {inp inn gp gn}

@@ -311,6 +311,64 @@ test tone-other {a tone at another frequency reads near zero} -body {
     expr {[measure::tone [sine_rows 2e6 {0.1}] 4e6 8] < 1e-4}
 } -result 1
 
+# Sample the two held output currents: a differential tone, and a second
+# harmonic of its own size and sign on each wire, over a small bias
+proc output_rows {frequency differential second_p second_n} {
+    set rows {}
+    set step [expr {1.0 / ($frequency * 200.0)}]
+    for {set i 0} {$i <= 600} {incr i} {
+        set t [expr {$i * $step}]
+        set phase [expr {2.0 * $measure::pi * $frequency * $t}]
+        set ip [expr {-2e-7 + $differential * sin($phase) + $second_p * cos(2.0 * $phase + 0.4)}]
+        set in [expr {-2e-7 - $differential * sin($phase) + $second_n * cos(2.0 * $phase + 0.4)}]
+        lappend rows [list $t $ip $in]
+    }
+    return $rows
+}
+
+test cm-current-known {common-mode current at twice the tone is the mean of the wires} -body {
+    lassign [measure::common_mode_current [output_rows 2e6 20e-6 3e-6 1e-6] 2e6 2] common differential
+    list [expr {abs($common / 2e-6 - 1.0) < 0.01}] [expr {abs($differential / 20e-6 - 1.0) < 0.01}]
+} -result {1 1}
+
+test cm-current-differential {a second harmonic of opposite sign on the wires is no common mode} -body {
+    lassign [measure::common_mode_current [output_rows 2e6 20e-6 1e-6 -1e-6] 2e6 2] common
+    expr {$common < 1e-9}
+} -result 1
+
+test cm-current-short {a record shorter than two periods fails} -body {
+    measure::common_mode_current [lrange [output_rows 2e6 20e-6 1e-6 1e-6] 0 300] 2e6 2
+} -returnCodes error -match glob -result {*shorter than*}
+
+test cm-current-no-tone {no differential tone fails} -body {
+    measure::common_mode_current [output_rows 2e6 0.0 1e-6 1e-6] 2e6 2
+} -returnCodes error -match glob -result {*no differential current*}
+
+test ota-cm-bench {the ota_cm bench prints the common-mode current in uA} -body {
+    set folder [file join [temporaryDirectory] ota-cm-bench]
+    file mkdir $folder
+    file copy -force [scratch ota_cm_out.txt [output_rows 2e6 18e-6 0.5e-6 0.2e-6]] [file join $folder ota_cm_out.txt]
+    set printed [exec tclsh [file join $::here .. benches measure.tcl] ota_cm $folder]
+    regexp {cm_2f_ua = (\S+)} $printed -> common
+    regexp {diff_1f_ua = (\S+)} $printed -> differential
+    list [expr {abs($common / 0.35 - 1.0) < 0.01}] [expr {abs($differential / 18.0 - 1.0) < 0.01}]
+} -result {1 1}
+
+test ota-cm-bench-missing {the ota_cm bench fails without its record} -body {
+    set folder [file join [temporaryDirectory] ota-cm-empty]
+    file mkdir $folder
+    catch {exec tclsh [file join $::here .. benches measure.tcl] ota_cm $folder} out
+    set out
+} -match glob -result {*Error:*no data file*}
+
+test ota-cm-bench-garbled {the ota_cm bench fails on a garbled record} -body {
+    set folder [file join [temporaryDirectory] ota-cm-garbled]
+    file mkdir $folder
+    file copy -force [file join $here cases garbled_ota_cm.txt] [file join $folder ota_cm_out.txt]
+    catch {exec tclsh [file join $::here .. benches measure.tcl] ota_cm $folder} out
+    set out
+} -match glob -result {*Error:*not a number*}
+
 test loop-margin {double injection recovers the margin of a two-pole loop with a loaded probe} -body {
     lassign [probe_rows 300.0 {1e5 3e7} 2e3 1e-12] voltage current
     set measured [measure::phase_margin [measure::loop_gain $voltage $current]]
