@@ -30,8 +30,8 @@ set devices {
     XRQD  rppd  1     1.5   -   sd    sn    -     -
     XRQB  rppd  1     1.5   -   sb    sp    -     -
     XRQC  rppd  1     1.5   -   sc    sp    -     -
-    MSN   nmos  8     0.13  2   sn    xn    vss   vss
-    MSP   nmos  8     0.13  2   sp    xp    vss   vss
+    MSN   nmos  10    0.13  2   sn    xn    vss   vss
+    MSP   nmos  10    0.13  2   sp    xp    vss   vss
     MFN   pmos  48    1     6   xn    pb    vdd   vdd
     MFP   pmos  48    1     6   xp    pb    vdd   vdd
     MSRP  pmos  306   1     45  fp    pb    vdd   vdd
@@ -72,8 +72,8 @@ set devices {
     XRSN  rppd  0.5   973   -   rn    sense -     -
     XCSP  cmim  28.3  28.3  -   outp  sense -     -
     XCSN  cmim  28.3  28.3  -   outn  sense -     -
-    XCFP  cmim  15.7  15.7  -   inp   fp    -     -
-    XCFN  cmim  15.7  15.7  -   inn   fn    -     -
+    XCFP  cmim  15.6  15.6  -   inp   fp    -     -
+    XCFN  cmim  15.6  15.6  -   inn   fn    -     -
     MPI   pmos  2.4   0.13  1   enb   en    vdd   vdd
     MNI   nmos  2.4   0.13  1   enb   en    vss   vss
     MZI   nmos  2.4   0.5   1   ibias enb   vss   vss
