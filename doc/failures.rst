@@ -657,3 +657,117 @@ Held outputs hide the fixed sink balance
    The held copies absorb the common-mode current that a wrong fixed sink leaves (14 uA at
    ff_1v32_105C), so only the whole filter showed it. The block bench prints cm_offset_mv from an
    OTA with its outputs free.
+
+Even-order cancellation
+-----------------------
+
+These notes come from the filter's thd, ac, cmfb and power benches and from the OTA's block
+benches (ota_cm, ota, ota_off, gyrator), with the drawn OTA extracted unless a note says
+schematic. A run named in parentheses is the output folder of one signoff sim or hand-run
+deck of this work, and the revision is b860d88 unless a note names another.
+
+Common mode at twice the tone in the worst cold sample
+   Sample 10 at ss_1v08_m40C (revision f50e59e, extracted) was rerun from a copy of the thd
+   deck with zero-volt probes in the drains of MQA, MQB, MMP and MMN of all eight OTAs (run
+   mech10). The probed copy reads THD -44.44 dBc, HD2 -46.44 dBc and HD3 -49.33 dBc, against
+   -44.36 dBc in CI. Each quad half draws 2.97 to 3.97 uA per wire of common-mode current at
+   4 MHz, and the controlled sinks carry 3.24 to 4.31 uA of it, 1.16 times the quad's current
+   on n1 (four OTAs), 1.04 times on nL and 0.98 times on n3. The nodes carry 51.4 mV (n1),
+   37.8 mV (nL) and 42.8 mV (n3) of common mode at 4 MHz, and the cmi nets 12 to 17 mV. The
+   sinks' differential current at 4 MHz reaches 0.064 uA in one OTA, so the sinks' mismatch is
+   where the common-mode current turns into HD2. With the outputs held at vcm (ota_cm bench,
+   run cm_main_x), one OTA of that revision puts 2.41 uA per wire at tt_1v20_27C, 3.27 uA at
+   ss_1v08_m40C, 1.58 uA at ss_1v08_105C and 1.80 uA at ff_1v32_105C on its outputs.
+
+Replica size against the mirror's pole
+   MQE and MQF copy MQA and MQB at half width with twice the degeneration, and MPD mirrors
+   their sum into fp and fn. The pair that carries the cancelling current needs area for
+   matching, and every square micron of it slows the mirror. On the schematic (ota_cm, tt and
+   ss_1v08_m40C, uA per wire): a 48u/0.75u pair at ratio 1 read 0.18 and 0.40 (mirror gain
+   0.90 and 0.81 from channel-length modulation at fp's 0.12 V); 52u/0.75u read 0.13 and 0.23,
+   but its gm error is only 2.33 times under the sinks'; 69u/1u (pole near 41 MHz cold, 5.6
+   degrees at 4 MHz) read 0.23 and 0.33, and 72u/1u 0.28 and 0.33, where the lag dominates.
+   68u/0.9u over a 64u/0.9u diode is kept (0.19 and 0.31): its gm error, 0.98 % cold against
+   2.75 % for MMP and MMN, is 2.8 times under the sinks' at ss_1v08_m40C and at tt, and the
+   schematic gives the arithmetic. A replica at L = 1 um (2.25u/1u, a quarter of the gate
+   area) read 0.61 uA at ss_1v08_m40C, because its even-order current no longer tracks MQA's.
+   MSRP and MSRN are 306u, which gives the folding nodes the DC of 360u less the mirror's.
+
+Replica path left on in power-down
+   With en low, MPD fed MQE into the shunt node, and MQD, its drain left floating, held MSN on
+   as a diode: ota_off read 27.8 uA at ff_1v32_105C (run ota_run1). Pulling the shunt gates to
+   vss made it 95.9 uA (ota_run2), because MQD then conducts from sn into the grounded xn. A
+   PMOS switch MTD between MPD and the replica drains, gate on enb, opens the path. At 4u/0.13u
+   it dropped 107 mV cold and the ota_cm figure at ss_1v08_m40C rose to 1.76 uA on the
+   schematic; 12u read 0.35 uA and 24u/0.13u 0.33 uA, which is kept. ota_off reads 0.85 uA at
+   ff_1v32_105C (limit 1 uA, run ota_run3).
+
+Gyrator phase with the replica
+   The first layout put the replica, its resistors and the mirror in rows of their own, and
+   added 28 fF to fp, 18 fF to sn and 27 fF to inp: ota_gyrator_phase read 0.09 to 0.43
+   degrees (run ota_run1), against -0.16 to 0.12 before. The replica now sits in the quad's
+   row next to the edge dummies, its resistors in the quad's resistor row and the mirror pair
+   in the first MSRP row around the diode, which gave 0.05 to 0.36 degrees. CFP and CFN grew
+   from 15.2 um to 15.7 um, and the row read -0.15 to 0.12 degrees (run ota_run3). MTD sits
+   beside MCP's row centre or beside MPD, which gave 3.3 % between xp and xn or 0.04 degrees
+   more lag, so it sits between the output switches.
+
+Gm lost to the replica's current on the shunt nodes
+   MSN and MSP carry 1.25 times their current with the replica on sn and sp, and the flipped
+   voltage followers hold those nodes less tightly: Gm at ss_1v08_m40C read 176.34 uS in the ota
+   bench, and the model bench read model_gm 176.339 uS against at least 176.3 uS (run model1,
+   177.37 uS before). At 10u the shunts give 177.25 uS (run ota_run4); 12u gave 177.97 uS on
+   the schematic with twice the added lag. With 10u shunts CFP and CFN are 15.6 um (365 fF), and
+   ota_gyrator_phase reads -0.16 to 0.12 degrees.
+
+Filter with the cancelling OTA
+   The figures below are from revision b860d88 (10u shunts) with a copy of the thd deck that
+   also records each node's common mode (run thd_v11). Over the ten samples THD reads -52.84 to
+   -58.57 dBc at tt_1v20_27C and -49.85 to -59.12 dBc at ss_1v08_m40C, against -44.36 dBc at
+   worst before. Each node's common mode at 4 MHz is at most 2.36 mV at tt_1v20_27C and 5.92
+   mV at ss_1v08_m40C (51.4 mV on n1 before). HD2 misses the -55 dBc aim in three samples:
+   -50.86 dBc (sample 2) and -51.20 dBc (sample 1) at ss_1v08_m40C and -54.70 dBc (sample 1)
+   at tt_1v20_27C. With 8u shunts (revision 02856e9, run thd_new), whose extraction orders
+   the devices differently and so draws other values, the worst was -54.27 dBc (sample 2,
+   ss_1v08_m40C) and THD -52.34 dBc. Runs of that sample with one group of devices drawn
+   without mismatch (mm_ok=0, runs diag_*) read -60.3 dBc without MPCP and MPCN, -65.3 dBc
+   without MMP and MMN and -61.3 dBc without MQA, MQB, RQA and RQB. Those runs move the draws
+   of later devices (the 100 kHz gain moves by up to 0.15 dB), so they show that the three
+   groups add in that sample, not their shares. HD2 is now set by the pair, the sinks' share
+   of the 10 % left and the quad's own imbalance together, so the -55 dBc aim needs more than
+   the pair's area.
+   Without mismatch the thd bench reads -58.00 dBc at tt_1v20_27C, -57.71 dBc at
+   ss_1v08_m40C, -56.61 dBc at ss_1v08_105C and -46.80 dBc at ff_1v32_105C (HD3 -46.86 dBc).
+   At ff_1v32_105C the OTA of f50e59e reads -51.75 dBc in the same deck (run thd_main_ff), with
+   15 mV of common mode on n1: that common mode's HD3 had cancelled part of the OTA's own, and
+   the OTA's own HD3 at 400 mVpp is 1 to 3 dB higher with the replica at every corner (ota
+   bench, -45.0 against -46.0 dBc at ff_1v32_105C).
+   The node loops read 49.45 degrees at worst (cmfb bench, ss_1v08_m40C; 48.64 before), the
+   power is 4.59 mW at tt_1v20_27C (4.33 mW before), ripple 0.61 to 0.68 dB, attenuation 41.2
+   dB at worst and the noise 205.4 uVrms at ss_1v08_105C (runs chk2, noise1; noise and tran on
+   02856e9, where settle reads 2.01 us at ss_1v08_m40C). The model bench's transient
+   (extra.sp) stops at ff_1v32_105C with a timestep too small at 20 ps on ib1, so model_gm
+   and model_edge give no figure there; the same deck with the OTA of f50e59e runs. It reads
+   model_gm 202.29, 177.25 and 189.97 uS at the other corners.
+
+Input capacitance of the replica
+   The replica's gates sit on the inputs with their sources on the other side's shunt node,
+   so their whole gate capacitance loads the input: the ota bench reads 332 fF per input on the
+   schematic against 269 fF before (53 fF from MQE and MQF, 10 fF from the larger CFP), and
+   426 fF extracted against 336 fF (inp wiring 154 fF against 115 fF). The gyrator's resonance
+   falls by 2.7 % (9.01 MHz at tt_1v20_27C against 9.26 MHz). In the filter the trimmed edges
+   hold, but the trim range's top end reads 10.30 MHz at ss_1v08_m40C (row trim_range_high, at
+   least 10.5 MHz; 10.80 MHz before), the mid-code edge 7.19 MHz there (7.42 MHz before), and
+   the notch sits at 2.791 and 2.794 times the edge at ss_1v08_105C and ff_1v32_105C (row
+   notch_place, at most 2.77; run chk2). The OTA's input capacitance is a term of the node budget, so the budget and the
+   banks' fixed parts are to be recounted with 428 fF per input.
+
+Node loops at the crossing ss_1v08_m40C_bcs
+   The cmfb bench at ss MOS, 1.08 V, -40 C with bcs passives (run cross2, revision b860d88)
+   reads 46.52 degrees at worst (nL, code 0000, 0.5 pF), 46.74 degrees on n1 and 55.76 degrees
+   on n3, against 45.16 to 45.74 before, which leaves 1.5 degrees to the 48 degrees asked
+   there. A 0.5 pF
+   common-mode capacitor per wire on nL (18.2 um, run cross_e1) lifts nL to 50.03 degrees but
+   takes n1 down to 46.20 degrees (revision 02856e9), and its half value across nL pulls the
+   trimmed edge at ss_1v08_m40C to 9.78 MHz, the top of the trim range to 9.79 MHz and the mid-code edge to
+   6.94 MHz (run ac_e1), so it was not kept.
