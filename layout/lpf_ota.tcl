@@ -43,7 +43,7 @@ set devices {
     MPD   pmos  64    0.9   8   cd    cd    vdd   vdd
     MPCP  pmos  68    0.9   8   fp    cd    vdd   vdd
     MPCN  pmos  68    0.9   8   fn    cd    vdd   vdd
-    MTD   pmos  24    0.13  4   cx    enb   cd    cd
+    MTD   pmos  24    0.26  4   cx    enb   cd    cd
     MCP   pmos  240   0.45  24  outp  vbpc  fp    vdd
     MCN   pmos  240   0.45  24  outn  vbpc  fn    vdd
     MNCP  nmos  60    1     6   outp  gp    dp    vss
