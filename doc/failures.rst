@@ -745,10 +745,17 @@ Filter with the cancelling OTA
    The node loops read 49.45 degrees at worst (cmfb bench, ss_1v08_m40C; 48.64 before), the
    power is 4.59 mW at tt_1v20_27C (4.33 mW before), ripple 0.61 to 0.68 dB, attenuation 41.2
    dB at worst and the noise 205.4 uVrms at ss_1v08_105C (runs chk2, noise1; noise and tran on
-   02856e9, where settle reads 2.01 us at ss_1v08_m40C). The model bench's transient
-   (extra.sp) stops at ff_1v32_105C with a timestep too small at 20 ps on ib1, so model_gm
-   and model_edge give no figure there; the same deck with the OTA of f50e59e runs. It reads
-   model_gm 202.29, 177.25 and 189.97 uS at the other corners.
+   02856e9, where settle reads 2.01 us at ss_1v08_m40C).
+
+Model bench stalled by the power-down switch
+   With MTD at 24u/0.13u the model bench's transient (extra.sp) stopped at ff_1v32_105C with a
+   timestep too small at 20 ps on ib1 (run chk2), so model_gm and model_edge gave no figure
+   there. The same deck runs with the OTA of f50e59e, with MTD shorted and with MTD at 0.26u,
+   but not with its bulk on vdd or at 48u/0.5u. MTD is 24u/0.26u in revision 7331d87: the
+   model bench reads model_gm 217.16 uS at ff_1v32_105C and 177.25 uS at ss_1v08_m40C and
+   model_edge 1.30 % at worst (run model3), and the OTA's rows read as before (ota_cm 0.365 uA
+   at ss_1v08_m40C, ota_off 0.74 uA at ff_1v32_105C, ota_gyrator_phase -0.16 to 0.12 degrees,
+   run ota_run5). The filter benches above ran on b860d88, with the 0.13u switch.
 
 Input capacitance of the replica
    The replica's gates sit on the inputs with their sources on the other side's shunt node,
