@@ -62,7 +62,7 @@ set devices {
     MLB   pmos  4     0.5   1   eb    eb    vdd   vdd
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
-    MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
+    MO    pmos  6     0.5   1   cmx   ea    vdd   vdd
     MD    nmos  16    1     2   cmx   cmx   vss   vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -

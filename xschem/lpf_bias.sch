@@ -413,7 +413,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l113 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {gm of M1 about 1/R, 5.2 kOhm} 1340 580 0 0 0.25 0.25 {}
+T {gm of M1 about 1/R, 4.9 kOhm, Gm up 3 % for the replica's input load} 1340 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C1
 model=cap_cmim
 w=36u
@@ -423,7 +423,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l115 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {1.9 pF decoupling} 1340 -220 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 1400 400 0 0 {name=sizes only_toplevel=false value=".param wref=4u lres=19.6u"}
+C {devices/code_shown.sym} 1400 400 0 0 {name=sizes only_toplevel=false value=".param wref=4u lres=18.7u"}
 T {reference width and core resistor length} 1400 370 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 -340 0 0 {name=p2 lab=vcm}
