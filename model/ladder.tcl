@@ -20,16 +20,16 @@ namespace eval ladder {
 
     # Drawn OTA at tt_1v20_27C, differential, from the block bench (cout_ff, cin_ff)
     variable ota_cout 0.882e-12
-    variable ota_cin 0.336e-12
+    variable ota_cin 0.427e-12
 
     # Banks at tt_1v20_27C from the bank bench, at code 0000 (fixed part and switch drains)
     # and at code 1111, across p and n of one cell
     variable bank_c1 {0.0229e-12 3.510e-12}
     variable bank_cl {0.204e-12 2.532e-12}
-    variable bank_c2 {0.684e-12 1.129e-12}
+    variable bank_c2 {0.711e-12 1.156e-12}
 
     # Code that the trim finds at tt_1v20_27C
-    variable tt_code 6
+    variable tt_code 5
 }
 
 # Complex helpers on {re im} pairs
@@ -476,8 +476,8 @@ proc ladder::report_nodes {channel proto} {
     puts $channel "bring C1 and C3 nearer their ratio to it, but it lowers the edge at code 0000, which must stay"
     puts $channel "above 10.5 MHz at ss_1v08_m40C. C2 holds no OTA capacitance, so its fixed part carries its whole"
     puts $channel "floor, and it is sized against CL for the notch's place, which the OTAs' excess phase also"
-    puts $channel "moves. The transistor ladder places the notch at 2.64 to 2.76 times the trimmed edge over the"
-    puts $channel "four corners (ac bench on the drawn OTA, revision 6201e4f)."
+    puts $channel "moves. The transistor ladder places the notch at 2.62 to 2.76 times the trimmed edge over the"
+    puts $channel "four corners (ac bench on the drawn OTA, revision 47c282a)."
     puts $channel ""
 }
 
