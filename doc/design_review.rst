@@ -378,3 +378,112 @@ extracted into all eight places, and are listed per corner in the design failure
        n3 balance pair makes C3 equal to C1, and C2 and CL have new fixed parts. The notch reads
        2.630 to 2.753 times the edge over the corners, and the ripple rose to 0.62 to 0.71 dB.
      - own row notch_place (2.61 to 2.77 at every corner), attenuation_40db, ripple_08.
+
+Common mode at twice the tone, convergence and bench cost
+---------------------------------------------------------
+
+These findings came from the review of the symmetric OTA (43 to 47), of the common-mode plan (48
+to 53) and of its crossings (54). The fixes are described in the design failure notes, under
+even-order cancellation, model bench run time and bench cost, with the runs that gave each
+figure. The figures below come from the extracted OTA in all eight places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The fault bias_ratio_model gave no figure at ss_1v08_m40C, so it was not caught there.
+     - serious
+     - The faulted block bench had found its operating point, but ngspice's notes on standard
+       error broke a figure line in the shared log. The model bench now keeps the notes apart
+       and solves each block deck's operating point once by a power-up transient, then starts
+       every analysis from it as nodesets. The faulted Gm reads 125.0 uS to 146.1 uS against
+       at least 176.3 uS, and each faulted run takes about 45 s instead of up to 344 s.
+     - fault bias_ratio_model on model_gm, caught at every corner.
+   * - 44
+     - Operating points of cold mismatch samples came from ngspice's transient fallback.
+     - minor
+     - The ac, thd, noise and power benches start from benches/nodeset.inc, the cmfb bench from
+       the core's part of it and the gyrator bench from its own table, each written by
+       benches/nodeset.tcl from a nominal operating point at ss_1v08_m40C. Every operating
+       point then converges without gmin stepping. The tables are rewritten when the OTA
+       changes.
+     - no transient-fallback note in the lpf and ota runs of CI.
+   * - 45
+     - CI took 28.2 minutes and left no room for the fifth-order mode.
+     - serious
+     - The trim search reuses the edges it has swept, the thd transient settles for 1.5 us and
+       steps at 2.5 ns, the tran and startup transients step at up to 10 ns and 50 ns, and the
+       model_thd transient at 2 ns. Each change was compared on the worst cold mismatch sample
+       (finding 52).
+     - CI time per bench in the README.
+   * - 46
+     - The drawn OTA takes seven times its devices' area.
+     - minor
+     - Not done in this revision. The compact redraw comes after the specification stands, and
+       the replica added here is drawn in the same mirrored style.
+     - OTA area and balance, when the redraw is made.
+   * - 47
+     - THD with mismatch held by only 1 dB in another draw, because the quads' even-order
+       current left tens of mV of common mode at 4 MHz on every node.
+     - serious
+     - Each OTA carries a half-size replica of the quad's output half on the shunt nodes, whose
+       current a PMOS mirror returns to both folding nodes. The OTA's common-mode output current
+       at 4 MHz falls from 1.6 to 3.3 uA per wire to 0.15 to 0.34 uA (89 % to 91 % cancelled),
+       and each node's common mode at 4 MHz to about 6 mV at worst.
+     - own rows ota_cm_current_2f, node_cm_2f, node_cm_2f_mismatch, thd_46dbc_mismatch and
+       thd_hd2_mismatch (pending).
+   * - 48
+     - Holding the nodes' common mode with faster loops would not cut HD2, because the sinks
+       would still carry the current.
+     - serious
+     - The current is cancelled at its source (finding 47), so the sinks carry about a tenth of
+       it. The pair that returns it matches 2.8 times better than the sinks (gm error 0.98 %
+       against 2.75 % cold). HD2 with mismatch still reads about -51 dBc at worst, because
+       the mirror pair, the sinks' remaining share and the quad's own imbalance add.
+     - ota_cm_current_2f, thd_hd2_mismatch (pending with its attempts).
+   * - 49
+     - Node loops with gain at 4 MHz could not keep 45 degrees.
+     - serious
+     - The loops keep their structure. The replica's current comes out of the folding
+       sources, whose width fell from 360 um to 306 um, and the phase-lead capacitors were
+       retuned for the added capacitance on fp and fn. The bias core's resistor is 18.7 um
+       long, so Gm rises about 3 % against the replica's input capacitance, and the power reads
+       about 4.9 mW at tt_1v20_27C.
+     - cmfb_phase_margin, power, ota_gyrator_phase.
+   * - 50
+     - The CI budget left out the fifth-order section's cost in the third-order mode.
+     - serious
+     - The per-run costs were cut below the targets for today's ladder: a thd run takes about
+       26 s and an ac run about 7 s under load.
+     - CI time in the README.
+   * - 51
+     - Source stepping made an ac run four times slower.
+     - minor
+     - Operating points start from the nodeset tables (finding 44).
+     - no stepping note in the ac and thd logs.
+   * - 52
+     - A 0.1 dB bound could not hold for HD2 near -93 dBc.
+     - minor
+     - The cheaper benches were compared on cold sample 10, the worst by THD and HD2. The method
+       alone moved THD by 0.009 dB, HD2 by 0.004 dB, HD3 by 0.0004 dB, each node's common mode
+       by under 0.03 mV and the edge by 0.03 %, with the same trim code. Against the earlier run,
+       whose operating point came from the fallback, HD3 moved by 0.19 dB.
+     - the comparison in the design failure notes (bench cost).
+   * - 53
+     - CI's ten cold samples were kinder than another draw.
+     - minor
+     - The result was run once on ten samples of another seed at ss_1v08_m40C, outside CI.
+     - the recorded draw in the design failure notes.
+   * - 54
+     - The node loops held by 0.16 degrees at the crossing ss_1v08_m40C_bcs.
+     - minor
+     - The error amplifier's output device MO is 6 um wide instead of 9 um, which cuts the
+       node loops' gain. The crossing reads 52.99 degrees, and the four corners 55.5 degrees at
+       worst.
+     - own row crossing_cmfb (at least 48 degrees) in signoff/crossing.toml.

@@ -987,3 +987,24 @@ Node loops at the crossing ss_1v08_m40C_bcs
    takes n1 down to 46.20 degrees (revision 02856e9), and its half value across nL pulls the
    trimmed edge at ss_1v08_m40C to 9.78 MHz, the top of the trim range to 9.79 MHz and the mid-code edge to
    6.94 MHz (run ac_e1), so it was not kept.
+
+Trim range, notch and crossing margin with the replica
+   The replica's 427 fF per input (336 fF before) took the top of the trim range to 10.30 MHz
+   at ss_1v08_m40C, the notch to 2.79 times the edge at both 105 C corners, and the node loops
+   at ss_1v08_m40C_bcs to 46.5 degrees. Attempts, ac and power benches at the four corners on
+   revision 8e2fe33 with one change each:
+
+   - Bias core resistor 19.1 um (19.6 um before): the top of the trim range reads 10.47 MHz
+     and the power 4.75 mW, and the notch stays at 2.795.
+   - 18.6 um: 10.65 MHz, but 4.92 mW of the 5 mW allowed.
+   - 18.8 um with C2's fixed part at 15.3 um (14.7 um before): the notch moves to 2.584 to
+     2.723, under the window cold. At 15.8 um it reads 2.519 to 2.667.
+   - 18.7 um with 15.0 um: 10.58 MHz at the top of the range, the notch at 2.625 to 2.758,
+     4.89 mW. This is kept. With 14.9 um the notch reads 2.770 at ff_1v32_105C.
+
+   A 6 um error amplifier output device MO (9 um before) cuts the node loops' gain. The cmfb
+   bench at the crossing reads 52.99 degrees (46.46 with 9 um and the new bias) and the four
+   corners 55.5 degrees at worst, the thd bench at the four corners -61.8 to -47.7 dBc with the
+   nodes' common mode at 4 MHz at most 6.0 mV, and the OTA bench's input-to-output
+   common-mode gain at most 0.004 (runs on revision 47c282a before the nodeset tables were
+   rewritten). On the schematic OTA the same change read 60.1 against 55.7 degrees.
