@@ -56,13 +56,13 @@ set devices {
     MKN   nmos  162   2     20  dn    nk    ksrc  vss
     MMP   nmos  32    1     4   dp    cmy   ksrc  vss
     MMN   nmos  32    1     4   dn    cmy   ksrc  vss
-    ME1   nmos  4     1     1   ea    sense et    vss
-    ME2   nmos  4     1     1   eb    vcm   et    vss
+    ME1   nmos  4     2     1   ea    sense et    vss
+    ME2   nmos  4     2     1   eb    vcm   et    vss
     MLA   pmos  4     0.5   1   ea    ea    vdd   vdd
     MLB   pmos  4     0.5   1   eb    eb    vdd   vdd
     MXA   pmos  3     0.5   1   ea    ga    vdd   vdd
     MXB   pmos  3     0.5   1   eb    gb    vdd   vdd
-    MO    pmos  6     0.5   1   cmx   ea    vdd   vdd
+    MO    pmos  9     0.5   1   cmx   ea    vdd   vdd
     MD    nmos  16    1     2   cmx   cmx   vss   vss
     XRXA  rppd  0.5   389   -   eb    ga    -     -
     XRXB  rppd  0.5   389   -   ea    gb    -     -
