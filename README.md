@@ -13,7 +13,7 @@ enngmc is a third-order elliptic Gm-C low-pass channel filter for the zero-IF re
    lpf_bias: constant-gm core on rppd, start-up, en, vcm, eight bias currents
 ```
 
-Every element of the ladder is an integrator built from identical unit OTAs of 200 uS. Each OTA (lpf_ota) is a linear cross-coupled quad into a folded cascode, with its own resistive common-mode sense and error amplifier. The OTAs that drive one node share one common-mode loop. The bias cell sets the OTA current from a constant-gm loop on an rppd resistor, so Gm follows 1/R and the edge follows 1/(R C), which the trim then corrects.
+Every element of the ladder is an integrator built from identical unit OTAs of 200 uS. Each OTA (lpf_ota) is a linear cross-coupled quad into a folded cascode, with its own resistive common-mode sense and error amplifier. A half-size replica of the quad's output half returns the quad's even-order current to both folding nodes through a PMOS mirror, so the OTA puts almost no common-mode current at twice the tone on its node. The OTAs that drive one node share one common-mode loop. The bias cell sets the OTA current from a constant-gm loop on an rppd resistor, so Gm follows 1/R and the edge follows 1/(R C), which the trim then corrects.
 
 ## Results
 
