@@ -434,8 +434,9 @@ figure. The figures below come from the extracted OTA in all eight places.
      - serious
      - Each OTA carries a half-size replica of the quad's output half on the shunt nodes, whose
        current a PMOS mirror returns to both folding nodes. The OTA's common-mode output current
-       at 4 MHz falls from 1.6 to 3.3 uA per wire to 0.15 to 0.34 uA (89 % to 91 % cancelled),
-       and each node's common mode at 4 MHz to about 6 mV at worst.
+       at 4 MHz falls from 1.6 to 3.3 uA per wire to 0.14 to 0.35 uA (89 % to 91 % cancelled),
+       each node's common mode at 4 MHz to 6.7 mV at worst over the mismatch samples, and THD
+       with mismatch to -53.9 dBc at worst (CI run of revision 060787c).
      - own rows ota_cm_current_2f, node_cm_2f, node_cm_2f_mismatch, thd_46dbc_mismatch and
        thd_hd2_mismatch (pending).
    * - 48
@@ -444,8 +445,8 @@ figure. The figures below come from the extracted OTA in all eight places.
      - serious
      - The current is cancelled at its source (finding 47), so the sinks carry about a tenth of
        it. The pair that returns it matches 2.8 times better than the sinks (gm error 0.98 %
-       against 2.75 % cold). HD2 with mismatch still reads about -51 dBc at worst, because
-       the mirror pair, the sinks' remaining share and the quad's own imbalance add.
+       against 2.75 % cold). HD2 with mismatch still reads -54.57 dBc at worst (cold sample 2),
+       because the mirror pair, the sinks' remaining share and the quad's own imbalance add.
      - ota_cm_current_2f, thd_hd2_mismatch (pending with its attempts).
    * - 49
      - Node loops with gain at 4 MHz could not keep 45 degrees.
@@ -454,7 +455,8 @@ figure. The figures below come from the extracted OTA in all eight places.
        sources, whose width fell from 360 um to 306 um, and the phase-lead capacitors were
        retuned for the added capacitance on fp and fn. The bias core's resistor is 18.7 um
        long, so Gm rises about 3 % against the replica's input capacitance, and the power reads
-       about 4.9 mW at tt_1v20_27C.
+       4.88 mW at tt_1v20_27C. The integrators' phase error reads -0.229 degrees at
+       ss_1v08_105C with the higher bias, outside its own row, which is pending.
      - cmfb_phase_margin, power, ota_gyrator_phase.
    * - 50
      - The CI budget left out the fifth-order section's cost in the third-order mode.
@@ -483,7 +485,7 @@ figure. The figures below come from the extracted OTA in all eight places.
    * - 54
      - The node loops held by 0.16 degrees at the crossing ss_1v08_m40C_bcs.
      - minor
-     - The error amplifier's output device MO is 6 um wide instead of 9 um, which cuts the
-       node loops' gain. The crossing reads 52.99 degrees, and the four corners 55.5 degrees at
-       worst.
+     - The error amplifier's sense pair ME1 and ME2 is 2 um long instead of 1 um, which cuts the
+       node loops' gain by about 3 dB without moving the sinks' range. The crossing reads 49.21
+       degrees, and the four corners 52.16 degrees at worst (CI run of revision 060787c).
      - own row crossing_cmfb (at least 48 degrees) in signoff/crossing.toml.

@@ -1008,3 +1008,23 @@ Trim range, notch and crossing margin with the replica
    nodes' common mode at 4 MHz at most 6.0 mV, and the OTA bench's input-to-output
    common-mode gain at most 0.004 (runs on revision 47c282a before the nodeset tables were
    rewritten). On the schematic OTA the same change read 60.1 against 55.7 degrees.
+
+   The 6 um MO was not kept. It left the error amplifier off balance to carry the sinks'
+   current, so an OTA with free outputs sat 16 to 38 mV off vcm (ota bench, cm_offset_mv, 1.6
+   to 9.9 mV with 9 um), and in the clean-clone CI run of revision 16de752 the model's edge at
+   ff_1v32_105C missed its locked 4 % by reading 5.27 %. The sense pair ME1 and ME2 at 4u/2u
+   (4u/1u before) cuts the loops' gain with the pair still balanced: the crossing reads 49.21
+   degrees, the four corners 52.16 degrees at worst and the model's edge 2.05 % at
+   ff_1v32_105C (CI run of revision 060787c). The 4u/1.6u pair read 48.34 degrees at the
+   crossing. A 2 um wide pair cannot be drawn, because its finger has no room for the
+   generator's three straps.
+
+Start-up bench operating point with the replica
+   In the CI runs of revisions 16de752 and 060787c both operating points of the start-up bench
+   at ss_1v08_m40C (eight OTAs as terminations) fail gmin and source stepping and come from
+   ngspice's transient fallback, where the OTA without the replica converged by gmin stepping.
+   More gmin or source steps, noopiter and gmin=1e-10 did not help. A 1 GOhm shunt on every
+   node (rshunt) let source stepping finish but moves the reference current by 0.09 %, and
+   nodesets cannot be used there, because the same deck runs uic transients, which ngspice
+   starts from the nodesets. The bench's rows hold (start_ratio 1.000, leak 0.02 %), and the
+   fallback note is open.
