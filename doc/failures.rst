@@ -1028,3 +1028,11 @@ Start-up bench operating point with the replica
    nodesets cannot be used there, because the same deck runs uic transients, which ngspice
    starts from the nodesets. The bench's rows hold (start_ratio 1.000, leak 0.02 %), and the
    fallback note is open.
+
+Ten samples of another draw
+   ``signoff sim signoff/lpf.toml thd --corner ss_1v08_m40C --samples 10 --seed 2`` on revision
+   a7bfc6c, outside CI, extracted OTA: THD reads -49.67 dBc at worst (sample 20005) against
+   -53.94 dBc over CI's ten samples, HD2 -49.97 dBc at worst (one sample over the -55 dBc own
+   row), and each node's common mode at 4 MHz at most 6.56 mV. Before the cancellation another
+   draw had read -41.05 dBc (HD2 -42.3 dBc), so the locked THD row now holds by 9.7 dB in this
+   draw. These samples are not added to CI.

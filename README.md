@@ -17,72 +17,76 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision 58a1caa. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision a7bfc6c. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | 9.5 MHz to 10.5 MHz | 9.81 MHz to 10.22 MHz | ss_1v08_105C, ss_1v08_m40C | met |
-| edge_trimmed_mismatch | 9.5 MHz to 10.5 MHz | 9.76 MHz to 10.22 MHz | ss_1v08_m40C sample 1 | met |
-| edge_midcode | 7 MHz to 13 MHz | 7.42 MHz to 10.42 MHz | ss_1v08_m40C, ff_1v32_105C | met |
-| ripple | at most 1 dB | 0.712 dB | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 dB | 0.750 dB | ss_1v08_m40C sample 9 | met |
-| attenuation | at least 30 dB | 40.59 dB | ss_1v08_m40C | met |
-| attenuation_mismatch | at least 30 dB | 40.44 dB | ss_1v08_m40C sample 3 | met |
-| attenuation_40db (stretch) | at least 40 dB | 40.59 dB | ss_1v08_m40C | met |
-| thd | at most -40 dBc | -48.09 dBc | ss_1v08_m40C | met |
-| thd_mismatch | at most -40 dBc | -44.36 dBc | ss_1v08_m40C sample 10 | met |
-| thd_46dbc (stretch) | at most -46 dBc | -48.09 dBc | ss_1v08_m40C | met |
-| noise | at most 250 uVrms | 203.9 uVrms | ss_1v08_105C | met |
-| power | at most 5 mW | 4.33 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 deg | 48.64 deg | ss_1v08_m40C | met |
-| bias_startup | 0.95 to 1.05 | 1.000 | ss_1v08_m40C | met |
-| model_edge | at most 4 % | 0.780 % | ff_1v32_105C | met |
-| model_ideal | at most 0.1 dB | 4.0e-10 dB | tt_1v20_27C | met |
-| function_gain_typical | -1 dB to 1 dB | -0.313 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 dB | 40.81 dB | tt_1v20_27C | met |
-| function_gain | -1 dB to 1 dB | -0.452 dB to -0.307 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 dB | 40.56 dB | ss_1v08_m40C | met |
-| thd_hd2 (own) | at most -65 dBc | -93.14 dBc | ss_1v08_m40C | met |
-| bias_leak (own) | at most 1 % | 0.251 % | ff_1v32_105C | met |
-| settle (own) | at most 10 us | 2.05 us | ss_1v08_m40C | met |
-| bank_recovery (own) | at most 1 us | 0.444 us | ss_1v08_m40C | met |
-| ripple_08 (own) | at most 0.8 dB | 0.712 dB | ss_1v08_m40C | met |
-| ripple_08_mismatch (own) | at most 0.8 dB | 0.750 dB | ss_1v08_m40C sample 9 | met |
-| model_gm (own) | 176.3 uS to 227.5 uS | 177.4 uS to 218.4 uS | ss_1v08_m40C | met |
-| notch_depth (own) | at least 10 dB | 19.21 dB | tt_1v20_27C | met |
-| notch_place (own) | 2.61 to 2.77 | 2.630 to 2.753 | ss_1v08_m40C, ss_1v08_105C | met |
-| trim_range_high (own) | at least 10.5 MHz | 10.80 MHz | ss_1v08_m40C | met |
-| trim_range_low (own) | at most 9.5 MHz | 8.33 MHz | ff_1v32_105C | met |
-| model_thd (own) | at most 1.5 dB | 5.09 dB | ff_1v32_105C (4.12 dB at ss_1v08_m40C) | missed, pending |
-| ota_cmfb_phase_margin | at least 45 deg | 54.29 deg | ff_1v32_105C | met |
-| ota_cm_gain (own) | at most 0.2 | 0.013 | ff_1v32_105C | met |
-| ota_gm_rout (own) | at least 100 | 75.31 | ss_1v08_105C | missed, pending |
-| ota_swing_gm (own) | at most 1 % | 0.016 % | ss_1v08_105C | met |
-| ota_swing_gout (own) | at most 1.25 | 1.37 | ss_1v08_105C | missed, pending |
-| ota_off_idd (own) | at most 1 uA | 0.684 uA | ff_1v32_105C | met |
-| ota_off_gout (own) | at most 1 % | 0.414 % | ff_1v32_105C | met |
-| ota_gyrator_phase (own) | -0.2 deg to 0.2 deg | -0.162 deg to 0.121 deg | ss_1v08_105C | met |
-| crossing_startup (own) | 0.95 to 1.05 | 1.000 | ss_1v08_m40C_bcs | met |
-| crossing_leak (own) | at most 1 % | 0.014 % | ss_1v08_m40C_bcs | met |
+| edge_trimmed | at least 9.5 and at most 10.5 | 10.1226 MHz | tt_1v20_27C | met |
+| edge_trimmed_mismatch | at least 9.5 and at most 10.5 | 9.74401 MHz | ss_1v08_m40C sample 7 | met |
+| edge_midcode | at least 7 and at most 13 | 7.39653 MHz | ss_1v08_m40C | met |
+| ripple | at most 1 | 0.67936 dB | ss_1v08_m40C | met |
+| ripple_mismatch | at most 1 | 0.704268 dB | ss_1v08_m40C sample 3 | met |
+| attenuation | at least 30 | 40.7805 dB | ss_1v08_m40C | met |
+| attenuation_mismatch | at least 30 | 40.452 dB | ss_1v08_m40C sample 4 | met |
+| thd | at most -40 | -47.7096 dBc | ff_1v32_105C | met |
+| thd_mismatch | at most -40 | -53.9386 dBc | ss_1v08_m40C sample 2 | met |
+| noise | at most 250 | 202.2751 uVrms | ss_1v08_105C | met |
+| power | at most 5 | 4.88476 mW | tt_1v20_27C | met |
+| cmfb_phase_margin | at least 45 | 52.1578 deg | ss_1v08_m40C | met |
+| bias_startup | at least 0.95 and at most 1.05 | 0.999999 | ff_1v32_105C | met |
+| model_edge | at most 4 | 2.04988 % | ff_1v32_105C | met |
+| model_ideal | at most 0.1 | 3.995e-10 dB | tt_1v20_27C | met |
+| function_gain_typical | at least -1 and at most 1 | -0.313067 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 | 41.1427 dB | tt_1v20_27C | met |
+| function_gain | at least -1 and at most 1 | -0.494403 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 | 40.7597 dB | ss_1v08_m40C | met |
+| thd_hd2 | at most -65 | -95.4592 dBc | ss_1v08_m40C | met |
+| bias_leak | at most 1 | 0.219257 % | ff_1v32_105C | met |
+| settle | at most 10 | 2.081 us | ss_1v08_m40C | met |
+| bank_recovery | at most 1 | 0.4436007 us | ss_1v08_m40C | met |
+| ripple_08 | at most 0.8 | 0.67936 dB | ss_1v08_m40C | met |
+| ripple_08_mismatch | at most 0.8 | 0.704268 dB | ss_1v08_m40C sample 3 | met |
+| model_gm | at least 176.3 and at most 227.5 | 222.552 uS | ff_1v32_105C | met |
+| notch_depth | at least 10 | 19.1255 dB | tt_1v20_27C | met |
+| notch_place | at least 2.61 and at most 2.77 | 2.75771 | ff_1v32_105C | met |
+| trim_range_high | at least 10.5 | 10.5847 MHz | ss_1v08_m40C | met |
+| trim_range_low | at most 9.5 | 8.10675 MHz | ff_1v32_105C | met |
+| node_cm_2f | at most 10 | 6.12777 mV | ss_1v08_m40C | met |
+| node_cm_2f_mismatch | at most 10 | 6.72861 mV | ss_1v08_m40C sample 4 | met |
+| thd_hd2_mismatch | at most -55 | -54.5697 dBc | ss_1v08_m40C sample 2 | missed, pending |
+| thd_46dbc_mismatch | at most -46 | -53.9386 dBc | ss_1v08_m40C sample 2 | met |
+| model_thd | at most 1.5 | 6.13806 dB | ss_1v08_m40C | missed, pending |
+| ota_cmfb_phase_margin | at least 45 | 56.9649 deg | ss_1v08_105C | met |
+| ota_cm_gain | at most 0.2 | 0.002781514 | ss_1v08_105C | met |
+| ota_gm_rout | at least 100 | 72.998 | ss_1v08_105C | missed, pending |
+| ota_swing_gm | at most 1 | 0.01373997 % | ss_1v08_105C | met |
+| ota_swing_gout | at most 1.25 | 1.650488 | ss_1v08_105C | missed, pending |
+| ota_cm_current_2f | at most 0.5 | 0.353912 uA | ss_1v08_m40C | met |
+| ota_off_idd | at most 1 | 0.7435269 uA | ff_1v32_105C | met |
+| ota_off_gout | at most 1 | 0.5301445 % | ff_1v32_105C | met |
+| ota_gyrator_phase | at least -0.2 and at most 0.2 | -0.229101 deg | ss_1v08_105C | missed, pending |
+| crossing_startup | at least 0.95 and at most 1.05 | 0.999998 | ss_1v08_m40C_bcs | met |
+| crossing_leak | at most 1 | 0.0114791 % | ss_1v08_m40C_bcs | met |
+| crossing_cmfb | at least 48 | 49.206 deg | ss_1v08_m40C_bcs | met |
 
-The trim codes found are 0110 at tt_1v20_27C, 0001 at ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C. The notch lies 19.2 dB to 20.7 dB below the rebound, at 2.630 to 2.753 times the trimmed edge, and the rebound sets the attenuation at every corner, short of the 42 dB aimed at for the fifth-order mode (doc/failures.rst). Of the six planted faults on the filter, bias_ratio (edge_midcode) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, and the bias-ratio slip leaves the model bench without an operating point at ss_1v08_m40C, so those four entries are listed misses. The drawn OTA takes 77025 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The notch lies 19.1 dB to 20.3 dB below the rebound, at 2.625 to 2.758 times the trimmed edge, and the rebound sets the attenuation at every corner. Each node's common mode at 4 MHz is at most 6.7 mV with the quads' even-order current cancelled in every OTA (0.14 to 0.35 uA per wire left at the OTA's output), and HD2 with mismatch reads -54.57 dBc at worst against the own -55 dBc row, which is pending. Of the six planted faults on the filter, bias_ratio (edge_midcode), bias_ratio_model (model_gm) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so those three entries are listed misses. The operating points of the start-up bench and of the OTA block bench at ss_1v08_m40C still come from ngspice's transient fallback, which signoff notes (doc/failures.rst). The drawn OTA takes 80475 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision), and the node loops' case at ss_1v08_m40C_bcs runs in CI (crossing_cmfb). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ### CI time
 
-`make test` runs signoff/lpf.toml with signoff/crossing.toml and signoff/ota.toml beside it, because the filter's fault runs leave most cores idle. The clean-clone run of revision 58a1caa took 32.6 minutes of wall time on 8 cores, over the 30 minutes aimed at: the lpf rows 1184 s, the lpf faults 758 s, and the other two configurations inside the first 4 minutes. The same work took 28.4 minutes in the run of revision 0cb3513 (rows 880 s, faults 636 s, configurations one after another), and every run of 58a1caa took about 1.3 times as long, so the host was slower. The faults are set by bias_ratio_model, whose faulted block bench takes about 400 s to give up its operating point at ss_1v08_m40C and 380 s to find it at ss_1v08_105C. The lpf rows of 58a1caa spent about 151 CPU minutes, each run timed from its deck to its last output:
+`make test` runs signoff/lpf.toml with signoff/crossing.toml and signoff/ota.toml beside it, because the filter's fault runs leave most cores idle. The clean-clone run of revision a7bfc6c took 9.9 minutes of wall time on 8 cores: the lpf rows 385 s and the lpf faults 190 s, with the other two configurations inside that time. The lpf rows spent about 46 CPU minutes, each run timed from its deck to its last output:
 
-| Bench | Runs | CPU minutes | Per run, median (longest) |
+| Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| thd | 24 | 59.9 | 140 s (286 s) |
-| ac | 24 | 35.7 | 69 s (230 s) |
-| model_thd | 4 | 15.0 | 225 s (264 s) |
-| tran | 4 | 14.4 | 217 s (227 s) |
-| startup | 4 | 8.6 | 127 s (144 s) |
-| cmfb | 4 | 7.5 | 116 s (145 s) |
-| model | 4 | 7.0 | 96 s (162 s) |
-| noise, power, bank, ideal | 10 | 3.2 | |
+| thd | 24 | 15.9 | 51 s |
+| ac | 24 | 5.8 | 17 s |
+| startup | 4 | 6.3 | 134 s |
+| tran | 4 | 6.0 | 101 s |
+| model_thd | 4 | 5.4 | 87 s |
+| model | 4 | 3.6 | 56 s |
+| cmfb | 4 | 2.2 | 39 s |
+| noise, power, bank | 9 | 1.2 | |
 
-The longest ac and thd runs are the cold mismatch samples 7 and 10, whose operating points are still found only by ngspice's transient fallback. The cost is not yet cut to the 30 minutes: the faulted model bench's operating point and the thd transient are the places to cut next.
+The run of revision 58a1caa took 32.6 minutes and about 151 CPU minutes. The cost went down because the filter benches start from nodeset tables, the trim search reuses its sweeps, the thd transient settles for 1.5 us at 2.5 ns steps, and the model bench solves its operating points once (doc/failures.rst, bench cost and model bench run time).
 
 ## Pins
 
@@ -233,7 +237,7 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
-The figures of the model_thd bench on the extracted OTA, from the clean-clone CI run of revision 58a1caa, are listed below (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It is met at tt_1v20_27C and ss_1v08_105C and missed at the other two corners (signoff/pending, doc/failures.rst).
+The figures of the model_thd bench listed below come from the clean-clone CI run of revision 58a1caa, before the even-order cancellation (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. In the CI run of revision a7bfc6c, with the cancelling OTA, it reads 0.09 dB at ff_1v32_105C and 0.43 dB at ss_1v08_105C, and misses with 6.14 dB at ss_1v08_m40C and 3.39 dB at tt_1v20_27C, because the card has no term for the cancellation (signoff/pending, doc/failures.rst).
 
 | Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
 |---|---|---|---|---|---|---|---|---|---|---|
