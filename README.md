@@ -159,7 +159,7 @@ One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf
 
 Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units, bottom to top. The two halves are mirror images about the vertical axis x = 0. Each device has a partner, the device whose terminals are its own with every p net swapped for its n net (inp and inn, outp and outn, fp and fn, dp and dn, gp and gn, xp and xn, sp and sn, sa and sb, sc and sd, ea and eb, ga and gb, rp and rn), and the script stops unless every row reads the same from both ends with each entry replaced by its partner. Shared devices sit on the axis or as mirrored pairs: a few power-down switches of equal size on neither half's nets are listed as partners by name. Units right of the axis are drawn turned sideways, with their straps and risers mirrored. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. To add or resize a device, you edit its table line and, for a new device or a new unit count, its placement row.
 
-The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of the four quad units in both rows (the shunts MSN and MSP sit beyond the dummies in the lower row). Each of XRQA to XRQD sits directly over the lower unit of its device. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
+The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of the four quad units in both rows (the shunts MSN and MSP sit beyond the dummies in the lower row). Each of XRQA to XRQD sits directly over the lower unit of its device. The replica MQE and MQF sits in the lower quad row between the dummies and the outer quad units, with XRQE and XRQF at the ends of the resistor row. The folding sources' row holds the cancelling mirror, MPCN, MPD and MPCP, with the diode MPD on the axis. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
 
 Each row lifts its nets on Metal4 risers to a channel of Metal5 tracks above it. A net lifted left of the axis takes the track of its own name and one lifted right of it the track of its mirror, so the two halves of a channel are mirror images. Every net has a Metal4 spine on each side that it is lifted on, the left one for its name and the right one at the mirror place of its partner. Each spine takes the place nearest the axis that clears the rows it passes and the spines placed before it, in the order set in the script: the outputs, folding nodes and other signal nets nearest the rows, then vss and the bias nets, then the common-mode and error amplifier nets outermost. The track that joins a net's two spines runs in the channel of the net's top row, partners on neighbouring tracks and every pair between vss shields, so both partners see the same neighbours. A channel that holds input or cascode gate nets and common-mode or error amplifier nets also gets a vss track between them. The folding nodes and the outputs are kept a double pitch from their neighbours (the `quiet` list in the script).
 
