@@ -1036,3 +1036,11 @@ Ten samples of another draw
    row), and each node's common mode at 4 MHz at most 6.56 mV. Before the cancellation another
    draw had read -41.05 dBc (HD2 -42.3 dBc), so the locked THD row now holds by 9.7 dB in this
    draw. These samples are not added to CI.
+
+Gyrator phase at ss_1v08_105C with the higher bias
+   With the bias core's resistor at 18.7 um the integrators' net phase error reads -0.229
+   degrees at ss_1v08_105C (-0.12 to 0.09 degrees at the other corners) against the own row's
+   -0.2 to 0.2, in the CI runs of revisions 060787c and a7bfc6c on the extracted OTA, where the
+   replica alone had read -0.16 to 0.12 degrees. The spread over the corners is 0.32 degrees,
+   so a retune of CFP and CFN has about 0.08 degrees to place it in. The retune is not done,
+   and the row is pending.

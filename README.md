@@ -157,7 +157,7 @@ The datasheet (doc/datasheet.rst) collects the figures with their sources and ru
 
 One lpf_ota, with its sense network and error amplifier, is drawn by `layout/lpf_ota.tcl` in Magic from the kit's device generators, and every OTA of every filter bench is that drawn OTA, extracted with capacitance only. `make layout` writes `build/layout/lpf_ota.gds`. `make extract` has signoff extract it with Magic (`layout/extract.toml`) and then merges the parallel fingers that Magic writes as separate devices back into multi-finger devices (`layout/merge_fingers.tcl`, to `build/merged/lpf_ota.spice`). The merge keeps every net, device size and capacitor, and signoff checks the merged netlist against the schematic before any bench uses it. Without it, the 331 single-finger devices of each OTA make the filter's operating point fail to converge at ss_1v08_m40C. `signoff run signoff/ota.toml` checks the drawn OTA alone (DRC, LVS, its block bench on the extracted netlist), and `make layout-png` redraws `doc/lpf_ota_layout.png`.
 
-Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units, bottom to top. The two halves are mirror images about the vertical axis x = 0. Each device has a partner, the device whose terminals are its own with every p net swapped for its n net (inp and inn, outp and outn, fp and fn, dp and dn, gp and gn, xp and xn, sp and sn, sa and sb, sc and sd, ea and eb, ga and gb, rp and rn), and the script stops unless every row reads the same from both ends with each entry replaced by its partner. Shared devices sit on the axis or as mirrored pairs: a few power-down switches of equal size on neither half's nets are listed as partners by name. Units right of the axis are drawn turned sideways, with their straps and risers mirrored. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. To add or resize a device, you edit its table line and, for a new device or a new unit count, its placement row.
+Sizes and terminals are in the device table at the top of the script, and the placement rows below it set the order of the units, bottom to top. The two halves are mirror images about the vertical axis x = 0. Each device has a partner, the device whose terminals are its own with every p net swapped for its n net (inp and inn, outp and outn, fp and fn, dp and dn, gp and gn, xp and xn, sp and sn, sa and sb, sc and sd, ea and eb, ga and gb, rp and rn, se and sf), and the script stops unless every row reads the same from both ends with each entry replaced by its partner. Shared devices sit on the axis or as mirrored pairs: a few power-down switches of equal size on neither half's nets are listed as partners by name. Units right of the axis are drawn turned sideways, with their straps and risers mirrored. A MOS device that appears k times in the rows is split into k units of ng/k fingers, so interleaving is a matter of the order in a row. The table keeps each device's ng as the schematic has it, because Magic extracts every finger as a device of its own and the filter's simulation time grows with the finger count. To add or resize a device, you edit its table line and, for a new device or a new unit count, its placement row.
 
 The quad is common-centroid in two rows with the degeneration resistors between them. MQA to MQD have two 4.5 um fingers each (ng=2 in the schematic), one unit in each row, and each device's two units lie on a diagonal about the centre (upper row MQC MQA MQB MQD, lower row MQD MQB MQA MQC), with a dummy of one quad finger at each end of the four quad units in both rows (the shunts MSN and MSP sit beyond the dummies in the lower row). Each of XRQA to XRQD sits directly over the lower unit of its device. The replica MQE and MQF sits in the lower quad row between the dummies and the outer quad units, with XRQE and XRQF at the ends of the resistor row. The folding sources' row holds the cancelling mirror, MPCN, MPD and MPCP, with the diode MPD on the axis. The phase-lead capacitors XCFP and XCFN sit side by side on the axis of the capacitor row.
 
