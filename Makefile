@@ -103,7 +103,7 @@ ota: netlist layout extract
 	signoff sim signoff/lpf.toml ota_sat --corner $(CORNER) --schematic
 
 # Shortest bench of each block at the crossings of the corner ranges, outside CI
-CROSSINGS := ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs
+CROSSINGS := ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs ss_1v08_105C_wcs tt_1v08_105C_wcs ss_1v20_105C_wcs ff_1v32_m40C_bcs
 JOBS ?= $(shell nproc)
 crossings: netlist layout extract
 	@mkdir -p build/crossings
