@@ -54,9 +54,9 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l15 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
-l=2u
-w=40u
-ng=4
+l=4u
+w=60u
+ng=6
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -65,11 +65,11 @@ C {devices/lab_pin.sym} 720 -30 0 1 {name=l17 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l18 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l19 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
-T {core mirror, L = 2u for matching} 760 -20 0 0 0.25 0.25 {}
+T {three quarters of the reference current, Vsd = vdd - Vgs(M1)} 760 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M4
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -99,15 +99,54 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1020 370 0 1 {name=l29 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 1020 370 0 1 {name=l29 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l30 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 1020 430 0 1 {name=l31 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l32 sig_type=std_logic lab=vss}
-T {4 x reference, K = 4} 1060 380 0 0 0.25 0.25 {}
+T {4 x reference, K = 4, drain held near nb by MC2} 1060 380 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M5
+l=4u
+w=20u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 -230 0 1 {name=l501 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 680 -200 0 0 {name=l502 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 -170 0 1 {name=l503 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 720 -200 0 1 {name=l504 sig_type=std_logic lab=vdd}
+T {last quarter of the reference current, through MCR} 760 -220 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCR
+l=4u
+w=20u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 720 170 0 1 {name=l505 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 680 200 0 0 {name=l506 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 720 230 0 1 {name=l507 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 720 200 0 1 {name=l508 sig_type=std_logic lab=vss}
+T {cascode gate one Vgs above nb, MC2's density} 760 180 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC2
+l=4u
+w=80u
+ng=8
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1020 170 0 1 {name=l509 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 980 200 0 0 {name=l510 sig_type=std_logic lab=nc}
+C {devices/lab_pin.sym} 1020 230 0 1 {name=l511 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1020 200 0 1 {name=l512 sig_type=std_logic lab=vss}
+T {cascode, keeps M2's Vds off the supply} 1060 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MO1
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -116,11 +155,11 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l35 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {1:1 mirror, Vdsat under 0.23 V for compliance} 1460 -20 0 0 0.25 0.25 {}
+T {1:1 mirror, L = 4u so the OTA current holds over the supply} 1460 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MO2
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -130,9 +169,9 @@ C {devices/lab_pin.sym} 1680 0 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l39 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MO3
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -142,9 +181,9 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l43 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MO4
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -154,9 +193,9 @@ C {devices/lab_pin.sym} 2280 0 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l47 sig_type=std_logic lab=ib4}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MO5
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -166,9 +205,9 @@ C {devices/lab_pin.sym} 2580 0 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l51 sig_type=std_logic lab=ib5}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MO6
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -178,9 +217,9 @@ C {devices/lab_pin.sym} 2880 0 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=l55 sig_type=std_logic lab=ib6}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MO7
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -190,9 +229,9 @@ C {devices/lab_pin.sym} 3180 0 0 0 {name=l58 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l59 sig_type=std_logic lab=ib7}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MO8
-l=2u
-w=40u
-ng=4
+l=4u
+w=80u
+ng=8
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -202,9 +241,9 @@ C {devices/lab_pin.sym} 3480 0 0 0 {name=l62 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l63 sig_type=std_logic lab=ib8}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MR
-l=2u
-w=20u
-ng=2
+l=4u
+w=32u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -213,7 +252,7 @@ C {devices/lab_pin.sym} 720 -530 0 1 {name=l65 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 -500 0 0 {name=l66 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 720 -470 0 1 {name=l67 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 720 -500 0 1 {name=l68 sig_type=std_logic lab=vdd}
-T {half the OTA current into the input stack replica} 760 -520 0 0 0.25 0.25 {}
+T {0.4 of the reference into the input stack replica, vcm 0.62 V at ss 1.08 V 105 C for the PMOS fold} 760 -520 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -300 0 0 {name=MRA
 l=2u
 w=4.5u
@@ -413,7 +452,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1300 570 0 1 {name=l113 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1300 630 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {gm of M1 about 1/R, 4.9 kOhm, Gm up 3 % for the replica's input load} 1340 580 0 0 0.25 0.25 {}
+T {gm of M1 about 1/R, 4.4 kOhm} 1340 580 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C1
 model=cap_cmim
 w=36u
@@ -423,7 +462,7 @@ spiceprefix=X}
 C {devices/lab_pin.sym} 1300 -230 0 1 {name=l115 sig_type=std_logic lab=vcm}
 C {devices/lab_pin.sym} 1300 -170 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {1.9 pF decoupling} 1340 -220 0 0 0.25 0.25 {}
-C {devices/code_shown.sym} 1400 400 0 0 {name=sizes only_toplevel=false value=".param wref=4u lres=18.7u"}
+C {devices/code_shown.sym} 1400 400 0 0 {name=sizes only_toplevel=false value=".param wref=4u lres=16.75u"}
 T {reference width and core resistor length} 1400 370 0 0 0.3 0.3 {}
 C {devices/ipin.sym} -400 -400 0 0 {name=p1 lab=en}
 C {devices/opin.sym} -400 -340 0 0 {name=p2 lab=vcm}

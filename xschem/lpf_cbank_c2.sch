@@ -95,12 +95,12 @@ C {devices/lab_pin.sym} -530 80 0 1 {name=l87 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} -530 20 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -570 50 0 0 {name=l89 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} -530 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {Fixed part, 0.68 pF from p to n} -200 -700 0 0 0.4 0.4 {}
+T {Fixed part, 0.65 pF from p to n} -200 -700 0 0 0.4 0.4 {}
 T {No OTA capacitance lies across C2, so this part alone sets its floor.} -200 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=15.0e-6 l=15.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=14.7e-6 l=14.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -550 0 1 {name=l94 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -150 -490 0 1 {name=l95 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=15.0e-6 l=15.0e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=14.7e-6 l=14.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 -550 0 1 {name=l97 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -50 -490 0 1 {name=l98 sig_type=std_logic lab=p}
 T {Series bank, 63.4 fF unit MIMs, top plate on the middle node} 100 -700 0 0 0.4 0.4 {}
