@@ -54,9 +54,9 @@ C {devices/lab_pin.sym} 280 200 0 0 {name=l14 sig_type=std_logic lab=enb}
 C {devices/lab_pin.sym} 320 230 0 1 {name=l15 sig_type=std_logic lab=ena}
 C {devices/lab_pin.sym} 320 200 0 1 {name=l16 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M3
-l=4u
-w=60u
-ng=6
+l=2u
+w=30u
+ng=3
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -67,9 +67,9 @@ C {devices/lab_pin.sym} 720 30 0 1 {name=l19 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {three quarters of the reference current, Vsd = vdd - Vgs(M1)} 760 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=M4
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 720 370 0 1 {name=l25 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 680 400 0 0 {name=l26 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 430 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 400 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {reference, W sets density, gm R about 1.05} 760 380 0 0 0.25 0.25 {}
+T {reference, W sets density, gm R about 0.95} 760 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 0 {name=M2
 l=1u
 w=\{4*wref\}
@@ -105,9 +105,9 @@ C {devices/lab_pin.sym} 1020 430 0 1 {name=l31 sig_type=std_logic lab=ns}
 C {devices/lab_pin.sym} 1020 400 0 1 {name=l32 sig_type=std_logic lab=vss}
 T {4 x reference, K = 4, drain held near nb by MC2} 1060 380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -200 0 0 {name=M5
-l=4u
-w=20u
-ng=2
+l=2u
+w=10u
+ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -118,9 +118,9 @@ C {devices/lab_pin.sym} 720 -170 0 1 {name=l503 sig_type=std_logic lab=nc}
 C {devices/lab_pin.sym} 720 -200 0 1 {name=l504 sig_type=std_logic lab=vdd}
 T {last quarter of the reference current, through MCR} 760 -220 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 200 0 0 {name=MCR
-l=4u
-w=20u
-ng=2
+l=1u
+w=5u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -131,9 +131,9 @@ C {devices/lab_pin.sym} 720 230 0 1 {name=l507 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 720 200 0 1 {name=l508 sig_type=std_logic lab=vss}
 T {cascode gate one Vgs above nb, MC2's density} 760 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=MC2
-l=4u
-w=80u
-ng=8
+l=1u
+w=20u
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -144,9 +144,9 @@ C {devices/lab_pin.sym} 1020 230 0 1 {name=l511 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1020 200 0 1 {name=l512 sig_type=std_logic lab=vss}
 T {cascode, keeps M2's Vds off the supply} 1060 180 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 0 0 0 {name=MO1
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -155,11 +155,11 @@ C {devices/lab_pin.sym} 1420 -30 0 1 {name=l33 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l34 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l35 sig_type=std_logic lab=ib1}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l36 sig_type=std_logic lab=vdd}
-T {1:1 mirror, L = 4u so the OTA current holds over the supply} 1460 -20 0 0 0.25 0.25 {}
+T {1:1 mirror, Vdsat under 0.23 V for compliance} 1460 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1700 0 0 0 {name=MO2
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -169,9 +169,9 @@ C {devices/lab_pin.sym} 1680 0 0 0 {name=l38 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 1720 30 0 1 {name=l39 sig_type=std_logic lab=ib2}
 C {devices/lab_pin.sym} 1720 0 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MO3
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -181,9 +181,9 @@ C {devices/lab_pin.sym} 1980 0 0 0 {name=l42 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2020 30 0 1 {name=l43 sig_type=std_logic lab=ib3}
 C {devices/lab_pin.sym} 2020 0 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=MO4
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -193,9 +193,9 @@ C {devices/lab_pin.sym} 2280 0 0 0 {name=l46 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2320 30 0 1 {name=l47 sig_type=std_logic lab=ib4}
 C {devices/lab_pin.sym} 2320 0 0 1 {name=l48 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MO5
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -205,9 +205,9 @@ C {devices/lab_pin.sym} 2580 0 0 0 {name=l50 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2620 30 0 1 {name=l51 sig_type=std_logic lab=ib5}
 C {devices/lab_pin.sym} 2620 0 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2900 0 0 0 {name=MO6
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -217,9 +217,9 @@ C {devices/lab_pin.sym} 2880 0 0 0 {name=l54 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=l55 sig_type=std_logic lab=ib6}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l56 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MO7
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -229,9 +229,9 @@ C {devices/lab_pin.sym} 3180 0 0 0 {name=l58 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3220 30 0 1 {name=l59 sig_type=std_logic lab=ib7}
 C {devices/lab_pin.sym} 3220 0 0 1 {name=l60 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MO8
-l=4u
-w=80u
-ng=8
+l=2u
+w=40u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -241,9 +241,9 @@ C {devices/lab_pin.sym} 3480 0 0 0 {name=l62 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3520 30 0 1 {name=l63 sig_type=std_logic lab=ib8}
 C {devices/lab_pin.sym} 3520 0 0 1 {name=l64 sig_type=std_logic lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 -500 0 0 {name=MR
-l=4u
-w=32u
-ng=4
+l=2u
+w=16u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
