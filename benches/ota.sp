@@ -3,6 +3,7 @@ lpf_ota block testbench
 .include build/netlist/lpf_bias.spice
 
 .options method=gear reltol=1e-4
+.include $ROOT/benches/nodeset_ota.inc
 
 * supplies and the bias cell, en high through 1 kOhm
 vss vss 0 0

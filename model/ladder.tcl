@@ -24,12 +24,12 @@ namespace eval ladder {
 
     # Banks at tt_1v20_27C from the bank bench, at code 0000 (fixed part and switch drains)
     # and at code 1111, across p and n of one cell
-    variable bank_c1 {0.0229e-12 3.510e-12}
+    variable bank_c1 {0.0228e-12 2.495e-12}
     variable bank_cl {0.204e-12 2.532e-12}
-    variable bank_c2 {0.711e-12 1.156e-12}
+    variable bank_c2 {0.684e-12 1.129e-12}
 
     # Code that the trim finds at tt_1v20_27C
-    variable tt_code 5
+    variable tt_code 6
 }
 
 # Complex helpers on {re im} pairs
@@ -473,11 +473,13 @@ proc ladder::report_nodes {channel proto} {
     puts $channel "so the ratios cannot hold at every code, and the fixed parts set them at the code that the trim"
     puts $channel "finds at tt_1v20_27C. C1 has no fixed part, and the n3 balance pair brings C3 to C1 against the"
     puts $channel "two input OTAs on n1. CL's fixed part is as small as the trim range allows: a larger CL would"
-    puts $channel "bring C1 and C3 nearer their ratio to it, but it lowers the edge at code 0000, which must stay"
-    puts $channel "above 10.5 MHz at ss_1v08_m40C. C2 holds no OTA capacitance, so its fixed part carries its whole"
-    puts $channel "floor, and it is sized against CL for the notch's place, which the OTAs' excess phase also"
-    puts $channel "moves. The transistor ladder places the notch at 2.62 to 2.76 times the trimmed edge over the"
-    puts $channel "four corners (ac bench on the drawn OTA, revision 47c282a)."
+    puts $channel "bring C1 and C3 nearer their ratio to it, but it lowers the edge at code 0000, which must reach"
+    puts $channel "9.5 MHz at ss_1v08_105C_wcs, where the untrimmed edge is lowest. The C1 and C3 step is smaller"
+    puts $channel "than the plan's, so that code 1000 sits nearer code 0000 and the mid-code edge stays above 7 MHz"
+    puts $channel "there. C2 holds no OTA capacitance, so its fixed part carries its whole floor, and it is sized"
+    puts $channel "against CL for the notch's place, which the OTAs' excess phase also moves. The transistor"
+    puts $channel "ladder places the notch at 2.65 to 2.72 times the trimmed edge over the four corners (ac bench"
+    puts $channel "on the drawn OTA, revision 7f202eb)."
     puts $channel ""
 }
 
