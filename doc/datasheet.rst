@@ -55,8 +55,8 @@ within 5 mV of its final value in under 2 us. The inputs must sit at the vcm tha
 puts out, because each OTA's input stack has only the headroom that vcm leaves at 1.08 V.
 
 The trim code sets every integrating and floating capacitor of the ladder at once, so the notch
-follows the edge. Each code step adds 4 % of the mid-code capacitance, and a higher code lowers
-the edge. The code must be chosen for each part and each operating point:
+follows the edge. Each code step adds 2.6 % of the mid-code capacitance on n1 and n3 and 3.8 % on
+nL, and a higher code lowers the edge. The code must be chosen for each part and each operating point:
 
 1. Set the code to 0000.
 2. For each bit from t3 down to t0, set the bit, measure the -3 dB edge against the gain at
@@ -64,11 +64,14 @@ the edge. The code must be chosen for each part and each operating point:
 3. Measure the edge at the code found and at the next code up, and keep whichever is nearer to
    10 MHz.
 
-This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0001 at
-ss_1v08_m40C, 0110 at ss_1v08_105C and 1001 at ff_1v32_105C (run A), and the untrimmed edge at
-mid-code 1000 lies between 7.42 MHz and 10.42 MHz over the corners. Code 0000 gives at least
-10.80 MHz and code 1111 at most 8.33 MHz at every corner, so the trim reaches both sides of the
-window.
+This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0010 at
+ss_1v08_m40C, 0111 at ss_1v08_105C and 1010 at ff_1v32_105C (run C), where the untrimmed edge at
+mid-code 1000 lies between 7.90 MHz and 10.70 MHz. Over the whole range of process, supply,
+temperature and passives, the untrimmed edge is lowest with slow MOS and wcs passives at 1.08 V
+and 105 C (7.12 MHz at ss_1v08_105C_wcs with 0.5 pF per output) and highest with fast MOS and bcs
+passives at 1.32 V and -40 C (12.60 MHz at ff_1v32_m40C_bcs with no load). Code 0000 gives
+9.72 MHz at the first and code 1111 gives 10.24 MHz at the second, so the trim brings the edge
+into the window at both ends of its spread, with 0 and 0.5 pF of load (run C).
 
 Each lpf_ota also has a power-down input, en, which the filter ties high. With en low the OTA
 takes its bias current to vss, opens its common-mode and sense paths and leaves its output
@@ -87,6 +90,10 @@ samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The sourc
   `signoff run signoff/lpf.toml`);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
+* transistors and drawn OTA, run C: the same netlists in `make signoff` on revision 45175cd
+  (signoff/lpf.toml, signoff/ota.toml and signoff/crossing.toml), which also holds the edge at
+  ss_1v08_105C_wcs and ff_1v32_m40C_bcs, the two ends of the untrimmed edge's spread, with 0 and
+  0.5 pF per output;
 * model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
   corner, in each of the eight places (the runs are named with the figures).
 
@@ -98,18 +105,20 @@ Filter
 ========================================== ===================== ======================== ======================== ============== ====
 Figure                                     Limit                 Worst                    Where                    Source         Run
 ========================================== ===================== ======================== ======================== ============== ====
--3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.81 MHz to 10.22 MHz    every corner             transistors    A
--3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.76 MHz to 10.22 MHz    20 samples               transistors    A
--3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.42 MHz to 10.42 MHz    ss_1v08_m40C, ff         transistors    A
--3 dB edge at code 0000, own row           at least 10.5 MHz     10.80 MHz                ss_1v08_m40C             transistors    A
--3 dB edge at code 1111, own row           at most 9.5 MHz       8.33 MHz                 ff_1v32_105C             transistors    A
+-3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.97 MHz to 10.08 MHz    every corner             transistors    C
+-3 dB edge after trim, spread's ends       9.5 MHz to 10.5 MHz   9.72 MHz to 10.23 MHz    ss wcs hot, ff bcs cold  transistors    C
+-3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.77 MHz to 10.20 MHz    20 samples               transistors    C
+-3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.90 MHz to 10.70 MHz    ss_1v08_m40C, ff         transistors    C
+Mid-code edge, spread's ends               7 MHz to 13 MHz       7.12 MHz to 12.60 MHz    ss wcs hot, ff bcs cold  transistors    C
+-3 dB edge at code 0000, own row           at least 10.5 MHz     10.92 MHz                ss_1v08_m40C             transistors    C
+-3 dB edge at code 1111, own row           at most 9.5 MHz       8.78 MHz                 ff_1v32_105C             transistors    C
 Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.71 dB                  ss_1v08_m40C             transistors    A
 Passband ripple, mismatch                  at most 1 dB          0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
 Passband ripple, own row                   at most 0.8 dB        0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
 Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
 Attenuation, mismatch                      at least 30 dB        40.4 dB                  ss_1v08_m40C, sample 3   transistors    A
 Attenuation, stretch goal                  at least 40 dB        40.6 dB                  ss_1v08_m40C             transistors    A
-Notch over the trimmed edge, own row       2.61 to 2.77          2.630 to 2.753           ss_1v08_m40C, ss         transistors    A
+Notch over the trimmed edge, own row       2.61 to 2.77          2.647 to 2.714           ss_1v08_m40C, ss         transistors    C
 Notch below the stopband rebound, own row  at least 10 dB        19.2 dB                  tt_1v20_27C              transistors    A
 THD, 200 mVpp output at 2 MHz              at most -40 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
 THD, mismatch                              at most -40 dBc       -44.4 dBc                ss_1v08_m40C, sample 10  transistors    A
@@ -126,9 +135,9 @@ C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us        
 Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
 ========================================== ===================== ======================== ======================== ============== ====
 
-The notch lies at 2.689, 2.630, 2.753 and 2.753 times the trimmed edge at tt_1v20_27C,
-ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.5 MHz to 27.7 MHz), 19.2 dB to 20.7 dB under
-the stopband rebound, and the rebound sets the attenuation from 25 MHz at every corner (run A).
+The notch lies at 2.650, 2.647, 2.714 and 2.686 times the trimmed edge at tt_1v20_27C,
+ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.4 MHz to 27.3 MHz), 18.8 dB to 20.3 dB under
+the stopband rebound, and the rebound sets the attenuation from 25 MHz at every corner (run C).
 
 Transconductor
 ~~~~~~~~~~~~~~
@@ -202,8 +211,10 @@ list:
   hold at that corner.
 * With 100 mV of swing on each input wire, the input stage's shunt devices leave saturation at
   ss_1v08_105C. THD holds its limit there.
-* Gm times R falls 14 % at ss_1v08_105C, against a tracking budget of 4 %. The mid-code edge
-  stays inside its window and the trim corrects the rest.
+* Gm times R moves -10 % at ss_1v08_105C and +8 % at ff_1v32_m40C_bcs from its typical value,
+  against a tracking budget of 4 %, mostly from drain-induced barrier lowering in the quad. The
+  mid-code edge stays inside its window at every corner and at the two ends of its spread, and
+  the trim corrects the rest.
 * The attenuation from 25 MHz is 40.6 dB at its worst corner, short of the 42 dB that would
   leave room for the fifth-order mode's clamps. With the notch inside 2.61 to 2.77 times the
   edge, the rebound sets it, and the ideal ladder reaches only 40.8 dB there.
@@ -221,11 +232,13 @@ Trim range
 .. image:: sweep_codes.png
    :alt: Model edge against trim code at the four corners
 
-The edge of the model ladder at every code (`make sweep-codes` on revision 6da0e6e, model,
+The edge of the model ladder at every code (`make sweep-codes` on revision REVISION, model,
 with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
-10.8 MHz to 14.9 MHz and code 1111 gives 5.8 MHz to 8.4 MHz over the corners, so 10 MHz lies
-inside the range at every corner. The own rows trim_range_high and trim_range_low hold the same
-ends on the transistors at every corner (ac bench).
+10.9 MHz to 14.6 MHz and code 1111 gives 6.4 MHz to 8.9 MHz over the four corners, so 10 MHz lies
+inside the range at each of them. The own rows trim_range_high and trim_range_low hold the same
+ends on the transistors at every corner (ac bench), and the crossing rows hold the trimmed and
+mid-code edge at ss_1v08_105C_wcs and ff_1v32_m40C_bcs, the two ends of the untrimmed edge's
+spread, where the trim uses code 0000 and code 1111 (run C).
 
 Linearity on the model
 ----------------------

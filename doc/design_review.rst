@@ -489,3 +489,25 @@ figure. The figures below come from the extracted OTA in all eight places.
        node loops' gain by about 3 dB without moving the sinks' range. The crossing reads 49.21
        degrees, and the four corners 52.16 degrees at worst (CI run of revision 060787c).
      - own row crossing_cmfb (at least 48 degrees) in signoff/crossing.toml.
+
+Edge at the ends of its spread
+------------------------------
+
+This finding came from a crossing run with slow MOS and wcs passives hot, which no locked corner
+or earlier crossing had.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 55
+     - At ss_1v08_105C_wcs code 0000 gave 9.32 MHz and mid-code 6.60 MHz; the untrimmed edge
+       spread 1.89 times to ff_1v32_m40C_bcs.
+     - serious
+     - Cascoded bias core, so Gm times R holds over supply, and a smaller C1 and C3 bank step.
+     - crossing_edge_trimmed and crossing_edge_midcode in signoff/crossing.toml.

@@ -420,6 +420,58 @@ Bank-weight slip absorbed by the trim
    the entries on edge_trimmed, edge_midcode and trim_range_low stay as listed misses.
 
 
+Trim range short with slow MOS and wcs passives hot
+   At ss_1v08_105C_wcs (slow MOS, 1.08 V, 105 C, wcs passives) the ac bench on revision cce48b9
+   reached only 9.32 MHz at code 0000 and read 6.60 MHz at mid-code, while ff_1v32_m40C_bcs read
+   12.47 MHz at mid-code and needed code 1111 for 9.98 MHz. The mid-code edge spread 1.89 times
+   between the two, more than the 13 MHz over 7 MHz that edge_midcode allows, so no placement of
+   the trim range could hold both rows. The locked corners pair the hot ones with bcs passives,
+   and no crossing had slow or typical MOS with wcs passives hot, so no run had shown it.
+
+   The passives alone account for 1.52 of the spread (rppd and MIM each about 10 % either way,
+   rppd 2.5 % more from -40 C to 105 C). The rest was Gm times R, which a one-OTA probe (Gm at
+   100 kHz times the core resistor, schematic) read at 0.91 at ss_1v08_105C_wcs and 1.14 at
+   ff_1v32_m40C_bcs against 1.02 at tt_1v20_27C. The core's own gm1 R moved from 0.92 to 1.13,
+   and holding M2's drain at nb with ideal sources in a copy of the core brought that to 0.91 to
+   0.95, so the drain voltages of M2 and of the core mirror, which follow the supply, made most of
+   it. The quad adds about 7 % more, because MQA and MQB have their drains on the folding nodes,
+   near the supply, and carry 1.09 times the followers' current at ss_1v08_105C_wcs and 1.22
+   times at ff_1v32_m40C_bcs.
+
+   Attempts, each on the probe, with the core's spread over eight corners and the OTA's between
+   the two crossings:
+
+   * M2 under an NMOS cascode whose gate MCR holds one Vgs above nb, fed from the reference
+     branch: the core spread fell from 1.22 to 1.12 and the OTA's from 1.25 to 1.16.
+   * The reference branch split, three quarters through M3 straight into M1 and a quarter
+     through M5 and MCR, so that M3 keeps its headroom hot: core 1.09, OTA 1.14. Kept.
+   * An ideal amplifier holding M2's drain at nb in place of the cascode: core 1.05, but the
+     copy latched at a second operating point at some corners. Not kept.
+   * A short PMOS from pb into the core resistor, so that the core current falls with the
+     supply as the quad's rises: Gm fell to between a fifth and two thirds of its value,
+     depending on the corner. Not kept.
+   * K of 3, 6 and 8, and 2 um core devices: the OTA's spread stayed at 1.14 to 1.15, because
+     the quad's share is not in the core.
+
+   With the cascoded core alone the spread was 1.75 in the ac bench, and code 1000 still lay 1.41
+   times below code 0000. All three banks at 0.83 of their unit area put every edge inside its row,
+   but the notch then spread over 2.63 to 2.78 times the edge, outside notch_place at ss_1v08_105C.
+   The C1 and C3 banks alone at 0.71 of their area, with C2's fixed part at 14.7 um, hold the notch
+   at 2.65 to 2.71 and bring C1 and C3 nearer their ratio to CL, which lowered the ripple to 0.64
+   dB. At the same time the higher hot current raised vcm to 0.68 V at ss_1v08_105C, and the OTA
+   block bench there read Gm Rout of 59, a conductance rise of 2.7 and -0.50 degrees in the
+   gyrator. The replica mirror MR at 0.4 of the reference, not 0.5, puts vcm at 0.62 V there and
+   gives 77.7, 1.51 and -0.17 degrees, at the cost of 70 mV more input shortfall on the FVF shunts
+   (ota_input_headroom). The core and output mirrors were 4 um long at first, which put about 3300
+   um2 of gate on pb, four times as much as before: the weak start-up leg then took 6 us to bring
+   the core up, and settle_us read 8.03 us at ss_1v08_m40C. At 2 um, with MC2 at 1 um, it reads
+   2.62 us.
+
+   ``make signoff`` on revision 45175cd, drawn OTA: the crossing rows read 9.72 MHz at code 0000
+   and 7.12 MHz at mid-code at ss_1v08_105C_wcs with 0.5 pF per output, and 10.23 MHz at code
+   1111 and 12.60 MHz at mid-code at ff_1v32_m40C_bcs with no load. Power is 4.92 mW at
+   tt_1v20_27C.
+
 Operating points found only by the transient fallback
    With ngspice's default Sparse solver, the operating points of the cold mismatch samples 1 and
    2 failed gmin and source stepping and were found by the transient fallback: 13 and 1 times in

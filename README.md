@@ -13,63 +13,65 @@ enngmc is a third-order elliptic Gm-C low-pass channel filter for the zero-IF re
    lpf_bias: constant-gm core on rppd, start-up, en, vcm, eight bias currents
 ```
 
-Every element of the ladder is an integrator built from identical unit OTAs of 200 uS. Each OTA (lpf_ota) is a linear cross-coupled quad into a folded cascode, with its own resistive common-mode sense and error amplifier. A half-size replica of the quad's output half returns the quad's even-order current to both folding nodes through a PMOS mirror, so the OTA puts almost no common-mode current at twice the tone on its node. The OTAs that drive one node share one common-mode loop. The bias cell sets the OTA current from a constant-gm loop on an rppd resistor, so Gm follows 1/R and the edge follows 1/(R C), which the trim then corrects.
+Every element of the ladder is an integrator built from identical unit OTAs of 200 uS. Each OTA (lpf_ota) is a linear cross-coupled quad into a folded cascode, with its own resistive common-mode sense and error amplifier. A half-size replica of the quad's output half returns the quad's even-order current to both folding nodes through a PMOS mirror, so the OTA puts almost no common-mode current at twice the tone on its node. The OTAs that drive one node share one common-mode loop. The bias cell sets the OTA current from a constant-gm loop on an rppd resistor, with a cascode that keeps the core's drain voltages off the supply, so Gm follows 1/R and the edge follows 1/(R C), which the trim then corrects.
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` in the clean-clone CI run of revision a7bfc6c. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` (`make signoff`) on revision 45175cd. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The crossing rows run at their own corners: ss_1v08_m40C_bcs for the bias start-up and the node loops, and the two ends of the untrimmed edge's spread, ss_1v08_105C_wcs and ff_1v32_m40C_bcs, each with 0 and 0.5 pF per output, for the edge. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | at least 9.5 and at most 10.5 | 10.1226 MHz | tt_1v20_27C | met |
-| edge_trimmed_mismatch | at least 9.5 and at most 10.5 | 9.74401 MHz | ss_1v08_m40C sample 7 | met |
-| edge_midcode | at least 7 and at most 13 | 7.39653 MHz | ss_1v08_m40C | met |
-| ripple | at most 1 | 0.67936 dB | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 | 0.704268 dB | ss_1v08_m40C sample 3 | met |
-| attenuation | at least 30 | 40.7805 dB | ss_1v08_m40C | met |
-| attenuation_mismatch | at least 30 | 40.452 dB | ss_1v08_m40C sample 4 | met |
-| thd | at most -40 | -47.7096 dBc | ff_1v32_105C | met |
-| thd_mismatch | at most -40 | -53.9386 dBc | ss_1v08_m40C sample 2 | met |
-| noise | at most 250 | 202.2751 uVrms | ss_1v08_105C | met |
-| power | at most 5 | 4.88476 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 | 52.1578 deg | ss_1v08_m40C | met |
-| bias_startup | at least 0.95 and at most 1.05 | 0.999999 | ff_1v32_105C | met |
-| model_edge | at most 4 | 2.04988 % | ff_1v32_105C | met |
+| edge_trimmed | at least 9.5 and at most 10.5 | 10.08 MHz | ff_1v32_105C | met |
+| edge_trimmed_mismatch | at least 9.5 and at most 10.5 | 9.77479 MHz | ss_1v08_m40C sample 2 | met |
+| edge_midcode | at least 7 and at most 13 | 7.89973 MHz | ss_1v08_m40C | met |
+| ripple | at most 1 | 0.636101 dB | ss_1v08_m40C | met |
+| ripple_mismatch | at most 1 | 0.654167 dB | ss_1v08_m40C sample 4 | met |
+| attenuation | at least 30 | 40.1762 dB | ff_1v32_105C | met |
+| attenuation_mismatch | at least 30 | 40.1448 dB | tt_1v20_27C sample 8 | met |
+| thd | at most -40 | -47.4131 dBc | ff_1v32_105C | met |
+| thd_mismatch | at most -40 | -53.0127 dBc | tt_1v20_27C sample 7 | met |
+| noise | at most 250 | 200.5051 uVrms | ss_1v08_105C | met |
+| power | at most 5 | 4.91503 mW | tt_1v20_27C | met |
+| cmfb_phase_margin | at least 45 | 49.7297 deg | ss_1v08_105C | met |
+| bias_startup | at least 0.95 and at most 1.05 | 0.999999 | tt_1v20_27C | met |
+| model_edge | at most 4 | 0.994139 % | ff_1v32_105C | met |
 | model_ideal | at most 0.1 | 3.995e-10 dB | tt_1v20_27C | met |
-| function_gain_typical | at least -1 and at most 1 | -0.313067 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 | 41.1427 dB | tt_1v20_27C | met |
-| function_gain | at least -1 and at most 1 | -0.494403 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 | 40.7597 dB | ss_1v08_m40C | met |
-| thd_hd2 | at most -65 | -95.4592 dBc | ss_1v08_m40C | met |
-| bias_leak | at most 1 | 0.219257 % | ff_1v32_105C | met |
-| settle | at most 10 | 2.081 us | ss_1v08_m40C | met |
-| bank_recovery | at most 1 | 0.4436007 us | ss_1v08_m40C | met |
-| ripple_08 | at most 0.8 | 0.67936 dB | ss_1v08_m40C | met |
-| ripple_08_mismatch | at most 0.8 | 0.704268 dB | ss_1v08_m40C sample 3 | met |
-| model_gm | at least 176.3 and at most 227.5 | 222.552 uS | ff_1v32_105C | met |
-| notch_depth | at least 10 | 19.1255 dB | tt_1v20_27C | met |
-| notch_place | at least 2.61 and at most 2.77 | 2.75771 | ff_1v32_105C | met |
-| trim_range_high | at least 10.5 | 10.5847 MHz | ss_1v08_m40C | met |
-| trim_range_low | at most 9.5 | 8.10675 MHz | ff_1v32_105C | met |
-| node_cm_2f | at most 10 | 6.12777 mV | ss_1v08_m40C | met |
-| node_cm_2f_mismatch | at most 10 | 6.72861 mV | ss_1v08_m40C sample 4 | met |
-| thd_hd2_mismatch | at most -55 | -54.5697 dBc | ss_1v08_m40C sample 2 | missed, pending |
-| thd_46dbc_mismatch | at most -46 | -53.9386 dBc | ss_1v08_m40C sample 2 | met |
-| model_thd | at most 1.5 | 6.13806 dB | ss_1v08_m40C | missed, pending |
-| ota_cmfb_phase_margin | at least 45 | 56.9649 deg | ss_1v08_105C | met |
-| ota_cm_gain | at most 0.2 | 0.002781514 | ss_1v08_105C | met |
-| ota_gm_rout | at least 100 | 72.998 | ss_1v08_105C | missed, pending |
-| ota_swing_gm | at most 1 | 0.01373997 % | ss_1v08_105C | met |
-| ota_swing_gout | at most 1.25 | 1.650488 | ss_1v08_105C | missed, pending |
-| ota_cm_current_2f | at most 0.5 | 0.353912 uA | ss_1v08_m40C | met |
-| ota_off_idd | at most 1 | 0.7435269 uA | ff_1v32_105C | met |
-| ota_off_gout | at most 1 | 0.5301445 % | ff_1v32_105C | met |
-| ota_gyrator_phase | at least -0.2 and at most 0.2 | -0.229101 deg | ss_1v08_105C | missed, pending |
-| crossing_startup | at least 0.95 and at most 1.05 | 0.999998 | ss_1v08_m40C_bcs | met |
-| crossing_leak | at most 1 | 0.0114791 % | ss_1v08_m40C_bcs | met |
-| crossing_cmfb | at least 48 | 49.206 deg | ss_1v08_m40C_bcs | met |
+| function_gain_typical | at least -1 and at most 1 | -0.311485 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 | 40.3806 dB | tt_1v20_27C | met |
+| function_gain | at least -1 and at most 1 | -0.479711 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 | 40.2414 dB | ff_1v32_105C | met |
+| thd_hd2 | at most -65 | -95.6982 dBc | ss_1v08_m40C | met |
+| bias_leak | at most 1 | 0.26517 % | ff_1v32_105C | met |
+| settle | at most 10 | 2.621 us | ss_1v08_m40C | met |
+| bank_recovery | at most 1 | 0.4436006 us | ss_1v08_m40C | met |
+| ripple_08 | at most 0.8 | 0.636101 dB | ss_1v08_m40C | met |
+| ripple_08_mismatch | at most 0.8 | 0.654167 dB | ss_1v08_m40C sample 4 | met |
+| model_gm | at least 176.3 and at most 227.5 | 225.938 uS | ff_1v32_105C | met |
+| notch_depth | at least 10 | 18.8288 dB | tt_1v20_27C | met |
+| notch_place | at least 2.61 and at most 2.77 | 2.64737 | ss_1v08_m40C | met |
+| trim_range_high | at least 10.5 | 10.9196 MHz | ss_1v08_m40C | met |
+| trim_range_low | at most 9.5 | 8.78339 MHz | ff_1v32_105C | met |
+| node_cm_2f | at most 10 | 5.64361 mV | ss_1v08_m40C | met |
+| node_cm_2f_mismatch | at most 10 | 5.80682 mV | ss_1v08_m40C sample 2 | met |
+| thd_hd2_mismatch | at most -55 | -54.0524 dBc | ss_1v08_m40C sample 9 | missed, pending |
+| thd_46dbc_mismatch | at most -46 | -53.0127 dBc | tt_1v20_27C sample 7 | met |
+| model_thd | at most 1.5 | 12.4332 dB | ss_1v08_m40C | missed, pending |
+| ota_cmfb_phase_margin | at least 45 | 54.4876 deg | ss_1v08_105C | met |
+| ota_cm_gain | at most 0.2 | 0.002651132 | ss_1v08_105C | met |
+| ota_gm_rout | at least 100 | 77.73798 | ss_1v08_105C | missed, pending |
+| ota_swing_gm | at most 1 | 0.01216912 % | ss_1v08_105C | met |
+| ota_swing_gout | at most 1.25 | 1.505339 | ss_1v08_105C | missed, pending |
+| ota_cm_current_2f | at most 0.5 | 0.343054 uA | ss_1v08_m40C | met |
+| ota_off_idd | at most 1 | 0.7443624 uA | ff_1v32_105C | met |
+| ota_off_gout | at most 1 | 0.5386083 % | ff_1v32_105C | met |
+| ota_gyrator_phase | at least -0.2 and at most 0.2 | -0.17123 deg | ss_1v08_105C | met |
+| crossing_startup | at least 0.95 and at most 1.05 | 1 | ss_1v08_m40C_bcs | met |
+| crossing_leak | at most 1 | 0.0129292 % | ss_1v08_m40C_bcs | met |
+| crossing_cmfb | at least 48 | 49.1501 deg | ss_1v08_m40C_bcs | met |
+| crossing_edge_trimmed | at least 9.5 and at most 10.5 | 9.72391 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
+| crossing_edge_midcode | at least 7 and at most 13 | 7.1152 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
 
-The notch lies 19.1 dB to 20.3 dB below the rebound, at 2.625 to 2.758 times the trimmed edge, and the rebound sets the attenuation at every corner. Each node's common mode at 4 MHz is at most 6.7 mV with the quads' even-order current cancelled in every OTA (0.14 to 0.35 uA per wire left at the OTA's output), and HD2 with mismatch reads -54.57 dBc at worst against the own -55 dBc row, which is pending. Of the six planted faults on the filter, bias_ratio (edge_midcode), bias_ratio_model (model_gm) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so those three entries are listed misses. The operating points of the start-up bench and of the OTA block bench at ss_1v08_m40C still come from ngspice's transient fallback, which signoff notes (doc/failures.rst). The drawn OTA takes 80475 um2 (signoff's area figure). The crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI, on an earlier revision), and the node loops' case at ss_1v08_m40C_bcs runs in CI (crossing_cmfb). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The notch lies 18.8 dB to 20.3 dB below the rebound, at 2.647 to 2.714 times the trimmed edge, and the rebound sets the attenuation at every corner. Each node's common mode at 4 MHz is at most 5.8 mV with the quads' even-order current cancelled in every OTA (0.14 to 0.34 uA per wire left at the OTA's output), and HD2 with mismatch reads -54.05 dBc at worst against the own -55 dBc row, which is pending. Of the six planted faults on the filter, bias_ratio (edge_midcode), bias_ratio_model (model_gm, at every corner) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so those three entries are listed misses. Every operating point of the run converges without ngspice's transient fallback. The drawn OTA takes 80991 um2 (signoff's area figure). The untrimmed edge spreads from 7.12 MHz at ss_1v08_105C_wcs to 12.60 MHz at ff_1v32_m40C_bcs, and the trim reaches 9.72 MHz and 10.23 MHz there at codes 0000 and 1111, so the edge is held within 5 % at both ends (crossing_edge_trimmed and crossing_edge_midcode). The other crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ### CI time
 
@@ -185,9 +187,9 @@ A resistor is always one rppd device. It appears in a row once for each straight
 | model_thd | model_thd_dbc, ota_thd_dbc, thd_error_db, thd_error_abs_db, and the figures of model | command bench (`model/characterise.tcl thd`): the same characterisation and trim, then both ladders at the model's code in the thd bench's fixture and transient (2 MHz, level set for 200 mVpp differential output, harmonics 2 to 10), and the model's THD less the transistors'. It is a bench of its own so that the planted fault on model_gm runs only the shorter model bench |
 | ideal | error_db, error_mhz, notch_mhz | command bench (model/ideal.tcl), run once: the ideal Gm-C ladder (eight model OTAs of exactly 200 uS and ideal capacitors) against the RLC prototype less its 6.02 dB, largest difference in dB from 5 kHz to 50 MHz |
 
-Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. Those two codes were swept in the binary search unless the code is 0000, so their edges are reused. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a 0.5 pF cap_cmim load.
+Trimmed benches first search the code: a binary search over the four bits, then both codes on each side of 10 MHz, keeping the nearer. Those two codes were swept in the binary search unless the code is 0000, so their edges are reused. The code is stepped with `alter` on the four trim-pin sources, so one run keeps its mismatch sample, and the search stops with an error if the output offset at mid-code moved. Sources are 1 kOhm rppd resistors per wire with common mode at vcm, and each output carries a cap_cmim load of load_pf picofarads, a parameter of `benches/filter.inc` that is 0.5 unless a row sets it (0 leaves the load off). The crossing rows on the edge run at 0 and 0.5.
 
-The ac and thd benches solve with KLU (`.options klu`). The noise bench keeps the default solver, because KLU breaks .noise. The ac, thd, noise and power benches start their operating points from `benches/nodeset.inc`, each named net of the filter at its value in the nominal run at ss_1v08_m40C. The cmfb bench takes the core's part of it (`benches/nodeset_core.inc`) and the gyrator bench its own table (`benches/nodeset_gyrator.inc`). The tran bench takes none, because ngspice would start its uic transient from them. From there each operating point converges in 0.2 s to 0.6 s without gmin stepping at the four corners and in the mismatch samples, where stepping took 1.5 s to 4 s and in some cold samples failed to ngspice's transient fallback (doc/failures.rst). The tables hold the extracted OTA's net names and values, so they are rewritten when the OTA changes. A net that no longer exists is skipped with a warning, and an operating point that needs gmin stepping again says so in the run log. To rewrite one, replace the control block of a nominal run's deck at ss_1v08_m40C (thd for the filter, gyrator for the gyrator) with `op`, `set filetype=ascii` and `write op.raw all`, run it with `ngspice -b` in its folder, and print the lines with `tclsh benches/nodeset.tcl op.raw PREFIX LEAVE_OUT...`: prefix `xdut.xcore.` leaving out `xdut.xcore.xbias.rq` and `xdut.xcore.xbias.rs` for the core, and an empty prefix leaving out `vdd`, `vss` and `ens` for the gyrator. The script leaves out device nodes, self-heating nodes, numbered nodes in kit cells and the nets that the layout names by position.
+The ac and thd benches solve with KLU (`.options klu`). The noise bench keeps the default solver, because KLU breaks .noise. The ac, thd, noise and power benches start their operating points from `benches/nodeset.inc`, each named net of the filter at its value in the nominal run at ss_1v08_m40C. The cmfb bench takes the core's part of it (`benches/nodeset_core.inc`), and the gyrator bench and the OTA block bench take their own tables (`benches/nodeset_gyrator.inc`, `benches/nodeset_ota.inc`). The tran bench takes none, because ngspice would start its uic transient from them. From there each operating point converges in 0.2 s to 0.6 s without gmin stepping at the four corners and in the mismatch samples, where stepping took 1.5 s to 4 s and in some cold samples failed to ngspice's transient fallback (doc/failures.rst). The tables hold the extracted OTA's net names and values, so they are rewritten when the OTA changes. A net that no longer exists is skipped with a warning, and an operating point that needs gmin stepping again says so in the run log. To rewrite one, replace every control block of a nominal run's deck at ss_1v08_m40C (thd for the filter, gyrator for the gyrator, ota for the OTA block bench) with one that holds `op`, `set filetype=ascii` and `write op.raw all`, run it with `ngspice -b` in its folder, and print the lines with `tclsh benches/nodeset.tcl op.raw PREFIX LEAVE_OUT...`: prefix `xdut.xcore.` leaving out `xdut.xcore.xbias.rq` and `xdut.xcore.xbias.rs` for the core, an empty prefix leaving out `vdd`, `vss` and `ens` for the gyrator, and an empty prefix leaving out `vdd`, `vss`, `vddg` and `ens` for the OTA block bench. The script leaves out device nodes, self-heating nodes, numbered nodes in kit cells and the nets that the layout names by position.
 
 `benches/ota.sp` is the block testbench of one OTA. Every OTA copy in it takes its bias current and vcm from one lpf_bias at the same corner, with en high through 1 kOhm, and it probes only nets and zero-volt sources, so it runs unchanged on an extracted OTA. It prints the figures below. `benches/ota_sat.sp` runs on the schematic only and prints the worst saturation margin of every MOS of one OTA with 100 mV of swing per wire, on the outputs (sat_margin_mv) and on the inputs (sat_in_margin_mv), and the operating point. `make ota CORNER=ss_1v08_105C` runs both at one corner. `signoff/ota.toml` runs `benches/ota.sp` on the extracted OTA for the row ota_cmfb_phase_margin (cm_pm_deg) and the project's own rows on cm_gain and headroom.
 
@@ -237,14 +239,14 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
-The figures of the model_thd bench listed below come from the clean-clone CI run of revision 58a1caa, before the even-order cancellation (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. In the CI run of revision a7bfc6c, with the cancelling OTA, it reads 0.09 dB at ff_1v32_105C and 0.43 dB at ss_1v08_105C, and misses with 6.14 dB at ss_1v08_m40C and 3.39 dB at tt_1v20_27C, because the card has no term for the cancellation (signoff/pending, doc/failures.rst).
+The figures of the model_thd bench listed below come from `make signoff` on revision 45175cd (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It holds at ss_1v08_105C and ff_1v32_105C and misses at tt_1v20_27C and ss_1v08_m40C, where the transistors' third harmonic nearly cancels and the card has no term for the replica's cancellation (signoff/pending, doc/failures.rst).
 
 | Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0110 | -50.10 dBc | -50.16 dBc | +0.05 dB | 0.24 % | 202.6 uS | 0.515 | -4.23 | -2.40 | 0.090 /V |
-| ss_1v08_m40C | 0001 | -52.21 dBc | -48.09 dBc | -4.12 dB | 0.21 % | 177.4 uS | 0.336 | -22.3 | -3.25 | 0.070 /V |
-| ss_1v08_105C | 0110 | -54.13 dBc | -54.77 dBc | +0.64 dB | 0.55 % | 190.2 uS | 0.363 | -0.357 | -1.60 | 0.071 /V |
-| ff_1v32_105C | 1001 | -56.83 dBc | -51.75 dBc | -5.09 dB | 0.78 % | 218.4 uS | 1.098 | -12.2 | -1.81 | -0.344 /V |
+| tt_1v20_27C | 0110 | -52.26 dBc | -55.26 dBc | +3.01 dB | 0.37 % | 209.1 uS | 0.704 | -1.07 | -0.0066 | 0.118 /V |
+| ss_1v08_m40C | 0010 | -53.99 dBc | -66.42 dBc | +12.43 dB | 0.26 % | 188.6 uS | 0.805 | -20.4 | -0.177 | 0.070 /V |
+| ss_1v08_105C | 0111 | -52.85 dBc | -53.37 dBc | +0.52 dB | 0.73 % | 205.4 uS | 0.594 | 3.37 | -0.0052 | 0.133 /V |
+| ff_1v32_105C | 1011 | -48.51 dBc | -47.13 dBc | -1.38 dB | 0.99 % | 225.9 uS | 1.026 | -1.05 | 0.043 | 0.049 /V |
 
 `benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
 
@@ -255,7 +257,7 @@ The figures of the model_thd bench listed below come from the clean-clone CI run
 | gyr_excess_deg, gyr_loss_deg | the two parts, averaged over both integrators |
 | gyr_f0_mhz, gyr_q, gyr_loop_err_deg | resonance of node a, its Q (negative where the resonator gains), and -28.65/Q degrees, the mean error at the resonance |
 
-The phase-lead capacitors of the OTA cancel in a gyrator if they are tied to the outputs, which is why the block bench's phase_err_deg alone does not judge the integrator. At ss_1v08_m40C the gyrator bench's operating point is reached only by ngspice's transient fallback (signoff notes it); its node common modes read -2.7 mV from vcm there, in line with the other corners.
+The phase-lead capacitors of the OTA cancel in a gyrator if they are tied to the outputs, which is why the block bench's phase_err_deg alone does not judge the integrator. Without its nodeset table the gyrator bench's operating point at ss_1v08_m40C is reached only by ngspice's transient fallback, and so is every operating point of the OTA block bench there.
 
 `benches/ota_off.sp` runs one OTA with en low beside a running one, on the running one's common-mode nets as on a live node, and prints the stopped OTA's supply current (idd_off_ua) and its output conductance at 10 MHz over the running one's (off_gout_pct). `signoff/ota.toml` holds both to own rows, ota_off_idd and ota_off_gout.
 
