@@ -26,7 +26,7 @@ namespace eval ladder {
     # and at code 1111, across p and n of one cell
     variable bank_c1 {0.0228e-12 2.495e-12}
     variable bank_cl {0.204e-12 2.532e-12}
-    variable bank_c2 {0.684e-12 1.129e-12}
+    variable bank_c2 {0.697e-12 1.072e-12}
 
     # Code that the trim finds at tt_1v20_27C
     variable tt_code 6

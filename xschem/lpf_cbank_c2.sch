@@ -95,21 +95,21 @@ C {devices/lab_pin.sym} -530 80 0 1 {name=l87 sig_type=std_logic lab=g3}
 C {devices/lab_pin.sym} -530 20 0 1 {name=l88 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -570 50 0 0 {name=l89 sig_type=std_logic lab=t3b}
 C {devices/lab_pin.sym} -530 50 0 1 {name=l90 sig_type=std_logic lab=vdd}
-T {Fixed part, 0.65 pF from p to n} -200 -700 0 0 0.4 0.4 {}
+T {Fixed part, 0.66 pF from p to n} -200 -700 0 0 0.4 0.4 {}
 T {No OTA capacitance lies across C2, so this part alone sets its floor.} -200 -660 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=14.7e-6 l=14.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -150 -520 0 0 {name=CF1 model=cap_cmim w=14.85e-6 l=14.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -150 -550 0 1 {name=l94 sig_type=std_logic lab=p}
 C {devices/lab_pin.sym} -150 -490 0 1 {name=l95 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=14.7e-6 l=14.7e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -50 -520 0 0 {name=CF2 model=cap_cmim w=14.85e-6 l=14.85e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} -50 -550 0 1 {name=l97 sig_type=std_logic lab=n}
 C {devices/lab_pin.sym} -50 -490 0 1 {name=l98 sig_type=std_logic lab=p}
-T {Series bank, 63.4 fF unit MIMs, top plate on the middle node} 100 -700 0 0 0.4 0.4 {}
+T {Series bank, 54.0 fF unit MIMs, top plate on the middle node} 100 -700 0 0 0.4 0.4 {}
 T {Diode pull-downs bring both switch terminals back toward vss after the wires} 100 -660 0 0 0.25 0.25 {}
 T {rise at start-up. They are 16 um long because their leakage at 0 V loads each wire hot (1.04 uS at ff, 105 C at 1 um).} 100 -635 0 0 0.25 0.25 {}
 T {A gate-on resistive pull-down costs 1.5 uS to 5 uS per wire at 10 MHz through its gate capacitance.} 100 -610 0 0 0.25 0.25 {}
 T {Switches sized for under 1 deg at ss while the terminals are still at 0.25 vdd.} 100 -585 0 0 0.25 0.25 {}
 T {bit 0} 40 -530 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -450 0 0 {name=C0P1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -450 0 0 {name=C0P1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -480 0 1 {name=l106 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 100 -420 0 1 {name=l107 sig_type=std_logic lab=p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -430 0 0 {name=MD0P l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -122,7 +122,7 @@ C {devices/capa.sym} 450 -430 0 0 {name=CW0P m=1 value=2f}
 C {devices/lab_pin.sym} 450 -460 0 1 {name=l115 sig_type=std_logic lab=m0p}
 C {devices/lab_pin.sym} 450 -400 0 1 {name=l116 sig_type=std_logic lab=vss}
 T {wire estimate} 470 -460 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=C0N1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -300 0 0 {name=C0N1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -330 0 1 {name=l119 sig_type=std_logic lab=m0n}
 C {devices/lab_pin.sym} 100 -270 0 1 {name=l120 sig_type=std_logic lab=n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 250 -280 0 0 {name=MD0N l=16u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -142,10 +142,10 @@ C {devices/lab_pin.sym} 1280 -350 0 0 {name=l134 sig_type=std_logic lab=g0}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l135 sig_type=std_logic lab=vss}
 T {switch 0.6u} 1360 -380 0 0 0.25 0.25 {}
 T {bit 1} 40 -150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 -70 0 0 {name=C1P1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 -70 0 0 {name=C1P1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 -100 0 1 {name=l139 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 100 -40 0 1 {name=l140 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 170 -70 0 0 {name=C1P2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 -70 0 0 {name=C1P2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 -100 0 1 {name=l142 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 170 -40 0 1 {name=l143 sig_type=std_logic lab=p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 -50 0 0 {name=MD1P l=16u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -158,10 +158,10 @@ C {devices/capa.sym} 520 -50 0 0 {name=CW1P m=1 value=2f}
 C {devices/lab_pin.sym} 520 -80 0 1 {name=l151 sig_type=std_logic lab=m1p}
 C {devices/lab_pin.sym} 520 -20 0 1 {name=l152 sig_type=std_logic lab=vss}
 T {wire estimate} 540 -80 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 80 0 0 {name=C1N1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 80 0 0 {name=C1N1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 50 0 1 {name=l155 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 100 110 0 1 {name=l156 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 170 80 0 0 {name=C1N2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 80 0 0 {name=C1N2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 50 0 1 {name=l158 sig_type=std_logic lab=m1n}
 C {devices/lab_pin.sym} 170 110 0 1 {name=l159 sig_type=std_logic lab=n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 100 0 0 {name=MD1N l=16u w=0.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -181,16 +181,16 @@ C {devices/lab_pin.sym} 1280 30 0 0 {name=l173 sig_type=std_logic lab=g1}
 C {devices/lab_pin.sym} 1320 30 0 1 {name=l174 sig_type=std_logic lab=vss}
 T {switch 1.2u} 1360 0 0 0 0.25 0.25 {}
 T {bit 2} 40 230 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 310 0 0 {name=C2P1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 310 0 0 {name=C2P1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 280 0 1 {name=l178 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 100 340 0 1 {name=l179 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 170 310 0 0 {name=C2P2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 310 0 0 {name=C2P2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 280 0 1 {name=l181 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 170 340 0 1 {name=l182 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 240 310 0 0 {name=C2P3 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 310 0 0 {name=C2P3 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 280 0 1 {name=l184 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 240 340 0 1 {name=l185 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 310 310 0 0 {name=C2P4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 310 310 0 0 {name=C2P4 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 280 0 1 {name=l187 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 310 340 0 1 {name=l188 sig_type=std_logic lab=p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 330 0 0 {name=MD2P l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -203,16 +203,16 @@ C {devices/capa.sym} 660 330 0 0 {name=CW2P m=1 value=2f}
 C {devices/lab_pin.sym} 660 300 0 1 {name=l196 sig_type=std_logic lab=m2p}
 C {devices/lab_pin.sym} 660 360 0 1 {name=l197 sig_type=std_logic lab=vss}
 T {wire estimate} 680 300 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=C2N1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 460 0 0 {name=C2N1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 430 0 1 {name=l200 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 100 490 0 1 {name=l201 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 170 460 0 0 {name=C2N2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 460 0 0 {name=C2N2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 430 0 1 {name=l203 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 170 490 0 1 {name=l204 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 240 460 0 0 {name=C2N3 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 460 0 0 {name=C2N3 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 430 0 1 {name=l206 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 240 490 0 1 {name=l207 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 310 460 0 0 {name=C2N4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 310 460 0 0 {name=C2N4 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 430 0 1 {name=l209 sig_type=std_logic lab=m2n}
 C {devices/lab_pin.sym} 310 490 0 1 {name=l210 sig_type=std_logic lab=n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 480 0 0 {name=MD2N l=16u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -232,28 +232,28 @@ C {devices/lab_pin.sym} 1280 410 0 0 {name=l224 sig_type=std_logic lab=g2}
 C {devices/lab_pin.sym} 1320 410 0 1 {name=l225 sig_type=std_logic lab=vss}
 T {switch 2.4u} 1360 380 0 0 0.25 0.25 {}
 T {bit 3} 40 610 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 100 690 0 0 {name=C3P1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 690 0 0 {name=C3P1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 660 0 1 {name=l229 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 100 720 0 1 {name=l230 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 170 690 0 0 {name=C3P2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 690 0 0 {name=C3P2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 660 0 1 {name=l232 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 170 720 0 1 {name=l233 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 240 690 0 0 {name=C3P3 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 690 0 0 {name=C3P3 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 660 0 1 {name=l235 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 240 720 0 1 {name=l236 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 310 690 0 0 {name=C3P4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 310 690 0 0 {name=C3P4 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 660 0 1 {name=l238 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 310 720 0 1 {name=l239 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 380 690 0 0 {name=C3P5 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 690 0 0 {name=C3P5 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 660 0 1 {name=l241 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 380 720 0 1 {name=l242 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 450 690 0 0 {name=C3P6 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 690 0 0 {name=C3P6 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 660 0 1 {name=l244 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 450 720 0 1 {name=l245 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 520 690 0 0 {name=C3P7 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 690 0 0 {name=C3P7 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 660 0 1 {name=l247 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 520 720 0 1 {name=l248 sig_type=std_logic lab=p}
-C {sg13g2_pr/cap_cmim.sym} 590 690 0 0 {name=C3P8 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 590 690 0 0 {name=C3P8 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 590 660 0 1 {name=l250 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 590 720 0 1 {name=l251 sig_type=std_logic lab=p}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 710 0 0 {name=MD3P l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -266,28 +266,28 @@ C {devices/capa.sym} 940 710 0 0 {name=CW3P m=1 value=2f}
 C {devices/lab_pin.sym} 940 680 0 1 {name=l259 sig_type=std_logic lab=m3p}
 C {devices/lab_pin.sym} 940 740 0 1 {name=l260 sig_type=std_logic lab=vss}
 T {wire estimate} 960 680 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 100 840 0 0 {name=C3N1 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 840 0 0 {name=C3N1 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 810 0 1 {name=l263 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 100 870 0 1 {name=l264 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 170 840 0 0 {name=C3N2 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 170 840 0 0 {name=C3N2 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 170 810 0 1 {name=l266 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 170 870 0 1 {name=l267 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 240 840 0 0 {name=C3N3 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 240 840 0 0 {name=C3N3 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 240 810 0 1 {name=l269 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 240 870 0 1 {name=l270 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 310 840 0 0 {name=C3N4 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 310 840 0 0 {name=C3N4 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 310 810 0 1 {name=l272 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 310 870 0 1 {name=l273 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 380 840 0 0 {name=C3N5 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 380 840 0 0 {name=C3N5 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 380 810 0 1 {name=l275 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 380 870 0 1 {name=l276 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 450 840 0 0 {name=C3N6 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 450 840 0 0 {name=C3N6 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 450 810 0 1 {name=l278 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 450 870 0 1 {name=l279 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=C3N7 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 840 0 0 {name=C3N7 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 810 0 1 {name=l281 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 520 870 0 1 {name=l282 sig_type=std_logic lab=n}
-C {sg13g2_pr/cap_cmim.sym} 590 840 0 0 {name=C3N8 model=cap_cmim w=6.45e-6 l=6.45e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 590 840 0 0 {name=C3N8 model=cap_cmim w=5.95e-6 l=5.95e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 590 810 0 1 {name=l284 sig_type=std_logic lab=m3n}
 C {devices/lab_pin.sym} 590 870 0 1 {name=l285 sig_type=std_logic lab=n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 740 860 0 0 {name=MD3N l=16u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
