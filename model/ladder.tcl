@@ -478,8 +478,8 @@ proc ladder::report_nodes {channel proto} {
     puts $channel "than the plan's, so that code 1000 sits nearer code 0000 and the mid-code edge stays above 7 MHz"
     puts $channel "there. C2 holds no OTA capacitance, so its fixed part carries its whole floor, and it is sized"
     puts $channel "against CL for the notch's place, which the OTAs' excess phase also moves. The transistor"
-    puts $channel "ladder places the notch at 2.65 to 2.72 times the trimmed edge over the four corners (ac bench"
-    puts $channel "on the drawn OTA, revision 7f202eb)."
+    puts $channel "ladder places the notch at 2.64 to 2.74 times the trimmed edge over the four corners (ac bench"
+    puts $channel "on the drawn OTA, revision 056d116)."
     puts $channel ""
 }
 
