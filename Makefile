@@ -83,7 +83,7 @@ plots: netlist model layout extract
 	tclsh benches/plot.tcl build/plots doc $(CORNERS)
 
 # Area of the filter: the drawn OTA from signoff's figure, the other blocks from their devices
-OTA_AREA ?= 77025
+OTA_AREA ?= 80991
 area: netlist
 	tclsh layout/area.tcl $(OTA_AREA) $(NETLISTS) netlist/lpf_core.spice
 

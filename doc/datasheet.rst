@@ -66,11 +66,11 @@ nL, and a higher code lowers the edge. The code must be chosen for each part and
 
 This is the search that every trimmed testbench runs. It found 0110 at tt_1v20_27C, 0010 at
 ss_1v08_m40C, 0111 at ss_1v08_105C and 1010 at ff_1v32_105C (run C), where the untrimmed edge at
-mid-code 1000 lies between 7.90 MHz and 10.70 MHz. Over the whole range of process, supply,
+mid-code 1000 lies between 7.92 MHz and 10.73 MHz. Over the whole range of process, supply,
 temperature and passives, the untrimmed edge is lowest with slow MOS and wcs passives at 1.08 V
-and 105 C (7.12 MHz at ss_1v08_105C_wcs with 0.5 pF per output) and highest with fast MOS and bcs
-passives at 1.32 V and -40 C (12.60 MHz at ff_1v32_m40C_bcs with no load). Code 0000 gives
-9.72 MHz at the first and code 1111 gives 10.24 MHz at the second, so the trim brings the edge
+and 105 C (7.13 MHz at ss_1v08_105C_wcs with 0.5 pF per output) and highest with fast MOS and bcs
+passives at 1.32 V and -40 C (12.63 MHz at ff_1v32_m40C_bcs with no load). Code 0000 gives
+9.71 MHz at the first and code 1111 gives 10.28 MHz at the second, so the trim brings the edge
 into the window at both ends of its spread, with 0 and 0.5 pF of load (run C).
 
 Each lpf_ota also has a power-down input, en, which the filter ties high. With en low the OTA
@@ -90,7 +90,7 @@ samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The sourc
   `signoff run signoff/lpf.toml`);
 * drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
   `signoff run signoff/ota.toml`);
-* transistors and drawn OTA, run C: the same netlists in `make signoff` on revision 45175cd
+* transistors and drawn OTA, run C: the same netlists in `make signoff` on revision 79e3619
   (signoff/lpf.toml, signoff/ota.toml and signoff/crossing.toml), which also holds the edge at
   ss_1v08_105C_wcs and ff_1v32_m40C_bcs, the two ends of the untrimmed edge's spread, with 0 and
   0.5 pF per output;
@@ -105,20 +105,20 @@ Filter
 ========================================== ===================== ======================== ======================== ============== ====
 Figure                                     Limit                 Worst                    Where                    Source         Run
 ========================================== ===================== ======================== ======================== ============== ====
--3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.97 MHz to 10.08 MHz    every corner             transistors    C
--3 dB edge after trim, spread's ends       9.5 MHz to 10.5 MHz   9.72 MHz to 10.23 MHz    ss wcs hot, ff bcs cold  transistors    C
--3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.77 MHz to 10.20 MHz    20 samples               transistors    C
--3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.90 MHz to 10.70 MHz    ss_1v08_m40C, ff         transistors    C
-Mid-code edge, spread's ends               7 MHz to 13 MHz       7.12 MHz to 12.60 MHz    ss wcs hot, ff bcs cold  transistors    C
--3 dB edge at code 0000, own row           at least 10.5 MHz     10.92 MHz                ss_1v08_m40C             transistors    C
--3 dB edge at code 1111, own row           at most 9.5 MHz       8.78 MHz                 ff_1v32_105C             transistors    C
+-3 dB edge after trim                      9.5 MHz to 10.5 MHz   9.96 MHz to 10.11 MHz    every corner             transistors    C
+-3 dB edge after trim, spread's ends       9.5 MHz to 10.5 MHz   9.71 MHz to 10.27 MHz    ss wcs hot, ff bcs cold  transistors    C
+-3 dB edge after trim, mismatch            9.5 MHz to 10.5 MHz   9.77 MHz to 10.19 MHz    20 samples               transistors    C
+-3 dB edge at mid-code 1000, before trim   7 MHz to 13 MHz       7.92 MHz to 10.73 MHz    ss_1v08_m40C, ff         transistors    C
+Mid-code edge, spread's ends               7 MHz to 13 MHz       7.13 MHz to 12.63 MHz    ss wcs hot, ff bcs cold  transistors    C
+-3 dB edge at code 0000, own row           at least 10.5 MHz     10.90 MHz                ss_1v08_m40C             transistors    C
+-3 dB edge at code 1111, own row           at most 9.5 MHz       8.82 MHz                 ff_1v32_105C             transistors    C
 Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.71 dB                  ss_1v08_m40C             transistors    A
 Passband ripple, mismatch                  at most 1 dB          0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
 Passband ripple, own row                   at most 0.8 dB        0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
 Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
 Attenuation, mismatch                      at least 30 dB        40.4 dB                  ss_1v08_m40C, sample 3   transistors    A
 Attenuation, stretch goal                  at least 40 dB        40.6 dB                  ss_1v08_m40C             transistors    A
-Notch over the trimmed edge, own row       2.61 to 2.77          2.647 to 2.714           ss_1v08_m40C, ss         transistors    C
+Notch over the trimmed edge, own row       2.61 to 2.77          2.641 to 2.740           ss_1v08_m40C, ss         transistors    C
 Notch below the stopband rebound, own row  at least 10 dB        19.2 dB                  tt_1v20_27C              transistors    A
 THD, 200 mVpp output at 2 MHz              at most -40 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
 THD, mismatch                              at most -40 dBc       -44.4 dBc                ss_1v08_m40C, sample 10  transistors    A
@@ -135,8 +135,8 @@ C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us        
 Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
 ========================================== ===================== ======================== ======================== ============== ====
 
-The notch lies at 2.650, 2.647, 2.714 and 2.686 times the trimmed edge at tt_1v20_27C,
-ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.4 MHz to 27.3 MHz), 18.8 dB to 20.3 dB under
+The notch lies at 2.671, 2.641, 2.740 and 2.727 times the trimmed edge at tt_1v20_27C,
+ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C (26.3 MHz to 27.7 MHz), 18.6 dB to 20.3 dB under
 the stopband rebound, and the rebound sets the attenuation from 25 MHz at every corner (run C).
 
 Transconductor

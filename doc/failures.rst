@@ -467,10 +467,20 @@ Trim range short with slow MOS and wcs passives hot
    the core up, and settle_us read 8.03 us at ss_1v08_m40C. At 2 um, with MC2 at 1 um, it reads
    2.62 us.
 
-   ``make signoff`` on revision 45175cd, drawn OTA: the crossing rows read 9.72 MHz at code 0000
-   and 7.12 MHz at mid-code at ss_1v08_105C_wcs with 0.5 pF per output, and 10.23 MHz at code
-   1111 and 12.60 MHz at mid-code at ff_1v32_m40C_bcs with no load. Power is 4.92 mW at
-   tt_1v20_27C.
+   With only the C1 and C3 step made smaller, the notch fell with the code: ``make crossings`` on
+   revision 45175cd read 2.75 times the edge at ss_1v08_105C_wcs (code 0000) and 2.59 at
+   ff_1v32_m40C_bcs (code 1111), outside notch_place, where the earlier banks had read 2.71 and
+   2.70. The C2 unit at 0.85 of its area (5.95 um) with its fixed part at 14.85 um follows the
+   smaller C1 and C3 step, and the notch reads 2.64 to 2.74 at the four corners and 2.63 to 2.74 at
+   every crossing, with the attenuation from 25 MHz at 40.59 dB at its worst corner (40.18 dB
+   before).
+
+   ``make signoff`` on revision 79e3619, drawn OTA: the crossing rows read 9.71 MHz at code 0000
+   and 7.13 MHz at mid-code at ss_1v08_105C_wcs with 0.5 pF per output, and 10.28 MHz at code 1111
+   and 12.63 MHz at mid-code at ff_1v32_m40C_bcs with no load. Power is 4.92 mW at tt_1v20_27C. The
+   own rows on the ends of the trim range (code 0000 at least 10.5 MHz, code 1111 at most 9.5 MHz)
+   miss at those crossings and at tt_1v08_105C_wcs and ss_1v20_105C_wcs (``make crossings``),
+   because the trim uses its end codes there. They are listed as open.
 
 Operating points found only by the transient fallback
    With ngspice's default Sparse solver, the operating points of the cold mismatch samples 1 and

@@ -17,45 +17,45 @@ Every element of the ladder is an integrator built from identical unit OTAs of 2
 
 ## Results
 
-Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` (`make signoff`) on revision 45175cd. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The crossing rows run at their own corners: ss_1v08_m40C_bcs for the bias start-up and the node loops, and the two ends of the untrimmed edge's spread, ss_1v08_105C_wcs and ff_1v32_m40C_bcs, each with 0 and 0.5 pF per output, for the edge. Noise is a .noise estimate.
+Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only and its fingers merged. The bias cell and the banks are simulated from their schematics. The figures come from `signoff run signoff/lpf.toml`, `signoff run signoff/ota.toml` and `signoff run signoff/crossing.toml` (`make signoff`) on revision 79e3619. Each row is the worst over the corners tt_1v20_27C, ss_1v08_m40C, ss_1v08_105C and ff_1v32_105C, or over ten fixed-seed mismatch samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The crossing rows run at their own corners: ss_1v08_m40C_bcs for the bias start-up and the node loops, and the two ends of the untrimmed edge's spread, ss_1v08_105C_wcs and ff_1v32_m40C_bcs, each with 0 and 0.5 pF per output, for the edge. Noise is a .noise estimate.
 
 | Row | Limit | Worst result | Where | Status |
 |---|---|---|---|---|
-| edge_trimmed | at least 9.5 and at most 10.5 | 10.08 MHz | ff_1v32_105C | met |
-| edge_trimmed_mismatch | at least 9.5 and at most 10.5 | 9.77479 MHz | ss_1v08_m40C sample 2 | met |
-| edge_midcode | at least 7 and at most 13 | 7.89973 MHz | ss_1v08_m40C | met |
-| ripple | at most 1 | 0.636101 dB | ss_1v08_m40C | met |
-| ripple_mismatch | at most 1 | 0.654167 dB | ss_1v08_m40C sample 4 | met |
-| attenuation | at least 30 | 40.1762 dB | ff_1v32_105C | met |
-| attenuation_mismatch | at least 30 | 40.1448 dB | tt_1v20_27C sample 8 | met |
-| thd | at most -40 | -47.4131 dBc | ff_1v32_105C | met |
-| thd_mismatch | at most -40 | -53.0127 dBc | tt_1v20_27C sample 7 | met |
-| noise | at most 250 | 200.5051 uVrms | ss_1v08_105C | met |
+| edge_trimmed | at least 9.5 and at most 10.5 | 10.1053 MHz | ff_1v32_105C | met |
+| edge_trimmed_mismatch | at least 9.5 and at most 10.5 | 9.77097 MHz | ss_1v08_m40C sample 2 | met |
+| edge_midcode | at least 7 and at most 13 | 7.91812 MHz | ss_1v08_m40C | met |
+| ripple | at most 1 | 0.635816 dB | ss_1v08_m40C | met |
+| ripple_mismatch | at most 1 | 0.653875 dB | ss_1v08_m40C sample 4 | met |
+| attenuation | at least 30 | 40.5942 dB | tt_1v20_27C | met |
+| attenuation_mismatch | at least 30 | 40.4382 dB | tt_1v20_27C sample 8 | met |
+| thd | at most -40 | -47.4267 dBc | ff_1v32_105C | met |
+| thd_mismatch | at most -40 | -53.0207 dBc | tt_1v20_27C sample 7 | met |
+| noise | at most 250 | 200.4287 uVrms | ss_1v08_105C | met |
 | power | at most 5 | 4.91503 mW | tt_1v20_27C | met |
-| cmfb_phase_margin | at least 45 | 49.7297 deg | ss_1v08_105C | met |
+| cmfb_phase_margin | at least 45 | 49.7301 deg | ss_1v08_105C | met |
 | bias_startup | at least 0.95 and at most 1.05 | 0.999999 | tt_1v20_27C | met |
-| model_edge | at most 4 | 0.994139 % | ff_1v32_105C | met |
+| model_edge | at most 4 | 0.953296 % | ff_1v32_105C | met |
 | model_ideal | at most 0.1 | 3.995e-10 dB | tt_1v20_27C | met |
-| function_gain_typical | at least -1 and at most 1 | -0.311485 dB | tt_1v20_27C | met |
-| function_rejection_typical | at least 30 | 40.3806 dB | tt_1v20_27C | met |
-| function_gain | at least -1 and at most 1 | -0.479711 dB | ss_1v08_105C | met |
-| function_rejection | at least 30 | 40.2414 dB | ff_1v32_105C | met |
-| thd_hd2 | at most -65 | -95.6982 dBc | ss_1v08_m40C | met |
+| function_gain_typical | at least -1 and at most 1 | -0.308677 dB | tt_1v20_27C | met |
+| function_rejection_typical | at least 30 | 40.6172 dB | tt_1v20_27C | met |
+| function_gain | at least -1 and at most 1 | -0.478361 dB | ss_1v08_105C | met |
+| function_rejection | at least 30 | 40.6172 dB | tt_1v20_27C | met |
+| thd_hd2 | at most -65 | -95.6979 dBc | ss_1v08_m40C | met |
 | bias_leak | at most 1 | 0.26517 % | ff_1v32_105C | met |
 | settle | at most 10 | 2.621 us | ss_1v08_m40C | met |
-| bank_recovery | at most 1 | 0.4436006 us | ss_1v08_m40C | met |
-| ripple_08 | at most 0.8 | 0.636101 dB | ss_1v08_m40C | met |
-| ripple_08_mismatch | at most 0.8 | 0.654167 dB | ss_1v08_m40C sample 4 | met |
+| bank_recovery | at most 1 | 0.2951796 us | ss_1v08_m40C | met |
+| ripple_08 | at most 0.8 | 0.635816 dB | ss_1v08_m40C | met |
+| ripple_08_mismatch | at most 0.8 | 0.653875 dB | ss_1v08_m40C sample 4 | met |
 | model_gm | at least 176.3 and at most 227.5 | 225.938 uS | ff_1v32_105C | met |
-| notch_depth | at least 10 | 18.8288 dB | tt_1v20_27C | met |
-| notch_place | at least 2.61 and at most 2.77 | 2.64737 | ss_1v08_m40C | met |
-| trim_range_high | at least 10.5 | 10.9196 MHz | ss_1v08_m40C | met |
-| trim_range_low | at most 9.5 | 8.78339 MHz | ff_1v32_105C | met |
-| node_cm_2f | at most 10 | 5.64361 mV | ss_1v08_m40C | met |
-| node_cm_2f_mismatch | at most 10 | 5.80682 mV | ss_1v08_m40C sample 2 | met |
-| thd_hd2_mismatch | at most -55 | -54.0524 dBc | ss_1v08_m40C sample 9 | missed, pending |
-| thd_46dbc_mismatch | at most -46 | -53.0127 dBc | tt_1v20_27C sample 7 | met |
-| model_thd | at most 1.5 | 12.4332 dB | ss_1v08_m40C | missed, pending |
+| notch_depth | at least 10 | 18.6117 dB | ff_1v32_105C | met |
+| notch_place | at least 2.61 and at most 2.77 | 2.74044 | ss_1v08_105C | met |
+| trim_range_high | at least 10.5 | 10.9043 MHz | ss_1v08_m40C | met |
+| trim_range_low | at most 9.5 | 8.82083 MHz | ff_1v32_105C | met |
+| node_cm_2f | at most 10 | 5.64456 mV | ss_1v08_m40C | met |
+| node_cm_2f_mismatch | at most 10 | 5.80785 mV | ss_1v08_m40C sample 2 | met |
+| thd_hd2_mismatch | at most -55 | -54.0521 dBc | ss_1v08_m40C sample 9 | missed, pending |
+| thd_46dbc_mismatch | at most -46 | -53.0207 dBc | tt_1v20_27C sample 7 | met |
+| model_thd | at most 1.5 | 12.1231 dB | ss_1v08_m40C | missed, pending |
 | ota_cmfb_phase_margin | at least 45 | 54.4876 deg | ss_1v08_105C | met |
 | ota_cm_gain | at most 0.2 | 0.002651132 | ss_1v08_105C | met |
 | ota_gm_rout | at least 100 | 77.73798 | ss_1v08_105C | missed, pending |
@@ -67,11 +67,11 @@ Every OTA of the filter is the drawn lpf_ota, extracted with capacitance only an
 | ota_gyrator_phase | at least -0.2 and at most 0.2 | -0.17123 deg | ss_1v08_105C | met |
 | crossing_startup | at least 0.95 and at most 1.05 | 1 | ss_1v08_m40C_bcs | met |
 | crossing_leak | at most 1 | 0.0129292 % | ss_1v08_m40C_bcs | met |
-| crossing_cmfb | at least 48 | 49.1501 deg | ss_1v08_m40C_bcs | met |
-| crossing_edge_trimmed | at least 9.5 and at most 10.5 | 9.72391 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
-| crossing_edge_midcode | at least 7 and at most 13 | 7.1152 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
+| crossing_cmfb | at least 48 | 49.1506 deg | ss_1v08_m40C_bcs | met |
+| crossing_edge_trimmed | at least 9.5 and at most 10.5 | 9.71051 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
+| crossing_edge_midcode | at least 7 and at most 13 | 7.13047 MHz | ss_1v08_105C_wcs load_pf=0.5 | met |
 
-The notch lies 18.8 dB to 20.3 dB below the rebound, at 2.647 to 2.714 times the trimmed edge, and the rebound sets the attenuation at every corner. Each node's common mode at 4 MHz is at most 5.8 mV with the quads' even-order current cancelled in every OTA (0.14 to 0.34 uA per wire left at the OTA's output), and HD2 with mismatch reads -54.05 dBc at worst against the own -55 dBc row, which is pending. Of the six planted faults on the filter, bias_ratio (edge_midcode), bias_ratio_model (model_gm, at every corner) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so those three entries are listed misses. Every operating point of the run converges without ngspice's transient fallback. The drawn OTA takes 80991 um2 (signoff's area figure). The untrimmed edge spreads from 7.12 MHz at ss_1v08_105C_wcs to 12.60 MHz at ff_1v32_m40C_bcs, and the trim reaches 9.72 MHz and 10.23 MHz there at codes 0000 and 1111, so the edge is held within 5 % at both ends (crossing_edge_trimmed and crossing_edge_midcode). The other crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
+The notch lies 18.6 dB to 20.3 dB below the rebound, at 2.641 to 2.740 times the trimmed edge, and the rebound sets the attenuation at every corner. Each node's common mode at 4 MHz is at most 5.8 mV with the quads' even-order current cancelled in every OTA (0.14 to 0.34 uA per wire left at the OTA's output), and HD2 with mismatch reads -54.05 dBc at worst against the own -55 dBc row, which is pending. Of the six planted faults on the filter, bias_ratio (edge_midcode), bias_ratio_model (model_gm, at every corner) and bank_weight_notch (notch_place) are caught. The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so those three entries are listed misses. Every operating point of the run converges without ngspice's transient fallback. The drawn OTA takes 80991 um2 (signoff's area figure). The untrimmed edge spreads from 7.13 MHz at ss_1v08_105C_wcs to 12.63 MHz at ff_1v32_m40C_bcs, and the trim reaches 9.71 MHz and 10.28 MHz there at codes 0000 and 1111, so the edge is held within 5 % at both ends (crossing_edge_trimmed and crossing_edge_midcode). The other crossings of the corner ranges are recorded in doc/crossings.rst (`make crossings`, outside CI), where the own rows on the ends of the trim range miss at the hot wcs crossings and at ff_1v32_m40C_bcs, because the trim uses its end codes there (signoff/pending). Every open item, with its reason, is listed in `signoff/pending`, which `make test` prints.
 
 ### CI time
 
@@ -239,14 +239,14 @@ The figures of `model/ota_card.sp` are listed below. Every copy takes the tone o
 
 Distortion in the ladder comes largely through the common mode. Each OTA's quad draws a current at twice the tone that is even in its input, the node's loop leaves a common mode of about 20 mV at 4 MHz on the node, and the Gm of every OTA that the node drives moves with it. A model that carries only the cubic term reads the ladder several dB too linear.
 
-The figures of the model_thd bench listed below come from `make signoff` on revision 45175cd (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It holds at ss_1v08_105C and ff_1v32_105C and misses at tt_1v20_27C and ss_1v08_m40C, where the transistors' third harmonic nearly cancels and the card has no term for the replica's cancellation (signoff/pending, doc/failures.rst).
+The figures of the model_thd bench listed below come from `make signoff` on revision 79e3619 (the edge error is the model bench's). The own row model_thd holds the model ladder's THD within 1.5 dB of the transistors'. It holds at ss_1v08_105C and ff_1v32_105C and misses at tt_1v20_27C and ss_1v08_m40C, where the transistors' third harmonic nearly cancels and the card has no term for the replica's cancellation (signoff/pending, doc/failures.rst).
 
 | Corner | Code | Model THD | Transistor THD | Difference | Edge error | Gm | c3 | c5 | icm2_ua | kc |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_1v20_27C | 0110 | -52.26 dBc | -55.26 dBc | +3.01 dB | 0.37 % | 209.1 uS | 0.704 | -1.07 | -0.0066 | 0.118 /V |
-| ss_1v08_m40C | 0010 | -53.99 dBc | -66.42 dBc | +12.43 dB | 0.26 % | 188.6 uS | 0.805 | -20.4 | -0.177 | 0.070 /V |
-| ss_1v08_105C | 0111 | -52.85 dBc | -53.37 dBc | +0.52 dB | 0.73 % | 205.4 uS | 0.594 | 3.37 | -0.0052 | 0.133 /V |
-| ff_1v32_105C | 1011 | -48.51 dBc | -47.13 dBc | -1.38 dB | 0.99 % | 225.9 uS | 1.026 | -1.05 | 0.043 | 0.049 /V |
+| tt_1v20_27C | 0110 | -52.26 dBc | -55.27 dBc | +3.01 dB | 0.37 % | 209.1 uS | 0.704 | -1.07 | -0.0066 | 0.118 /V |
+| ss_1v08_m40C | 0010 | -53.99 dBc | -66.11 dBc | +12.12 dB | 0.26 % | 188.6 uS | 0.805 | -20.4 | -0.177 | 0.070 /V |
+| ss_1v08_105C | 0111 | -52.86 dBc | -53.38 dBc | +0.52 dB | 0.74 % | 205.4 uS | 0.594 | 3.37 | -0.0052 | 0.133 /V |
+| ff_1v32_105C | 1011 | -48.53 dBc | -47.15 dBc | -1.38 dB | 0.95 % | 225.9 uS | 1.026 | -1.05 | 0.043 | 0.049 /V |
 
 `benches/gyrator.sp` is two OTAs as a gyrator, wired as x1l and xl1 in lpf_core, with a cap_cmim across each node that puts the resonance near 10 MHz at tt_1v20_27C, each node's common-mode loop closed and one lpf_bias at the corner. A test current goes into each node in turn, and `benches/measure.tcl gyrator` turns the node voltages into the figures below. It probes only nets, and `signoff/ota.toml` holds its own row ota_gyrator_phase (within 0.2 degrees either side) on the drawn OTA.
 
