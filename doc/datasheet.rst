@@ -232,7 +232,7 @@ Trim range
 .. image:: sweep_codes.png
    :alt: Model edge against trim code at the four corners
 
-The edge of the model ladder at every code (`make sweep-codes` on revision 6f0d125, model,
+The edge of the model ladder at every code (`make sweep-codes` on revision 547053b, model,
 with the card of each corner; the table is in the trim-code sweep record). Code 0000 gives
 10.9 MHz to 14.6 MHz and code 1111 gives 6.4 MHz to 8.9 MHz over the four corners, so 10 MHz lies
 inside the range at each of them. The own rows trim_range_high and trim_range_low hold the same
