@@ -112,7 +112,7 @@ crossings: netlist layout extract
 	    signoff sim crossings/crossings.toml ota startup bank ac cmfb --corner $$corner --samples 0 -j $(JOBS) \
 	        --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1 || echo "crossing $$corner: a bench failed"; \
 	done
-	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD)
+	tclsh crossings/record.tcl doc/crossings.rst $$(git rev-parse --short HEAD) $(CROSSINGS)
 
 # Model card at one corner from the model bench, and the model ladder at every trim code
 # at the four corners (CORNERS above), outside CI

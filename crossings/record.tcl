@@ -96,6 +96,10 @@ proc write_record {output corners benches revision} {
     close $channel
 }
 
-lassign $argv output revision
-write_record $output {ff_1v08_m40C_wcs ff_1v08_105C_bcs ss_1v08_m40C_bcs} {ota startup bank ac cmfb} $revision
+set corners [lassign $argv output revision]
+if {$corners eq {}} {
+    puts stderr "usage: tclsh record.tcl OUTPUT REVISION CORNER..."
+    exit 2
+}
+write_record $output $corners {ota startup bank ac cmfb} $revision
 puts "record: wrote $output"
