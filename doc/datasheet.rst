@@ -4,7 +4,8 @@ enngmc channel filter
 enngmc is a third-order elliptic low-pass filter for the zero-IF receive baseband of an IHP
 SG13G2 radio chip. It passes the wanted channel up to a -3 dB edge of 10 MHz, which a 4-bit
 code on pins trims to within 5 % at every process, supply and temperature corner, and it places
-a notch at 2.69 times the edge (near 27 MHz) that holds at least 40 dB of attenuation from 25 MHz to 200 MHz. The filter
+a notch at 2.64 to 2.74 times the trimmed edge (26.3 MHz to 27.7 MHz) that holds at least 40 dB of
+attenuation from 25 MHz to 200 MHz at the four corners. The filter
 is a fully differential Gm-C leap-frog simulation of a doubly terminated RLC ladder with 0.5 dB
 of ripple. Eight identical 200 uS transconductors (lpf_ota) make the two terminations, the
 input and the two gyrators of the series inductor, and floating capacitors between the first
@@ -40,7 +41,7 @@ Condition                       Range                   Note
 =============================== ======================= ==========================================
 Supply vdd                      1.08 V to 1.32 V        1.2 V typical
 Junction temperature            -40 C to 105 C
-Input common mode               vcm                     0.55 V to 0.63 V over the corners
+Input common mode               vcm                     0.53 V to 0.62 V over the corners
 Source impedance                1 kOhm per wire         as in every testbench
 Load                            at most 0.5 pF per side capacitive only
 Output level                    200 mVpp differential   the level at which THD is specified
@@ -50,9 +51,14 @@ Operation
 ---------
 
 Raise en with the supply up, or let the supply ramp with en high. The bias cell starts on its
-own (its start-up leg turns off once the core runs), and every node's common mode settles
-within 5 mV of its final value in under 2 us. The inputs must sit at the vcm that the filter
-puts out, because each OTA's input stack has only the headroom that vcm leaves at 1.08 V.
+own (its start-up leg turns off once the core runs). After a 1 us supply ramp with en high,
+every node's common mode settles within 5 mV of its final value 2.62 us after the ramp ends at
+ss_1v08_m40C, its slowest corner, and within 2.03 us at the other corners (tran bench, run C).
+A faster ramp or en raised with the supply already up takes longer: copies of the tran bench
+outside CI read 2.8 us after a 0.1 us ramp, and 3.1 us after en rises at the end of a 1 us ramp,
+at ss_1v08_m40C on revision 45175cd, which has the same bias cell. The inputs must sit at the vcm
+that the filter puts out, because each OTA's input stack has only the headroom that vcm leaves at
+1.08 V.
 
 The trim code sets every integrating and floating capacitor of the ladder at once, so the notch
 follows the edge. Each code step adds 2.6 % of the mid-code capacitance on n1 and n3 and 3.8 % on
@@ -86,16 +92,15 @@ passives) and ff_1v32_105C (fast, 1.32 V, 105 C, low passives), or over ten fixe
 samples at each of tt_1v20_27C and ss_1v08_m40C where the row says so. The source column says what was simulated:
 
 * transistors: every OTA is the drawn lpf_ota, extracted with capacitance only, and the bias
-  cell and banks are their schematics (run A, the clean-clone CI run of revision 58a1caa,
-  `signoff run signoff/lpf.toml`);
-* drawn OTA: one extracted lpf_ota biased by lpf_bias (run B, the same CI run,
-  `signoff run signoff/ota.toml`);
-* transistors and drawn OTA, run C: the same netlists in `make signoff` on revision 79e3619
-  (signoff/lpf.toml, signoff/ota.toml and signoff/crossing.toml), which also holds the edge at
-  ss_1v08_105C_wcs and ff_1v32_m40C_bcs, the two ends of the untrimmed edge's spread, with 0 and
-  0.5 pF per output;
+  cell and banks are their schematics;
+* drawn OTA: one extracted lpf_ota biased by lpf_bias;
 * model: the filter with the Verilog-A OTA, characterised from the extracted OTA at the same
-  corner, in each of the eight places (the runs are named with the figures).
+  corner, in each of the eight places.
+
+Every figure of the tables comes from run C, `make signoff` on revision 79e3619
+(signoff/lpf.toml, signoff/ota.toml and signoff/crossing.toml), unless the text names another
+run. Run C also holds the edge at ss_1v08_105C_wcs and ff_1v32_m40C_bcs, the two ends of the
+untrimmed edge's spread, with 0 and 0.5 pF per output.
 
 Noise figures are .noise estimates.
 
@@ -112,27 +117,28 @@ Figure                                     Limit                 Worst          
 Mid-code edge, spread's ends               7 MHz to 13 MHz       7.13 MHz to 12.63 MHz    ss wcs hot, ff bcs cold  transistors    C
 -3 dB edge at code 0000, own row           at least 10.5 MHz     10.90 MHz                ss_1v08_m40C             transistors    C
 -3 dB edge at code 1111, own row           at most 9.5 MHz       8.82 MHz                 ff_1v32_105C             transistors    C
-Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.71 dB                  ss_1v08_m40C             transistors    A
-Passband ripple, mismatch                  at most 1 dB          0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
-Passband ripple, own row                   at most 0.8 dB        0.75 dB                  ss_1v08_m40C, sample 9   transistors    A
-Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
-Attenuation, mismatch                      at least 30 dB        40.4 dB                  ss_1v08_m40C, sample 3   transistors    A
-Attenuation, stretch goal                  at least 40 dB        40.6 dB                  ss_1v08_m40C             transistors    A
+Passband ripple, 100 kHz to 8 MHz          at most 1 dB          0.64 dB                  ss_1v08_m40C             transistors    C
+Passband ripple, mismatch                  at most 1 dB          0.65 dB                  ss_1v08_m40C, sample 4   transistors    C
+Passband ripple, own row                   at most 0.8 dB        0.65 dB                  ss_1v08_m40C, sample 4   transistors    C
+Attenuation, 25 MHz to 200 MHz             at least 30 dB        40.6 dB                  tt_1v20_27C              transistors    C
+Attenuation, mismatch                      at least 30 dB        40.4 dB                  tt_1v20_27C, sample 8    transistors    C
+Attenuation, stretch goal                  at least 40 dB        40.6 dB                  tt_1v20_27C              transistors    C
 Notch over the trimmed edge, own row       2.61 to 2.77          2.641 to 2.740           ss_1v08_m40C, ss         transistors    C
-Notch below the stopband rebound, own row  at least 10 dB        19.2 dB                  tt_1v20_27C              transistors    A
-THD, 200 mVpp output at 2 MHz              at most -40 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
-THD, mismatch                              at most -40 dBc       -44.4 dBc                ss_1v08_m40C, sample 10  transistors    A
-THD, stretch goal                          at most -46 dBc       -48.1 dBc                ss_1v08_m40C             transistors    A
-HD2, own row                               at most -65 dBc       -93.1 dBc                ss_1v08_m40C             transistors    A
-Output noise, 100 kHz to 10 MHz            at most 250 uVrms     204 uVrms                ss_1v08_105C             transistors    A
-Total power                                at most 5 mW          4.33 mW                  tt_1v20_27C              transistors    A
-Common-mode loop phase margin              at least 45 deg       48.6 deg                 ss_1v08_m40C             transistors    A
-Start-up leg current after start           at most 1 %           0.25 %                   ff_1v32_105C             transistors    A
-Common-mode settling after the ramp        at most 10 us         2.05 us                  ss_1v08_m40C             transistors    A
-Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.45 dB                 ss_1v08_105C             transistors    A
-Blocker rejection at 40 MHz                at least 30 dB        40.6 dB                  ss_1v08_m40C             transistors    A
-C2 bank recovery after a 0.6 V step        at most 1 us          0.44 us                  ss_1v08_m40C             transistors    A
-Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    A
+Notch below the stopband rebound, own row  at least 10 dB        18.6 dB                  ff_1v32_105C             transistors    C
+THD, 200 mVpp output at 2 MHz              at most -40 dBc       -47.4 dBc                ff_1v32_105C             transistors    C
+THD, mismatch                              at most -40 dBc       -53.0 dBc                tt_1v20_27C, sample 7    transistors    C
+THD, stretch goal                          at most -46 dBc       -47.4 dBc                ff_1v32_105C             transistors    C
+HD2, own row                               at most -65 dBc       -95.7 dBc                ss_1v08_m40C             transistors    C
+HD2, mismatch, own row                     at most -55 dBc       -54.1 dBc (missed)       ss_1v08_m40C, sample 9   transistors    C
+Output noise, 100 kHz to 10 MHz            at most 250 uVrms     200 uVrms                ss_1v08_105C             transistors    C
+Total power                                at most 5 mW          4.92 mW                  tt_1v20_27C              transistors    C
+Common-mode loop phase margin              at least 45 deg       49.7 deg                 ss_1v08_105C             transistors    C
+Start-up leg current after start           at most 1 %           0.27 %                   ff_1v32_105C             transistors    C
+Common-mode settling after the ramp        at most 10 us         2.62 us                  ss_1v08_m40C             transistors    C
+Wanted 1 MHz tone gain, 40 MHz blocker on  -1 dB to 1 dB         -0.48 dB                 ss_1v08_105C             transistors    C
+Blocker rejection at 40 MHz                at least 30 dB        40.6 dB                  tt_1v20_27C              transistors    C
+C2 bank recovery after a 0.6 V step        at most 1 us          0.30 us                  ss_1v08_m40C             transistors    C
+Bias start-up, current after the ramp      0.95 to 1.05          1.000 to 1.000           every corner             transistors    C
 ========================================== ===================== ======================== ======================== ============== ====
 
 The notch lies at 2.671, 2.641, 2.740 and 2.727 times the trimmed edge at tt_1v20_27C,
@@ -145,21 +151,22 @@ Transconductor
 ======================================== ================ ==================== ============== ============== ====
 Figure                                   Limit            Worst                Where          Source         Run
 ======================================== ================ ==================== ============== ============== ====
-Common-mode loop phase margin, one OTA   at least 45 deg  54.3 deg             ff_1v32_105C   drawn OTA      B
-Input-to-output common-mode gain         at most 0.2      0.013                ff_1v32_105C   drawn OTA      B
-Gm over output conductance at 10 MHz     at least 100     75.3 (missed)        ss_1v08_105C   drawn OTA      B
-Gm drop, outputs 100 mV either side      at most 1 %      0.016 %              ss_1v08_105C   drawn OTA      B
-Output conductance rise, same swing      at most 1.25     1.37 (missed)        ss_1v08_105C   drawn OTA      B
-Net phase error in a gyrator, 10 MHz     -0.2 to 0.2 deg  -0.16 to 0.12 deg    ss_1v08_105C   drawn OTA      B
-Supply current with en low               at most 1 uA     0.68 uA              ff_1v32_105C   drawn OTA      B
-Output conductance with en low           at most 1 %      0.41 %               ff_1v32_105C   drawn OTA      B
+Common-mode loop phase margin, one OTA   at least 45 deg  54.5 deg             ss_1v08_105C   drawn OTA      C
+Input-to-output common-mode gain         at most 0.2      0.0027               ss_1v08_105C   drawn OTA      C
+Gm over output conductance at 10 MHz     at least 100     77.7 (missed)        ss_1v08_105C   drawn OTA      C
+Gm drop, outputs 100 mV either side      at most 1 %      0.012 %              ss_1v08_105C   drawn OTA      C
+Output conductance rise, same swing      at most 1.25     1.51 (missed)        ss_1v08_105C   drawn OTA      C
+Net phase error in a gyrator, 10 MHz     -0.2 to 0.2 deg  -0.17 to 0.13 deg    ss_1v08_105C   drawn OTA      C
+Common-mode current at 4 MHz, per wire   at most 0.5 uA   0.34 uA              ss_1v08_m40C   drawn OTA      C
+Supply current with en low               at most 1 uA     0.74 uA              ff_1v32_105C   drawn OTA      C
+Output conductance with en low           at most 1 %      0.54 %               ff_1v32_105C   drawn OTA      C
 ======================================== ================ ==================== ============== ============== ====
 
-The OTA block bench of run B also reads, per OTA with its bias: Gm of 177 uS (ss_1v08_m40C) to
-218 uS (ff_1v32_105C), supply current of 253 uA to 760 uA, HD3 of -52.5 dBc to -76.8 dBc at
-200 mVpp and -42.3 dBc to -50.3 dBc at 400 mVpp of differential input at 2 MHz, and an output
-noise factor of 12.0 to 15.8. The output capacitance per wire, mostly the sense capacitors,
-is 882 fF at tt_1v20_27C, 933 fF at ss_1v08_m40C, 843 fF at ss_1v08_105C and 838 fF at
+The OTA block bench of run C also reads, per OTA with its bias: Gm of 189 uS (ss_1v08_m40C) to
+226 uS (ff_1v32_105C), supply current of 300 uA to 857 uA, HD3 of -51.9 dBc to -57.2 dBc at
+200 mVpp and -40.0 dBc to -53.4 dBc at 400 mVpp of differential input at 2 MHz, and an output
+noise factor of 12.4 to 16.2. The output capacitance per wire, mostly the sense capacitors,
+is 885 fF at tt_1v20_27C, 936 fF at ss_1v08_m40C, 849 fF at ss_1v08_105C and 842 fF at
 ff_1v32_105C, against a goal of about 600 fF.
 
 Model
@@ -171,30 +178,30 @@ holds Gm with a cubic and a fifth-order term fitted to the signed HD3 at 200 mVp
 of input, the even-order common-mode current of the quad, the common-mode loop's gain, pole and
 lag, Gm against input common mode, and the admittances and noise. Each bench then trims the
 model ladder and runs it and the transistor ladder at the same code, and compares their -3 dB
-edges (model) or their THD at 200 mVpp of output and 2 MHz (model_thd). The figures below come from `make
-model-card` at each corner on revision 6da0e6e (model and transistors, extracted OTA), and
-run A reads the same figures.
+edges (model) or their THD at 200 mVpp of output and 2 MHz (model_thd). The figures below come from the model
+and model_thd benches of run C (model and transistors, extracted OTA).
 
 ============== ====== ============ ============ ================ ================ ===========
 Corner         Code   Edge error   Gm           THD, model       THD, transistors THD error
 ============== ====== ============ ============ ================ ================ ===========
-tt_1v20_27C    0110   0.24 %       202.6 uS     -50.10 dBc       -50.16 dBc       +0.05 dB
-ss_1v08_m40C   0001   0.21 %       177.4 uS     -52.21 dBc       -48.09 dBc       -4.12 dB
-ss_1v08_105C   0110   0.55 %       190.2 uS     -54.13 dBc       -54.77 dBc       +0.64 dB
-ff_1v32_105C   1001   0.78 %       218.4 uS     -56.83 dBc       -51.75 dBc       -5.09 dB
+tt_1v20_27C    0110   0.37 %       209.1 uS     -52.26 dBc       -55.27 dBc       +3.01 dB
+ss_1v08_m40C   0010   0.26 %       188.6 uS     -53.99 dBc       -66.11 dBc       +12.12 dB
+ss_1v08_105C   0111   0.74 %       205.4 uS     -52.86 dBc       -53.38 dBc       +0.52 dB
+ff_1v32_105C   1011   0.95 %       225.9 uS     -48.53 dBc       -47.15 dBc       -1.38 dB
 ============== ====== ============ ============ ================ ================ ===========
 
 The model edge must lie within 4 % of the transistors' (model_edge, met). The model's THD must
-lie within 1.5 dB of the transistors' (own row model_thd), which holds at tt_1v20_27C and
-ss_1v08_105C. At ss_1v08_m40C and ff_1v32_105C the model is 4.1 dB and 5.1 dB too linear,
-because there the OTA's own third harmonic and the one it gets through the nodes' common mode
-nearly cancel, and the model's common mode on nL and n3 leads the transistors' by 15 to 20
-degrees. The characterised Gm must lie between 176.3 uS and 227.5 uS, the spread that 1/R of
-the bias resistor and the 4 % tracking budget allow. With lpf_bias's output mirrors drawn at half
-width (the bias-ratio fault) it falls to 136.0 uS at ss_1v08_105C, its worst characterised
-corner (`signoff sim signoff/lpf.toml model` on a patched copy, extracted OTA), and to 145.5 uS
-at tt_1v20_27C and 146.1 uS at ff_1v32_105C on an earlier revision. At ss_1v08_m40C the fault
-leaves the block bench without an operating point, so no card is written there. The ideal ladder
+lie within 1.5 dB of the transistors' (own row model_thd), which holds at ss_1v08_105C, where
+the model reads 0.52 dB less linear, and at ff_1v32_105C, where it reads 1.38 dB more linear. At
+tt_1v20_27C and ss_1v08_m40C the model is 3.0 dB and 12.1 dB less linear than the transistors.
+There the filter's THD lies well under the OTA block bench's HD3 (-66.1 dBc against -57.2 dBc
+at ss_1v08_m40C), so the OTA's own third harmonic and the one it gets through the nodes' common
+mode nearly cancel, and the card, which has no term for the replica that cancels the quad's
+even-order current, does not reproduce that. The characterised Gm must lie between 176.3 uS
+and 227.5 uS, the spread that 1/R of the bias resistor and the 4 % tracking budget allow. With
+lpf_bias's output mirrors drawn at half width (the bias-ratio fault) it falls to 133.4 uS at
+ss_1v08_m40C, 147.7 uS at ss_1v08_105C, 150.3 uS at tt_1v20_27C and 159.0 uS at ff_1v32_105C
+(the fault bias_ratio_model of run C, extracted OTA). The ideal ladder
 (eight model OTAs of exactly 200 uS and ideal capacitors) matches the passive RLC prototype
 within 4.0e-10 dB up to 50 MHz (ideal bench, model).
 
@@ -204,13 +211,13 @@ Limitations
 These figures are not met, and each is kept open with its reason in the project's pending
 list:
 
-* Gm over output conductance of one OTA is 75 at ss_1v08_105C and 98 at ff_1v32_105C against
-  its own limit of 100, and its output conductance rises 1.37 times with 100 mV of swing at
-  ss_1v08_105C. At 1.08 V with vcm at 0.63 V the PMOS folding stage has little headroom, and
-  the resistive sense network alone caps the figure near 94. Ripple and the wanted-tone gain
-  hold at that corner.
+* Gm over output conductance of one OTA is 78 at ss_1v08_105C against its own limit of 100, and
+  its output conductance rises 1.51 times with 100 mV of swing there. At 1.08 V with vcm at
+  0.62 V the PMOS folding stage has little headroom, and the resistive sense network alone caps
+  the figure near 94. Ripple and the wanted-tone gain hold at that corner.
 * With 100 mV of swing on each input wire, the input stage's shunt devices leave saturation at
-  ss_1v08_105C. THD holds its limit there.
+  the hot corners, by 213 mV at ss_1v08_105C and 258 mV at ff_1v32_105C (schematic, revision
+  45175cd, which has the same OTA and bias cell). THD holds its limit there.
 * Gm times R moves -10 % at ss_1v08_105C and +8 % at ff_1v32_m40C_bcs from its typical value,
   against a tracking budget of 4 %, mostly from drain-induced barrier lowering in the quad. The
   mid-code edge stays inside its window at every corner and at the two ends of its spread, and
@@ -219,12 +226,17 @@ list:
   leave room for the fifth-order mode's clamps. With the notch inside 2.61 to 2.77 times the
   edge, the rebound sets it, and the ideal ladder reaches only 40.8 dB there.
 * The sense resistors of the drawn OTA are mirrored but not interleaved.
-* The model ladder's THD at the specified point lies 4.1 dB and 5.1 dB below the transistors'
-  at ss_1v08_m40C and ff_1v32_105C.
-* Three planted faults are not caught: the bank-weight slip stays inside edge_trimmed,
-  edge_midcode and trim_range_low (notch_place catches it at three corners), and the bias-ratio
-  slip leaves the model bench without an operating point at ss_1v08_m40C, so its Gm row reads
-  no value there.
+* The model ladder's THD at the specified point lies 3.0 dB and 12.1 dB above the transistors'
+  at tt_1v20_27C and ss_1v08_m40C.
+* HD2 over the ten mismatch samples at ss_1v08_m40C reaches -54.1 dBc against the own limit of
+  -55 dBc.
+* At the two ends of the untrimmed edge's spread the trim needs its end codes, so the own rows
+  that ask code 0000 to reach 10.5 MHz and code 1111 to reach 9.5 MHz miss there (9.71 MHz at
+  ss_1v08_105C_wcs, 10.22 MHz at ff_1v32_m40C_bcs, `make crossings` on revision 79e3619). The
+  trimmed edge holds its window at both.
+* The bank-weight slip stays inside edge_trimmed, edge_midcode and trim_range_low, so three of
+  the planted fault entries are not caught by their rows. notch_place catches the same slip at
+  three corners.
 
 Trim range
 ----------
@@ -245,10 +257,16 @@ Linearity on the model
 
 The long records run on the model ladder at the four corners, each with the card that the model
 bench characterised from the extracted OTA at that corner (`make sweeps`, cards of revision
-6da0e6e, model, the model sweep record). At 200 mVpp and 2 MHz the model follows the
-transistors within 0.6 dB at tt_1v20_27C and ss_1v08_105C and reads 4.1 dB and 5.1 dB too
-linear at ss_1v08_m40C and ff_1v32_105C (model section above), so take the curves at those two
-corners as optimistic. The transistor figures come from the model bench at the same code.
+6da0e6e, model, the model sweep record). Those cards describe an earlier OTA and bias cell,
+before the even-order replica and the cascoded bias core, and the records have not been run
+since, so no curve below describes the filter as it is now. In run C the model's THD at
+200 mVpp and 2 MHz lies 3.0 dB above the transistors' at tt_1v20_27C, 12.1 dB above at
+ss_1v08_m40C, 0.5 dB above at ss_1v08_105C and 1.4 dB below at ff_1v32_105C (model section
+above). Even on current cards, therefore, curves at tt_1v20_27C and ss_1v08_m40C would read
+pessimistic, and you must not take the curves there as the filter's. Only those at ss_1v08_105C
+and ff_1v32_105C lie within the model_thd row's 1.5 dB in the current run. The transistor row of
+the table comes from the model_thd bench of run C at the model's code; the worst transistor
+corner is ff_1v32_105C.
 
 .. image:: sweeps_thd.png
    :alt: THD against output level at 2 MHz at the four corners, model
@@ -263,7 +281,8 @@ corners as optimistic. The transistor figures come from the model bench at the s
 Figure                                      tt_1v20_27C     ss_1v08_m40C    ss_1v08_105C    ff_1v32_105C
 =========================================== =============== =============== =============== ===============
 THD at 200 mVpp output, 2 MHz, model        -50.1 dBc       -52.2 dBc       -54.1 dBc       -56.8 dBc
-THD at 200 mVpp output, 2 MHz, transistors  -50.2 dBc       -48.1 dBc       -54.8 dBc       -51.7 dBc
+THD, model, run C                           -52.3 dBc       -54.0 dBc       -52.9 dBc       -48.5 dBc
+THD, transistors, run C                     -55.3 dBc       -66.1 dBc       -53.4 dBc       -47.1 dBc
 Two-tone IM3, 100 mVpp a tone, model        -40.6 dBc       -42.7 dBc       -43.3 dBc       -40.0 dBc
 Two-tone input intercept, model             -6.6 dBV        -4.7 dBV        -4.4 dBV        -7.8 dBV
 Blocker input intercept, model              4.9 dBV         6.5 dBV         5.4 dBV         1.1 dBV
@@ -273,22 +292,22 @@ Transistor run time over the model's        6.3             6.9             6.5 
 Area
 ----
 
-One lpf_ota is drawn, 77025 um2 by signoff's area figure (run B). The other blocks are not
-drawn, and their figures are device areas with no allowance for wiring (`make area` on revision 92be731, which
-runs layout/area.tcl on the schematics). The drawn OTA takes 7.6 times its own device area,
+One lpf_ota is drawn, 80991 um2 by signoff's area figure (run C). The other blocks are not
+drawn, and their figures are device areas with no allowance for wiring (`make area` on revision 78c6fd5, which
+runs layout/area.tcl on the schematics). The drawn OTA takes 7.9 times its own device area,
 because its two halves are mirrored with a spine pair for every net, so expect the undrawn
 blocks to grow by a smaller factor once drawn.
 
 ================ ===== =============== ===================
 Block            Count Area each (um2) Source
 ================ ===== =============== ===================
-lpf_ota          8     77025           drawn
-lpf_cbank_c1     2     10692           device area
+lpf_ota          8     80991           drawn
+lpf_cbank_c1     2     7796            device area
 lpf_cbank_cl     1     7514            device area
-lpf_cbank_c2     2     2347            device area
-lpf_bias         1     2632            device area
+lpf_cbank_c2     2     2135            device area
+lpf_bias         1     2664            device area
 lpf_core own     1     4030            device area
-Total                  656454          estimate
+Total                  681998          estimate
 ================ ===== =============== ===================
 
 Noise density

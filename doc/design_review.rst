@@ -509,5 +509,5 @@ or earlier crossing had.
      - At ss_1v08_105C_wcs code 0000 gave 9.32 MHz and mid-code 6.60 MHz; the untrimmed edge
        spread 1.89 times to ff_1v32_m40C_bcs.
      - serious
-     - Cascoded bias core, so Gm times R holds over supply, and a smaller C1 and C3 bank step.
+     - Cascoded bias core, so Gm times R holds over supply, and smaller bank steps.
      - crossing_edge_trimmed and crossing_edge_midcode in signoff/crossing.toml.
