@@ -75,18 +75,20 @@ The notch lies 18.6 dB to 20.3 dB below the rebound, at 2.641 to 2.740 times the
 
 ### CI time
 
-`make test` runs signoff/lpf.toml with signoff/crossing.toml and signoff/ota.toml beside it, because the filter's fault runs leave most cores idle. The clean-clone run of revision a7bfc6c took 9.9 minutes of wall time on 8 cores: the lpf rows 385 s and the lpf faults 190 s, with the other two configurations inside that time. The lpf rows spent about 46 CPU minutes, each run timed from its deck to its last output:
+`make test` runs signoff/lpf.toml with signoff/crossing.toml and signoff/ota.toml beside it, because the filter's fault runs leave most cores idle. The clean-clone run of revision 16dbd47 took 16.6 minutes of wall time on 8 cores (84 CPU minutes in all): the lpf rows 605 s and the lpf faults 356 s, with the other two configurations inside that time. The lpf rows spent about 75 CPU minutes, each run timed from its deck to its last output:
 
 | Bench | Runs | CPU minutes | Longest run |
 |---|---|---|---|
-| thd | 24 | 15.9 | 51 s |
-| ac | 24 | 5.8 | 17 s |
-| startup | 4 | 6.3 | 134 s |
-| tran | 4 | 6.0 | 101 s |
-| model_thd | 4 | 5.4 | 87 s |
-| model | 4 | 3.6 | 56 s |
-| cmfb | 4 | 2.2 | 39 s |
-| noise, power, bank | 9 | 1.2 | |
+| thd | 24 | 22.2 | 72 s |
+| ac | 24 | 11.8 | 42 s |
+| tran | 4 | 10.8 | 189 s |
+| model_thd | 4 | 9.9 | 180 s |
+| startup | 4 | 9.1 | 149 s |
+| model | 4 | 6.1 | 98 s |
+| cmfb | 4 | 3.0 | 48 s |
+| noise, power, bank | 9 | 2.0 | |
+
+The clean-clone run of revision a7bfc6c took 9.9 minutes and about 46 CPU minutes for the lpf rows on an earlier machine. On the machine of this run, an ac run at tt_1v20_27C alone takes 13.6 s on revision 16dbd47 and 18.3 s on revision a7bfc6c, and no operating point of the CI run needs gmin stepping or the transient fallback, so the longer times come from the machine, not the benches.
 
 The run of revision 58a1caa took 32.6 minutes and about 151 CPU minutes. The cost went down because the filter benches start from nodeset tables, the trim search reuses its sweeps, the thd transient settles for 1.5 us at 2.5 ns steps, and the model bench solves its operating points once (doc/failures.rst, bench cost and model bench run time).
 
