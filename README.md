@@ -153,7 +153,7 @@ The datasheet (doc/datasheet.rst) collects the figures with their sources and ru
 | sweeps/ | the long sweeps of the model ladder outside CI: sweep.toml and sweep_codes.tcl for the trim codes, and sweeps.toml, sweeps.tcl, spectrum.tcl and the sweep decks (sweep_thd.sp, sweep_im3.sp, sweep_blockers.sp, sweep_speed.sp) for linearity and run time |
 | layout/ | lpf_ota.tcl, the Magic script that draws the OTA, extract.toml and merge_fingers.tcl for its extracted netlist, png.py for its picture, and area.tcl for the area estimate (`make area`) |
 | crossings/ | the configuration and record script of the crossing runs (`make crossings`) |
-| signoff/ | the sign-off configurations of the filter (lpf.toml) and of the drawn OTA (ota.toml, with the block bench and the gyrator bench), the copied limits and the pending list |
+| signoff/ | the sign-off configurations of the filter (lpf.toml), of the drawn OTA (ota.toml, with the block bench and the gyrator bench) and of the crossing cases kept in CI (crossing.toml), the copied limits and the pending list |
 | tests/ | tcltest files, with inputs written here in tests/cases/ and planted faults in tests/faults/ |
 | doc/ | the datasheet, the error budget, the crossing record and the sweep records (generated), the design review, the design failure notes, and the plots |
 
