@@ -15,7 +15,7 @@ current from an rppd resistor, so the edge follows 1/(R C), and the trim correct
 .. image:: ac_response.png
    :alt: Trimmed AC response at the four corners
 
-The trimmed response at the four corners (`make plots` on revision 16760e3, transistors with the
+The trimmed response at the four corners (`make plots` on revision d1c30aa, transistors with the
 extracted OTA).
 
 Pins
@@ -317,7 +317,7 @@ Noise density
    :alt: Differential output noise density at the four corners
 
 The density of the differential output noise with the code the trim picks at each corner
-(`make plots` on revision 16760e3, transistors with the extracted OTA, .noise estimate).
+(`make plots` on revision d1c30aa, transistors with the extracted OTA, .noise estimate).
 
 OTA layout
 ----------

@@ -691,6 +691,14 @@ Operating point with en low
    point with en low no longer converged, because the unbiased OTAs leave their nodes floating.
    The off current is read in the en toggle transient now, 9 us after en falls.
 
+OTA block bench past its time limit at ss_1v08_m40C
+   With the cascoded bias core, ``signoff run signoff/ota.toml`` on revision a9bda77 stopped the
+   block bench at ss_1v08_m40C after its 10 minutes: every one of its analyses failed gmin and
+   source stepping and took the transient fallback, about 30 s each (drawn OTA). The bench starts
+   from its own nodeset table now (benches/nodeset_ota.inc, the operating point of that run), and
+   it converges without stepping at the four corners and the seven crossings, in about 30 s at
+   ss_1v08_m40C.
+
 Start-up bench stalled at the ss, -40 C, bcs crossing
    At ss MOS, 1.08 V, -40 C with bcs passives, the 1 ms supply ramp of the start-up bench stopped
    with a timestep too small at 0.44 ms (about 0.47 V of supply) on node en, with the drawn OTAs
